@@ -1,0 +1,41 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+
+CELLS := vco_core
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all check setup netlists layout test signoff clean
+
+all: setup netlists layout signoff
+
+check: setup netlists layout test signoff
+
+setup:
+	bash scripts/setup.sh
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o ../build/netlist $*.sch
+	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/$*.py -rd out=$@
+	@test -s $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists layout
+	signoff run signoff/vco.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+* core bench: small-signal loop gain of vco_core with VCBS at VDD (KICK)
+.param cfix=260f
+
+* SUPPLIES AND BIAS
+Vsup vdd 0 {vdd}
+Ibias vdd ibias {50u*ibias_scale}
+Vtoff toff 0 0
+
+* PAIR DRIVEN DIFFERENTIALLY AROUND VDD
+Vp vp vdd dc 0 ac 0.5
+Vn vn vdd dc 0 ac 0.5 180
+Xdut vdd ibias ictl toff vp vn 0 vco_core
+
+* TANKS ALONE, NOMINAL AND WITH THE INDUCTOR R RAISED BY A THIRD
+Vpt vpt vdd dc 0 ac 0.5
+Vnt vnt vdd dc 0 ac 0.5 180
+Xtank vpt vdd vnt 0 inductor3 w=8u s=2.1u d=150u nr_r=3
+Cbank vpt vnt {cfix}
+Vpl vpl vdd dc 0 ac 0.5
+Vnl vnl vdd dc 0 ac 0.5 180
+Xtankl vpl vdd vnl 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale=1.3333
+Cbankl vpl vnl {cfix}
+
+.control
+ac lin 501 3g 8g
+
+* DIFFERENTIAL ADMITTANCES
+let y_core = (i(vn) - i(vp)) / 2
+let y_tank = (i(vnt) - i(vpt)) / 2
+let y_lowq = (i(vnl) - i(vpl)) / 2
+let b_sum = imag(y_core + y_tank)
+let g_core = real(y_core)
+let g_tank = real(y_tank)
+let g_lowq = real(y_lowq)
+let k_gate = mag(v(xdut.g1)) / mag(v(vn) - v(vdd))
+
+* AT THE RESONANCE OF PAIR AND TANK
+meas ac f_res when b_sum=0
+meas ac g_pair find g_core at=f_res
+meas ac g_nominal find g_tank at=f_res
+meas ac g_low find g_lowq at=f_res
+meas ac k_coupling find k_gate at=f_res
+let loop_gain_nominal = (0 - g_pair) / g_nominal
+let loop_gain_lowq = (0 - g_pair) / g_low
+let loop_gain = min(loop_gain_nominal, loop_gain_lowq)
+let gneg_ms = (0 - g_pair) * 1e3
+let f_res_ghz = f_res / 1e9
+print loop_gain loop_gain_nominal loop_gain_lowq gneg_ms k_coupling f_res_ghz
+.endc
+.end

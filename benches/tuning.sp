@@ -1,0 +1,86 @@
+* tuning bench: vco_core with the stated tank, VCBS at VREF, tail at its clamp
+.param vref=0.6
+.param cfix=260f
+.param rp_tank=1.4k tstep_noise=10p
+.param sigma_noise={sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
+
+* SUPPLIES AND BIAS
+Vsup vdd 0 {vdd}
+Vtank vdd tap 0
+Vtankl vdd tapl 0
+Ibias vdd ibias {50u*ibias_scale}
+Ibiasl vdd ibiasl {50u*ibias_scale}
+Vtoff toff 0 0
+* the sequencer's ramp from KICK to VREF
+Vcbs vcbs 0 pwl(0 {vdd} 20n {vdd} 80n {vref})
+
+* NOMINAL TANK
+Xdut vcbs ibias ictl toff vp vn 0 vco_core
+Xtank vp tap vn 0 inductor3 w=8u s=2.1u d=150u nr_r=3
+Cbank vp vn {cfix}
+Inoise vp vn dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+
+* TANK WITH THE INDUCTOR R RAISED BY A THIRD
+Xlowq vcbs ibiasl ictll toff vpl vnl 0 vco_core
+Xtankl vpl tapl vnl 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale=1.3333
+Cbankl vpl vnl {cfix}
+Inoisel vpl vnl dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+
+.control
+* maximum step T/200 at 6 GHz
+tran 10p 130n 0 0.8p
+let vd = v(vp) - v(vn)
+let vdl = v(vpl) - v(vnl)
+
+* FREQUENCY OVER 100 CYCLES
+meas tran t_first when vd=0 rise=1 td=100n
+meas tran t_last when vd=0 rise=101 td=100n
+let f_ghz = 100 / (t_last - t_first) / 1e9
+
+* SWING AND CURRENT
+meas tran vd_high max vd from=100n to=130n
+meas tran vd_low min vd from=100n to=130n
+meas tran vdl_high max vdl from=100n to=130n
+meas tran vdl_low min vdl from=100n to=130n
+meas tran i_nominal avg i(vtank) from=100n to=130n
+meas tran i_lowq avg i(vtankl) from=100n to=130n
+let swing_nominal_v = min(vd_high, 0 - vd_low)
+let swing_lowq_v = min(vdl_high, 0 - vdl_low)
+
+* DEVICE TERMINAL VOLTAGES
+let vm = abs(v(vp) - v(xdut.g1))
+let vm = max(vm, abs(v(vp) - v(xdut.tail)))
+let vm = max(vm, abs(v(vp)))
+let vm = max(vm, abs(v(xdut.g1) - v(xdut.tail)))
+let vm = max(vm, abs(v(xdut.g1)))
+let vm = max(vm, abs(v(vn) - v(xdut.g2)))
+let vm = max(vm, abs(v(vn) - v(xdut.tail)))
+let vm = max(vm, abs(v(vn)))
+let vm = max(vm, abs(v(xdut.g2) - v(xdut.tail)))
+let vm = max(vm, abs(v(xdut.g2)))
+let vm = max(vm, abs(v(xdut.tail) - v(ictl)))
+let vm = max(vm, abs(v(xdut.tail)))
+let vm = max(vm, abs(v(ictl) - v(toff)))
+let vm = max(vm, abs(v(ictl)))
+let vm = max(vm, abs(v(ibias)))
+let vm = max(vm, abs(v(vpl) - v(xlowq.g1)))
+let vm = max(vm, abs(v(vpl) - v(xlowq.tail)))
+let vm = max(vm, abs(v(vpl)))
+let vm = max(vm, abs(v(xlowq.g1) - v(xlowq.tail)))
+let vm = max(vm, abs(v(xlowq.g1)))
+let vm = max(vm, abs(v(vnl) - v(xlowq.g2)))
+let vm = max(vm, abs(v(vnl) - v(xlowq.tail)))
+let vm = max(vm, abs(v(vnl)))
+let vm = max(vm, abs(v(xlowq.g2) - v(xlowq.tail)))
+let vm = max(vm, abs(v(xlowq.g2)))
+meas tran v_device_v max vm from=100n to=130n
+
+* FIGURES
+let i_core_ma = max(i_nominal, i_lowq) * 1e3
+let swing_min_v = min(swing_nominal_v, swing_lowq_v)
+let f_low_ghz = f_ghz
+let f_high_ghz = f_ghz
+let range_pct = 0
+print i_core_ma swing_min_v swing_nominal_v swing_lowq_v v_device_v f_low_ghz f_high_ghz range_pct
+.endc
+.end

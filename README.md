@@ -1,0 +1,36 @@
+# aither-kick
+
+A 5.2 GHz class-C LC voltage-controlled oscillator with automatic start-up and a power-on and brown-out supervisor, on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd), carried through layout and sign-off. The core follows the class-C VCO with robust start-up of "A Low-Power Class-C Voltage-Controlled Oscillator with Robust Start-Up and Compact High-Q Capacitor Array" (Sections II and III), scaled from 20 GHz to 5.2 GHz.
+
+The repository also holds `kick`, a Python sizing tool that turns the specification into device sizes from gm/ID tables and checks its predictions against ngspice.
+
+## Commands
+
+On a fresh machine, from the project root:
+
+| Command | Does |
+|---|---|
+| `make all` | the main job: setup, netlists, layout and sign-off |
+| `make check` | setup, the tests and sign-off (the test command that CI runs) |
+
+`make setup` installs the Debian and Python packages that the project uses where they are missing. The flow needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and xschem, KLayout, Magic, Netgen and ngspice on the PATH.
+
+## Sign-off
+
+The project needs the `signoff` tool. `make signoff` runs `signoff run signoff/vco.toml` on what was just built, at every corner of the specification and on the extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after every run; no release is cut while that list holds a row.
+
+The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked specification.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src/kick | the sizing tool |
+| design | sizes written by the tool |
+| xschem | schematics and symbols, one per cell, and xschemrc |
+| layout | KLayout Python generators, one per cell, and shared drawing helpers |
+| models | the stated lumped model of the tank inductor |
+| benches | ngspice decks, named as the benches of the sign-off configuration |
+| signoff | vco.toml, vco.limits.toml, pending |
+| doc | design notes |
+| tests | pytest tests, tests/cases (inputs we wrote), tests/fixtures (files from elsewhere), tests/faults (planted faults) |
