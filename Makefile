@@ -7,7 +7,7 @@ CELLS := vco_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all check setup netlists layout test signoff clean
+.PHONY: all check setup netlists layout test signoff clean study-vref
 
 all: setup netlists layout signoff
 
@@ -39,3 +39,10 @@ signoff: netlists layout
 
 clean:
 	rm -rf build
+
+# STUDIES OUTSIDE CI
+study-vref: netlists
+	@mkdir -p build/study/vref
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/vref/
+	cd build/study/vref && OMP_NUM_THREADS=1 ngspice -b ../../../benches/study_vref.sp > study_vref.out 2>&1
+	grep '^vref' build/study/vref/study_vref.out

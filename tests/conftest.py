@@ -1,0 +1,60 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.@\[\]()]*)\s*=\s*({NUMBER})\s*$")
+
+
+class Printed(dict):
+    """Values that ngspice printed, failing loudly on a name it did not print."""
+
+    def __missing__(self, name):
+        raise KeyError(f"ngspice printed no value named {name!r}, only {sorted(self)}")
+
+
+def run_ngspice(deck_text, folder, timeout=300):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise FileNotFoundError(f"kit .spiceinit not found at {spiceinit}")
+    if shutil.which("ngspice") is None:
+        raise FileNotFoundError("ngspice is not on PATH")
+
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=timeout,
+    )
+    output = result.stdout + result.stderr
+    (folder / "deck.out").write_text(output)
+
+    # CHECKS
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}:\n{output}")
+    errors = [line for line in output.splitlines() if "error" in line.lower()]
+    if errors:
+        raise RuntimeError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors))
+
+    values = Printed()
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise RuntimeError(f"ngspice printed no name = number line in {folder}:\n{output}")
+    return values
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return run_ngspice
