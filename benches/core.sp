@@ -1,5 +1,5 @@
 * core bench: small-signal loop gain of vco_core with VCBS at VDD (KICK)
-.param cfix=260f
+.param cfix=228f
 
 * SUPPLIES AND BIAS
 Vsup vdd 0 {vdd}

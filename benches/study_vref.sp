@@ -5,7 +5,7 @@
 .include ../../../models/inductor3.lib
 .include ../../netlist/vco_core.spice
 .temp 125
-.param vdd=1.08 ibias_scale=0.9 vref=0.45 cfix=260f
+.param vdd=1.08 ibias_scale=0.9 vref=0.45 cfix=228f
 
 Vsup vdd 0 {vdd}
 Vtank vdd tap 0

@@ -1,6 +1,6 @@
 * tuning bench: vco_core with the stated tank, VCBS at VREF, tail at its clamp
 .param vref=0.6
-.param cfix=260f
+.param cfix=228f
 .param rp_tank=1.4k tstep_noise=10p
 .param sigma_noise={sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
 
@@ -12,7 +12,7 @@ Ibias vdd ibias {50u*ibias_scale}
 Ibiasl vdd ibiasl {50u*ibias_scale}
 Vtoff toff 0 0
 * the sequencer's ramp from KICK to VREF
-Vcbs vcbs 0 pwl(0 {vdd} 20n {vdd} 80n {vref})
+Vcbs vcbs 0 pwl(0 {vdd} 15n {vdd} 45n {vref})
 
 * NOMINAL TANK
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
@@ -27,23 +27,26 @@ Cbankl vpl vnl {cfix}
 Inoisel vpl vnl dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
 
 .control
+save vp vn vpl vnl xdut.g1 xdut.g2 xdut.tail xlowq.g1 xlowq.g2 xlowq.tail
+save ictl ictll ibias ibiasl toff vtank#branch vtankl#branch
 * maximum step T/200 at 6 GHz
-tran 10p 130n 0 0.8p
+tran 10p 85n 0 0.8p
 let vd = v(vp) - v(vn)
 let vdl = v(vpl) - v(vnl)
 
 * FREQUENCY OVER 100 CYCLES
-meas tran t_first when vd=0 rise=1 td=100n
-meas tran t_last when vd=0 rise=101 td=100n
+* Crossings at 0.1 V rather than 0 V, because the noise source alone makes a dead tank cross zero.
+meas tran t_first when vd=0.1 rise=1 td=60n
+meas tran t_last when vd=0.1 rise=101 td=60n
 let f_ghz = 100 / (t_last - t_first) / 1e9
 
 * SWING AND CURRENT
-meas tran vd_high max vd from=100n to=130n
-meas tran vd_low min vd from=100n to=130n
-meas tran vdl_high max vdl from=100n to=130n
-meas tran vdl_low min vdl from=100n to=130n
-meas tran i_nominal avg i(vtank) from=100n to=130n
-meas tran i_lowq avg i(vtankl) from=100n to=130n
+meas tran vd_high max vd from=60n to=85n
+meas tran vd_low min vd from=60n to=85n
+meas tran vdl_high max vdl from=60n to=85n
+meas tran vdl_low min vdl from=60n to=85n
+meas tran i_nominal avg i(vtank) from=60n to=85n
+meas tran i_lowq avg i(vtankl) from=60n to=85n
 let swing_nominal_v = min(vd_high, 0 - vd_low)
 let swing_lowq_v = min(vdl_high, 0 - vdl_low)
 
@@ -73,7 +76,12 @@ let vm = max(vm, abs(v(vnl) - v(xlowq.tail)))
 let vm = max(vm, abs(v(vnl)))
 let vm = max(vm, abs(v(xlowq.g2) - v(xlowq.tail)))
 let vm = max(vm, abs(v(xlowq.g2)))
-meas tran v_device_v max vm from=100n to=130n
+let vm = max(vm, abs(v(xlowq.tail) - v(ictll)))
+let vm = max(vm, abs(v(xlowq.tail)))
+let vm = max(vm, abs(v(ictll) - v(toff)))
+let vm = max(vm, abs(v(ictll)))
+let vm = max(vm, abs(v(ibiasl)))
+meas tran v_device_v max vm from=60n to=85n
 
 * FIGURES
 let i_core_ma = max(i_nominal, i_lowq) * 1e3

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the review cases that were found true of the plan, with
+This note holds the review cases that were found true of the plan, with
 the fix and the bench or row that covers each. The findings R1 to R11 of the
 first review of the plan are added with the sizing tool.
 

@@ -56,7 +56,7 @@ Sizes
 Element      Size                                        Value
 ===========  ==========================================  =====================
 M1, M2       sg13_lv_nmos, W 48 µm, L 0.13 µm, 24 fingers
-C_c1, C_c2   cap_cmim, 8 µm x 8 µm                      97 fF
+C_c1, C_c2   cap_cmim, 10 µm x 10 µm                    152 fF
 R_B1, R_B2   rppd, W 0.5 µm, L 28 µm                    14.7 kΩ
 C_T          cap_cmim, 44 µm x 44 µm                    2.9 pF
 MT           sg13_lv_nmos, W 270 µm, L 0.5 µm, 54 fingers
@@ -87,27 +87,73 @@ g_m = 12.2 mS (g_m/I_D = 8.8 V⁻¹) at tt. The gate sees C_gs of about
 17 fF and the gate-drain overlap to its own drain, which swings in
 antiphase to the coupled node. A first draft with C_c = 30 fF, sized
 from C_gs alone, gave a coupling factor k of only 0.12 in the core bench,
-because the overlap takes back much of the coupled signal. C_c was then
-raised in steps on the same bench, and 97 fF gives k = 0.49 at tt and
-0.53 at ss_hot (core bench on the schematic, ``signoff sim signoff/vco.toml
-core --schematic``). This is inside the 0.4 to 0.6 of the architecture. In
-class-C the gate spends most of the cycle below threshold, where C_gs is
-smaller, so k is larger there than at the KICK point.
+because the overlap takes back much of the coupled signal. With
+C_c = 97 fF the schematic gave k = 0.49 at tt, but the extracted cell
+gave only 0.39, and a loop gain of 1.99 at ss_hot with the low-Q
+inductor, under the row's 2. The layout adds about 6 fF from each gate to
+VSS, 11 fF to TAIL and 5.5 fF between the two gates, which count twice
+because the gates swing in antiphase. We therefore took C_c = 152 fF
+(10 µm x 10 µm). A pair of 64 µm with the same C_c gave a lower loop gain
+on the schematic (3.2 against 3.4 at ss_hot with the low-Q inductor),
+because its larger C_gs lowers k more than its g_m/I_D rises. In class-C
+the gate spends most of the cycle below threshold, where C_gs is smaller,
+so k is larger there than at the KICK point.
 
 Loop gain. The differential negative conductance of the pair is
-g_m k / 2 less half the drain conductance. With g_m = 12.2 mS and k = 0.49
-this is 3.0 mS less 0.36 mS, against 2.6 mS in the core bench. With
-R_p = 1.42 kΩ that is a loop gain of 3.7, and the start-up margin row asks
-for 2.
+g_m k / 2 less half the drain conductance. With g_m = 12.2 mS and
+g_ds = 0.71 mS from the operating point at tt, and k = 0.53 as the
+extracted core shows it, this is 2.87 mS, and the extracted core gives
+2.87 mS (core bench, ``signoff sim signoff/vco.toml core``). The model tank
+has R_p of 2.2 kΩ at its resonance, so the loop gain at tt is 6.3, and 4.7
+with the low-Q inductor. The figures of the whole run are in the results
+below.
 
-Gate bias. R_B and C_c + C_gs place a pole at 93 MHz, far below the
+Gate bias. R_B and C_c + C_gs place a pole at 63 MHz, far below the
 oscillation, and R_B loads the tank through C_c with about k²/R_B, which
 is negligible. VREF was first taken as 0.45 V. The study below shows that
 the oscillation with the low-Q inductor at ss_hot is lost during the ramp
 from VDD to 0.45 V, so we take 0.60 V.
 
 Tail capacitor. C_T = 2.9 pF is 5.3 Ω at twice the oscillation frequency,
-where the pair draws its pulses, against an R_p of about 1.4 kΩ.
+where the pair draws its pulses, against an R_p of about 2 kΩ.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/vco.toml`` on the
+extracted cell (Magic's extraction with wiring capacitance, 261 fF in all),
+with the tail at its clamp and VCBS at VREF = 0.60 V. The run took 6.0
+minutes of wall time on 8 cores. The low-Q column is the tank with the
+inductor R raised by a third.
+
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========
+Corner   i_core_ma   swing (V)  swing (V)   v_device_v  f (GHz)      loop gain  loop gain
+         (largest)   nominal    low-Q       (V)         nominal      nominal    low-Q
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========
+tt       2.09        2.34       2.22        2.47        5.248        6.30       4.73
+ss_hot   1.89        1.91       1.72        2.08        5.231        3.87       2.91
+ff_cold  2.29        2.69       2.61        2.81        5.262        9.29       6.98
+sf       2.03        2.35       2.23        2.47        5.250        6.33       4.75
+fs       2.15        2.33       2.21        2.47        5.245        6.36       4.77
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========
+
+The rows judged on these figures:
+
+=================  ============  ==========================  ============
+Row                Limit         Worst                       State
+=================  ============  ==========================  ============
+core_current       at most 3 mA  2.29 mA at ff_cold          met
+swing              at least 0.8  1.72 V at ss_hot, low-Q     met
+startup_margin     at least 2    2.91 at ss_hot, low-Q       met
+device_stress      at most 1.6   2.81 V at ff_cold           missed (stretch)
+=================  ============  ==========================  ============
+
+The swing is unregulated here, so it runs up to the class-C bound and far
+beyond the 0.95 V that amp_control will hold. This is why the device stress
+row is missed by a wide margin: the drains swing to VDD plus 1.3 V at
+ff_cold. The tail takes 1.9 to 2.3 mA of its 2.43 to 2.97 mA clamp, because
+the tail node sits below MT's saturation voltage in class-C. The frequency
+rows need the capacitor bank and stay open.
 
 Gate bias study
 ---------------
@@ -120,17 +166,60 @@ at 100 to 120 ns:
 =======  ===========  ============  =========
 VREF     swing (V)    current (mA)  TAIL (V)
 =======  ===========  ============  =========
-0.45 V   0.04         0.33          0.02
-0.50 V   1.61         1.65          0.12
-0.55 V   1.70         1.81          0.14
-0.60 V   1.72         1.91          0.16
-0.65 V   1.72         2.00          0.18
+0.45 V   1.80         1.72          0.13
+0.50 V   1.82         1.81          0.14
+0.55 V   1.83         1.90          0.16
+0.60 V   1.82         1.97          0.17
+0.65 V   1.80         2.04          0.19
 =======  ===========  ============  =========
 
-At 0.45 V the pair conducts too little at the gate peaks to hold the
-amplitude that KICK leaves, and the oscillation dies. 0.60 V leaves 0.1 V
-to that edge. Note also that the tail node falls to 0.12 to 0.18 V, below
-the saturation voltage of MT (0.19 V), so the pair takes only 1.7 to 2.0 mA
-of the 2.43 mA clamp at ss_hot. This is the case of the second review of the
-plan in which the pair cannot carry the tail current with its gates near
-VREF (doc/design_review.rst).
+The same study on the earlier draft (C_c = 97 fF, 260 fF of bank) lost
+the oscillation at 0.45 V (0.04 V of swing left, 0.33 mA) and held it from
+0.50 V up. With the smaller k the pair conducts too little at the gate peaks
+to hold the amplitude that KICK leaves. The present C_c holds it at 0.45 V
+as well, but we keep 0.60 V, because the tail node then stays at 0.17 V
+rather than 0.13 V. Both are below the saturation voltage of MT (0.19 V),
+so the pair takes only 1.7 to 2.0 mA of the 2.43 mA clamp at ss_hot. This
+is the case of the second review of the plan in which the pair cannot carry
+the tail current with its gates near VREF (doc/design_review.rst).
+
+Benches
+-------
+
+Both benches run on the extracted cell at every corner, with the stated
+tank around it: the inductor model (doc/inductor.rst) with its centre tap
+on VDD, and a fixed capacitor of 228 fF between VP and VN that stands for
+the bank at mid band. Each bench holds two copies of the core, one with the
+nominal inductor and one with the inductor R raised by a third
+(``rscale=1.3333``), so that every figure covers the low-Q case as well.
+
+``benches/tuning.sp`` (bench ``tuning``) holds VCBS at VDD for 15 ns, ramps
+it to VREF by 45 ns, and measures from 60 ns to 85 ns with the tail at its
+clamp and a maximum step of 0.8 ps (T/200 at 6 GHz). The oscillators start
+only from a trrandom current across each tank, sized to the tank's thermal
+noise over the 10 ps noise step. It prints:
+
+=====================  ==============================================================
+Figure                 Meaning
+=====================  ==============================================================
+i_core_ma              average VDD (centre tap) current, the larger of the two cores
+swing_min_v            differential peak, the smaller of the two tanks
+swing_nominal_v        differential peak with the nominal inductor
+swing_lowq_v           differential peak with the inductor R raised by a third
+v_device_v             largest voltage between two terminals of any MOS device
+f_low_ghz, f_high_ghz  frequency over 100 cycles, timed at rising crossings of 0.1 V
+range_pct              0, until the capacitor bank exists
+=====================  ==============================================================
+
+``benches/core.sp`` (bench ``core``) biases the pair in KICK (VCBS at VDD,
+tail on), drives VP and VN differentially around VDD and reads the pair's
+differential admittance. The tanks are driven alone in the same way. At the
+frequency where the susceptances of pair and tank cancel, it prints the
+loop gain, the pair's negative conductance over the tank's conductance,
+as ``loop_gain`` (the smaller of the two tanks), with ``gneg_ms``,
+``k_coupling`` and ``f_res_ghz``.
+
+``tests/test_benches.py`` runs both decks with stand-in cores made of ideal
+elements and holds each figure to a hand calculation, including the choice
+of the smaller or larger instance in both orders and a dead core, which
+must give no frequency.

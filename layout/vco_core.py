@@ -43,7 +43,7 @@ PIN_DEPTH = 1.0
 PIN_INSET = 1.0            # VP and VN pins from the gap
 
 # COUPLING AND BIAS
-COUPLING_SIDE = 8.0
+COUPLING_SIDE = 10.0
 COUPLING_X = 0.9           # left edge of CC2's MIM
 COUPLING_LIFT = 0.75       # gate track centre to the Metal5 plate of CC1 or CC2
 GATE_VIA_OFFSET = 2.5      # RB pad to the TopVia1 that takes the gate up to CC

@@ -26,12 +26,12 @@ N 600 -30 600 -70 {lab=G1}
 C {lab_pin.sym} 600 -70 1 0 {name=l25 sig_type=std_logic lab=G1}
 N 600 30 600 70 {lab=VN}
 C {lab_pin.sym} 600 70 3 0 {name=l27 sig_type=std_logic lab=VN}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 800 -30 800 -70 {lab=G2}
 C {lab_pin.sym} 800 -70 1 0 {name=l30 sig_type=std_logic lab=G2}
 N 800 30 800 70 {lab=VP}
 C {lab_pin.sym} 800 70 3 0 {name=l32 sig_type=std_logic lab=VP}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 1000 -30 1000 -70 {lab=VCBS}
 C {lab_pin.sym} 1000 -70 1 0 {name=l35 sig_type=std_logic lab=VCBS}
 N 1000 30 1000 70 {lab=G1}
