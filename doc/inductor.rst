@@ -88,9 +88,9 @@ The skin factor assumes current on both broad faces of the strip, because
 TopMetal2 has no plane near it. A single-face factor (t / δ over
 1 - exp(-t/δ), as for a strip over a ground plane) would be 2.61 instead
 of 1.71 and would bring Q at 5.2 GHz to about 14.4 (the deck's 22.1
-scaled by hand). The factor is fixed at
-5.2 GHz and 27 °C, so R does not change with frequency and only the
-resistor's tc1 (3800 ppm/K, tnom 27 °C) moves it with temperature. The
+times 1.71/2.61, not simulated), under the 15 that the tank needs. The
+factor is fixed at 5.2 GHz and 27 °C, so R does not change with frequency
+and only the resistor's tc1 (3800 ppm/K, tnom 27 °C) moves it with temperature. The
 crossings, the TopVia2 arrays and the leads add resistance that the model
 leaves out.
 

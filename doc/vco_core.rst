@@ -24,16 +24,11 @@ lowers the tail current below its clamp, and TOFF pulls the tail gate to VSS.
 
 .. code-block:: text
 
-      VP o---------+                      +---------o VN
-                   |                      |
-          C_c2     |  M1            M2    |    C_c1
-     VP ---||--- G2|----+          +----|G1 ---||--- VN   (M1 gate G1, M2 gate G2)
-                   |    |          |    |
-      VCBS -- R_B -+    +--- TAIL -+    +- R_B -- VCBS
-                             |
-                   C_T ------+------ MT (gate ICTL)
-                             |
-      IBIAS -- MR (diode) -- R_F -- ICTL -- MOFF (gate TOFF) -- VSS
+   M1    drain VP, gate G1, source TAIL        C_c1  G1 to VN     R_B1  G1 to VCBS
+   M2    drain VN, gate G2, source TAIL        C_c2  G2 to VP     R_B2  G2 to VCBS
+   C_T   TAIL to VSS                           MT    drain TAIL, gate ICTL, source VSS
+   MR    diode on IBIAS                        R_F   IBIAS to ICTL
+   MOFF  drain ICTL, gate TOFF, source VSS
 
 Ports
 -----
@@ -65,6 +60,26 @@ R_F          rppd, W 0.5 µm, L 19 µm                    10 kΩ
 MOFF         sg13_lv_nmos, W 2 µm, L 0.13 µm
 VREF         from the bench                              0.60 V
 ===========  ==========================================  =====================
+
+Layout
+------
+
+``layout/vco_core.py`` draws the cell with the kit's PCells (52 µm by
+78 µm). From the top:
+
+- VP and VN leave on Metal5 at the top edge, symmetric about the centre
+  line, where the tank connects in the top cell. C_c1 and C_c2 sit in the
+  two upper corners.
+- The pair is one row of eight instances of 12 µm (6 fingers each) in the
+  order A B B A B A A B, A being M1. This is common-centroid, and the
+  mirror about the centre line exchanges A and B, so the VP and VN
+  routing are mirror images apart from one Metal4 jumper where the tracks
+  cross at the centre.
+- R_B1 and R_B2 run down the side columns. C_T fills the middle, with the
+  TAIL bars above and below it stacked from Metal2 to TopMetal1.
+- MT (54 fingers) lies under C_T, and MR, R_F and MOFF form the bottom row.
+- A ptap ring and rows of taps under the pair and under MT tie the
+  substrate to VSS only.
 
 Hand calculation
 ----------------

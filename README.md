@@ -2,7 +2,7 @@
 
 A 5.2 GHz class-C LC voltage-controlled oscillator with automatic start-up and a power-on and brown-out supervisor, on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd), carried through layout and sign-off. The core follows the class-C VCO with robust start-up of "A Low-Power Class-C Voltage-Controlled Oscillator with Robust Start-Up and Compact High-Q Capacitor Array" (Sections II and III), scaled from 20 GHz to 5.2 GHz.
 
-The repository also holds `kick`, a Python sizing tool that turns the specification into device sizes from gm/ID tables and checks its predictions against ngspice.
+The Python package `kick` in `src/kick` is the project's sizing tool, which is to turn the specification into device sizes from gm/ID tables and check its predictions against ngspice. So far it holds only the package, and the core is sized by the hand calculation in `doc/vco_core.rst`.
 
 ## Commands
 
@@ -25,8 +25,8 @@ The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked sp
 
 | Folder | Contents |
 |---|---|
-| src/kick | the sizing tool |
-| design | sizes written by the tool |
+| src/kick | the sizing tool (package only so far) |
+| scripts | set-up and study scripts |
 | xschem | schematics and symbols, one per cell, and xschemrc |
 | layout | KLayout Python generators, one per cell, and shared drawing helpers |
 | models | the stated lumped model of the tank inductor |
