@@ -140,10 +140,13 @@ def test_frequency_follows_pair_capacitance(ngspice, tmp_path):
 
 
 # TUNING SWING
-def test_swing_min_takes_lowq_tank(tuning):
+def hand_swings():
     capacitance = tank_capacitance(TUNING)
-    nominal = limited_swing(I_PAIR, capacitance)
-    lowq = limited_swing(I_PAIR, capacitance, LOWQ)
+    return limited_swing(I_PAIR, capacitance), limited_swing(I_PAIR, capacitance, LOWQ)
+
+
+def test_swing_min_takes_lowq_tank(tuning):
+    nominal, lowq = hand_swings()
     assert tuning["swing_nominal_v"] == pytest.approx(nominal, rel=HAND)
     assert tuning["swing_lowq_v"] == pytest.approx(lowq, rel=HAND)
     assert tuning["swing_min_v"] == pytest.approx(lowq, rel=HAND)
@@ -153,9 +156,7 @@ def test_swing_min_follows_swapped_tanks(ngspice, tmp_path):
     text = swap_rscale(tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR)))
     values = ngspice(text, tmp_path)
 
-    capacitance = tank_capacitance(TUNING)
-    nominal = limited_swing(I_PAIR, capacitance)
-    lowq = limited_swing(I_PAIR, capacitance, LOWQ)
+    nominal, lowq = hand_swings()
     assert values["swing_nominal_v"] == pytest.approx(lowq, rel=HAND)
     assert values["swing_lowq_v"] == pytest.approx(nominal, rel=HAND)
     assert values["swing_min_v"] == pytest.approx(lowq, rel=HAND)
@@ -209,10 +210,13 @@ def test_device_voltage_tail_control(ngspice, tmp_path, instance):
 
 
 # CORE LOOP GAIN
-def test_loop_gain_takes_lowq_tank(core):
+def hand_loop_gains():
     capacitance = tank_capacitance(CORE)
-    nominal = parallel_resistance(capacitance) / R_NEGATIVE
-    lowq = parallel_resistance(capacitance, LOWQ) / R_NEGATIVE
+    return parallel_resistance(capacitance) / R_NEGATIVE, parallel_resistance(capacitance, LOWQ) / R_NEGATIVE
+
+
+def test_loop_gain_takes_lowq_tank(core):
+    nominal, lowq = hand_loop_gains()
     assert core["loop_gain_nominal"] == pytest.approx(nominal, rel=HAND)
     assert core["loop_gain_lowq"] == pytest.approx(lowq, rel=HAND)
     assert core["loop_gain"] == pytest.approx(lowq, rel=HAND)
@@ -221,9 +225,7 @@ def test_loop_gain_takes_lowq_tank(core):
 def test_loop_gain_follows_swapped_tanks(ngspice, tmp_path):
     values = ngspice(swap_rscale(core_deck(rneg=R_NEGATIVE, kc=K_GATE)), tmp_path)
 
-    capacitance = tank_capacitance(CORE)
-    nominal = parallel_resistance(capacitance) / R_NEGATIVE
-    lowq = parallel_resistance(capacitance, LOWQ) / R_NEGATIVE
+    nominal, lowq = hand_loop_gains()
     assert values["loop_gain_nominal"] == pytest.approx(lowq, rel=HAND)
     assert values["loop_gain_lowq"] == pytest.approx(nominal, rel=HAND)
     assert values["loop_gain"] == pytest.approx(lowq, rel=HAND)
