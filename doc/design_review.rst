@@ -33,7 +33,7 @@ Case 2: no start-up row names a tuning code
    B = 1111 is well below the middle code's, so a loop gain and a start-up
    time that pass at the middle code can fail at B = 1111. The capacitor
    bank does not exist yet, so the core bench stands for the bank with a
-   fixed capacitor. The case holds for this core by hand: the extracted
+   fixed capacitor. The case holds for this core. The extracted
    pair gives 2.42 mS of negative conductance at ss_hot (core bench), and
    the budget's R_p at B = 1111 and ss_hot is about 425 Ω, a loop gain of
    about 1.0 against the 2 that startup_margin asks. The pair's negative

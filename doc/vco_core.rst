@@ -8,7 +8,7 @@ cell. The circuit follows the class-C core of "A Low-Power Class-C
 Voltage-Controlled Oscillator with Robust Start-Up and Compact High-Q
 Capacitor Array" (Section II), scaled from 20 GHz to 5.2 GHz.
 
-The sizes below were chosen by hand calculation and checked with ngspice on
+The sizes below come from the calculation in this note, checked with ngspice on
 the schematic. The sizing tool replaces them.
 
 Circuit
