@@ -6,12 +6,14 @@ PYTHON ?= python3
 CELLS := vco_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+FLAT := $(CELLS:%=build/extracted-flat/%.spice)
+GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
-.PHONY: all check setup netlists layout test signoff clean study-vref
+.PHONY: all check setup netlists layout extracted test signoff clean study-vref bench-grouping
 
-all: setup netlists layout signoff
+all: setup netlists layout extracted signoff
 
-check: setup netlists layout test signoff
+check: setup netlists layout extracted test signoff
 
 setup:
 	bash scripts/setup.sh
@@ -31,10 +33,22 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -r layout/$*.py -rd out=$@
 	@test -s $@
 
-test: netlists
+# OWN EXTRACTION
+# Magic's flat netlist comes from a configuration without `extracted`, because
+# signoff extract on vco.toml only checks and copies the grouped one.
+extracted: $(FLAT) $(GROUPED)
+
+build/extracted-flat/%.spice: build/gds/%.gds build/netlist/%.spice signoff/extract.toml
+	signoff extract signoff/extract.toml $* --to build/extracted-flat
+	@test -s $@
+
+build/extracted-grouped/%.spice: build/extracted-flat/%.spice scripts/group_extracted.py
+	$(PYTHON) scripts/group_extracted.py $< $@
+
+test: netlists extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run signoff/vco.toml
 
 clean:
@@ -44,5 +58,5 @@ clean:
 study-vref: netlists
 	@mkdir -p build/study/vref
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/vref/
-	cd build/study/vref && OMP_NUM_THREADS=1 ngspice -b ../../../benches/study_vref.sp > study_vref.out 2>&1
+	cd build/study/vref && ngspice -b ../../../benches/study_vref.sp > study_vref.out 2>&1
 	grep '^vref' build/study/vref/study_vref.out

@@ -10,8 +10,10 @@ On a fresh machine, from the project root:
 
 | Command | Does |
 |---|---|
-| `make all` | the main job: setup, netlists, layout and sign-off |
+| `make all` | the main job: setup, netlists, layout, extracted netlists and sign-off |
 | `make check` | setup, the tests and sign-off (the test command that CI runs) |
+
+`make extracted` writes the netlists that sign-off simulates. `signoff extract` on `signoff/extract.toml` gives Magic's flat extraction of each cell in `build/extracted-flat`, and `scripts/group_extracted.py` groups its identical parallel kit MOS fingers into one line with m=N in `build/extracted-grouped`, which `signoff/vco.toml` names as each cell's `extracted` netlist. `python3 scripts/bench_grouping.py` runs the spec group on both and prints the ratio of their CPU times (outside CI). `doc/extraction.rst` describes the grouping and what it means under mismatch.
 
 `make setup` installs the Debian and Python packages that the project uses where they are missing. The flow needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and xschem, KLayout, Magic, Netgen and ngspice on the PATH.
 
@@ -26,7 +28,7 @@ The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked sp
 | Folder | Contents |
 |---|---|
 | src/kick | the sizing tool (package only so far) |
-| scripts | set-up and study scripts |
+| scripts | set-up, extraction grouping and study scripts |
 | xschem | schematics and symbols, one per cell, and xschemrc |
 | layout | KLayout Python generators, one per cell, and shared drawing helpers |
 | models | the stated lumped model of the tank inductor |
