@@ -1,9 +1,8 @@
 * core bench: small-signal loop gain of vco_core with VCBS at VDD (KICK)
-.param cfix=228f
 
 * SUPPLIES AND BIAS
 Vsup vdd 0 {vdd}
-Ibias vdd ibias {50u*ibias_scale}
+Xibias vdd ibias reference_current
 Vtoff toff 0 0
 
 * PAIR DRIVEN DIFFERENTIALLY AROUND VDD
@@ -14,12 +13,10 @@ Xdut vdd ibias ictl toff vp vn 0 vco_core
 * TANKS ALONE, NOMINAL AND WITH THE INDUCTOR R RAISED BY A THIRD
 Vpt vpt vdd dc 0 ac 0.5
 Vnt vnt vdd dc 0 ac 0.5 180
-Xtank vpt vdd vnt 0 inductor3 w=8u s=2.1u d=150u nr_r=3
-Cbank vpt vnt {cfix}
+Xtank vpt vdd vnt 0 stated_tank
 Vpl vpl vdd dc 0 ac 0.5
 Vnl vnl vdd dc 0 ac 0.5 180
-Xtankl vpl vdd vnl 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale=1.3333
-Cbankl vpl vnl {cfix}
+Xtankl vpl vdd vnl 0 stated_tank rscale=1.3333
 
 .control
 ac lin 501 3g 8g

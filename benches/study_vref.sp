@@ -3,21 +3,21 @@
 .lib cornerCAP.lib cap_wcs
 .lib cornerRES.lib res_wcs
 .include ../../../models/inductor3.lib
+.include ../../../models/stated_tank.lib
 .include ../../netlist/vco_core.spice
 .temp 125
-.param vdd=1.08 ibias_scale=0.9 vref=0.45 cfix=228f
+.param vdd=1.08 ibias_scale=0.9 vref=0.45
 
 Vsup vdd 0 {vdd}
 Vtank vdd tap 0
-Ibias vdd ibias {50u*ibias_scale}
+Xibias vdd ibias reference_current
 Vtoff toff 0 0
 Vcbs vcbs 0 pwl(0 {vdd} 20n {vdd} 80n {vref})
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xtank vp tap vn 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale=1.3333
-Cbank vp vn {cfix}
-Inoise vp vn dc 0 trrandom(2 10p 0 0.77u 0)
+Xtank vp tap vn 0 stated_tank rscale=1.3333
 
 .control
+set num_threads=1
 setseed 1
 foreach vr 0.45 0.5 0.55 0.6 0.65
   alterparam vref = $vr

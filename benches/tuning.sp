@@ -1,30 +1,23 @@
 * tuning bench: vco_core with the stated tank, VCBS at VREF, tail at its clamp
 .param vref=0.6
-.param cfix=228f
-.param rp_tank=1.4k tstep_noise=10p
-.param sigma_noise={sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
 
 * SUPPLIES AND BIAS
 Vsup vdd 0 {vdd}
 Vtank vdd tap 0
 Vtankl vdd tapl 0
-Ibias vdd ibias {50u*ibias_scale}
-Ibiasl vdd ibiasl {50u*ibias_scale}
+Xibias vdd ibias reference_current
+Xibiasl vdd ibiasl reference_current
 Vtoff toff 0 0
 * the sequencer's ramp from KICK to VREF
 Vcbs vcbs 0 pwl(0 {vdd} 15n {vdd} 45n {vref})
 
 * NOMINAL TANK
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xtank vp tap vn 0 inductor3 w=8u s=2.1u d=150u nr_r=3
-Cbank vp vn {cfix}
-Inoise vp vn dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+Xtank vp tap vn 0 stated_tank
 
 * TANK WITH THE INDUCTOR R RAISED BY A THIRD
 Xlowq vcbs ibiasl ictll toff vpl vnl 0 vco_core
-Xtankl vpl tapl vnl 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale=1.3333
-Cbankl vpl vnl {cfix}
-Inoisel vpl vnl dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+Xtankl vpl tapl vnl 0 stated_tank rscale=1.3333
 
 .control
 save vp vn vpl vnl xdut.g1 xdut.g2 xdut.tail xlowq.g1 xlowq.g2 xlowq.tail

@@ -136,7 +136,8 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/vco.toml`` on the
-extracted cell (Magic's extraction with wiring capacitance, 261 fF in all),
+extracted cell (Magic's extraction with wiring capacitance, 261 fF in all,
+before its fingers were grouped, doc/extraction.rst),
 with the tail at its clamp and VCBS at VREF = 0.60 V. The run took 6.0
 minutes of wall time on 8 cores. The low-Q column is the tank with the
 inductor R raised by a third.
@@ -204,7 +205,10 @@ Benches
 Both benches run on the extracted cell at every corner, with the stated
 tank around it: the inductor model (doc/inductor.rst) with its centre tap
 on VDD, and a fixed capacitor of 228 fF between VP and VN that stands for
-the bank at mid band. Each bench holds two copies of the core, one with the
+the bank at mid band. The tank, with its noise source, and the 50 µA
+reference are the subcircuits ``stated_tank`` and ``reference_current`` of
+``models/stated_tank.lib``, which every deck places and the bench tests
+read, so the bank will replace one file. Each bench holds two copies of the core, one with the
 nominal inductor and one with the inductor R raised by a third
 (``rscale=1.3333``), so that every figure covers the low-Q case as well.
 

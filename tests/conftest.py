@@ -29,7 +29,9 @@ def run_ngspice(deck_text, folder, timeout=300):
 
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    # The kit's file leaves ngspice at two threads, and OMP_NUM_THREADS does not change that.
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, env=env,

@@ -10,6 +10,7 @@ DECK = ROOT / "tests" / "cases" / "inductor3_ac.sp"
 L_THREE_TURNS = 2.9e-9
 L_TWO_TURNS = 1.38e-9
 BAND = 0.10
+EXACT = 1e-3                                    # the model's own expressions
 TC1 = 3.8e-3
 
 
@@ -60,12 +61,12 @@ def test_resistance_from_geometry(three_turns):
     length = 8 * math.tan(math.pi / 8) * centre_widths
     skin = math.sqrt(0.011 * 3e-6 / (math.pi * 5.2e9 * 4e-7 * math.pi))
     factor = 1.5e-6 / skin / (1 - math.exp(-1.5e-6 / skin))
-    assert three_turns["r_27"] == pytest.approx(factor * 0.011 * length / width, rel=0.01)
+    assert three_turns["r_27"] == pytest.approx(factor * 0.011 * length / width, rel=EXACT)
 
 
 def test_resistance_follows_temperature(three_turns):
     hand = (1 + TC1 * (125 - 27)) * three_turns["r_27"]
-    assert three_turns["r_125"] == pytest.approx(hand, rel=0.01)
+    assert three_turns["r_125"] == pytest.approx(hand, rel=EXACT)
 
 
 def test_resistance_scale(three_turns):
@@ -95,3 +96,9 @@ def test_silent_deck_fails(ngspice, tmp_path):
 def test_unprinted_name_fails(three_turns):
     with pytest.raises(KeyError, match="no value named 'q_missing'"):
         three_turns["q_missing"]
+
+
+# ONE THREAD
+def test_ngspice_runs_one_thread(ngspice, tmp_path):
+    deck = "threads\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho num_threads = $num_threads\n.endc\n.end\n"
+    assert ngspice(deck, tmp_path)["num_threads"] == 1

@@ -1,0 +1,17 @@
+* STATED TANK
+* The fixed capacitor stands for the coarse bank. The oscillation starts from
+* the trrandom current alone, sized to 4kT/R_p over the bandwidth of its step
+* (1/(2 tstep_noise)). Its DC value is 0, so the AC bench places it too.
+.subckt stated_tank VP TAP VN VSS rscale=1 cfix=228f rp_tank=1.4k tstep_noise=10p
+.param sigma_noise = {sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
+
+Xspiral VP TAP VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}
+Cbank VP VN {cfix}
+Inoise VP VN dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+.ends stated_tank
+
+* REFERENCE CURRENT
+* ibias_scale is the global parameter that each corner sets.
+.subckt reference_current SUPPLY OUT nominal=50u
+Iref SUPPLY OUT {nominal*ibias_scale}
+.ends reference_current
