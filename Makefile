@@ -9,14 +9,31 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 FLAT := $(CELLS:%=build/extracted-flat/%.spice)
 GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
-.PHONY: all check setup netlists layout extracted test signoff clean study-vref bench-grouping
+.PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping
 
-all: setup netlists layout extracted signoff
+all: setup lut size netlists layout extracted verify signoff
 
-check: setup netlists layout extracted test signoff
+check: setup lut netlists layout extracted test verify signoff
 
 setup:
 	bash scripts/setup.sh
+
+# SIZING TOOL
+# The tables are built here and never committed; kick size rewrites design/sizes.toml and the schematic.
+LUT_DONE := build/lut/.done
+
+lut: $(LUT_DONE)
+
+$(LUT_DONE): src/kick/sweep.py signoff/vco.limits.toml
+	kick lut --jobs 2
+	@touch $@
+
+size: $(LUT_DONE)
+	kick size
+	kick apply
+
+verify: $(LUT_DONE) netlists extracted
+	kick verify --out build/verify/predicted_vs_ngspice.rst
 
 netlists: $(NETLISTS)
 
@@ -28,7 +45,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/draw.py design/sizes.toml
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd out=$@
 	@test -s $@
@@ -45,7 +62,7 @@ build/extracted-flat/%.spice: build/gds/%.gds build/netlist/%.spice signoff/extr
 build/extracted-grouped/%.spice: build/extracted-flat/%.spice scripts/group_extracted.py
 	$(PYTHON) scripts/group_extracted.py $< $@
 
-test: netlists extracted
+test: $(LUT_DONE) netlists extracted
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout extracted

@@ -10,6 +10,16 @@ Vp vp vdd dc 0 ac 0.5
 Vn vn vdd dc 0 ac 0.5 180
 Xdut vdd ibias ictl toff vp vn 0 vco_core
 
+* PAIR WITH ITS TAIL NODE HELD AT THE SIZING TOOL'S PREDICTED KICK VOLTAGE
+* With the tail held, the pair's current follows its width ("Design review of the plan", R15).
+* vtail_hold and gneg_predicted_ms come from design/sizes.toml for the corner.
+Vph vph vdd dc 0 ac 0.5
+Vnh vnh vdd dc 0 ac 0.5 180
+Xibiash vdd ibiash reference_current
+Xhold vdd ibiash ictlh toff vph vnh 0 vco_core
+Vhold xhold.tail 0 {vtail_hold}
+.csparam gneg_predicted_ms={gneg_predicted_ms}
+
 * TANKS ALONE, NOMINAL AND WITH THE INDUCTOR R RAISED BY A THIRD
 Vpt vpt vdd dc 0 ac 0.5
 Vnt vnt vdd dc 0 ac 0.5 180
@@ -29,6 +39,8 @@ let b_sum = imag(y_core + y_tank)
 let g_core = real(y_core)
 let g_tank = real(y_tank)
 let g_lowq = real(y_lowq)
+let y_hold = (i(vnh) - i(vph)) / 2
+let g_hold = real(y_hold)
 let k_gate = mag(v(xdut.g1)) / mag(v(vn) - v(vdd))
 
 * AT THE RESONANCE OF PAIR AND TANK
@@ -37,11 +49,17 @@ meas ac g_pair find g_core at=f_res
 meas ac g_nominal find g_tank at=f_res
 meas ac g_low find g_lowq at=f_res
 meas ac k_coupling find k_gate at=f_res
+meas ac g_held find g_hold at=f_res
 let loop_gain_nominal = (0 - g_pair) / g_nominal
 let loop_gain_lowq = (0 - g_pair) / g_low
 let loop_gain = min(loop_gain_nominal, loop_gain_lowq)
 let gneg_ms = (0 - g_pair) * 1e3
 let f_res_ghz = f_res / 1e9
+
+* HELD TAIL AGAINST THE PREDICTION
+let gneg_held_ms = (0 - g_held) * 1e3
+let gneg_error_pct = 100 * abs(gneg_held_ms - gneg_predicted_ms) / gneg_predicted_ms
 print loop_gain loop_gain_nominal loop_gain_lowq gneg_ms k_coupling f_res_ghz
+print gneg_held_ms gneg_error_pct
 .endc
 .end

@@ -1,5 +1,5 @@
 * tuning bench: vco_core with the stated tank, VCBS at VREF, tail at its clamp
-.param vref=0.6
+.param vref=0.55
 
 * SUPPLIES AND BIAS
 Vsup vdd 0 {vdd}

@@ -1,13 +1,21 @@
 import os
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from draw import ENCLOSURE, GATE_BAR, GATE_GAP, GATE_OVERHANG, STRAP_WIDTH, Box, Canvas, um  # noqa: E402
 
+# SIZES
+# Device sizes come from design/sizes.toml, which kick size writes.
+SIZES_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "design", "sizes.toml")
+with open(SIZES_PATH, "rb") as handle:
+    SIZES = tomllib.load(handle)["vco_core"]
+
 # CELL
 CELL = "vco_core"
-CELL_WIDTH = 52.0
+CELL_WIDTH = 52.0          # at least; a wider pair row widens the cell
+ROW_SIDE = 9.56            # cell edge to the pair row: ring, bias resistor column and its gate via
 NMOS = "sg13_lv_nmos"
 RING_WIDTH = 1.0           # ptap1 ring, Activ width
 RING_CORNER = 0.3          # Activ gap where the ring's bars meet
@@ -17,9 +25,10 @@ PORT_DEPTH = 0.8
 
 # PAIR
 PAIR_ORDER = "ABBABAAB"    # A is M1 and B is M2: common centroid, and the mirror swaps A and B
-PAIR_WIDTH = 12.0          # each of the four parts of M1 and of M2
-PAIR_LENGTH = 0.13
-PAIR_FINGERS = 6
+PAIR_PARTS = 4             # of M1 and of M2, as PAIR_ORDER draws them
+PAIR_WIDTH = SIZES["pair"]["w_um"] / PAIR_PARTS
+PAIR_LENGTH = SIZES["pair"]["l_um"]
+PAIR_FINGERS = SIZES["pair"]["fingers"] // PAIR_PARTS
 PAIR_GAP = 0.6
 PAIR_CENTRE_GAP = 2.4
 PAIR_TAP = 0.6             # ptap row between the gate tracks and the TAIL bus
@@ -43,42 +52,43 @@ PIN_DEPTH = 1.0
 PIN_INSET = 1.0            # VP and VN pins from the gap
 
 # COUPLING AND BIAS
-COUPLING_SIDE = 10.0
+COUPLING_SIDE = SIZES["coupling"]["w_um"]
 COUPLING_X = 0.9           # left edge of CC2's MIM
 COUPLING_LIFT = 0.75       # gate track centre to the Metal5 plate of CC1 or CC2
 GATE_VIA_OFFSET = 2.5      # RB pad to the TopVia1 that takes the gate up to CC
 GATE_VIA_PAD = 1.7         # TopMetal1 around that TopVia1
 LANDING = 1.2              # Metal4 and Metal5 under that TopVia1
 LANDING_HEIGHT = 0.7       # its Metal5
-BIAS_RESISTOR_WIDTH = 0.5
-BIAS_RESISTOR_LENGTH = 28.0
+BIAS_RESISTOR_WIDTH = SIZES["bias_resistor"]["w_um"]
+BIAS_RESISTOR_LENGTH = SIZES["bias_resistor"]["l_um"]
 BIAS_RESISTOR_X = 1.8      # left edge of RB2's poly
 VCBS_WIDTH = 0.5
 
 # TAIL
-TAIL_CAP_SIDE = 44.0
+TAIL_CAP_SIDE = SIZES["tail_capacitor"]["w_um"]
 TAIL_BAR = 1.8             # TAIL bus from Metal2 to TopMetal1
 TAIL_GAP = 0.4             # Activ to a TAIL bus
-TAIL_WIDTH = 270.0
-TAIL_LENGTH = 0.5
-TAIL_FINGERS = 54
+TAIL_WIDTH = SIZES["tail"]["w_um"]
+TAIL_LENGTH = SIZES["tail"]["l_um"]
+TAIL_FINGERS = SIZES["tail"]["fingers"]
 MIM_ENCLOSURE = 0.6        # Metal5 around a MIM
 PLATE_SPACE = 0.7          # CT's Metal5 plate to a TAIL bar
 PLATE_OVERLAP = 0.2        # TAIL TopMetal1 onto CT's top plate
 TAIL_LINK = 4.0            # Metal4 from one TAIL bar to the other under CT
 
 # MIRROR, FILTER AND SWITCH
-MIRROR_WIDTH = 5.0
-MIRROR_LENGTH = 0.5
+MIRROR_WIDTH = SIZES["mirror"]["w_um"]
+MIRROR_LENGTH = SIZES["mirror"]["l_um"]
 MIRROR_X = 8.0
-FILTER_LENGTH = 19.0
+FILTER_LENGTH = SIZES["filter"]["l_um"]
 FILTER_LIFT = 1.0          # mirror's Activ to the filter's centre line
-SWITCH_WIDTH = 2.0
-SWITCH_LENGTH = 0.13
+SWITCH_WIDTH = SIZES["switch"]["w_um"]
+SWITCH_LENGTH = SIZES["switch"]["l_um"]
 SWITCH_GATE_REACH = 0.9    # switch gate bar beyond its poly, for the TOFF via
 BIAS_LIFT = 0.95           # ring to the mirror's Activ
 DEVICE_GAP = 0.6           # Activ to a resistor's pSD
-ICTL_X = 31.0              # the tail's gate is tapped at the drain strip nearest this
+ICTL_X = 31.0              # the tail's gate is tapped at the first drain strip from here rightwards,
+                           # clear of the filter's far end
 ICTL_WIDTH = 0.5
 LINK = 0.4                 # Metal2 links and tap pads
 VSS_TAP = 0.8              # ptap row under the tail's source bus
@@ -95,9 +105,12 @@ def band(y, height):
 
 class Core:
     def __init__(self, canvas):
+        global CELL_WIDTH
         self.canvas = canvas
-        self.centre = CELL_WIDTH / 2
         self.pair_part = canvas.variant("nmos", model=NMOS, w=um(PAIR_WIDTH), l=um(PAIR_LENGTH), ng=str(PAIR_FINGERS))
+        row_width = len(PAIR_ORDER) * self.pair_part.active.width + (len(PAIR_ORDER) - 2) * PAIR_GAP + PAIR_CENTRE_GAP
+        CELL_WIDTH = round(max(CELL_WIDTH, row_width + 2 * ROW_SIDE), 2)
+        self.centre = CELL_WIDTH / 2
         self.tail_part = canvas.variant("nmos", model=NMOS, w=um(TAIL_WIDTH), l=um(TAIL_LENGTH), ng=str(TAIL_FINGERS))
         self.mirror_part = canvas.variant("nmos", model=NMOS, w=um(MIRROR_WIDTH), l=um(MIRROR_LENGTH), ng="1")
         self.switch_part = canvas.variant("nmos", model=NMOS, w=um(SWITCH_WIDTH), l=um(SWITCH_LENGTH), ng="1")
@@ -315,7 +328,7 @@ class Core:
         canvas.rect("Metal2", Box(ibias.x1, near_pad.cy - LINK / 2, near_pad.x2 + ENCLOSURE, near_pad.cy + LINK / 2))
 
         # SWITCH
-        tap = min(range(1, len(self.tail.strips), 2), key=lambda index: abs(self.tail.strips[index].cx - ICTL_X))
+        tap = min(index for index in range(1, len(self.tail.strips), 2) if self.tail.strips[index].cx >= ICTL_X)
         ictl_x = self.tail.strips[tap].cx
         switch = canvas.place(self.switch_part, ictl_x - self.switch_part.strips[1].cx, self.bias_y)
         source, drain = switch.strips

@@ -2,7 +2,7 @@
 * The fixed capacitor stands for the coarse bank. The oscillation starts from
 * the trrandom current alone, sized to 4kT/R_p over the bandwidth of its step
 * (1/(2 tstep_noise)). Its DC value is 0, so the AC bench places it too.
-.subckt stated_tank VP TAP VN VSS rscale=1 cfix=228f rp_tank=1.4k tstep_noise=10p
+.subckt stated_tank VP TAP VN VSS rscale=1 cfix=178f rp_tank=1.4k tstep_noise=10p
 .param sigma_noise = {sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
 
 Xspiral VP TAP VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}

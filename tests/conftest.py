@@ -43,7 +43,8 @@ def run_ngspice(deck_text, folder, timeout=300):
     # CHECKS
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}:\n{output}")
-    errors = [line for line in output.splitlines() if "error" in line.lower()]
+    # a printed figure may carry "error" in its name (gneg_error_pct)
+    errors = [line for line in output.splitlines() if "error" in line.lower() and not PRINTED.match(line)]
     if errors:
         raise RuntimeError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors))
 

@@ -152,8 +152,9 @@ def tuning_deck(standin="osc", nominal=None, lowq=None):
     return set_params(text, "Xlowq", **(lowq or {}))
 
 
-def core_deck(**params):
-    return set_params(deck(CORE, "ac"), "Xdut", **params)
+def core_deck(vtail_hold=0.5, gneg_predicted_ms=2.0, **params):
+    title, body = set_params(deck(CORE, "ac"), "Xdut", **params).split("\n", 1)
+    return f"{title}\n.param vtail_hold={vtail_hold} gneg_predicted_ms={gneg_predicted_ms}\n{body}"
 
 
 def spec_row(row):
@@ -188,13 +189,13 @@ def core(ngspice, tmp_path_factory):
 # ONE HOME FOR THE STATED TANK
 def test_stated_tank_reads_cfix_and_geometry():
     cfix, geometry = stated_tank(STATED.read_text())
-    assert cfix == pytest.approx(228e-15)
+    assert cfix == pytest.approx(178e-15, rel=1e-9, abs=0)
     assert geometry == {"w": "8u", "s": "2.1u", "d": "150u", "nr_r": "3"}
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("cfix=228f ", "", "sets no cfix"),
-    ("cfix=228f", "cfix=228q", "cannot read '228q'"),
+    ("cfix=178f ", "", "sets no cfix"),
+    ("cfix=178f", "cfix=178q", "cannot read '178q'"),
     ("inductor3 ", "inductor4 ", "places 0 inductor3"),
     (" d=150u", "", r"gives no \['d'\]"),
     (".ends stated_tank", "", "no subckt stated_tank"),
@@ -382,6 +383,56 @@ def test_core_resonance_includes_pair_capacitance(ngspice, tmp_path, tank):
     hand = resonance_ghz(tank, tank.capacitance(60e-15))
     assert values["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     assert values["loop_gain"] == pytest.approx(hand_loop_gains(tank, 60e-15)[1], rel=HAND)
+
+
+# HELD TAIL AGAINST THE PREDICTION
+SLOPE = 2e-3                                    # S/V of the stand-in's tail-dependent part
+
+
+def held_gneg_ms(vtail):
+    return 1e3 / R_NEGATIVE + SLOPE * vtail * 1e3
+
+
+def held_deck(vtail, predicted):
+    text = core_deck(vtail_hold=vtail, gneg_predicted_ms=predicted, rneg=R_NEGATIVE, kc=K_GATE)
+    return set_params(text, "Xhold", rneg=R_NEGATIVE, kc=K_GATE, gslope=SLOPE)
+
+
+def test_held_copy_follows_the_held_tail(ngspice, tmp_path):
+    values = ngspice(held_deck(0.5, held_gneg_ms(0.5)), tmp_path)
+    assert values["gneg_held_ms"] == pytest.approx(held_gneg_ms(0.5), rel=HAND)
+    assert values["gneg_error_pct"] == pytest.approx(0, abs=0.1)
+    # the unheld copy keeps its own figure
+    assert values["gneg_ms"] == pytest.approx(1e3 / R_NEGATIVE, rel=HAND)
+
+
+@pytest.mark.parametrize("vtail", [0.3, 0.7], ids=["tail_lower", "tail_higher"])
+def test_held_copy_takes_its_own_tail_voltage(ngspice, tmp_path, vtail):
+    values = ngspice(held_deck(vtail, 3.0), tmp_path)
+    assert values["gneg_held_ms"] == pytest.approx(held_gneg_ms(vtail), rel=HAND)
+
+
+@pytest.mark.parametrize("factor", [1.151, 1 / 1.151], ids=["measured_above", "measured_below"])
+def test_gneg_error_both_senses(ngspice, tmp_path, factor):
+    measured = held_gneg_ms(0.5)
+    values = ngspice(held_deck(0.5, measured / factor), tmp_path)
+    hand = 100 * abs(measured - measured / factor) / (measured / factor)
+    assert values["gneg_error_pct"] == pytest.approx(hand, rel=HAND)
+
+
+def test_gneg_error_just_past_the_row(ngspice, tmp_path):
+    limit = spec_row("gneg_error")["max"]
+    measured = held_gneg_ms(0.5)
+    values = ngspice(held_deck(0.5, measured / (1 + 1.01 * limit / 100)), tmp_path)
+    assert values["gneg_error_pct"] > limit
+    values = ngspice(held_deck(0.5, measured / (1 + 0.99 * limit / 100)), tmp_path)
+    assert values["gneg_error_pct"] < limit
+
+
+def test_core_without_prediction_fails(ngspice, tmp_path):
+    text = core_deck().replace(" gneg_predicted_ms=2.0", "", 1)
+    with pytest.raises(RuntimeError):
+        ngspice(text, tmp_path)
 
 
 # MISSING OR GARBLED INPUT

@@ -1,14 +1,19 @@
 import os
 import re
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from core import held_params  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "vco.toml"
 CORE = ROOT / "benches" / "core.sp"
+SIZES = ROOT / "design" / "sizes.toml"
 FLAT = ROOT / "build" / "extracted-flat"
 GROUPED = ROOT / "build" / "extracted-grouped"
 CELLS = tomllib.loads(CONFIG.read_text())["library"]["cells"]
@@ -71,6 +76,7 @@ def core_deck(path):
         *[f".param {name}={value}" for name, value in corner["params"].items()],
         *[f".include {ROOT / include}" for include in config["spice"]["include"]],
         f".include {path}",
+        ".param " + " ".join(f"{name}={value}" for name, value in held_params(SIZES, "tt").items()),
     ]
     return "\n".join(header) + "\n" + CORE.read_text()
 
@@ -83,7 +89,7 @@ def core_runs(ngspice, tmp_path_factory):
 
 def test_core_figures_agree(core_runs):
     flat, grouped = core_runs["extracted-flat"], core_runs["extracted-grouped"]
-    assert {"loop_gain", "gneg_ms", "k_coupling", "f_res_ghz"} <= set(flat)
+    assert {"loop_gain", "gneg_ms", "k_coupling", "f_res_ghz", "gneg_held_ms", "gneg_error_pct"} <= set(flat)
     assert set(flat) == set(grouped)
     for name in flat:
         assert grouped[name] == pytest.approx(flat[name], rel=SIGNIFICANT), name

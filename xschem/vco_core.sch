@@ -12,7 +12,7 @@ N 20 30 20 70 {lab=TAIL}
 C {lab_pin.sym} 20 70 3 0 {name=l11 sig_type=std_logic lab=TAIL}
 N 20 0 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 2 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 -30 320 -70 {lab=VN}
 C {lab_pin.sym} 320 -70 1 0 {name=l16 sig_type=std_logic lab=VN}
 N 280 0 240 0 {lab=G2}
@@ -21,17 +21,17 @@ N 320 30 320 70 {lab=TAIL}
 C {lab_pin.sym} 320 70 3 0 {name=l20 sig_type=std_logic lab=TAIL}
 N 320 0 360 0 {lab=VSS}
 C {lab_pin.sym} 360 0 2 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 600 -30 600 -70 {lab=G1}
 C {lab_pin.sym} 600 -70 1 0 {name=l25 sig_type=std_logic lab=G1}
 N 600 30 600 70 {lab=VN}
 C {lab_pin.sym} 600 70 3 0 {name=l27 sig_type=std_logic lab=VN}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 N 800 -30 800 -70 {lab=G2}
 C {lab_pin.sym} 800 -70 1 0 {name=l30 sig_type=std_logic lab=G2}
 N 800 30 800 70 {lab=VP}
 C {lab_pin.sym} 800 70 3 0 {name=l32 sig_type=std_logic lab=VP}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 N 1000 -30 1000 -70 {lab=VCBS}
 C {lab_pin.sym} 1000 -70 1 0 {name=l35 sig_type=std_logic lab=VCBS}
 N 1000 30 1000 70 {lab=G1}

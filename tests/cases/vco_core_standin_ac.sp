@@ -1,7 +1,9 @@
-.subckt vco_core VCBS IBIAS ICTL TOFF VP VN VSS rneg=500 kc=0.37 cpair=0
+.subckt vco_core VCBS IBIAS ICTL TOFF VP VN VSS rneg=500 kc=0.37 cpair=0 gslope=0
 
 * PAIR
 Gpair VP VN VP VN {-1/rneg}
+* a part that grows with the tail voltage, as a pair whose tail is held
+Bslope VP VN I = -gslope*V(TAIL)*V(VP,VN)
 Cpair VP VN {cpair}
 
 * GATES FROM THE OPPOSITE DRAIN
