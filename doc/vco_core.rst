@@ -8,8 +8,10 @@ cell. The circuit follows the class-C core of "A Low-Power Class-C
 Voltage-Controlled Oscillator with Robust Start-Up and Compact High-Q
 Capacitor Array" (Section II), scaled from 20 GHz to 5.2 GHz.
 
-The sizes below come from the calculation in this note, checked with ngspice on
-the schematic. The sizing tool replaces them.
+The sizes come from ``kick size`` (doc/sizing.rst), which writes them to
+``design/sizes.toml``. The schematic takes them with ``kick apply`` and the
+layout generator reads them. The first sizes came from the calculation
+further below.
 
 Circuit
 -------
@@ -47,30 +49,41 @@ VSS     ground     ground and the only substrate tap
 Sizes
 -----
 
-===========  ==========================================  =====================
-Element      Size                                        Value
-===========  ==========================================  =====================
-M1, M2       sg13_lv_nmos, W 48 µm, L 0.13 µm, 24 fingers
-C_c1, C_c2   cap_cmim, 10 µm x 10 µm                    152 fF
-R_B1, R_B2   rppd, W 0.5 µm, L 28 µm                    14.7 kΩ
-C_T          cap_cmim, 44 µm x 44 µm                    2.9 pF
-MT           sg13_lv_nmos, W 270 µm, L 0.5 µm, 54 fingers
-MR           sg13_lv_nmos, W 5 µm, L 0.5 µm, 1 finger
-R_F          rppd, W 0.5 µm, L 19 µm                    10 kΩ
-MOFF         sg13_lv_nmos, W 2 µm, L 0.13 µm
-VREF         from the bench                              0.60 V
-===========  ==========================================  =====================
+``design/sizes.toml`` holds every size of the cell (tables ``vco_core.*``)
+with VREF and the predicted figures. ``tests/test_design.py`` fails when the
+schematic differs from it. The sizing tool changed three values against
+the first, calculated core:
+
+===========  ==============================  ==============================  ==========================================
+Element      Before                          Now                             Reason
+===========  ==============================  ==============================  ==========================================
+M1, M2       W 48 µm, L 0.13 µm, 24 fingers  W 80 µm, L 0.13 µm, 40 fingers  loop gain at ss_hot, B = 1111, low-Q: 1.59
+                                                                             predicted, 2.39 now (at least 2.3 asked)
+C_c1, C_c2   cap_cmim 10 µm x 10 µm, 152 fF  cap_cmim 16 µm x 16 µm, 386 fF  keeps k at 0.69 with the wider pair
+VREF         0.60 V                          0.55 V                          lowest VREF that gives the class-C swing
+                                                                             at the hardest point (1.11 V predicted)
+===========  ==============================  ==============================  ==========================================
+
+The other elements keep their first sizes, which the tool writes from the
+targets: R_B (rppd 0.5 µm x 28 µm, 14.6 kΩ), C_T (cap_cmim 44 µm x 44 µm,
+2.9 pF), MT (270 µm, L 0.5 µm, 54 fingers of 5 µm, from the 2.7 mA clamp
+over the 50 µA reference), MR (5 µm, L 0.5 µm), R_F (rppd 0.5 µm x 19 µm)
+and MOFF (2 µm, L 0.13 µm).
+
+The wider pair row widens the cell from 52 µm to 68.3 µm. The stated tank's
+fixed capacitor went from 228 fF to 178 fF, so that the benches still
+oscillate near 5.2 GHz with the larger pair and C_c.
 
 Layout
 ------
 
-``layout/vco_core.py`` draws the cell with the kit's PCells (52 µm by
-78 µm). From the top:
+``layout/vco_core.py`` draws the cell with the kit's PCells (68.3 µm by
+84.2 µm). From the top:
 
 - VP and VN leave on Metal5 at the top edge, symmetric about the centre
   line, where the tank connects in the top cell. C_c1 and C_c2 sit in the
   two upper corners.
-- The pair is one row of eight instances of 12 µm (6 fingers each) in the
+- The pair is one row of eight instances of 20 µm (10 fingers each) in the
   order A B B A B A A B, A being M1. This is common-centroid, and the
   mirror about the centre line exchanges A and B, so the VP and VN
   routing are mirror images apart from one Metal4 jumper where the tracks
@@ -83,6 +96,10 @@ Layout
 
 Hand calculation
 ----------------
+
+This calculation gave the first core (48 µm pair, C_c of 152 fF, VREF
+0.60 V), before the sizing tool re-sized it. Its figures are those of that
+core.
 
 Tank. A 2.9 nH differential inductor with Q of 15 at 5.2 GHz has
 R_p = Q ω L = 1.42 kΩ, and resonates at 5.2 GHz with 323 fF
@@ -136,40 +153,48 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/vco.toml`` on the
-extracted cell (Magic's extraction with wiring capacitance, 261 fF in all,
-before its fingers were grouped, doc/extraction.rst),
-with the tail at its clamp and VCBS at VREF = 0.60 V. The run took 6.0
-minutes of wall time on 8 cores. The low-Q column is the tank with the
-inductor R raised by a third.
+tree of commit 455aa3e, on the extracted cell with its fingers grouped
+(doc/extraction.rst), with the tail at its clamp and VCBS ramped to VREF =
+0.55 V. The low-Q column is the tank with the inductor R raised by a third.
 
-=======  ==========  =========  ==========  ==========  ===========  =========  ==========
-Corner   i_core_ma   swing (V)  swing (V)   v_device_v  f (GHz)      loop gain  loop gain
-         (largest)   nominal    low-Q       (V)         nominal      nominal    low-Q
-=======  ==========  =========  ==========  ==========  ===========  =========  ==========
-tt       2.09        2.34       2.22        2.47        5.248        6.30       4.73
-ss_hot   1.89        1.91       1.72        2.08        5.231        3.87       2.91
-ff_cold  2.29        2.69       2.61        2.81        5.262        9.29       6.98
-sf       2.03        2.35       2.23        2.47        5.250        6.33       4.75
-fs       2.15        2.33       2.21        2.47        5.245        6.36       4.77
-=======  ==========  =========  ==========  ==========  ===========  =========  ==========
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========  ==========
+Corner   i_core_ma   swing (V)  swing (V)   v_device_v  f (GHz)      loop gain  loop gain   gneg_error
+         (largest)   nominal    low-Q       (V)         nominal      nominal    low-Q       (%)
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========  ==========
+tt       2.17        2.34       2.23        2.63        5.177        9.02       6.78        1.09
+ss_hot   2.00        1.95       1.78        2.20        5.158        5.49       4.13        1.14
+ff_cold  2.40        2.65       2.58        2.98        5.194        13.72      10.30       1.08
+sf       2.12        2.36       2.25        2.65        5.181        9.10       6.84        1.09
+fs       2.22        2.31       2.21        2.60        5.172        9.11       6.84        1.09
+=======  ==========  =========  ==========  ==========  ===========  =========  ==========  ==========
 
 The rows judged on these figures:
 
 =================  ============  ==========================  ============
 Row                Limit         Worst                       State
 =================  ============  ==========================  ============
-core_current       at most 3 mA  2.29 mA at ff_cold          met
-swing              at least 0.8  1.72 V at ss_hot, low-Q     met
-startup_margin     at least 2    2.91 at ss_hot, low-Q       met
-device_stress      at most 1.6   2.81 V at ff_cold           missed (stretch)
+core_current       at most 3 mA  2.40 mA at ff_cold          met
+swing              at least 0.8  1.78 V at ss_hot, low-Q     met
+startup_margin     at least 2    4.13 at ss_hot, low-Q       met
+gneg_error         at most 15 %  1.14 % at ss_hot            met
+device_stress      at most 1.6   2.98 V at ff_cold           missed (stretch)
 =================  ============  ==========================  ============
+
+The fault pair_width_halved (both pair devices halved in the sizes and the
+schematic, so in the layout as well) fails gneg_error in the same run.
 
 The swing is unregulated here, so it runs up to the class-C bound and far
 beyond the 0.95 V that amp_control will hold. This is why the device stress
-row is missed by a wide margin: the drains swing to VDD plus 1.3 V at
-ff_cold. The tail takes 1.9 to 2.3 mA of its 2.43 to 2.97 mA clamp, because
-the tail node sits below MT's saturation voltage in class-C. The frequency
-rows need the capacitor bank and stay open.
+row is missed by a wide margin, and the larger k of the re-sized core adds
+to it. The tail takes 2.0 to 2.4 mA of its 2.43 to 2.97 mA clamp, because
+the tail node sits below MT's saturation voltage in class-C. The stated
+tank is the middle of the band, so these loop gains are far above those
+of the hardest point (doc/sizing.rst). The frequency rows need the
+capacitor bank and stay open.
+
+For the first core (48 µm, C_c 152 fF, VREF 0.60 V) the same run on commit
+52e363e gave a worst swing of 1.72 V, a worst loop gain of 2.91 (both at
+ss_hot, low-Q) and a largest current of 2.29 mA (ff_cold).
 
 Gate bias study
 ---------------
@@ -197,14 +222,14 @@ as well, but we keep 0.60 V, because the tail node then stays at 0.17 V
 rather than 0.13 V. Both are below the saturation voltage of MT (0.19 V),
 so the pair takes only 1.7 to 2.0 mA of the 2.43 mA clamp at ss_hot. This
 is the case of the second review of the plan in which the pair cannot carry
-the tail current with its gates near VREF (doc/design_review.rst).
+the tail current with its gates near VREF (the note "Design review", case 1 of the second review).
 
 Benches
 -------
 
 Both benches run on the extracted cell at every corner, with the stated
 tank around it: the inductor model (doc/inductor.rst) with its centre tap
-on VDD, and a fixed capacitor of 228 fF between VP and VN that stands for
+on VDD, and a fixed capacitor of 178 fF between VP and VN that stands for
 the bank at mid band. The tank, with its noise source, and the 50 µA
 reference are the subcircuits ``stated_tank`` and ``reference_current`` of
 ``models/stated_tank.lib``, which every deck places and the bench tests
@@ -236,7 +261,14 @@ differential admittance. The tanks are driven alone in the same way. At the
 frequency where the susceptances of pair and tank cancel, it prints the
 loop gain, the pair's negative conductance over the tank's conductance,
 as ``loop_gain`` (the smaller of the two tanks), with ``gneg_ms``,
-``k_coupling`` and ``f_res_ghz``.
+``k_coupling`` and ``f_res_ghz``. A third copy of the core has its tail node
+held by a source at the KICK voltage that ``kick size`` predicts for the
+corner, so that its current follows the pair's width ("Design review of the
+plan", R15). Its negative conductance is printed as ``gneg_held_ms`` and
+compared with the prediction as ``gneg_error_pct``. The predictions come
+from ``design/sizes.toml``, so ``benches/core.py`` writes the deck for each
+corner (a command bench of the sign-off configuration) from
+``benches/core.sp``.
 
 ``tests/test_benches.py`` runs both decks with stand-in cores made of ideal
 elements and holds each figure to a hand calculation, including the choice

@@ -6,19 +6,20 @@ import time
 import tomllib
 from pathlib import Path
 
-from kick import design, simulate
+from kick import design, simulate, sweep
 from kick.lut import load
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Loop gain at the hardest point from an AC run: the pair with its layout allowances against the
+# Loop gain at the hardest point from an AC run: the pair, its fingers written as Magic extracts
+# them, with the layout allowances of the targets against the
 # hardest tank (spiral at rscale, the bank's capacitance with its Q as a series resistor, the load).
 DECK = """* pair width search at the hardest point
 {header}
 .include {models}/inductor3.lib
 .subckt pair VP VN VCBS TAIL VSS
-XM1 VP G1 TAIL VSS sg13_lv_nmos w={w}u l={l}u ng={ng} pre_layout=0
-XM2 VN G2 TAIL VSS sg13_lv_nmos w={w}u l={l}u ng={ng} pre_layout=0
+XM1 VP G1 TAIL VSS sg13_lv_nmos w={finger}u l={l}u ng=1 m={ng} {extracted}
+XM2 VN G2 TAIL VSS sg13_lv_nmos w={finger}u l={l}u ng=1 m={ng} {extracted}
 XCC1 G1 VN cap_cmim w={side}e-6 l={side}e-6
 XCC2 G2 VP cap_cmim w={side}e-6 l={side}e-6
 RB1 VCBS G1 1e6
@@ -68,7 +69,8 @@ def cpu_seconds():
 def ngspice_loop_gain(corner, targets, width, side, v_tail, c_bank, folder):
     omega = 2 * math.pi * targets["hardest.f_hz"]
     text = DECK.format(
-        header=simulate.corner_header(corner), models=ROOT / "models", w=width, l=targets["pair.l_um"],
+        header=simulate.corner_header(corner), models=ROOT / "models", finger=targets["pair.finger_um"],
+        extracted=sweep.finger(targets["pair.finger_um"]), l=targets["pair.l_um"],
         ng=int(round(width / targets["pair.finger_um"])), side=side,
         gate_ground=(targets["layout.gate_vss_f_per_um"] + targets["layout.gate_tail_f_per_um"]) * width,
         gate_gate=targets["layout.gate_gate_f_per_um"] * width, drain_ground=targets["layout.drain_ground_f_per_um"] * width,

@@ -1,0 +1,156 @@
+Sizing of vco_core (kick size)
+==============================
+
+``kick size`` sizes vco_core for the whole band from the specification
+(``signoff/vco.toml`` with the locked limits) and a small file of design
+targets (``design/targets.toml``), and writes ``design/sizes.toml`` with the
+sizes and the predicted figures at every corner. That file is the one place
+of the sizes. ``kick apply`` writes them into the xschem schematic, the
+layout generator reads them, and ``tests/test_design.py`` fails when the
+schematic differs from the file or when ``kick size`` no longer writes
+exactly the committed file.
+
+The tool works from the gm/ID tables of ``kick lut`` (doc/tables.rst) and
+the relations of ``src/kick/tank.py`` and ``src/kick/classc.py``
+(doc/relations.rst). ``kick verify`` holds each relation to an ngspice run
+(doc/predicted_vs_ngspice.rst).
+
+The hardest point
+-----------------
+
+Start-up and swing are hardest at ss_hot at B = 1111 (4.4 GHz), with the
+inductor R raised by a third ("Design review of the plan", R14, and the
+second review's cases 1 and 2). There the tool takes R_p as the drawn
+spiral (3 turns, 8 µm, 2.1 µm, 150 µm, at 125 °C and rscale 4/3), a bank of
+Q 30 holding the capacitance that brings the tank to 4.4 GHz, and a 20 kΩ
+differential allowance for the buffers. This gives R_p = 668 Ω. Both rows
+must hold there with 15 % margin:
+
+- loop gain g_neg R_p at the KICK point (VCBS at VDD, tail at its clamp) of
+  at least 2 × 1.15 = 2.3, the startup_margin row;
+- swing of at least 0.8 × 1.15 = 0.92 V with the pair's class-C current,
+  the swing row.
+
+The bank's Q at B = 1111 of at least 30 at ss_hot is written into the sizes
+file as a requirement of the cap_bank cell.
+
+How the tool predicts
+---------------------
+
+KICK point. The tail current is the mirror's (IBIAS × 54, from the
+tables at the mirror's own V_GS and the tail's V_DS). The tail node is
+solved where the two pair devices, gates and drains at VDD, carry that
+current. g_m, g_ds and the capacitances come from the tables at that bias.
+k follows from C_c (the kit's cap_cmim formula at the corner's cap case),
+C_gs, C_gd, C_gb and the layout's wiring capacitance, which the targets give
+per µm of pair width from an extraction of the cell. g_neg = (k g_m - g_ds)/2.
+
+Class-C steady state. With the gates at VREF, one device's current is
+taken from the tables over a whole cycle, its gate at VREF - k a cos θ and
+its drain at VDD + a cos θ (a the per-side amplitude). The tail node is
+solved where the pair's average current equals the tail's own current at
+that V_DS, so the current falls below the clamp when the tail leaves
+saturation. The amplitude is the largest a at which the fundamental of the
+device current times R_p gives back 2a. The class-C balance
+VREF + k a - (V_GS,peak + V_DS,sat) is reported at the regulated amplitude
+of 0.95 V at every corner.
+
+The tables are swept on a 2 µm finger written as Magic extracts it
+(pre_layout=0 and shared diffusions), because sign-off simulates the
+extracted netlist. A schematic-style finger (pre_layout=1) gave about 30 %
+more gate-drain overlap, which took 0.06 off k.
+
+Choice
+------
+
+The tool walks the pair widths of the targets (48, 64, 80 and 96 µm, whole
+fingers in each of the four parts of the common-centroid row) and, for
+each, the coupling capacitor sides (10 to 16 µm). It takes the first pair
+and C_c that reach the loop gain with k between 0.4 and 0.7, then the
+lowest VREF of the targets (0.55 to 0.75 V) that reaches the swing. The
+upper bound on k holds the gate-drain stress at the regulated amplitude
+within 1.6 V (1.54 V predicted at ff_cold).
+
+``kick size`` on commit 455aa3e printed (hardest loop gain and k of each
+candidate at ss_hot):
+
+==========  ======  ======  ======  ======  ======  ======  ======
+Pair, C_c   10 µm   11 µm   12 µm   13 µm   14 µm   15 µm   16 µm
+==========  ======  ======  ======  ======  ======  ======  ======
+48 µm       1.59    1.75    1.89    2.01    k 0.71  k 0.74  k 0.77
+64 µm       1.49    1.70    1.86    2.01    2.15    k 0.71  k 0.73
+80 µm       1.34    1.57    1.78    1.96    2.12    2.27    2.39
+==========  ======  ======  ======  ======  ======  ======  ======
+
+Entries marked with k lie outside the target range. The pair of 80 µm with
+C_c of 16 µm (k 0.69) is the first to reach 2.3, and VREF 0.55 V already
+gives 1.11 V of swing at the hardest point. The old core (48 µm, 10 µm)
+gives a loop gain of 1.59 there and no class-C oscillation at VREF 0.60 V
+in the tool's model.
+
+Predicted figures
+-----------------
+
+At the hardest point (``design/sizes.toml``, table ``hardest``):
+
+=====================  ==========
+Figure                 Predicted
+=====================  ==========
+R_p                    668 Ω
+loop gain (KICK)       2.39
+class-C swing          1.11 V
+pair current           1.97 mA
+tail node, class-C     0.17 V
+growth time constant   0.43 ns
+bank capacitance       302 fF differential
+=====================  ==========
+
+This point has no bench yet: the bank comes with the next cell, and the
+core bench moves to B = 1111 then. ``kick verify`` runs the hardest point
+with a capacitor and a series resistor standing for the bank.
+
+On the stated tank of the present benches, against the sign-off run on
+commit 455aa3e (extracted, grouped netlist):
+
+=======  ===============  ===========  ===============  ===============  ===============
+Corner   g_neg held (mS)  k            loop gain low-Q  swing (V)        VDD current (mA)
+=======  ===============  ===========  ===============  ===============  ===============
+tt       4.28 / 4.24      0.657/0.654  6.90 / 6.78      2.34 / 2.23      2.32 / 2.17
+ss_hot   3.58 / 3.54      0.688/0.685  4.21 / 4.13      1.78 / 1.78      2.06 / 2.00
+ff_cold  4.84 / 4.79      0.621/0.618  10.5 / 10.3      3.00 / 2.58      2.59 / 2.40
+sf       4.32 / 4.27      0.659/0.655  6.96 / 6.84      2.34 / 2.25      2.27 / 2.12
+fs       4.33 / 4.28      0.655/0.651  6.96 / 6.84      2.33 / 2.21      2.37 / 2.22
+=======  ===============  ===========  ===============  ===============  ===============
+
+Each cell gives the prediction first. The negative conductance is held to
+its prediction by the gneg_error row (1.1 % at every corner in that run).
+The class-C swing is predicted high at ff_cold (16 %), where the unregulated
+amplitude of 2.6 V takes the drains far into the region where the gate and
+drain swing in antiphase, and the tables' V_DS axis ends at 1.6 V.
+
+Speed
+-----
+
+``python3 scripts/bench_sizing.py`` compares the tables' search for the pair
+width with an ngspice-in-the-loop search of the same candidates. For each
+width, the ngspice search runs one AC deck of the pair (its fingers written
+as Magic extracts them, with the same wiring allowances) against the
+hardest tank, with the tail held at the tool's KICK voltage and the bank
+capacitance that the tool asks for. Both stop at the first width that
+reaches the loop gain of 2.3 with the chosen C_c of 16 µm, and neither
+applies the k range. A run on 2026-12-23 with the tables and sizes of
+commit 455aa3e printed:
+
+=========  ==========  =========
+Pair       tables      ngspice
+=========  ==========  =========
+48 µm      2.282       2.265
+64 µm      2.366       2.347
+=========  ==========  =========
+
+Both searches answer 64 µm (difference 0 µm). The tables took 0.44 CPU s
+and ngspice 0.69 CPU s, a ratio of 1.6. The AC decks are small, so the
+tables gain little here. They gain where the figure needs a transient: the
+class-C swing takes the tool about 1 s a point, against 15 to 60 CPU s for a
+settled transient of 75 to 300 ns of one grouped core copy (at about 0.2 CPU s
+per simulated nanosecond).

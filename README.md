@@ -2,7 +2,17 @@
 
 A 5.2 GHz class-C LC voltage-controlled oscillator with automatic start-up and a power-on and brown-out supervisor, on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd), carried through layout and sign-off. The core follows the class-C VCO with robust start-up of "A Low-Power Class-C Voltage-Controlled Oscillator with Robust Start-Up and Compact High-Q Capacitor Array" (Sections II and III), scaled from 20 GHz to 5.2 GHz.
 
-The Python package `kick` in `src/kick` is the project's sizing tool, which is to turn the specification into device sizes from gm/ID tables and check its predictions against ngspice. So far it holds only the package, and the core is sized by the hand calculation in `doc/vco_core.rst`.
+The Python package `kick` in `src/kick` is the project's sizing tool. It turns the specification into device sizes from gm/ID tables and checks its predictions against ngspice:
+
+| Command | Does |
+|---|---|
+| `kick lut` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at every corner into gm/ID tables in `build/lut` (`doc/tables.rst`) |
+| `kick plot` | the gm/ID charts of the tables as PNG files in `build/plots` |
+| `kick size` | sizes of vco_core for the hardest point from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
+| `kick apply` | the sizes into the xschem schematic (`--check` only lists differences) |
+| `kick verify` | each relation against an ngspice run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
+
+`design/sizes.toml` is the one place of the sizes: the layout generator reads it, and a test fails when the schematic differs from it. `python3 scripts/bench_sizing.py` compares the tables' search for the pair width with an ngspice-in-the-loop search (outside CI).
 
 ## Commands
 
@@ -10,8 +20,8 @@ On a fresh machine, from the project root:
 
 | Command | Does |
 |---|---|
-| `make all` | the main job: setup, netlists, layout, extracted netlists and sign-off |
-| `make check` | setup, the tests and sign-off (the test command that CI runs) |
+| `make all` | the main job: setup, tables, sizing, netlists, layout, extracted netlists, the checks against ngspice and sign-off |
+| `make check` | setup, tables, the tests, the checks against ngspice and sign-off (the test command that CI runs) |
 
 `make extracted` writes the netlists that sign-off simulates. `signoff extract` on `signoff/extract.toml` gives Magic's flat extraction of each cell in `build/extracted-flat`, and `scripts/group_extracted.py` groups its identical parallel kit MOS fingers into one line with m=N in `build/extracted-grouped`, which `signoff/vco.toml` names as each cell's `extracted` netlist. `python3 scripts/bench_grouping.py` runs the spec group on both and prints the ratio of their CPU times (outside CI). `doc/extraction.rst` describes the grouping and what it means under mismatch.
 
@@ -27,7 +37,8 @@ The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked sp
 
 | Folder | Contents |
 |---|---|
-| src/kick | the sizing tool (package only so far) |
+| src/kick | the sizing tool |
+| design | targets.toml (design targets), sizes.toml (written by kick size), verify_misses.toml (known misses of kick verify) |
 | scripts | set-up, extraction grouping and study scripts |
 | xschem | schematics and symbols, one per cell, and xschemrc |
 | layout | KLayout Python generators, one per cell, and shared drawing helpers |
