@@ -31,8 +31,8 @@ The state of each finding is one of:
 - not built yet: the fix belongs to a cell, bench or tool that a later
   issue brings. Its rows and parts are listed in ``signoff/pending`` as
   well.
-- in work with the sizing tool: part of the issue that brings the sizing
-  tool, not yet in the repository.
+- predicted: the sizing tool predicts the fix at the hardest point, and
+  the bench that measures it there comes with a later cell.
 
 A finding whose fix has parts in more than one state names each part.
 
@@ -56,7 +56,7 @@ Summary
        the budget's L by the sizing tool
      - ``tests/test_inductor_model.py``, and ``tests/test_relations.py``
        for the second method
-     - geometry met, second method in work with the sizing tool
+     - met
    * - R2
      - Swing fails at ss_hot and the lowest code with the low-Q inductor
      - high
@@ -107,7 +107,7 @@ Summary
      - medium
      - project row gneg_error, which the fault pair_width_halved must fail
      - ``spec:gneg_error``, fault pair_width_halved
-     - in work with the sizing tool
+     - met
    * - R9
      - An initial-condition seed decays before the pair has gain
      - medium
@@ -151,14 +151,15 @@ Summary
        Q of at least 30
      - the tuning bench at ss_hot and B = 1111 with the inductor R raised
        by a third
-     - sizing in work with the sizing tool, bench not built yet (cap_bank)
+     - predicted (loop gain 2.39, swing 1.11 V), bench not built yet
+       (cap_bank)
    * - R15
      - Halving the pair moves gneg by only 3 to 8 % with the tail at its
        clamp
      - high
      - gneg measured with the tail node held at the predicted voltage
      - ``spec:gneg_error``, fault pair_width_halved
-     - in work with the sizing tool
+     - met
    * - R16
      - The own extraction of the top cell counts the spiral's substrate
        capacitance twice
@@ -214,12 +215,15 @@ R1 Spiral inductance
    and ``test_two_turns_miss_the_tank_band`` shows that 2 turns fall outside
    the 2.9 nH band. The filament calculation of
    ``scripts/inductor_coupling.py`` gives 2.67 nH, 8 % below the modified
-   Wheeler figure, but no test holds it.
+   Wheeler figure.
 
-   The check against a second method (the current-sheet expression) comes
-   with the sizing tool's tank relations in ``tests/test_relations.py``, in
-   work and listed under ``plan:tool:relations``. The sizing tool then also
-   holds the drawn geometry's L to the budget's L.
+   The sizing tool's tank relations give 2.904 nH from the modified Wheeler
+   expression and 2.886 nH from the current-sheet expression for the drawn
+   3 turns, and ``tests/test_relations.py`` holds the two methods and the
+   segment summation of ``scripts/inductor_coupling.py`` within 10 % of each
+   other. ``kick size`` stops when the drawn geometry's L leaves 10 % of the
+   budget's 2.9 nH (``test_bad_target_fails[spiral]`` in
+   ``tests/test_design.py``).
 
 R2 Swing at the worst operating point
    At ss_hot and B = 1111 (4.4 GHz, cap_cmim +10 %), with the inductor R up
@@ -331,9 +335,9 @@ R8 Catching the halved pair
    fail it (``fails = "spec:gneg_error"``). R15 sets how the figure is
    measured.
 
-   State: in work with the sizing tool. The row is open under
-   ``vco:spec:gneg_error`` and the fault is listed under
-   ``plan:fault:pair_width_halved``.
+   State: met. In the sign-off run on the tree of commit 455aa3e gneg_error
+   was 1.08 to 1.14 % at the five corners, and the fault pair_width_halved
+   failed it (the note "Class-C core", section Results).
 
 R9 Start-up seed
    A 0.1 mV initial imbalance decays freely until the tail is on. After
@@ -438,10 +442,12 @@ R14 Swing budget at the hardest code
    its drawn Q, and the bank's Q at B = 1111 and ss_hot must be at least 30.
    The sizing tool sizes for the hardest point (ss_hot, B = 1111, 4.4 GHz,
    inductor R up by a third), with a loop gain of at least 2 and a swing of
-   at least 0.8 V at the pair's class-C current. This is in work with the
-   sizing tool (``plan:tool:sizing``, ``plan:tool:relations``). The tuning
-   bench at B = 1111 comes with the capacitor bank (``plan:cell:cap_bank``)
-   and is not built yet.
+   at least 0.8 V at the pair's class-C current, each with 15 % margin. It
+   widened the pair to 80 µm and C_c to 16 µm and took VREF to 0.55 V, and
+   predicts a loop gain of 2.39 and a swing of 1.11 V there (the note
+   "Sizing of vco_core", section Predicted figures). The tuning bench at
+   B = 1111 comes with the capacitor bank (``plan:cell:cap_bank``) and is
+   not built yet.
 
 R15 Catching the halved pair
    The review's core bench on copies of the schematic with W of 48 µm and
@@ -457,7 +463,8 @@ R15 Catching the halved pair
    and its build must remake the grouped netlist (``make layout
    extracted``), because the benches simulate that netlist.
 
-   State: in work with the sizing tool, together with R8.
+   State: met, together with R8. The same run gave gneg_error of 1.1 % with
+   the full pair.
 
 R16 Spiral capacitance in the own extraction
    The inductor model already holds 20.7 fF from each of LA and LB to the
@@ -488,11 +495,15 @@ Case 1: the pair cannot carry the tail current with its gates near VREF
    Even so the tail node falls to 0.13 to 0.19 V in the same study, below
    the saturation voltage of the tail, so the pair takes only 1.7 to 2.0 mA
    of the 2.43 mA clamp at ss_hot. The balance of VREF + k A against the
-   peak V_GS and the tail's saturation voltage at the regulated amplitude is
-   still open. It is a relation of the sizing tool (``plan:tool:relations``)
-   and a condition of amp_control (``plan:cell:amp_control``), and the bias
-   converter must work at the chosen VREF (``plan:cell:bias_converter``).
-   R14 carries this case into the swing budget.
+   peak V_GS and the tail's saturation voltage is now a relation of the
+   sizing tool, which reports it at the regulated amplitude at every corner.
+   It is negative at every corner for the re-sized core (-0.06 to -0.23 V
+   in ``design/sizes.toml``), so the tool takes the pair's class-C current
+   from its own solution of the tail node and never the clamp. The
+   condition stays with amp_control (``plan:cell:amp_control``), and the
+   bias converter must work at the chosen VREF of 0.55 V
+   (``plan:cell:bias_converter``). R14 carries this case into the swing
+   budget.
 
 Case 2: no start-up row names a tuning code
    The start-up rows name supplies and samples only, and the tank's R_p at
@@ -505,8 +516,9 @@ Case 2: no start-up row names a tuning code
    stands for the bank, startup_margin is met with 2.91 at ss_hot and the
    low-Q inductor (the note "Class-C core", section Results).
 
-   The pair's negative conductance must about double before the bank is
-   added, which the sizing for the hardest point of R14 takes up. The
+   The sizing for the hardest point of R14 took this up. For the re-sized
+   core the tool predicts a loop gain of 2.39 at B = 1111 and ss_hot with
+   the low-Q inductor and a bank Q of 30, and the old core 1.59. The
    start-up, recovery, loop-gain and KICK-amplitude benches must run at
    B = 1111 with the real bank's loss once the bank exists, and at B = 0000
    once at each corner outside CI. This is listed under
