@@ -4,7 +4,8 @@ Extracted netlists
 Sign-off simulates every cell on our own extracted netlist, which is
 Magic's extraction with its identical parallel kit MOS fingers grouped into
 one line with m=N. Magic writes each finger as its own device, so vco_core
-holds 104 PSP instances where the schematic has five. The kit's MOS
+holds 136 PSP instances (104 before the pair was widened to 80 µm) where
+the schematic has five. The kit's MOS
 subcircuit passes m to the model's mult, so a line with m=N is exactly N
 such fingers in parallel at nominal, and the simulator evaluates the model
 once instead of N times.
@@ -50,7 +51,8 @@ any subcircuit of our own, which never receives m=. A garbled device line,
 an unknown parameter or a missing file stops the script with the file and
 line named, and nothing is written.
 
-For vco_core the 104 fingers become eight lines:
+For vco_core with its 80 µm pair the 136 fingers become eight lines (the
+table gives the counts of ``make extracted`` on commit 455aa3e):
 
 =====================  ==============  =====  =========================================
 Device                 Size            m      Why it is a group of its own
@@ -58,7 +60,7 @@ Device                 Size            m      Why it is a group of its own
 MT (tail)              5 µm / 0.5 µm   52     inner fingers
 MT (tail)              5 µm / 0.5 µm   2      fingers at the row's ends, larger area
 MR (mirror diode)      5 µm / 0.5 µm   1      other nets
-M1, M2 (pair)          2 µm / 0.13 µm  16     inner fingers, each device
+M1, M2 (pair)          2 µm / 0.13 µm  32     inner fingers, each device
 M1, M2 (pair)          2 µm / 0.13 µm  8      fingers at the ends of a part, each device
 MOFF                   2 µm / 0.13 µm  1      other nets
 =====================  ==============  =====  =========================================
