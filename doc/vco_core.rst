@@ -199,7 +199,9 @@ ss_hot, low-Q) and a largest current of 2.29 mA (ff_cold).
 Gate bias study
 ---------------
 
-``make study-vref`` runs ``benches/study_vref.sp`` on the schematic at ss_hot
+This study was run on the first core (48 µm pair, C_c of 152 fF), before
+the sizing tool took VREF to 0.55 V. ``make study-vref`` runs
+``benches/study_vref.sp`` on the schematic at ss_hot
 with the inductor R raised by a third, the tail at its clamp and VCBS ramped
 from VDD to VREF between 20 ns and 80 ns. It prints the steady-state swing
 at 100 to 120 ns:
