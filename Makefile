@@ -47,7 +47,9 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/draw.py design/sizes.toml
 	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py -rd out=$@
+	@# The kit's PCell library writes a fixed file name in the temporary folder, so two
+	@# generators at once (the faults build in parallel) need a folder each.
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/$*.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@
 
 # OWN EXTRACTION

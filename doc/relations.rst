@@ -278,7 +278,7 @@ Device stress
 (drain at VDD + A, its gate at V_B - k A), the drain-bulk voltage VDD + A
 with the bulk on VSS, and the larger of the two with its name (a tie is
 reported as drain-bulk). At the class-C bound the gate-drain figure is
-2 (VDD - V_B) + V_th (design review R3). The architecture's case,
+2 (VDD - V_B) + V_th ("Design review of the plan", R3). The architecture's case,
 1.32 V with A = 0.475 V per side, VREF 0.60 V and k 0.53, gives 1.447 V
 gate to drain and 1.795 V drain to bulk.
 

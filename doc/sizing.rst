@@ -109,24 +109,27 @@ This point has no bench yet: the bank comes with the next cell, and the
 core bench moves to B = 1111 then. ``kick verify`` runs the hardest point
 with a capacitor and a series resistor standing for the bank.
 
-On the stated tank of the present benches, against the sign-off run on
-commit 455aa3e (extracted, grouped netlist):
+On the stated tank of the present benches, the predictions of
+``design/sizes.toml`` against the sign-off run on the tree of commit 455aa3e
+(extracted, grouped netlist; the circuit has not changed since):
 
 =======  ===============  ===========  ===============  ===============  ===============
 Corner   g_neg held (mS)  k            loop gain low-Q  swing (V)        VDD current (mA)
 =======  ===============  ===========  ===============  ===============  ===============
-tt       4.28 / 4.24      0.657/0.654  6.90 / 6.78      2.34 / 2.23      2.32 / 2.17
+tt       4.28 / 4.24      0.657/0.654  6.90 / 6.78      2.16 / 2.23      2.29 / 2.17
 ss_hot   3.58 / 3.54      0.688/0.685  4.21 / 4.13      1.78 / 1.78      2.06 / 2.00
-ff_cold  4.84 / 4.79      0.621/0.618  10.5 / 10.3      3.00 / 2.58      2.59 / 2.40
-sf       4.32 / 4.27      0.659/0.655  6.96 / 6.84      2.34 / 2.25      2.27 / 2.12
-fs       4.33 / 4.28      0.655/0.651  6.96 / 6.84      2.33 / 2.21      2.37 / 2.22
+ff_cold  4.84 / 4.79      0.621/0.618  10.5 / 10.3      2.47 / 2.58      2.55 / 2.40
+sf       4.32 / 4.27      0.659/0.655  6.96 / 6.84      2.17 / 2.25      2.24 / 2.12
+fs       4.33 / 4.28      0.655/0.651  6.96 / 6.84      2.14 / 2.21      2.35 / 2.22
 =======  ===============  ===========  ===============  ===============  ===============
 
 Each cell gives the prediction first. The negative conductance is held to
 its prediction by the gneg_error row (1.1 % at every corner in that run).
-The class-C swing is predicted high at ff_cold (16 %), where the unregulated
-amplitude of 2.6 V takes the drains far into the region where the gate and
-drain swing in antiphase, and the tables' V_DS axis ends at 1.6 V.
+The class-C swing and current are predicted within 7 %. Beyond the class-C
+bound the drain falls below the tail node, and the device then conducts
+backwards with its drain as the source. The tool's cycle carries that
+current. Without it the swing came out 16 % high at ff_cold and the
+amplitude check of ``kick verify`` missed by up to 22 %.
 
 Speed
 -----

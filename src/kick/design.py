@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from kick import classc, tank
 from kick.errors import KickError
 from kick.lut import load
-from kick.spec import load_corners, number, read_toml
+from kick.spec import load_corners, number, read_toml, walk
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "signoff" / "vco.toml"
@@ -61,11 +61,7 @@ def row_bound(rows, name, key, source=SPEC):
 
 
 def _field(data, path, dotted, positive=True, allow_zero=False):
-    node = data
-    for key in dotted.split("."):
-        if not isinstance(node, dict) or key not in node:
-            raise KickError(path, dotted, "missing")
-        node = node[key]
+    node = walk(data, path, dotted)
     if isinstance(node, list):
         if not node:
             raise KickError(path, dotted, "empty list")
@@ -235,8 +231,12 @@ class Core:
         theta = (np.arange(ANGLES) + 0.5) * 2 * math.pi / ANGLES
         drain = self.vdd + a * np.cos(theta)
         gate = vref - k * a * np.cos(theta)
-        current = self.pair_current(gate - v_tail, drain - v_tail, np.full_like(theta, v_tail))
-        return theta, current
+        forward = self.pair_current(gate - v_tail, drain - v_tail, np.full_like(theta, v_tail))
+        # Beyond the class-C bound the drain falls below the tail node, and the device conducts
+        # backwards with its drain as the source.
+        low = np.minimum(drain, v_tail)         # only where the drain is below the tail
+        backward = -self.pair_current(gate - low, v_tail - low, np.clip(low, 0.0, None))
+        return theta, np.where(drain >= v_tail, forward, backward)
 
     def classc_tail(self, vref, k, a):
         """Tail node where the pair's average current equals the tail's."""

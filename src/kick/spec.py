@@ -43,6 +43,16 @@ def number(path, field, value, positive=False, allow_zero=True):
     return value
 
 
+def walk(data, path, dotted, missing="missing"):
+    """The value at a dotted key of a TOML table, or a KickError naming the key."""
+    node = data
+    for key in dotted.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise KickError(path, dotted, missing)
+        node = node[key]
+    return node
+
+
 def load_corners(path):
     """Corners of the locked limits file, by name, in the file's order."""
     data = read_toml(path)

@@ -1,0 +1,292 @@
+.. Written by ``kick verify`` (src/kick/verify.py). Run it again rather than editing this file.
+
+Predicted against ngspice
+=========================
+
+Each relation of the sizing tool is compared here with an ngspice run (ngspice-45), one thread per run. The sizes and predictions are those of design/sizes.toml, the gm/ID tables those of build/lut, and the core is the grouped extracted netlist build/extracted-grouped/vco_core.spice (pair 80 µm a side, C_c 16 µm square), whose pair and coupling capacitors match the sizes file. Every run at a corner sets .option seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.
+
+An error is the compared figure less the predicted one, over the predicted figure where the tolerance is relative. A check passes when the error lies within its tolerance on either side. A miss that design/verify_misses.toml lists with its reason is accepted, and any other miss, an entry that no longer misses, or a run that gave no figure makes the command fail.
+
+====================================================  ======  ====  =============  ============  ======
+Relation                                              Checks  Pass  Listed misses  Other misses  Failed
+====================================================  ======  ====  =============  ============  ======
+Capacitor-array Q                                     8       6     2              0             0
+Class-C amplitude bound                               16      16    0              0             0
+Negative conductance                                  20      20    0              0             0
+Tuning range                                          3       3     0              0             0
+Inductance of the drawn spiral                        3       3     0              0             0
+Start-up at the hardest point                         6       6     0              0             0
+Class-C swing, current and stress on the stated tank  8       6     2              0             0
+Tables                                                3       3     0              0             0
+All                                                   67      63    4              0             0
+====================================================  ======  ====  =============  ============  ======
+
+Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
+
+Capacitor-array Q
+-----------------
+
+The coarse bank is not drawn yet, so a deck of two switched bits stands for it, each bit two cap_cmim with an sg13_lv_nmos switch between their bottom plates, its gate at VDD (the large bit two 14 µm cap_cmim with 64 switch fingers of 2 µm, the small bit two 10 µm cap_cmim with 24 switch fingers of 2 µm). The AC admittance between the two tank nodes at 4.4 GHz gives Q = Im(Y)/Re(Y) of the pair of bits and of each bit alone. The prediction takes R_on as 1/g_ds of the table at V_DS = 0 and V_GS = VDD, at the switch's own V_SB from the run's operating point, and C as the series pair of the kit's cap_cmim (kick.design.cmim_f).
+
+The paper's Eq. 1 adds the branches' 1/Q as losses in series, so it understates the Q of parallel branches (doc/relations.rst). The weighted form and the single-bit relation are the ones the tool should use.
+
+Tolerances:
+
+- 10 % on every Q. The bank's share of R_p is Q/(ωC), and the hardest swing keeps about 12 % of R_p in hand (640 Ω against the 570 Ω that 0.8 V needs, "Class-C VCO with automatic start-up on SG13G2", section Budgets), so Q must be known to 10 %.
+
+======================  ======  =========  ========  ================  ========  =========  ============
+Figure                  Point   Predicted  Compared  Source            Error     Tolerance  Result
+======================  ======  =========  ========  ================  ========  =========  ============
+Q by the paper's Eq. 1  tt      20         41.46     cap_array_tt      +107 %    10 %       miss, listed
+Q by the weighted form  tt      42.1       41.46     cap_array_tt      -1.52 %   10 %       pass
+Q of the large bit      tt      47.29      46.32     cap_array_tt      -2.06 %   10 %       pass
+Q of the small bit      tt      34.66      34.4      cap_array_tt      -0.752 %  10 %       pass
+Q by the paper's Eq. 1  ss_hot  12.07      25.15     cap_array_ss_hot  +108 %    10 %       miss, listed
+Q by the weighted form  ss_hot  25.4       25.15     cap_array_ss_hot  -0.983 %  10 %       pass
+Q of the large bit      ss_hot  28.53      28.14     cap_array_ss_hot  -1.36 %   10 %       pass
+Q of the small bit      ss_hot  20.91      20.82     cap_array_ss_hot  -0.465 %  10 %       pass
+======================  ======  =========  ========  ================  ========  =========  ============
+
+Class-C amplitude bound
+-----------------------
+
+The extracted core runs on the stated tank (models/stated_tank.lib, nominal inductor) at tt. VCBS stays at VDD for 15 ns and then steps down through 0.9, 0.8, 0.7, 0.6 V, 30 ns at each value, in one transient. Each step is measured over its last 10 ns and counts as settled when its largest differential peak moved less than 2 % from the 10 ns before.
+
+The amplitude and the pair current are compared with Core.classc at the step's V_B, which integrates the table's current over the cycle. The simulated saturation margin is the drain's minimum less the opposite gate's maximum, plus V_th of the table at the device's bias at that instant (V_DS taken as at least 0), for the worse of the two devices. Its prediction is saturation_margin_v at the simulated amplitude with the same V_th and the tool's k. The simulated bound is the amplitude at which that margin reaches zero, A + margin/(1 + k) with the run's own k, and its prediction is amplitude_bound_v with the tool's k and V_th at the predicted class-C point.
+
+In this run the swing lies above the bound at every step, so the pair spends part of each cycle in triode, and the bound is read from the run by the margin rather than by a change of slope.
+
+Tolerances:
+
+- 15 % on the class-C swing. amp_control's target keeps 15 % above the swing row (0.95 V against 0.8 V), and a prediction outside that cannot choose VREF.
+- 10 % on the class-C current. The clamp leaves 10 % to the core current row.
+- 0.05 V on the saturation margin. 50 mV of margin moves the bound by 50 mV/(1 + k), about 5 % of the bounds here.
+- 10 % on the amplitude bound. The bound is exact once k and V_th are known, and both come from the tables, so it is held to the tighter end of the 10 to 20 % that a class-C amplitude needs.
+
+=================================  =======  =========  ========  ============  =========  =========  ======
+Figure                             Point    Predicted  Compared  Source        Error      Tolerance  Result
+=================================  =======  =========  ========  ============  =========  =========  ======
+differential swing (V)             vb_0.90  1.866      1.89      amplitude_tt  +1.29 %    15 %       pass
+pair current (mA)                  vb_0.90  2.566      2.44      amplitude_tt  -4.89 %    10 %       pass
+saturation margin at the peak (V)  vb_0.90  -0.7768    -0.8101   amplitude_tt  -0.0332 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.90  0.475      0.4612    amplitude_tt  -2.91 %    10 %       pass
+differential swing (V)             vb_0.80  1.985      2.037     amplitude_tt  +2.65 %    15 %       pass
+pair current (mA)                  vb_0.80  2.486      2.442     amplitude_tt  -1.78 %    10 %       pass
+saturation margin at the peak (V)  vb_0.80  -0.8051    -0.8357   amplitude_tt  -0.0306 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.80  0.532      0.5197    amplitude_tt  -2.31 %    10 %       pass
+differential swing (V)             vb_0.70  2.097      2.171     amplitude_tt  +3.51 %    15 %       pass
+pair current (mA)                  vb_0.70  2.4        2.349     amplitude_tt  -2.12 %    10 %       pass
+saturation margin at the peak (V)  vb_0.70  -0.8217    -0.8475   amplitude_tt  -0.0258 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.70  0.589      0.5798    amplitude_tt  -1.56 %    10 %       pass
+differential swing (V)             vb_0.60  2.2        2.284     amplitude_tt  +3.81 %    15 %       pass
+pair current (mA)                  vb_0.60  2.295      2.261     amplitude_tt  -1.49 %    10 %       pass
+saturation margin at the peak (V)  vb_0.60  -0.8208    -0.8501   amplitude_tt  -0.0293 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.60  0.6461     0.6348    amplitude_tt  -1.75 %    10 %       pass
+=================================  =======  =========  ========  ============  =========  =========  ======
+
+The gate coupling and the tail node of the same steps are shown without a verdict. The predicted k is that of the KICK point, which the relations use, while the simulated k is the gate swing over the opposite drain's swing in class-C.
+
+=======  =======  ==============  ==================  ==================
+Point    k, KICK  k, class-C run  Tail predicted (V)  Tail simulated (V)
+=======  =======  ==============  ==================  ==================
+vb_0.90  0.657    0.674           0.348               0.371
+vb_0.80  0.657    0.675           0.290               0.301
+vb_0.70  0.657    0.677           0.233               0.239
+vb_0.60  0.657    0.677           0.180               0.184
+=======  =======  ==============  ==================  ==================
+
+Negative conductance
+--------------------
+
+Each corner runs the extracted core at the KICK point (VCBS at VDD, drains at VDD) in AC, driven differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because the held copy is only as good as that voltage.
+
+Tolerances:
+
+- 15 % on g_neg and -1/g_neg. The gneg_error row of signoff/vco.toml allows 15 %.
+- 10 % on k. k enters g_neg in proportion, so 10 % leaves 5 % of the gneg_error row for g_m and g_ds.
+- 0.02 V on the tail node. 20 mV at the tail moves the pair's g_m by about 13 % at the KICK point (tt), within the 15 % of gneg_error.
+
+=====================  =======  =========  ========  ============  ===========  =========  ======
+Figure                 Point    Predicted  Compared  Source        Error        Tolerance  Result
+=====================  =======  =========  ========  ============  ===========  =========  ======
+g_neg (mS)             tt       4.283      4.236     gneg_tt       -1.09 %      15 %       pass
+k                      tt       0.6569     0.6536    gneg_tt       -0.5 %       10 %       pass
+-1/g_neg (Ω)           tt       -233.5     -236.1    gneg_tt       -1.11 %      15 %       pass
+tail node at KICK (V)  tt       0.5615     0.5609    gneg_tt       -0.000563 V  0.02 V     pass
+g_neg (mS)             ss_hot   3.58       3.54      gneg_ss_hot   -1.14 %      15 %       pass
+k                      ss_hot   0.6877     0.6846    gneg_ss_hot   -0.455 %     10 %       pass
+-1/g_neg (Ω)           ss_hot   -279.3     -282.5    gneg_ss_hot   -1.15 %      15 %       pass
+tail node at KICK (V)  ss_hot   0.4586     0.458     gneg_ss_hot   -0.00059 V   0.02 V     pass
+g_neg (mS)             ff_cold  4.844      4.792     gneg_ff_cold  -1.08 %      15 %       pass
+k                      ff_cold  0.6211     0.6177    gneg_ff_cold  -0.545 %     10 %       pass
+-1/g_neg (Ω)           ff_cold  -206.4     -208.7    gneg_ff_cold  -1.09 %      15 %       pass
+tail node at KICK (V)  ff_cold  0.6781     0.6775    gneg_ff_cold  -0.000599 V  0.02 V     pass
+g_neg (mS)             sf       4.315      4.268     gneg_sf       -1.09 %      15 %       pass
+k                      sf       0.6587     0.6554    gneg_sf       -0.5 %       10 %       pass
+-1/g_neg (Ω)           sf       -231.7     -234.3    gneg_sf       -1.1 %       15 %       pass
+tail node at KICK (V)  sf       0.5389     0.5384    gneg_sf       -0.000579 V  0.02 V     pass
+g_neg (mS)             fs       4.33       4.283     gneg_fs       -1.09 %      15 %       pass
+k                      fs       0.6546     0.6514    gneg_fs       -0.499 %     10 %       pass
+-1/g_neg (Ω)           fs       -230.9     -233.5    gneg_fs       -1.1 %       15 %       pass
+tail node at KICK (V)  fs       0.5848     0.5843    gneg_fs       -0.000537 V  0.02 V     pass
+=====================  =======  =========  ========  ============  ===========  =========  ======
+
+Tuning range
+------------
+
+The relation gives the paper's range from its band of 19.3 to 22.0 GHz. The bank does not exist yet, so the tuning bench has a single fixed capacitor and its f_low and f_high are one frequency. Our own range is therefore 0 and is not compared. The frequency of the bench's nominal copy (benches/tuning.sp, 100 cycles from 60 ns) is compared with Core.stated_tank(), whose capacitance is the stated fixed capacitor, the pair and C_c at the KICK point and an eighth of the spiral's.
+
+Tolerances:
+
+- 0.05 percentage points on the paper's range. The paper gives the range to one decimal.
+- 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
+
+================  ======  =========  ========  ===============================  ==============  ======================  ======
+Figure            Point   Predicted  Compared  Source                           Error           Tolerance               Result
+================  ======  =========  ========  ===============================  ==============  ======================  ======
+tuning range (%)  paper   13.08      13.1      the reference paper, Section IV  +0.0249 points  0.05 percentage points  pass
+frequency (GHz)   tt      5.168      5.177     tuning_tt                        +0.174 %        2 %                     pass
+frequency (GHz)   ss_hot  5.164      5.158     tuning_ss_hot                    -0.119 %        2 %                     pass
+================  ======  =========  ========  ===============================  ==============  ======================  ======
+
+Inductance of the drawn spiral
+------------------------------
+
+The geometry is that of design/sizes.toml [tank]. The modified Wheeler and current-sheet expressions are compared with each other and with an AC run of models/inductor3.lib between LA and LB at 100 MHz, where the shunt capacitance does not count.
+
+Tolerances:
+
+- 10 % between two methods. "Class-C VCO with automatic start-up on SG13G2", section Sizing tool, holds a second inductance method to 10 %.
+- 1 % between the Wheeler figure and the model's AC run. The model computes the same expression, and only its shunt capacitance (far below 0.1 % at 100 MHz) separates them. 1 % catches a wrong geometry or coupling factor.
+
+==========================  =============  =========  ========  ========================  ==========  =========  ======
+Figure                      Point          Predicted  Compared  Source                    Error       Tolerance  Result
+==========================  =============  =========  ========  ========================  ==========  =========  ======
+L by modified Wheeler (nH)  current_sheet  2.903      2.886     current-sheet expression  -0.591 %    10 %       pass
+L by modified Wheeler (nH)  ngspice        2.903      2.903     inductor                  -0.00495 %  1 %        pass
+L by current sheet (nH)     ngspice        2.886      2.903     inductor                  +0.59 %     10 %       pass
+==========================  =============  =========  ========  ========================  ==========  =========  ======
+
+Start-up at the hardest point
+-----------------------------
+
+The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 301.5 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
+
+An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDD, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
+
+Tolerances:
+
+- 15 % on the loop gain. The tank's R_p comes from exact relations, so the loop gain carries the error of g_neg and takes the 15 % of gneg_error.
+- 5 % on the tank's R_p. R_p comes from exact relations of the model's elements, and 5 % leaves room for the resonance lying off 4.4 GHz (the inductor's R_p goes with f²).
+- 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
+- 25.8 % on τ. τ = 2 R_p C/(G - 1), so the loop gain's 15 % becomes 15 % × G/(G - 1), which is 25.8 % at the predicted G of 2.39.
+- 15 % on the class-C swing. amp_control's target keeps 15 % above the swing row (0.95 V against 0.8 V), and a prediction outside that cannot choose VREF.
+- 10 % on the class-C current. The clamp leaves 10 % to the core current row.
+
+===========================  ======  =========  ========  ===================  ========  =========  ======
+Figure                       Point   Predicted  Compared  Source               Error     Tolerance  Result
+===========================  ======  =========  ========  ===================  ========  =========  ======
+loop gain                    ss_hot  2.391      2.357     hardest_ac_ss_hot    -1.45 %   15 %       pass
+tank R_p (Ω)                 ss_hot  667.9      662.3     hardest_ac_ss_hot    -0.835 %  5 %        pass
+frequency (GHz)              ss_hot  4.4        4.368     hardest_ac_ss_hot    -0.721 %  2 %        pass
+growth time constant τ (ns)  ss_hot  0.4326     0.4397    hardest_tran_ss_hot  +1.64 %   25.8 %     pass
+differential swing (V)       ss_hot  1.106      1.08      hardest_tran_ss_hot  -2.31 %   15 %       pass
+pair current (mA)            ss_hot  1.974      1.99      hardest_tran_ss_hot  +0.798 %  10 %       pass
+===========================  ======  =========  ========  ===================  ========  =========  ======
+
+Class-C swing, current and stress on the stated tank
+----------------------------------------------------
+
+The tuning bench (benches/tuning.sp) runs at tt and ss_hot on the extracted core with VREF 0.55 V from the sizes file, with setseed and reset added before its transient and a measurement of the nominal copy's gate-drain voltages added to it. Its swing (the smaller of the nominal and the low-Q copy) and core current (the larger) are compared with swing_stated_v and i_core_stated_ma, which Core.classc gives for the same two tanks.
+
+The sizes file's stress figure assumes the regulated 0.95 V, which no bench reaches until amp_control exists, so it is not compared. We compare device_stress_v instead at the amplitude that the bench's nominal copy reaches, with the tool's k. Its gate-drain figure is compared with the largest drain less gate voltage of that copy, and its drain-bulk figure with the copy's highest drain voltage.
+
+Tolerances:
+
+- 15 % on the class-C swing. amp_control's target keeps 15 % above the swing row (0.95 V against 0.8 V), and a prediction outside that cannot choose VREF.
+- 10 % on the class-C current. The clamp leaves 10 % to the core current row.
+- 3 % on the stress figures. The stress figures are read against the kit's 1.6 V, where 3 % is 48 mV.
+
+======================  ======  =========  ========  =============  ========  =========  ============
+Figure                  Point   Predicted  Compared  Source         Error     Tolerance  Result
+======================  ======  =========  ========  =============  ========  =========  ============
+differential swing (V)  tt      2.159      2.232     tuning_tt      +3.42 %   15 %       pass
+core current (mA)       tt      2.292      2.169     tuning_tt      -5.38 %   10 %       pass
+gate-drain voltage (V)  tt      2.586      2.627     tuning_tt      +1.57 %   3 %        pass
+drain-bulk voltage (V)  tt      2.369      2.515     tuning_tt      +6.18 %   3 %        miss, listed
+differential swing (V)  ss_hot  1.781      1.777     tuning_ss_hot  -0.231 %  15 %       pass
+core current (mA)       ss_hot  2.056      2.004     tuning_ss_hot  -2.56 %   10 %       pass
+gate-drain voltage (V)  ss_hot  2.174      2.196     tuning_ss_hot  +0.979 %  3 %        pass
+drain-bulk voltage (V)  ss_hot  2.054      2.146     tuning_ss_hot  +4.49 %   3 %        miss, listed
+======================  ======  =========  ========  =============  ========  =========  ============
+
+Tables
+------
+
+One sg13_lv_nmos of the pair's width at the pair's KICK bias at tt (V_GS and V_DS 0.6385 V, V_SB 0.5615 V) runs in an operating point with copies whose gate or drain is stepped by ±5 mV. The table's I_D, g_m and g_ds are compared with the centre copy's current and the central differences.
+
+Tolerances:
+
+- 2 % on I_D and g_m. The tables' own tests hold I_D and g_m to 1.5 % between grid points, and the central difference adds a little.
+- 5 % on g_ds. The tables' own tests hold g_ds to 5 % between grid points.
+
+=========  =====  =========  ========  ========  ==========  =========  ======
+Figure     Point  Predicted  Compared  Source    Error       Tolerance  Result
+=========  =====  =========  ========  ========  ==========  =========  ======
+I_D (mA)   tt     1.41       1.41      table_tt  -0.00113 %  2 %        pass
+g_m (mS)   tt     14.47      14.47     table_tt  +0.00988 %  2 %        pass
+g_ds (mS)  tt     0.9395     0.9395    table_tt  +0.00517 %  5 %        pass
+=========  =====  =========  ========  ========  ==========  =========  ======
+
+Misses
+------
+
+``capacitor_array/q_paper/tt``
+
+   Predicted 20, compared 41.46 (cap_array_tt), error +107 % against 10 %.
+
+   Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
+
+``capacitor_array/q_paper/ss_hot``
+
+   Predicted 12.07, compared 25.15 (cap_array_ss_hot), error +108 % against 10 %.
+
+   Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
+
+``stated_tank/stress_drain_bulk/tt``
+
+   Predicted 2.369 V, compared 2.515 V (tuning_tt), error +6.18 % against 3 %.
+
+   device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
+
+``stated_tank/stress_drain_bulk/ss_hot``
+
+   Predicted 2.054 V, compared 2.146 V (tuning_ss_hot), error +4.49 % against 3 %.
+
+   device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
+
+Runs
+----
+
+The decks are in src/kick/decks, apart from the tuning bench (benches/tuning.sp). Each run leaves its deck, output and raw file in its own folder under the run folder. The CPU seconds are those of each ngspice process.
+
+===================  =======================  =======  ================================  =====  ======
+Run                  Deck                     Corner   Analysis                          CPU s  Result
+===================  =======================  =======  ================================  =====  ======
+hardest_tran_ss_hot  hardest_tran.sp          ss_hot   transient 300 ns                  63.0   done
+hardest_ac_ss_hot    hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                    0.2    done
+tuning_tt            benches/tuning.sp        tt       transient 85 ns, two core copies  35.9   done
+tuning_ss_hot        benches/tuning.sp        ss_hot   transient 85 ns, two core copies  36.8   done
+amplitude_tt         amplitude.sp             tt       transient 135 ns                  28.7   done
+gneg_tt              negative_conductance.sp  tt       AC, 3 to 8 GHz                    0.2    done
+gneg_ss_hot          negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                    0.2    done
+gneg_ff_cold         negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                    0.3    done
+gneg_sf              negative_conductance.sp  sf       AC, 3 to 8 GHz                    0.3    done
+gneg_fs              negative_conductance.sp  fs       AC, 3 to 8 GHz                    0.3    done
+cap_array_tt         cap_array.sp             tt       AC at 4.4 GHz                     0.2    done
+cap_array_ss_hot     cap_array.sp             ss_hot   AC at 4.4 GHz                     0.2    done
+inductor             inductor.sp              27 °C    AC at 100 MHz                     0.0    done
+table_tt             table_point.sp           tt       operating point                   0.2    done
+All                                                                                      166.5
+===================  =======================  =======  ================================  =====  ======
+

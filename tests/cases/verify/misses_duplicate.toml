@@ -1,0 +1,7 @@
+[[miss]]
+key = "capacitor_array/q_paper/tt"
+reason = "Eq. 1 adds the losses of parallel branches as if they were in series."
+
+[[miss]]
+key = "capacitor_array/q_paper/tt"
+reason = "The same entry again, which the loader must refuse."

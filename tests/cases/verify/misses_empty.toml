@@ -1,0 +1,1 @@
+# No known miss

@@ -1,0 +1,2 @@
+[[miss]]
+key = "capacitor_array/q_paper/tt"

@@ -1,0 +1,3 @@
+[[miss]]
+key = "capacitor_array/q_paper/tt"
+reason = "known miss"
