@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before its parts were built, to find the cases in
-which the design would miss a requirement or a row would pass on a wrong
-measurement. This note holds every finding that the project took up, with
+"Design review of the plan" read the plan before its parts were built,
+to find the cases in which the design would miss a requirement or a row
+would pass on a wrong measurement. This note holds every finding that the project took up, with
 its fix, the test, row or run that covers it, and where it stands in the
 repository.
 
