@@ -3,17 +3,18 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := vco_core
+CELLS := vco_core cap_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 FLAT := $(CELLS:%=build/extracted-flat/%.spice)
 GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
-.PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping
+.PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping \
+	study-tuning study-core-b0000
 
-all: setup lut size netlists layout extracted verify signoff
+all: setup lut size netlists layout extracted signoff verify
 
-check: setup lut netlists layout extracted test verify signoff
+check: setup lut netlists layout extracted test signoff verify
 
 setup:
 	bash scripts/setup.sh
@@ -32,6 +33,7 @@ size: $(LUT_DONE)
 	kick size
 	kick apply
 
+# The tuning and pushing rows that it compares come from the last sign-off run.
 verify: $(LUT_DONE) netlists extracted
 	kick verify --out build/verify/predicted_vs_ngspice.rst
 
@@ -65,7 +67,7 @@ build/extracted-grouped/%.spice: build/extracted-flat/%.spice scripts/group_extr
 	$(PYTHON) scripts/group_extracted.py $< $@
 
 test: $(LUT_DONE) netlists extracted
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 tests
 
 signoff: netlists layout extracted
 	signoff run signoff/vco.toml
@@ -79,3 +81,11 @@ study-vref: netlists
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/vref/
 	cd build/study/vref && ngspice -b ../../../benches/study_vref.sp > study_vref.out 2>&1
 	grep '^vref' build/study/vref/study_vref.out
+
+# every code at both ends of VTUNE at tt, ss_hot and ff_cold, with the plot of doc/tuning.rst
+study-tuning: netlists extracted
+	$(PYTHON) scripts/study_tuning.py --jobs 3
+
+# the core bench's loop gain with the bank at B = 0000, at every corner
+study-core-b0000: netlists extracted
+	$(PYTHON) scripts/study_core_b0000.py

@@ -21,12 +21,17 @@ Vhold xhold.tail 0 {vtail_hold}
 .csparam gneg_predicted_ms={gneg_predicted_ms}
 
 * TANKS ALONE, NOMINAL AND WITH THE INDUCTOR R RAISED BY A THIRD
+* The bank sits at B = 1111 and VTUNE 1.0 V, its lowest frequency, where R_p is least.
+Vtune vtune 0 1.0
+Vbank vdd vdda 0
 Vpt vpt vdd dc 0 ac 0.5
 Vnt vnt vdd dc 0 ac 0.5 180
-Xtank vpt vdd vnt 0 stated_tank
+Xtank vpt vdd vnt 0 stated_inductor
+Xbank vpt vnt vtune vdd vdd vdd vdd vdda 0 cap_bank
 Vpl vpl vdd dc 0 ac 0.5
 Vnl vnl vdd dc 0 ac 0.5 180
-Xtankl vpl vdd vnl 0 stated_tank rscale=1.3333
+Xtankl vpl vdd vnl 0 stated_inductor rscale=1.3333
+Xbankl vpl vnl vtune vdd vdd vdd vdd vdda 0 cap_bank
 
 .control
 ac lin 501 3g 8g

@@ -1,49 +1,104 @@
-* tuning bench: vco_core with the stated tank, VCBS at VREF, tail at its clamp
+* tuning bench: vco_core with cap_bank and the stated inductor, stepped through its codes
 .param vref=0.55
 
 * SUPPLIES AND BIAS
 Vsup vdd 0 {vdd}
 Vtank vdd tap 0
 Vtankl vdd tapl 0
+Vbank vdd vdda 0
+Vbankl vdd vddal 0
 Xibias vdd ibias reference_current
 Xibiasl vdd ibiasl reference_current
 Vtoff toff 0 0
 * the sequencer's ramp from KICK to VREF
 Vcbs vcbs 0 pwl(0 {vdd} 15n {vdd} 45n {vref})
 
+* OPERATING POINTS
+* B3..B0 and VTUNE for each window, after the settling time before it:
+*   b1111_vt10   60n to 85n
+*   b0001_vt10  100n to 120n   15 ns for the nodes of bits 1 to 3 to reach VDDA
+*   b0000_vt10  125n to 145n
+*   b0000_vt02  175n to 195n   30 ns for the varactor gates (20.8 kOhm into about 300 fF)
+*   b0001_vt02  200n to 220n
+Vb0 b0 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 195n 0 195.1n {vdd})
+Vb1 b1 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
+Vb2 b2 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
+Vb3 b3 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
+Vtune vtune 0 pwl(0 1.0 145n 1.0 145.1n 0.2)
+
 * NOMINAL TANK
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xtank vp tap vn 0 stated_tank
+Xind vp tap vn 0 stated_inductor
+Xbank vp vn vtune b0 b1 b2 b3 vdda 0 cap_bank
 
-* TANK WITH THE INDUCTOR R RAISED BY A THIRD
+* TANK WITH THE INDUCTOR R RAISED BY A THIRD, AT B = 1111 AND VTUNE 1.0
+Vtunel vtunel 0 1.0
 Xlowq vcbs ibiasl ictll toff vpl vnl 0 vco_core
-Xtankl vpl tapl vnl 0 stated_tank rscale=1.3333
+Xindl vpl tapl vnl 0 stated_inductor rscale=1.3333
+Xbankl vpl vnl vtunel vdd vdd vdd vdd vddal 0 cap_bank
 
 .control
 save vp vn vpl vnl xdut.g1 xdut.g2 xdut.tail xlowq.g1 xlowq.g2 xlowq.tail
-save ictl ictll ibias ibiasl toff vtank#branch vtankl#branch
+save ictl ictll ibias ibiasl toff vtank#branch vtankl#branch vdd vdda vddal vtune vtunel b0 b1 b2 b3
+save xbank.xp0 xbank.xn0 xbank.g0 xbank.h0 xbank.xp1 xbank.xn1 xbank.g1 xbank.h1
+save xbank.xp2 xbank.xn2 xbank.g2 xbank.h2 xbank.xp3 xbank.xn3 xbank.g3 xbank.h3 xbank.va xbank.vb
+save xbankl.xp0 xbankl.xn0 xbankl.g0 xbankl.h0 xbankl.xp1 xbankl.xn1 xbankl.g1 xbankl.h1
+save xbankl.xp2 xbankl.xn2 xbankl.g2 xbankl.h2 xbankl.xp3 xbankl.xn3 xbankl.g3 xbankl.h3 xbankl.va xbankl.vb
 * maximum step T/200 at 6 GHz
-tran 10p 85n 0 0.8p
+tran 10p 220n 0 0.8p
 let vd = v(vp) - v(vn)
 let vdl = v(vpl) - v(vnl)
 
-* FREQUENCY OVER 100 CYCLES
+* FREQUENCY OVER 100 CYCLES IN EACH WINDOW
 * Crossings at 0.1 V rather than 0 V, because the noise source alone makes a dead tank cross zero.
-meas tran t_first when vd=0.1 rise=1 td=60n
-meas tran t_last when vd=0.1 rise=101 td=60n
-let f_ghz = 100 / (t_last - t_first) / 1e9
+* Each measure stops at its window's end, so a slow tank fails rather than reading the next point.
+meas tran t1_b1111_vt10 when vd=0.1 rise=1 from=60n to=85n
+meas tran t2_b1111_vt10 when vd=0.1 rise=101 from=60n to=85n
+meas tran t1_b0001_vt10 when vd=0.1 rise=1 from=100n to=120n
+meas tran t2_b0001_vt10 when vd=0.1 rise=101 from=100n to=120n
+meas tran t1_b0000_vt10 when vd=0.1 rise=1 from=125n to=145n
+meas tran t2_b0000_vt10 when vd=0.1 rise=101 from=125n to=145n
+meas tran t1_b0000_vt02 when vd=0.1 rise=1 from=175n to=195n
+meas tran t2_b0000_vt02 when vd=0.1 rise=101 from=175n to=195n
+meas tran t1_b0001_vt02 when vd=0.1 rise=1 from=200n to=220n
+meas tran t2_b0001_vt02 when vd=0.1 rise=101 from=200n to=220n
+let f_b1111_vt10_ghz = 100 / (t2_b1111_vt10 - t1_b1111_vt10) / 1e9
+let f_b0001_vt10_ghz = 100 / (t2_b0001_vt10 - t1_b0001_vt10) / 1e9
+let f_b0000_vt10_ghz = 100 / (t2_b0000_vt10 - t1_b0000_vt10) / 1e9
+let f_b0000_vt02_ghz = 100 / (t2_b0000_vt02 - t1_b0000_vt02) / 1e9
+let f_b0001_vt02_ghz = 100 / (t2_b0001_vt02 - t1_b0001_vt02) / 1e9
 
-* SWING AND CURRENT
-meas tran vd_high max vd from=60n to=85n
-meas tran vd_low min vd from=60n to=85n
-meas tran vdl_high max vdl from=60n to=85n
-meas tran vdl_low min vdl from=60n to=85n
-meas tran i_nominal avg i(vtank) from=60n to=85n
-meas tran i_lowq avg i(vtankl) from=60n to=85n
-let swing_nominal_v = min(vd_high, 0 - vd_low)
+* SWING IN EACH WINDOW
+meas tran vd_high_b1111_vt10 max vd from=60n to=85n
+meas tran vd_low_b1111_vt10 min vd from=60n to=85n
+meas tran vd_high_b0001_vt10 max vd from=100n to=120n
+meas tran vd_low_b0001_vt10 min vd from=100n to=120n
+meas tran vd_high_b0000_vt10 max vd from=125n to=145n
+meas tran vd_low_b0000_vt10 min vd from=125n to=145n
+meas tran vd_high_b0000_vt02 max vd from=175n to=195n
+meas tran vd_low_b0000_vt02 min vd from=175n to=195n
+meas tran vd_high_b0001_vt02 max vd from=200n to=220n
+meas tran vd_low_b0001_vt02 min vd from=200n to=220n
+* the low-Q copy settles slowest, so it is read in the last window
+meas tran vdl_high max vdl from=200n to=220n
+meas tran vdl_low min vdl from=200n to=220n
+let swing_b1111_vt10_v = min(vd_high_b1111_vt10, 0 - vd_low_b1111_vt10)
+let swing_b0001_vt10_v = min(vd_high_b0001_vt10, 0 - vd_low_b0001_vt10)
+let swing_b0000_vt10_v = min(vd_high_b0000_vt10, 0 - vd_low_b0000_vt10)
+let swing_b0000_vt02_v = min(vd_high_b0000_vt02, 0 - vd_low_b0000_vt02)
+let swing_b0001_vt02_v = min(vd_high_b0001_vt02, 0 - vd_low_b0001_vt02)
 let swing_lowq_v = min(vdl_high, 0 - vdl_low)
 
+* TAP CURRENT IN EACH WINDOW
+meas tran i_nominal avg i(vtank) from=60n to=85n
+meas tran i_b0001_vt10 avg i(vtank) from=100n to=120n
+meas tran i_b0000_vt10 avg i(vtank) from=125n to=145n
+meas tran i_b0000_vt02 avg i(vtank) from=175n to=195n
+meas tran i_b0001_vt02 avg i(vtank) from=200n to=220n
+meas tran i_lowq avg i(vtankl) from=200n to=220n
+
 * DEVICE TERMINAL VOLTAGES
+* core: pair, tail, mirror and the switch that turns the tail off
 let vm = abs(v(vp) - v(xdut.g1))
 let vm = max(vm, abs(v(vp) - v(xdut.tail)))
 let vm = max(vm, abs(v(vp)))
@@ -74,14 +129,133 @@ let vm = max(vm, abs(v(xlowq.tail)))
 let vm = max(vm, abs(v(ictll) - v(toff)))
 let vm = max(vm, abs(v(ictll)))
 let vm = max(vm, abs(v(ibiasl)))
-meas tran v_device_v max vm from=60n to=85n
+* bank: switches, bit inverters and varactors
+let vm = max(vm, abs(v(xbank.xp0) - v(xbank.g0)))
+let vm = max(vm, abs(v(xbank.xp0) - v(xbank.xn0)))
+let vm = max(vm, abs(v(xbank.xp0)))
+let vm = max(vm, abs(v(xbank.g0) - v(xbank.xn0)))
+let vm = max(vm, abs(v(xbank.g0)))
+let vm = max(vm, abs(v(xbank.xn0)))
+let vm = max(vm, abs(v(xbank.g0) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h0) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h0)))
+let vm = max(vm, abs(v(b0) - v(vdda)))
+let vm = max(vm, abs(v(b0)))
+let vm = max(vm, abs(v(xbank.xp1) - v(xbank.g1)))
+let vm = max(vm, abs(v(xbank.xp1) - v(xbank.xn1)))
+let vm = max(vm, abs(v(xbank.xp1)))
+let vm = max(vm, abs(v(xbank.g1) - v(xbank.xn1)))
+let vm = max(vm, abs(v(xbank.g1)))
+let vm = max(vm, abs(v(xbank.xn1)))
+let vm = max(vm, abs(v(xbank.g1) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h1) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h1)))
+let vm = max(vm, abs(v(b1) - v(vdda)))
+let vm = max(vm, abs(v(b1)))
+let vm = max(vm, abs(v(xbank.xp2) - v(xbank.g2)))
+let vm = max(vm, abs(v(xbank.xp2) - v(xbank.xn2)))
+let vm = max(vm, abs(v(xbank.xp2)))
+let vm = max(vm, abs(v(xbank.g2) - v(xbank.xn2)))
+let vm = max(vm, abs(v(xbank.g2)))
+let vm = max(vm, abs(v(xbank.xn2)))
+let vm = max(vm, abs(v(xbank.g2) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h2) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h2)))
+let vm = max(vm, abs(v(b2) - v(vdda)))
+let vm = max(vm, abs(v(b2)))
+let vm = max(vm, abs(v(xbank.xp3) - v(xbank.g3)))
+let vm = max(vm, abs(v(xbank.xp3) - v(xbank.xn3)))
+let vm = max(vm, abs(v(xbank.xp3)))
+let vm = max(vm, abs(v(xbank.g3) - v(xbank.xn3)))
+let vm = max(vm, abs(v(xbank.g3)))
+let vm = max(vm, abs(v(xbank.xn3)))
+let vm = max(vm, abs(v(xbank.g3) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h3) - v(vdda)))
+let vm = max(vm, abs(v(xbank.h3)))
+let vm = max(vm, abs(v(b3) - v(vdda)))
+let vm = max(vm, abs(v(b3)))
+let vm = max(vm, abs(v(vdda)))
+let vm = max(vm, abs(v(xbank.va)))
+let vm = max(vm, abs(v(xbank.vb)))
+let vm = max(vm, abs(v(xbankl.xp0) - v(xbankl.g0)))
+let vm = max(vm, abs(v(xbankl.xp0) - v(xbankl.xn0)))
+let vm = max(vm, abs(v(xbankl.xp0)))
+let vm = max(vm, abs(v(xbankl.g0) - v(xbankl.xn0)))
+let vm = max(vm, abs(v(xbankl.g0)))
+let vm = max(vm, abs(v(xbankl.xn0)))
+let vm = max(vm, abs(v(xbankl.g0) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h0) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h0)))
+let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.g1)))
+let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.xn1)))
+let vm = max(vm, abs(v(xbankl.xp1)))
+let vm = max(vm, abs(v(xbankl.g1) - v(xbankl.xn1)))
+let vm = max(vm, abs(v(xbankl.g1)))
+let vm = max(vm, abs(v(xbankl.xn1)))
+let vm = max(vm, abs(v(xbankl.g1) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h1) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h1)))
+let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.g2)))
+let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.xn2)))
+let vm = max(vm, abs(v(xbankl.xp2)))
+let vm = max(vm, abs(v(xbankl.g2) - v(xbankl.xn2)))
+let vm = max(vm, abs(v(xbankl.g2)))
+let vm = max(vm, abs(v(xbankl.xn2)))
+let vm = max(vm, abs(v(xbankl.g2) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h2) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h2)))
+let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.g3)))
+let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.xn3)))
+let vm = max(vm, abs(v(xbankl.xp3)))
+let vm = max(vm, abs(v(xbankl.g3) - v(xbankl.xn3)))
+let vm = max(vm, abs(v(xbankl.g3)))
+let vm = max(vm, abs(v(xbankl.xn3)))
+let vm = max(vm, abs(v(xbankl.g3) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h3) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.h3)))
+let vm = max(vm, abs(v(vdd) - v(vddal)))
+let vm = max(vm, abs(v(vddal)))
+let vm = max(vm, abs(v(xbankl.va)))
+let vm = max(vm, abs(v(xbankl.vb)))
+meas tran vm_b1111_vt10 max vm from=60n to=85n
+meas tran vm_b0001_vt10 max vm from=100n to=120n
+meas tran vm_b0000_vt10 max vm from=125n to=145n
+meas tran vm_b0000_vt02 max vm from=175n to=195n
+meas tran vm_b0001_vt02 max vm from=200n to=220n
+
+* OFF BITS' SWITCH NODES
+* Only the nodes of a bit that is off in the window are read: an on bit's nodes sit at VSS and swing below it.
+let plate1 = min(v(xbank.xp1), v(xbank.xn1))
+let plate2 = min(v(xbank.xp2), v(xbank.xn2))
+let plate3 = min(v(xbank.xp3), v(xbank.xn3))
+let plate0 = min(v(xbank.xp0), v(xbank.xn0))
+let plate123 = min(plate1, min(plate2, plate3))
+let plate0123 = min(plate0, plate123)
+meas tran plate_b0001_vt10 min plate123 from=100n to=120n
+meas tran plate_b0000_vt10 min plate0123 from=125n to=145n
+meas tran plate_b0000_vt02 min plate0123 from=175n to=195n
+meas tran plate_b0001_vt02 min plate123 from=200n to=220n
 
 * FIGURES
-let i_core_ma = max(i_nominal, i_lowq) * 1e3
+let f_low_ghz = f_b1111_vt10_ghz
+let f_high_ghz = f_b0000_vt02_ghz
+let range_pct = 200 * (f_high_ghz - f_low_ghz) / (f_high_ghz + f_low_ghz)
+let swing_nominal_v = min(swing_b1111_vt10_v, min(swing_b0001_vt10_v, min(swing_b0000_vt10_v, min(swing_b0000_vt02_v, swing_b0001_vt02_v))))
 let swing_min_v = min(swing_nominal_v, swing_lowq_v)
-let f_low_ghz = f_ghz
-let f_high_ghz = f_ghz
-let range_pct = 0
-print i_core_ma swing_min_v swing_nominal_v swing_lowq_v v_device_v f_low_ghz f_high_ghz range_pct
+let i_core = max(i_nominal, max(i_b0001_vt10, max(i_b0000_vt10, max(i_b0000_vt02, max(i_b0001_vt02, i_lowq)))))
+let i_core_ma = i_core * 1e3
+let v_device_v = max(vm_b1111_vt10, max(vm_b0001_vt10, max(vm_b0000_vt10, max(vm_b0000_vt02, vm_b0001_vt02))))
+let v_plate_min_v = min(plate_b0001_vt10, min(plate_b0000_vt10, min(plate_b0000_vt02, plate_b0001_vt02)))
+
+* fine-tuning ranges of the two top codes, VTUNE 0.2 V at the top and 1.0 V at the bottom of each
+let high0 = f_b0000_vt02_ghz
+let low0 = f_b0000_vt10_ghz
+let high1 = f_b0001_vt02_ghz
+let low1 = f_b0001_vt10_ghz
+let overlap_pct = 100 * (min(high0, high1) - max(low0, low1)) / max(high0 - low0, high1 - low1)
+
+print f_low_ghz f_high_ghz range_pct swing_min_v swing_nominal_v swing_lowq_v i_core_ma v_device_v v_plate_min_v overlap_pct
+print f_b1111_vt10_ghz f_b0001_vt10_ghz f_b0000_vt10_ghz f_b0000_vt02_ghz f_b0001_vt02_ghz
+print swing_b1111_vt10_v swing_b0001_vt10_v swing_b0000_vt10_v swing_b0000_vt02_v swing_b0001_vt02_v
 .endc
 .end

@@ -64,7 +64,7 @@ Summary
        nominal (budget replaced by R14)
      - ``test_quality_factor``, the tuning bench at ss_hot and B = 1111
        with the inductor R raised by a third
-     - Q and clamp met, bench at B = 1111 not built yet (cap_bank)
+     - met
    * - R3
      - Unregulated amplitude overstresses the devices at tt and ff_cold
      - high
@@ -78,7 +78,7 @@ Summary
      - high
      - off switch nodes pulled to VDDA through rppd, on switch nodes to VSS
      - ``spec:plate_min`` at B = 0000
-     - not built yet (cap_bank), open under ``vco:spec:plate_min``
+     - met
    * - R5
      - The start-up timeout into RAMP can never meet t_start
      - high
@@ -120,14 +120,15 @@ Summary
      - medium
      - fine range of at least 2.4 % at the top code
      - ``spec:band_overlap``, VTUNE sweep outside CI
-     - not built yet (cap_bank), open under ``vco:spec:band_overlap``
+     - met
    * - R11
      - The pushing bench cannot resolve its own limit
      - medium
      - maximum step T/200 and the same options at every supply
-     - pushing calibration deck (none yet), ``spec:pushing``
-     - step met in the tuning bench, pushing bench not built yet, open
-       under ``vco:spec:pushing``
+     - pushing calibration deck in ``tests/test_benches.py``,
+       ``spec:pushing``
+     - met (the calibration deck reads 0.18 MHz/V); the pushing row
+       itself is missed, open under ``vco:spec:pushing`` (P1)
    * - R12
      - The benches still to come do not fit CI on 2 cores
      - high
@@ -151,8 +152,7 @@ Summary
        Q of at least 30
      - the tuning bench at ss_hot and B = 1111 with the inductor R raised
        by a third
-     - predicted (loop gain 2.39, swing 1.11 V), bench not built yet
-       (cap_bank)
+     - met
    * - R15
      - Halving the pair moves gneg by only 3 to 8 % with the tail at its
        clamp
@@ -180,9 +180,10 @@ Summary
      - high
      - start-up, recovery, loop-gain and KICK-amplitude benches at
        B = 1111 with the bank's loss
-     - ``spec:startup_margin`` at B = 1111, once the bank exists
-     - open under ``plan:cell:cap_bank``, ``vco:spec:t_start``,
-       ``vco:spec:mismatch_t_start`` and ``vco:spec:kick_headroom``
+     - ``spec:startup_margin`` at B = 1111 with the bank's loss
+     - startup_margin met at B = 1111, start-up rows open under
+       ``vco:spec:t_start``, ``vco:spec:mismatch_t_start`` and
+       ``vco:spec:kick_headroom``
    * - Case 3
      - The recovery row can pass on an oscillation that is about to be
        reset
@@ -197,7 +198,13 @@ Summary
      - 1.08, 1.20 and 1.32 V at each corner, largest slope over B = 0000
        and the middle code
      - ``spec:pushing``
-     - not built yet, open under ``vco:spec:pushing``
+     - bench built, row missed and open under ``vco:spec:pushing`` (P1)
+   * - P1
+     - Pushing from the pair's gate-drain overlap and the off bank
+       switches is about twice the row
+     - none within the plan (see below)
+     - ``spec:pushing``, the pushing check of ``kick verify``
+     - open under ``vco:spec:pushing``
 
 Findings of the first part
 --------------------------
@@ -540,3 +547,26 @@ Case 4: pushing over the wrong supply range and at an easy code
    temperature, and print the largest slope over B = 0000 and the middle
    code. The bench is not built yet, and the row is open under
    ``vco:spec:pushing``.
+
+Findings of this project
+------------------------
+
+P1 Pushing from the pair's overlap and the off switches
+   Each drain of the pair sits at VDD through the centre tap, and its
+   gate at VREF, so the supply moves V_DG of the pair. The gate-drain
+   overlap capacitance of the 80 µm pair falls by about 3.9 fF/V with V_DS
+   (tables at tt, V_GS 0.37 V), and because C_gd also moves k, it counts
+   (1 + k)², about 2.7 times, across the tank. The off bank switches'
+   nodes sit at VDDA, and their junctions fall by about 0.2 fF/V per µm of
+   switch. At B = 0000 and 5.7 GHz the tool predicts 63 MHz/V from the
+   drains and 35 MHz/V from the switches at tt (``[predicted_bank.tt]``),
+   and the AC check of ``kick verify`` confirms the sum within 6 %. The
+   pushing row allows 50 MHz/V.
+
+   The drains alone exceed the row at the top of the band, whatever the
+   bank does, and smaller switches would lose the bank's Q at B = 1111
+   that R14 needs. Meeting the row needs a change of the plan, for example
+   a supply for the centre tap and VDDA that the tied supply does not move,
+   or a compensating capacitance that rises with the supply. The row stays
+   open, with its figures in the note "Tuning and pushing of vco_core with
+   cap_bank", section Pushing.

@@ -3,7 +3,7 @@
 Predicted against ngspice
 =========================
 
-Each relation of the sizing tool is compared here with an ngspice run (ngspice-45), one thread per run. The sizes and predictions are those of design/sizes.toml, the gm/ID tables those of build/lut, and the core is the grouped extracted netlist build/extracted-grouped/vco_core.spice (pair 80 µm a side, C_c 16 µm square), whose pair and coupling capacitors match the sizes file. Every run at a corner sets .option seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.
+Each relation of the sizing tool is compared here with an ngspice run (ngspice-45), one thread per run. The sizes and predictions are those of design/sizes.toml, the gm/ID tables those of build/lut, and the core is the grouped extracted netlist build/extracted-grouped/vco_core.spice (pair 80 µm a side, C_c 16 µm square), whose pair and coupling capacitors match the sizes file, as the bank's switches and bit capacitors in build/extracted-grouped/cap_bank.spice do. Every run at a corner sets .option seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.
 
 An error is the compared figure less the predicted one, over the predicted figure where the tolerance is relative. A check passes when the error lies within its tolerance on either side. A miss that design/verify_misses.toml lists with its reason is accepted, and any other miss, an entry that no longer misses, or a run that gave no figure makes the command fail.
 
@@ -14,11 +14,14 @@ Capacitor-array Q                                     8       6     2           
 Class-C amplitude bound                               16      16    0              0             0
 Negative conductance                                  20      20    0              0             0
 Tuning range                                          3       3     0              0             0
+Capacitor bank at every code                          96      96    0              0             0
+Tuning bench with the bank                            15      11    4              0             0
+Pushing                                               7       6     1              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   67      63    4              0             0
+All                                                   185     176   9              0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -134,7 +137,7 @@ tail node at KICK (V)  fs       0.5848     0.5843    gneg_fs       -0.000537 V  
 Tuning range
 ------------
 
-The relation gives the paper's range from its band of 19.3 to 22.0 GHz. The bank does not exist yet, so the tuning bench has a single fixed capacitor and its f_low and f_high are one frequency. Our own range is therefore 0 and is not compared. The frequency of the bench's nominal copy (benches/tuning.sp, 100 cycles from 60 ns) is compared with Core.stated_tank(), whose capacitance is the stated fixed capacitor, the pair and C_c at the KICK point and an eighth of the spiral's.
+The relation gives the paper's range from its band of 19.3 to 22.0 GHz. The frequency of the stated tank's nominal copy (src/kick/decks/stated_tuning.sp, 100 cycles from 60 ns) is compared with Core.stated_tank(), whose capacitance is the stated fixed capacitor, the pair and C_c at the KICK point and an eighth of the spiral's.
 
 Tolerances:
 
@@ -145,9 +148,171 @@ Tolerances:
 Figure            Point   Predicted  Compared  Source                           Error           Tolerance               Result
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
 tuning range (%)  paper   13.08      13.1      the reference paper, Section IV  +0.0249 points  0.05 percentage points  pass
-frequency (GHz)   tt      5.168      5.177     tuning_tt                        +0.174 %        2 %                     pass
-frequency (GHz)   ss_hot  5.164      5.158     tuning_ss_hot                    -0.119 %        2 %                     pass
+frequency (GHz)   tt      5.168      5.177     stated_tuning_tt                 +0.174 %        2 %                     pass
+frequency (GHz)   ss_hot  5.164      5.158     stated_tuning_ss_hot             -0.119 %        2 %                     pass
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
+
+Capacitor bank at every code
+----------------------------
+
+The grouped extracted cap_bank (build/extracted-grouped/cap_bank.spice) runs in AC at tt and ss_hot, driven differentially between VP and VN, at every code with VTUNE at 0.2 V (vtlow) and 1 V (vthigh). Each state is measured at the small-signal resonance that the tool predicts for it with the core and the spiral. Q = Im(Y)/Re(Y) and C = Im(Y)/ω of the run are compared with the capacitor-array relation in its weighted form, whose R_S,VAR, C_VAR, R_S,SC and C_SC are the series equivalents of the varactor branch and of the switched branch (bits, C_D and the layout allowance) of kick.bank, and with the bank's capacitance from the same model. The model's switch and varactor come from src/kick/decks/bank_devices.sp at the corner.
+
+Tolerances:
+
+- 10 % on every Q. The bank's share of R_p is Q/(ωC), and the hardest swing keeps about 12 % of R_p in hand (640 Ω against the 570 Ω that 0.8 V needs, "Class-C VCO with automatic start-up on SG13G2", section Budgets), so Q must be known to 10 %.
+- 3 % on the bank's capacitance. A code of the bank is 3 to 4 % of its capacitance at the top of the band, so the prediction must hold to less than a code.
+
+==============================  ======  =========  ========  ==============  =========  =========  ======
+Figure                          Point   Predicted  Compared  Source          Error      Tolerance  Result
+==============================  ======  =========  ========  ==============  =========  =========  ======
+Q at B = 0000, VTUNE low        tt      58.78      62.51     bank_ac_tt      +6.35 %    10 %       pass
+Q at B = 0000, VTUNE high       tt      71.91      74.83     bank_ac_tt      +4.07 %    10 %       pass
+C at B = 0000, VTUNE high (fF)  tt      134.8      137.9     bank_ac_tt      +2.31 %    3 %        pass
+Q at B = 0001, VTUNE low        tt      62.09      64.24     bank_ac_tt      +3.47 %    10 %       pass
+Q at B = 0001, VTUNE high       tt      76.27      77.47     bank_ac_tt      +1.57 %    10 %       pass
+C at B = 0001, VTUNE high (fF)  tt      142.8      145.7     bank_ac_tt      +2 %       3 %        pass
+Q at B = 0010, VTUNE low        tt      57.45      59.63     bank_ac_tt      +3.79 %    10 %       pass
+Q at B = 0010, VTUNE high       tt      70.14      71.71     bank_ac_tt      +2.24 %    10 %       pass
+C at B = 0010, VTUNE high (fF)  tt      150.9      153.8     bank_ac_tt      +1.94 %    3 %        pass
+Q at B = 0011, VTUNE low        tt      61.23      62.11     bank_ac_tt      +1.44 %    10 %       pass
+Q at B = 0011, VTUNE high       tt      75.02      75.08     bank_ac_tt      +0.0823 %  10 %       pass
+C at B = 0011, VTUNE high (fF)  tt      158.9      161.5     bank_ac_tt      +1.63 %    3 %        pass
+Q at B = 0100, VTUNE low        tt      51.06      52.77     bank_ac_tt      +3.36 %    10 %       pass
+Q at B = 0100, VTUNE high       tt      61.49      62.89     bank_ac_tt      +2.28 %    10 %       pass
+C at B = 0100, VTUNE high (fF)  tt      167        169.9     bank_ac_tt      +1.73 %    3 %        pass
+Q at B = 0101, VTUNE low        tt      54.53      55.32     bank_ac_tt      +1.45 %    10 %       pass
+Q at B = 0101, VTUNE high       tt      65.82      66.15     bank_ac_tt      +0.508 %   10 %       pass
+C at B = 0101, VTUNE high (fF)  tt      175        177.6     bank_ac_tt      +1.5 %     3 %        pass
+Q at B = 0110, VTUNE low        tt      52.57      53.57     bank_ac_tt      +1.91 %    10 %       pass
+Q at B = 0110, VTUNE high       tt      63.04      63.77     bank_ac_tt      +1.15 %    10 %       pass
+C at B = 0110, VTUNE high (fF)  tt      183        185.6     bank_ac_tt      +1.42 %    3 %        pass
+Q at B = 0111, VTUNE low        tt      56.34      56.42     bank_ac_tt      +0.15 %    10 %       pass
+Q at B = 0111, VTUNE high       tt      67.75      67.39     bank_ac_tt      -0.532 %   10 %       pass
+C at B = 0111, VTUNE high (fF)  tt      191.1      193.3     bank_ac_tt      +1.19 %    3 %        pass
+Q at B = 1000, VTUNE low        tt      44.7       45.88     bank_ac_tt      +2.64 %    10 %       pass
+Q at B = 1000, VTUNE high       tt      52.55      53.65     bank_ac_tt      +2.09 %    10 %       pass
+C at B = 1000, VTUNE high (fF)  tt      199.1      202       bank_ac_tt      +1.44 %    3 %        pass
+Q at B = 1001, VTUNE low        tt      47.68      48.28     bank_ac_tt      +1.24 %    10 %       pass
+Q at B = 1001, VTUNE high       tt      56.13      56.57     bank_ac_tt      +0.776 %   10 %       pass
+C at B = 1001, VTUNE high (fF)  tt      207.1      209.8     bank_ac_tt      +1.26 %    3 %        pass
+Q at B = 1010, VTUNE low        tt      46.96      47.7      bank_ac_tt      +1.56 %    10 %       pass
+Q at B = 1010, VTUNE high       tt      55.01      55.68     bank_ac_tt      +1.21 %    10 %       pass
+C at B = 1010, VTUNE high (fF)  tt      215.2      217.9     bank_ac_tt      +1.24 %    3 %        pass
+Q at B = 1011, VTUNE low        tt      50.19      50.29     bank_ac_tt      +0.199 %   10 %       pass
+Q at B = 1011, VTUNE high       tt      58.91      58.85     bank_ac_tt      -0.0984 %  10 %       pass
+C at B = 1011, VTUNE high (fF)  tt      223.2      225.6     bank_ac_tt      +1.05 %    3 %        pass
+Q at B = 1100, VTUNE low        tt      45.58      46.29     bank_ac_tt      +1.56 %    10 %       pass
+Q at B = 1100, VTUNE high       tt      52.89      53.61     bank_ac_tt      +1.36 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  tt      231.3      233.9     bank_ac_tt      +1.11 %    3 %        pass
+Q at B = 1101, VTUNE low        tt      48.64      48.81     bank_ac_tt      +0.347 %   10 %       pass
+Q at B = 1101, VTUNE high       tt      56.54      56.65     bank_ac_tt      +0.194 %   10 %       pass
+C at B = 1101, VTUNE high (fF)  tt      239.3      241.6     bank_ac_tt      +0.964 %   3 %        pass
+Q at B = 1110, VTUNE low        tt      48.23      48.57     bank_ac_tt      +0.698 %   10 %       pass
+Q at B = 1110, VTUNE high       tt      55.83      56.19     bank_ac_tt      +0.63 %    10 %       pass
+C at B = 1110, VTUNE high (fF)  tt      247.4      249.7     bank_ac_tt      +0.926 %   3 %        pass
+Q at B = 1111, VTUNE low        tt      51.56      51.29     bank_ac_tt      -0.524 %   10 %       pass
+Q at B = 1111, VTUNE high       tt      59.83      59.49     bank_ac_tt      -0.562 %   10 %       pass
+C at B = 1111, VTUNE high (fF)  tt      255.4      257.3     bank_ac_tt      +0.769 %   3 %        pass
+Q at B = 0000, VTUNE low        ss_hot  66.32      71.35     bank_ac_ss_hot  +7.59 %    10 %       pass
+Q at B = 0000, VTUNE high       ss_hot  77.22      81.58     bank_ac_ss_hot  +5.66 %    10 %       pass
+C at B = 0000, VTUNE high (fF)  ss_hot  140.2      143.5     bank_ac_ss_hot  +2.32 %    3 %        pass
+Q at B = 0001, VTUNE low        ss_hot  61.21      63.48     bank_ac_ss_hot  +3.71 %    10 %       pass
+Q at B = 0001, VTUNE high       ss_hot  71.87      73.49     bank_ac_ss_hot  +2.25 %    10 %       pass
+C at B = 0001, VTUNE high (fF)  ss_hot  149.2      152.2     bank_ac_ss_hot  +2 %       3 %        pass
+Q at B = 0010, VTUNE low        ss_hot  52.43      54.32     bank_ac_ss_hot  +3.61 %    10 %       pass
+Q at B = 0010, VTUNE high       ss_hot  61.41      62.92     bank_ac_ss_hot  +2.45 %    10 %       pass
+C at B = 0010, VTUNE high (fF)  ss_hot  158.2      161.3     bank_ac_ss_hot  +1.93 %    3 %        pass
+Q at B = 0011, VTUNE low        ss_hot  51.08      51.78     bank_ac_ss_hot  +1.36 %    10 %       pass
+Q at B = 0011, VTUNE high       ss_hot  59.94      60.16     bank_ac_ss_hot  +0.383 %   10 %       pass
+C at B = 0011, VTUNE high (fF)  ss_hot  167.2      169.9     bank_ac_ss_hot  +1.62 %    3 %        pass
+Q at B = 0100, VTUNE low        ss_hot  42.63      43.92     bank_ac_ss_hot  +3.01 %    10 %       pass
+Q at B = 0100, VTUNE high       ss_hot  49.47      50.56     bank_ac_ss_hot  +2.2 %     10 %       pass
+C at B = 0100, VTUNE high (fF)  ss_hot  176.2      179.2     bank_ac_ss_hot  +1.72 %    3 %        pass
+Q at B = 0101, VTUNE low        ss_hot  42.7       43.22     bank_ac_ss_hot  +1.21 %    10 %       pass
+Q at B = 0101, VTUNE high       ss_hot  49.54      49.8      bank_ac_ss_hot  +0.514 %   10 %       pass
+C at B = 0101, VTUNE high (fF)  ss_hot  185.2      187.9     bank_ac_ss_hot  +1.49 %    3 %        pass
+Q at B = 0110, VTUNE low        ss_hot  40.26      40.87     bank_ac_ss_hot  +1.51 %    10 %       pass
+Q at B = 0110, VTUNE high       ss_hot  46.46      46.9      bank_ac_ss_hot  +0.93 %    10 %       pass
+C at B = 0110, VTUNE high (fF)  ss_hot  194.2      196.9     bank_ac_ss_hot  +1.42 %    3 %        pass
+Q at B = 0111, VTUNE low        ss_hot  40.81      40.85     bank_ac_ss_hot  +0.104 %   10 %       pass
+Q at B = 0111, VTUNE high       ss_hot  47.06      46.87     bank_ac_ss_hot  -0.412 %   10 %       pass
+C at B = 0111, VTUNE high (fF)  ss_hot  203.1      205.6     bank_ac_ss_hot  +1.18 %    3 %        pass
+Q at B = 1000, VTUNE low        ss_hot  34.47      35.23     bank_ac_ss_hot  +2.21 %    10 %       pass
+Q at B = 1000, VTUNE high       ss_hot  39.23      39.93     bank_ac_ss_hot  +1.79 %    10 %       pass
+C at B = 1000, VTUNE high (fF)  ss_hot  212.1      215.2     bank_ac_ss_hot  +1.45 %    3 %        pass
+Q at B = 1001, VTUNE low        ss_hot  35.23      35.58     bank_ac_ss_hot  +0.987 %   10 %       pass
+Q at B = 1001, VTUNE high       ss_hot  40.06      40.31     bank_ac_ss_hot  +0.62 %    10 %       pass
+C at B = 1001, VTUNE high (fF)  ss_hot  221.1      223.9     bank_ac_ss_hot  +1.27 %    3 %        pass
+Q at B = 1010, VTUNE low        ss_hot  34.34      34.73     bank_ac_ss_hot  +1.13 %    10 %       pass
+Q at B = 1010, VTUNE high       ss_hot  38.88      39.2      bank_ac_ss_hot  +0.827 %   10 %       pass
+C at B = 1010, VTUNE high (fF)  ss_hot  230.1      233       bank_ac_ss_hot  +1.25 %    3 %        pass
+Q at B = 1011, VTUNE low        ss_hot  35.24      35.27     bank_ac_ss_hot  +0.0721 %  10 %       pass
+Q at B = 1011, VTUNE high       ss_hot  39.87      39.79     bank_ac_ss_hot  -0.191 %   10 %       pass
+C at B = 1011, VTUNE high (fF)  ss_hot  239.1      241.6     bank_ac_ss_hot  +1.06 %    3 %        pass
+Q at B = 1100, VTUNE low        ss_hot  32.86      33.23     bank_ac_ss_hot  +1.13 %    10 %       pass
+Q at B = 1100, VTUNE high       ss_hot  36.92      37.26     bank_ac_ss_hot  +0.917 %   10 %       pass
+C at B = 1100, VTUNE high (fF)  ss_hot  248.1      250.9     bank_ac_ss_hot  +1.12 %    3 %        pass
+Q at B = 1101, VTUNE low        ss_hot  33.82      33.86     bank_ac_ss_hot  +0.144 %   10 %       pass
+Q at B = 1101, VTUNE high       ss_hot  37.96      37.95     bank_ac_ss_hot  -0.0326 %  10 %       pass
+C at B = 1101, VTUNE high (fF)  ss_hot  257.1      259.6     bank_ac_ss_hot  +0.977 %   3 %        pass
+Q at B = 1110, VTUNE low        ss_hot  33.35      33.47     bank_ac_ss_hot  +0.356 %   10 %       pass
+Q at B = 1110, VTUNE high       ss_hot  37.31      37.39     bank_ac_ss_hot  +0.226 %   10 %       pass
+C at B = 1110, VTUNE high (fF)  ss_hot  266.1      268.6     bank_ac_ss_hot  +0.942 %   3 %        pass
+Q at B = 1111, VTUNE low        ss_hot  34.38      34.2      bank_ac_ss_hot  -0.536 %   10 %       pass
+Q at B = 1111, VTUNE high       ss_hot  38.45      38.2      bank_ac_ss_hot  -0.645 %   10 %       pass
+C at B = 1111, VTUNE high (fF)  ss_hot  275.1      277.3     bank_ac_ss_hot  +0.785 %   3 %        pass
+==============================  ======  =========  ========  ==============  =========  =========  ======
+
+Tuning bench with the bank
+--------------------------
+
+The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted core and bank with the stated inductor, and its f_low, f_high and band_overlap rows are read from build/signoff/vco/spec/values.csv. They are compared with the sizes file's [predicted_bank] tables, which take the varactor's describing-function capacitance at the differential swing of the bank's targets (2 V).
+
+Tolerances:
+
+- 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
+- 10 percentage points on the band overlap. The overlap is a difference of two fine-tuning ranges, so 10 percentage points is about 2 % of the fine range at each end.
+
+================  =======  =========  ========  ======================  ============  ====================  ============
+Figure            Point    Predicted  Compared  Source                  Error         Tolerance             Result
+================  =======  =========  ========  ======================  ============  ====================  ============
+f_low (GHz)       tt       4.65       4.629     sign-off, tuning bench  -0.448 %      2 %                   pass
+f_high (GHz)      tt       5.699      5.642     sign-off, tuning bench  -1 %          2 %                   pass
+band overlap (%)  tt       43.04      32.26     sign-off, tuning bench  -10.8 points  10 percentage points  miss, listed
+f_low (GHz)       ss_hot   4.539      4.514     sign-off, tuning bench  -0.538 %      2 %                   pass
+f_high (GHz)      ss_hot   5.634      5.558     sign-off, tuning bench  -1.34 %       2 %                   pass
+band overlap (%)  ss_hot   34.25      29.92     sign-off, tuning bench  -4.33 points  10 percentage points  pass
+f_low (GHz)       ff_cold  4.775      4.767     sign-off, tuning bench  -0.178 %      2 %                   pass
+f_high (GHz)      ff_cold  5.765      5.746     sign-off, tuning bench  -0.322 %      2 %                   pass
+band overlap (%)  ff_cold  48.52      33.91     sign-off, tuning bench  -14.6 points  10 percentage points  miss, listed
+f_low (GHz)       sf       4.656      4.634     sign-off, tuning bench  -0.465 %      2 %                   pass
+f_high (GHz)      sf       5.71       5.647     sign-off, tuning bench  -1.11 %       2 %                   pass
+band overlap (%)  sf       43.85      33        sign-off, tuning bench  -10.9 points  10 percentage points  miss, listed
+f_low (GHz)       fs       4.644      4.624     sign-off, tuning bench  -0.421 %      2 %                   pass
+f_high (GHz)      fs       5.687      5.637     sign-off, tuning bench  -0.877 %      2 %                   pass
+band overlap (%)  fs       42.16      31.33     sign-off, tuning bench  -10.8 points  10 percentage points  miss, listed
+================  =======  =========  ========  ======================  ============  ====================  ============
+
+Pushing
+-------
+
+The tool predicts df/dVDD from the capacitances that the supply biases: the off switch nodes (through VDDA) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, through the centre tap), each as a central difference over 0.12 V either side. An AC run of the extracted core, bank and spiral at tt with every supply tied and stepped to 1.08, 1.2, 1.32 V, the core's tail node held at its predicted class-C voltage and VCBS at VREF, finds the small-signal resonance at each supply. Its largest slope between neighbouring supplies is compared with the prediction at B = 0000 and at the middle code. The pushing row of the sign-off run (benches/pushing.sp, a transient at each corner's process and temperature at 1.2 V) is compared with the larger of the two, read from build/signoff/vco/spec/values.csv.
+
+Tolerances:
+
+- 25 % on df/dVDD. The pushing row allows 50 MHz/V, and the junction and overlap slopes of the prediction come from central differences over 0.24 V.
+
+=========================================  =======  =========  ========  =======================  =======  =========  ============
+Figure                                     Point    Predicted  Compared  Source                   Error    Tolerance  Result
+=========================================  =======  =========  ========  =======================  =======  =========  ============
+df/dVDD at B = 0000, small-signal (MHz/V)  tt       97.71      92.26     pushing_ac_tt            -5.58 %  25 %       pass
+df/dVDD at B = 1000, small-signal (MHz/V)  tt       58.06      55.44     pushing_ac_tt            -4.52 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)       tt       97.71      95.15     sign-off, pushing bench  -2.62 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)       ss_hot   91.73      82.79     sign-off, pushing bench  -9.74 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)       ff_cold  105.1      133.9     sign-off, pushing bench  +27.4 %  25 %       miss, listed
+df/dVDD of the pushing bench (MHz/V)       sf       95.97      88.89     sign-off, pushing bench  -7.37 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)       fs       99.54      101.8     sign-off, pushing bench  +2.24 %  25 %       pass
+=========================================  =======  =========  ========  =======================  =======  =========  ============
 
 Inductance of the drawn spiral
 ------------------------------
@@ -207,18 +372,18 @@ Tolerances:
 - 10 % on the class-C current. The clamp leaves 10 % to the core current row.
 - 3 % on the stress figures. The stress figures are read against the kit's 1.6 V, where 3 % is 48 mV.
 
-======================  ======  =========  ========  =============  ========  =========  ============
-Figure                  Point   Predicted  Compared  Source         Error     Tolerance  Result
-======================  ======  =========  ========  =============  ========  =========  ============
-differential swing (V)  tt      2.159      2.232     tuning_tt      +3.42 %   15 %       pass
-core current (mA)       tt      2.292      2.169     tuning_tt      -5.38 %   10 %       pass
-gate-drain voltage (V)  tt      2.586      2.627     tuning_tt      +1.57 %   3 %        pass
-drain-bulk voltage (V)  tt      2.369      2.515     tuning_tt      +6.18 %   3 %        miss, listed
-differential swing (V)  ss_hot  1.781      1.777     tuning_ss_hot  -0.231 %  15 %       pass
-core current (mA)       ss_hot  2.056      2.004     tuning_ss_hot  -2.56 %   10 %       pass
-gate-drain voltage (V)  ss_hot  2.174      2.196     tuning_ss_hot  +0.979 %  3 %        pass
-drain-bulk voltage (V)  ss_hot  2.054      2.146     tuning_ss_hot  +4.49 %   3 %        miss, listed
-======================  ======  =========  ========  =============  ========  =========  ============
+======================  ======  =========  ========  ====================  ========  =========  ============
+Figure                  Point   Predicted  Compared  Source                Error     Tolerance  Result
+======================  ======  =========  ========  ====================  ========  =========  ============
+differential swing (V)  tt      2.159      2.232     stated_tuning_tt      +3.42 %   15 %       pass
+core current (mA)       tt      2.292      2.169     stated_tuning_tt      -5.38 %   10 %       pass
+gate-drain voltage (V)  tt      2.586      2.627     stated_tuning_tt      +1.57 %   3 %        pass
+drain-bulk voltage (V)  tt      2.369      2.515     stated_tuning_tt      +6.18 %   3 %        miss, listed
+differential swing (V)  ss_hot  1.781      1.777     stated_tuning_ss_hot  -0.231 %  15 %       pass
+core current (mA)       ss_hot  2.056      2.004     stated_tuning_ss_hot  -2.56 %   10 %       pass
+gate-drain voltage (V)  ss_hot  2.174      2.196     stated_tuning_ss_hot  +0.979 %  3 %        pass
+drain-bulk voltage (V)  ss_hot  2.054      2.146     stated_tuning_ss_hot  +4.49 %   3 %        miss, listed
+======================  ======  =========  ========  ====================  ========  =========  ============
 
 Tables
 ------
@@ -253,40 +418,73 @@ Misses
 
    Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
 
+``bank_tuning/overlap/tt``
+
+   Predicted 43.04 %, compared 32.26 % (sign-off, tuning bench), error -10.8 points against 10 percentage points.
+
+   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+
+``bank_tuning/overlap/ff_cold``
+
+   Predicted 48.52 %, compared 33.91 % (sign-off, tuning bench), error -14.6 points against 10 percentage points.
+
+   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+
+``bank_tuning/overlap/sf``
+
+   Predicted 43.85 %, compared 33 % (sign-off, tuning bench), error -10.9 points against 10 percentage points.
+
+   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+
+``bank_tuning/overlap/fs``
+
+   Predicted 42.16 %, compared 31.33 % (sign-off, tuning bench), error -10.8 points against 10 percentage points.
+
+   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+
+``pushing/bench/ff_cold``
+
+   Predicted 105.1 MHz/V, compared 133.9 MHz/V (sign-off, pushing bench), error +27.4 % against 25 %.
+
+   The prediction holds the small-signal capacitances that the supply biases, and the AC check of pushing at tt agrees within 6 %. The pushing bench at ff_cold runs the largest unregulated swing (2.4 V), which grows with the supply and adds its own pushing on the step from 1.20 to 1.32 V (133.9 MHz/V there against 68.5 below). The row is missed either way (design review P1).
+
 ``stated_tank/stress_drain_bulk/tt``
 
-   Predicted 2.369 V, compared 2.515 V (tuning_tt), error +6.18 % against 3 %.
+   Predicted 2.369 V, compared 2.515 V (stated_tuning_tt), error +6.18 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
 ``stated_tank/stress_drain_bulk/ss_hot``
 
-   Predicted 2.054 V, compared 2.146 V (tuning_ss_hot), error +4.49 % against 3 %.
+   Predicted 2.054 V, compared 2.146 V (stated_tuning_ss_hot), error +4.49 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
 Runs
 ----
 
-The decks are in src/kick/decks, apart from the tuning bench (benches/tuning.sp). Each run leaves its deck, output and raw file in its own folder under the run folder. The CPU seconds are those of each ngspice process.
+The decks are in src/kick/decks. The tuning and pushing benches are not run again here: their rows come from the sign-off run, which make runs first. Each run leaves its deck, output and raw file in its own folder under the run folder. The CPU seconds are those of each ngspice process.
 
-===================  =======================  =======  ================================  =====  ======
-Run                  Deck                     Corner   Analysis                          CPU s  Result
-===================  =======================  =======  ================================  =====  ======
-hardest_tran_ss_hot  hardest_tran.sp          ss_hot   transient 300 ns                  63.0   done
-hardest_ac_ss_hot    hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                    0.2    done
-tuning_tt            benches/tuning.sp        tt       transient 85 ns, two core copies  35.9   done
-tuning_ss_hot        benches/tuning.sp        ss_hot   transient 85 ns, two core copies  36.8   done
-amplitude_tt         amplitude.sp             tt       transient 135 ns                  28.7   done
-gneg_tt              negative_conductance.sp  tt       AC, 3 to 8 GHz                    0.2    done
-gneg_ss_hot          negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                    0.2    done
-gneg_ff_cold         negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                    0.3    done
-gneg_sf              negative_conductance.sp  sf       AC, 3 to 8 GHz                    0.3    done
-gneg_fs              negative_conductance.sp  fs       AC, 3 to 8 GHz                    0.3    done
-cap_array_tt         cap_array.sp             tt       AC at 4.4 GHz                     0.2    done
-cap_array_ss_hot     cap_array.sp             ss_hot   AC at 4.4 GHz                     0.2    done
-inductor             inductor.sp              27 °C    AC at 100 MHz                     0.0    done
-table_tt             table_point.sp           tt       operating point                   0.2    done
-All                                                                                      166.5
-===================  =======================  =======  ================================  =====  ======
+====================  =======================  =======  ================================  =====  ======
+Run                   Deck                     Corner   Analysis                          CPU s  Result
+====================  =======================  =======  ================================  =====  ======
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                  80.5   done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                    0.2    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies  46.4   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies  45.6   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                  35.9   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency   5.5    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency   4.2    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three supplies   2.7    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                    0.4    done
+gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                    0.4    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                    0.4    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                    0.4    done
+gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                    0.3    done
+cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                     0.2    done
+cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                     0.2    done
+inductor              inductor.sp              27 °C    AC at 100 MHz                     0.0    done
+table_tt              table_point.sp           tt       operating point                   0.3    done
+All                                                                                       223.5
+====================  =======================  =======  ================================  =====  ======
 

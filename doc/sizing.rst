@@ -32,7 +32,8 @@ must hold there with 15 % margin:
   the swing row.
 
 The bank's Q at B = 1111 of at least 30 at ss_hot is written into the sizes
-file as a requirement of the cap_bank cell.
+file as a requirement of the cap_bank cell, which the bank's own sizing
+meets with 10 % to spare (section The capacitor bank).
 
 How the tool predicts
 ---------------------
@@ -130,6 +131,59 @@ bound the drain falls below the tail node, and the device then conducts
 backwards with its drain as the source. The tool's cycle carries that
 current. Without it the swing came out 16 % high at ff_cold and the
 amplitude check of ``kick verify`` missed by up to 22 %.
+
+The capacitor bank
+------------------
+
+``kick size`` then sizes cap_bank (doc/cap_bank.rst) for a band of 4.65 to
+5.70 GHz at tt (targets ``[bank]``). ff_cold lies about 3 % higher and
+ss_hot about 1.5 % lower, which leaves about 2 % to the 4.888 and 5.512 GHz
+edges of the specification at those corners. The switch and the varactor come from
+``src/kick/decks/bank_devices.sp``, an AC run at each corner of a 10 µm
+switch (on resistance with its gate at VDD, both nodes together off at
+VSS gate and at each node bias) and of the varactor's gate capacitance from
+-1.5 to 2.5 V. The layout allowances of the targets come from the extracted
+cell (switch nodes to ground and to each other, VP and VN, the varactor
+gates).
+
+The tool works from the differential admittance of the whole bank
+(``kick.bank.admittance``):
+
+- an on bit is its two cap_cmim in series with the switch's R_on, an off
+  bit its cap_cmim in series with the off node, which also sees twice the
+  coupling between the two nodes and the bias resistor;
+- C_D is two cap_cmim across the tank;
+- the varactor is C_M in series with the gate node, whose capacitance is
+  the describing function of the C(V) curve at the gate's share of the swing,
+  C_eff = (1/π) ∫ C(V + A cos θ) sin²θ dθ, with the gate resistor to VTUNE.
+
+For each switch of 1, 2, ... fingers at the LSB (twice as many at each bit
+up), it solves the LSB step, the varactor fingers (1.6 LSB steps of fine
+range at the top code, at a differential swing of 2.0 V) and C_D (B = 0000 at
+VTUNE 0.2 V on 5.70 GHz) so that B = 1111 at VTUNE 1.0 V lands on 4.65 GHz.
+It takes the first switch whose bank holds Q 33 at B = 1111 at ss_hot, at
+both ends of VTUNE, at the bank's own frequency. ``kick size`` printed:
+
+=============  ===================  =========
+LSB fingers    Q at B = 1111        C_on/C_off
+=============  ===================  =========
+1              11.7                 5.81
+2              20.1                 4.56
+3              26.5                 3.88
+4              31.6                 3.46
+5              35.7                 3.15
+=============  ===================  =========
+
+The chosen bank has switches of 5, 10, 20 and 40 fingers of 2 µm, bit
+capacitors of 3.91, 5.48, 7.72 and 10.9 µm, C_D of two 3.34 µm cap_cmim
+and a varactor of 10 fingers (L 0.5 µm) behind 12.87 µm C_M. Its C_on/C_off
+of 3.15 lies below the architecture's 5.6. The 5.6 of the budget was the
+ratio that leaves room in the band for the off bits, and the tool places
+the band with the off bits, C_D and the varactor as they are, so the ratio
+is a result here and Q is the requirement. The sizes file's
+``[predicted_bank.<corner>]`` tables hold the band, the overlap, the Q and
+the loop gain at B = 1111 and the pushing at every corner, and
+doc/predicted_vs_ngspice.rst compares them with the benches.
 
 Speed
 -----

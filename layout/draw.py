@@ -7,7 +7,7 @@ LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14,
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49,
     "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-    "MIM": 36, "prBoundary": 189,
+    "MIM": 36, "NWell": 31, "prBoundary": 189,
 }
 DRAWING, PIN, TEXT = 0, 2, 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -248,3 +248,20 @@ class Canvas:
             if cell.cell_index() != self.cell.cell_index():
                 self.layout.delete_cell(cell.cell_index())
         self.layout.write(path)
+
+
+# SUBSTRATE RING
+def tap_ring(canvas, width, height, bar=1.0, corner=0.3, margin=0.03):
+    """A ptap1 ring on the cell's edge with one Metal1 ring over it; returns the box inside the ring."""
+    inner = margin + bar
+    span, side = width - 2 * margin, height - 2 * (inner + corner)
+    for x, y, w, l in [(margin, margin, span, bar), (margin, height - inner, span, bar),
+                       (margin, inner + corner, bar, side), (width - inner, inner + corner, bar, side)]:
+        canvas.device("ptap1", x, y, w=um(w), l=um(l))
+        box = Box(x, y, x + w, y + l)
+        if w < l:
+            # The side bars' pSD and Metal1 run the full height: no pSD notch, and one Metal1 ring.
+            box = Box(x, margin, x + w, height - margin)
+            canvas.rect("pSD", box.grown(margin))
+        canvas.rect("Metal1", box)
+    return Box(inner, inner, width - inner, height - inner)

@@ -15,3 +15,13 @@ Inoise VP VN dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
 .subckt reference_current SUPPLY OUT nominal=50u
 Iref SUPPLY OUT {nominal*ibias_scale}
 .ends reference_current
+
+* STATED INDUCTOR
+* The stated tank without its fixed capacitor, for benches that place the
+* capacitor bank. The noise current is the same as in stated_tank.
+.subckt stated_inductor VP TAP VN VSS rscale=1 rp_tank=1.4k tstep_noise=10p
+.param sigma_noise = {sqrt(4*1.380649e-23*300/rp_tank/(2*tstep_noise))}
+
+Xspiral VP TAP VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}
+Inoise VP VN dc 0 trrandom(2 {tstep_noise} 0 {sigma_noise} 0)
+.ends stated_inductor

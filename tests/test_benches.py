@@ -10,10 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models" / "inductor3.lib"
 STATED = ROOT / "models" / "stated_tank.lib"
 TUNING = ROOT / "benches" / "tuning.sp"
+PUSHING = ROOT / "benches" / "pushing.sp"
 CORE = ROOT / "benches" / "core.sp"
 STUDY = ROOT / "benches" / "study_vref.sp"
 CASES = ROOT / "tests" / "cases"
 INDUCTOR_DECK = CASES / "inductor3_ac.sp"
+BANK_STANDIN = CASES / "cap_bank_standin.sp"
+CALIBRATION = CASES / "pushing_calibration_circuit.sp"
+SLOPE_CIRCUIT = CASES / "pushing_slope_circuit.sp"
+SIZES = ROOT / "design" / "sizes.toml"
 SPECS = [ROOT / "signoff" / "vco.toml", ROOT / "signoff" / "vco.limits.toml"]
 
 VDD = 1.2
@@ -79,12 +84,11 @@ class Tank:
     inductance: float                           # differential, LA to LB
     resistance: float                           # series, at 27 C
     end_capacitance: float                      # each end to the substrate
-    cfix: float
 
-    def capacitance(self, cpair=0.0):
+    def capacitance(self, across=0.0):
         # The end capacitors go to the substrate from both ends, so in series
         # they add half of one across the tank.
-        return self.cfix + self.end_capacitance / 2 + cpair
+        return self.end_capacitance / 2 + across
 
 
 # HAND FIGURES
@@ -113,8 +117,32 @@ def limited_swing(tank, current, capacitance, rscale=1.0):
     return 4 / math.pi * current * parallel_resistance(tank, capacitance, rscale)
 
 
+# BANK STAND-IN
+BANK = dict(cd=250e-15, c0=10e-15, c1=20e-15, c2=40e-15, c3=80e-15, cvar=30e-15, cvar0=0.0, flip0=0)
+POINTS = ("b1111_vt10", "b0001_vt10", "b0000_vt10", "b0000_vt02", "b0001_vt02")
+LOWQ_POINT = "b1111_vt10"
+VARACTOR_V = 0.5                                # the stand-in's varactor is on above this VTUNE
+
+
+def bank_capacitance(code, vtune, **changes):
+    """Capacitance that the bank stand-in puts across the tank at a code (B3 first) and VTUNE."""
+    bank = BANK | changes
+    on = [code[3 - bit] == "1" for bit in range(4)]
+    on[0] = on[0] != bool(bank["flip0"])
+    total = bank["cd"] + sum(bank[f"c{bit}"] for bit in range(4) if on[bit])
+    if vtune > VARACTOR_V:
+        total += bank["cvar"] + (bank["cvar0"] if on[0] else 0.0)
+    return total
+
+
+def point_capacitance(tank, point, cpair=0.0, **bank):
+    match = re.fullmatch(r"b([01]{4})_vt(\d)(\d)", point)
+    vtune = int(match.group(2)) + int(match.group(3)) / 10
+    return tank.capacitance(bank_capacitance(match.group(1), vtune, **bank) + cpair)
+
+
 # DECKS
-def deck(bench, standin):
+def deck(bench, standin, bank=True):
     header = [
         f"{bench.stem} bench with stand-in {standin or 'missing'}",
         f".param vdd={VDD} ibias_scale=1.0",
@@ -125,6 +153,8 @@ def deck(bench, standin):
     ]
     if standin is not None:
         header.append((CASES / f"vco_core_standin_{standin}.sp").read_text())
+    if bank:
+        header.append(BANK_STANDIN.read_text())
     return "\n".join(header) + "\n" + bench.read_text()
 
 
@@ -139,22 +169,33 @@ def set_params(text, instance, **values):
     return pattern.sub(lambda match: line, text)
 
 
-def swap_rscale(text):
-    lowq = re.search(r"^Xtankl .*\srscale=(\S+)", text, re.MULTILINE)
-    assert lowq, "Xtankl carries no rscale"
-    text = set_params(text, "Xtank", rscale=lowq.group(1))
-    return set_params(text, "Xtankl", rscale=1)
+def swap_rscale(text, nominal, lowq):
+    found = re.search(rf"^{re.escape(lowq)} .*\srscale=(\S+)", text, re.MULTILINE)
+    assert found, f"{lowq} carries no rscale"
+    text = set_params(text, nominal, rscale=found.group(1))
+    return set_params(text, lowq, rscale=1)
 
 
-def tuning_deck(standin="osc", nominal=None, lowq=None):
+def tuning_deck(standin="osc", nominal=None, lowq=None, bank=None, bankl=None):
     text = deck(TUNING, standin)
     text = set_params(text, "Xdut", **(nominal or {}))
-    return set_params(text, "Xlowq", **(lowq or {}))
+    text = set_params(text, "Xlowq", **(lowq or {}))
+    text = set_params(text, "Xbank", **(bank or {}))
+    return set_params(text, "Xbankl", **((bank if bankl is None else bankl) or {}))
 
 
-def core_deck(vtail_hold=0.5, gneg_predicted_ms=2.0, **params):
-    title, body = set_params(deck(CORE, "ac"), "Xdut", **params).split("\n", 1)
+def core_deck(vtail_hold=0.5, gneg_predicted_ms=2.0, bank=None, **params):
+    text = set_params(deck(CORE, "ac"), "Xdut", **params)
+    for instance in ("Xbank", "Xbankl"):
+        text = set_params(text, instance, **(bank or {}))
+    title, body = text.split("\n", 1)
     return f"{title}\n.param vtail_hold={vtail_hold} gneg_predicted_ms={gneg_predicted_ms}\n{body}"
+
+
+def windows(bench):
+    """Each operating point's window, in seconds, from the bench's frequency measures."""
+    found = re.findall(r"^meas tran t1_(\w+) when vd=0\.1 rise=1 from=(\S+)n to=(\S+)n\s*$", bench.read_text(), re.MULTILINE)
+    return {point: (float(start) * 1e-9, float(stop) * 1e-9) for point, start, stop in found}
 
 
 def spec_row(row):
@@ -167,12 +208,12 @@ def spec_row(row):
 
 @pytest.fixture(scope="session")
 def tank(ngspice, tmp_path_factory):
-    cfix, geometry = stated_tank(STATED.read_text())
+    _, geometry = stated_tank(STATED.read_text())
     text = INDUCTOR_DECK.read_text().replace("@MODEL@", str(MODEL)).replace("@TURNS@", geometry["nr_r"])
     for instance in ("XL1", "XL2"):
         text = set_params(text, instance, **geometry)
     values = ngspice(text, tmp_path_factory.mktemp("inductor"))
-    return Tank(values["l_diff"], values["r_27"], values["c_end"], cfix)
+    return Tank(values["l_diff"], values["r_27"], values["c_end"])
 
 
 @pytest.fixture(scope="module")
@@ -208,11 +249,35 @@ def test_stated_tank_garbled_fails(old, new, message):
         stated_tank(garbled)
 
 
-@pytest.mark.parametrize("bench", [TUNING, CORE, STUDY], ids=["tuning", "core", "study_vref"])
-def test_bench_places_stated_tank(bench):
+def test_stated_inductor_is_the_stated_tank_without_its_capacitor():
+    text = STATED.read_text()
+    bodies = {}
+    for name in ("stated_tank", "stated_inductor"):
+        found = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends {name}\s*$", text, re.MULTILINE | re.DOTALL)
+        assert found, f"no subckt {name}"
+        lines = [line for line in found.group(2).splitlines() if line and not line.startswith("*")]
+        bodies[name] = (dict(re.findall(r"(\w+)=(\S+)", found.group(1))), lines)
+    tank_params, tank_lines = bodies["stated_tank"]
+    inductor_params, inductor_lines = bodies["stated_inductor"]
+    assert inductor_lines == [line for line in tank_lines if not line.startswith("Cbank ")]
+    assert {name: value for name, value in tank_params.items() if name != "cfix"} == inductor_params
+
+
+BENCH_CELLS = {
+    "tuning": (TUNING, "stated_inductor", True),
+    "pushing": (PUSHING, "stated_inductor", True),
+    "core": (CORE, "stated_inductor", True),
+    "study_vref": (STUDY, "stated_tank", False),
+}
+
+
+@pytest.mark.parametrize("name", list(BENCH_CELLS))
+def test_bench_places_stated_tank(name):
+    bench, tank_cell, with_bank = BENCH_CELLS[name]
     text = bench.read_text()
     assert tank_copies(text) == []
-    assert re.search(r"^Xtank\S* .* stated_tank\b", text, re.MULTILINE)
+    assert re.search(rf"^X\S* .* {tank_cell}\b", text, re.MULTILINE)
+    assert bool(re.search(r"^X\S* .* cap_bank\b", text, re.MULTILINE)) == with_bank
     assert re.search(r"^Xibias\S* .* reference_current\b", text, re.MULTILINE)
 
 
@@ -227,40 +292,116 @@ def test_bench_with_own_copy_fails(copy):
     assert tank_copies(TUNING.read_text() + copy + "\n") == [copy]
 
 
+@pytest.mark.parametrize("bench", [TUNING, PUSHING], ids=["tuning", "pushing"])
+def test_bench_biases_at_the_sized_vref(bench):
+    vref = re.findall(r"^\.param vref=(\S+)$", bench.read_text(), re.MULTILINE)
+    assert len(vref) == 1, "the bench sets vref other than once"
+    assert float(vref[0]) == tomllib.loads(SIZES.read_text())["vco_core"]["bias"]["vref_v"]
+
+
 # TUNING FREQUENCY
-def test_frequency_of_tank(tuning, tank):
-    hand = oscillation_ghz(tank, tank.capacitance())
-    assert tuning["f_low_ghz"] == pytest.approx(hand, rel=FREQUENCY)
-    assert tuning["f_high_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+@pytest.mark.parametrize("point", POINTS)
+def test_frequency_at_each_point(tuning, tank, point):
+    hand = oscillation_ghz(tank, point_capacitance(tank, point))
+    assert tuning[f"f_{point}_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+
+
+def test_band_edges_and_range(tuning, tank):
+    low = oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10"))
+    high = oscillation_ghz(tank, point_capacitance(tank, "b0000_vt02"))
+    assert tuning["f_low_ghz"] == pytest.approx(low, rel=FREQUENCY)
+    assert tuning["f_high_ghz"] == pytest.approx(high, rel=FREQUENCY)
+    assert tuning["range_pct"] == pytest.approx(200 * (high - low) / (high + low), rel=HAND)
 
 
 def test_frequency_follows_pair_capacitance(ngspice, tmp_path, tank):
-    both = dict(i0=I_PAIR, cpair=60e-15)
+    both = dict(i0=I_PAIR, cpair=20e-15)
     values = ngspice(tuning_deck(nominal=both, lowq=both), tmp_path)
-    hand = oscillation_ghz(tank, tank.capacitance(60e-15))
+    hand = oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10", 20e-15))
     assert values["f_low_ghz"] == pytest.approx(hand, rel=FREQUENCY)
 
 
+# FINE-TUNING OVERLAP
+OVERLAP = 0.5                                   # percentage points, overlap against hand figure
+
+
+def hand_ranges(tank, **bank):
+    frequency = {point: oscillation_ghz(tank, point_capacitance(tank, point, **bank)) for point in POINTS}
+    return (frequency["b0000_vt02"], frequency["b0000_vt10"]), (frequency["b0001_vt02"], frequency["b0001_vt10"])
+
+
+def overlap_pct(ranges):
+    (high0, low0), (high1, low1) = ranges
+    return 100 * (min(high0, high1) - max(low0, low1)) / max(high0 - low0, high1 - low1)
+
+
+# name: bank changes, 0001 above 0000, 0001 the wider range, ranges overlap
+OVERLAP_CASES = {
+    "overlap_0000_wider": (dict(), False, False, True),
+    "overlap_0001_wider": (dict(cvar0=15e-15), False, True, True),
+    "overlap_0001_above_wider": (dict(flip0=1), True, True, True),
+    "overlap_0001_above_narrower": (dict(flip0=1, cvar0=15e-15), True, False, True),
+    "apart_0001_below": (dict(c0=40e-15), False, False, False),
+    "apart_0001_above": (dict(c0=40e-15, flip0=1), True, True, False),
+}
+
+
+@pytest.mark.parametrize("case", list(OVERLAP_CASES))
+def test_overlap_of_the_top_codes(ngspice, tmp_path, tank, case):
+    bank, above, wider, overlaps = OVERLAP_CASES[case]
+    ranges = hand_ranges(tank, **bank)
+    (high0, low0), (high1, low1) = ranges
+    assert (high1 > high0, high1 - low1 > high0 - low0, overlap_pct(ranges) > 0) == (above, wider, overlaps)
+
+    values = ngspice(tuning_deck(bank=bank), tmp_path)
+    assert values["overlap_pct"] == pytest.approx(overlap_pct(ranges), abs=OVERLAP)
+    printed = ((values["f_b0000_vt02_ghz"], values["f_b0000_vt10_ghz"]),
+               (values["f_b0001_vt02_ghz"], values["f_b0001_vt10_ghz"]))
+    assert values["overlap_pct"] == pytest.approx(overlap_pct(printed), rel=1e-5, abs=1e-4)
+
+
+# OFF BITS' SWITCH NODES
+# The stand-in holds an on bit's nodes at -1 V, below every off level, so a
+# figure that reads an on bit, or an off bit outside its windows, reads -1 V.
+@pytest.mark.parametrize("lowest", ["voff_p3", "voff_n0", "voff_n2"])
+def test_plate_min_reads_off_bits_only(ngspice, tmp_path, lowest):
+    levels = dict(voff_p3=0.5, voff_n0=0.5, voff_n2=0.5)
+    levels[lowest] = 0.2
+    values = ngspice(tuning_deck(bank=levels), tmp_path)
+    assert values["v_plate_min_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_plate_min_ignores_the_lowq_bank(ngspice, tmp_path):
+    values = ngspice(tuning_deck(bank=dict(voff_p1=0.4), bankl=dict(von=-2, voff_p1=-2)), tmp_path)
+    assert values["v_plate_min_v"] == pytest.approx(0.4, abs=1e-6)
+
+
 # TUNING SWING
-def hand_swings(tank):
-    capacitance = tank.capacitance()
-    return limited_swing(tank, I_PAIR, capacitance), limited_swing(tank, I_PAIR, capacitance, LOWQ)
+def hand_swings(tank, **bank):
+    nominal = {point: limited_swing(tank, I_PAIR, point_capacitance(tank, point, **bank)) for point in POINTS}
+    return nominal, limited_swing(tank, I_PAIR, point_capacitance(tank, LOWQ_POINT, **bank), LOWQ)
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_swing_at_each_point(tuning, tank, point):
+    nominal, _ = hand_swings(tank)
+    assert tuning[f"swing_{point}_v"] == pytest.approx(nominal[point], rel=HAND)
 
 
 def test_swing_min_takes_lowq_tank(tuning, tank):
     nominal, lowq = hand_swings(tank)
-    assert tuning["swing_nominal_v"] == pytest.approx(nominal, rel=HAND)
+    assert tuning["swing_nominal_v"] == pytest.approx(min(nominal.values()), rel=HAND)
     assert tuning["swing_lowq_v"] == pytest.approx(lowq, rel=HAND)
     assert tuning["swing_min_v"] == pytest.approx(lowq, rel=HAND)
 
 
 def test_swing_min_follows_swapped_tanks(ngspice, tmp_path, tank):
-    text = swap_rscale(tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR)))
+    text = swap_rscale(tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR)), "Xind", "Xindl")
     values = ngspice(text, tmp_path)
 
     nominal, lowq = hand_swings(tank)
     assert values["swing_nominal_v"] == pytest.approx(lowq, rel=HAND)
-    assert values["swing_lowq_v"] == pytest.approx(nominal, rel=HAND)
+    assert values["swing_lowq_v"] == pytest.approx(nominal[LOWQ_POINT], rel=HAND)
     assert values["swing_min_v"] == pytest.approx(lowq, rel=HAND)
 
 
@@ -270,24 +411,34 @@ def test_core_current_takes_larger_instance(tuning):
     assert tuning["i_core_ma"] == pytest.approx(2 * 0.8, rel=HAND)
 
 
-def test_core_current_follows_other_instance(ngspice, tmp_path):
-    text = tuning_deck(nominal=dict(i0=I_PAIR, idc=0.7e-3), lowq=dict(i0=I_PAIR, idc=0.2e-3))
-    assert ngspice(text, tmp_path)["i_core_ma"] == pytest.approx(2 * 0.7, rel=HAND)
+# The bank stand-in draws iload from each side while VTUNE is low, which is
+# only in the last two windows of the nominal copy.
+@pytest.mark.parametrize("idc, iload, idc_lowq", [
+    (0.3e-3, 0.4e-3, 0.6e-3),
+    (0.3e-3, 0.2e-3, 0.6e-3),
+    (0.7e-3, 0.0, 0.2e-3),
+], ids=["nominal_at_low_vtune", "lowq", "nominal_everywhere"])
+def test_core_current_takes_largest_window(ngspice, tmp_path, idc, iload, idc_lowq):
+    text = tuning_deck(nominal=dict(i0=I_PAIR, idc=idc), lowq=dict(i0=I_PAIR, idc=idc_lowq),
+                       bank=dict(iload=iload), bankl={})
+    hand = 2 * max(idc + iload, idc_lowq) * 1e3
+    assert ngspice(text, tmp_path)["i_core_ma"] == pytest.approx(hand, rel=HAND)
 
 
 # TUNING DEVICE VOLTAGE
 RSCALE = {"Xdut": 1.0, "Xlowq": LOWQ}
 
 
-def device_voltage(ngspice, tmp_path, instance, **levels):
+def device_voltage(ngspice, tmp_path, instance, bank=None, bankl=None, **levels):
     params = {name: dict(i0=I_PAIR) for name in RSCALE}
     params[instance].update(levels)
-    text = tuning_deck(nominal=params["Xdut"], lowq=params["Xlowq"])
+    text = tuning_deck(nominal=params["Xdut"], lowq=params["Xlowq"], bank=bank or {}, bankl=bankl or {})
     return ngspice(text, tmp_path)["v_device_v"]
 
 
 def drain_peak(tank, instance):
-    return VDD + limited_swing(tank, I_PAIR, tank.capacitance(), RSCALE[instance]) / 2
+    nominal, lowq = hand_swings(tank)
+    return VDD + (max(nominal.values()) if instance == "Xdut" else lowq) / 2
 
 
 @pytest.mark.parametrize("instance", list(RSCALE))
@@ -311,6 +462,17 @@ def test_device_voltage_tail_control(ngspice, tmp_path, tank, instance):
     assert value == pytest.approx(hand, rel=HAND)
 
 
+# A bank node at 3.5 V stands above every drain peak and every other bank node.
+@pytest.mark.parametrize("bank_instance", ["Xbank", "Xbankl"])
+@pytest.mark.parametrize("node", ["g3", "va", "h"])
+def test_device_voltage_bank_nodes(ngspice, tmp_path, tank, bank_instance, node):
+    assert drain_peak(tank, "Xdut") < 3.0
+    levels = {node: 3.5, "von": 0}
+    chosen = {"bank": levels} if bank_instance == "Xbank" else {"bankl": levels}
+    value = device_voltage(ngspice, tmp_path, "Xdut", **chosen)
+    assert value == pytest.approx(3.5, rel=1e-6)
+
+
 # TUNING MEASURING WINDOWS
 # Until 50 ns the window stand-in runs at 1.5 times its current and load, and
 # with 20 fF more, so a window that opens early reads more swing, current and
@@ -332,11 +494,13 @@ def test_figures_read_only_their_window(ngspice, tmp_path, tank, larger):
 
     swings, peaks = {}, []
     for instance, rscale in RSCALE.items():
-        amplitude = limited_swing(tank, I_PAIR, tank.capacitance(), rscale)
+        points = POINTS if instance == "Xdut" else [LOWQ_POINT]
+        amplitudes = [limited_swing(tank, I_PAIR, point_capacitance(tank, point), rscale) for point in points]
         offset = OFFSET * rscale * tank.resistance
-        swings[instance] = amplitude - offset
-        peaks.append(VDD + (amplitude + offset) / 2)
-    assert values["f_low_ghz"] == pytest.approx(oscillation_ghz(tank, tank.capacitance()), rel=FREQUENCY)
+        swings[instance] = min(amplitudes) - offset
+        peaks.append(VDD + (max(amplitudes) + offset) / 2)
+    hand = oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10"))
+    assert values["f_low_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     assert values["swing_nominal_v"] == pytest.approx(swings["Xdut"], rel=HAND)
     assert values["swing_lowq_v"] == pytest.approx(swings["Xlowq"], rel=HAND)
     assert values["i_core_ma"] == pytest.approx(2 * 0.7, rel=HAND)
@@ -345,7 +509,7 @@ def test_figures_read_only_their_window(ngspice, tmp_path, tank, larger):
 
 # CORE LOOP GAIN
 def hand_loop_gains(tank, cpair=0.0):
-    capacitance = tank.capacitance(cpair)
+    capacitance = point_capacitance(tank, "b1111_vt10", cpair)
     nominal = parallel_resistance(tank, capacitance) / R_NEGATIVE
     return nominal, parallel_resistance(tank, capacitance, LOWQ) / R_NEGATIVE
 
@@ -358,12 +522,21 @@ def test_loop_gain_takes_lowq_tank(core, tank):
 
 
 def test_loop_gain_follows_swapped_tanks(ngspice, tmp_path, tank):
-    values = ngspice(swap_rscale(core_deck(rneg=R_NEGATIVE, kc=K_GATE)), tmp_path)
+    values = ngspice(swap_rscale(core_deck(rneg=R_NEGATIVE, kc=K_GATE), "Xtank", "Xtankl"), tmp_path)
 
     nominal, lowq = hand_loop_gains(tank)
     assert values["loop_gain_nominal"] == pytest.approx(lowq, rel=HAND)
     assert values["loop_gain_lowq"] == pytest.approx(nominal, rel=HAND)
     assert values["loop_gain"] == pytest.approx(lowq, rel=HAND)
+
+
+def test_loop_gain_sees_the_bank_at_its_lowest_code(ngspice, tmp_path, tank):
+    # every bit's capacitor, and the varactor with VTUNE high, count
+    bank = dict(c3=120e-15, cvar=50e-15)
+    values = ngspice(core_deck(bank=bank, rneg=R_NEGATIVE, kc=K_GATE), tmp_path)
+    capacitance = point_capacitance(tank, "b1111_vt10", **bank)
+    assert values["f_res_ghz"] == pytest.approx(resonance_ghz(tank, capacitance), rel=FREQUENCY)
+    assert values["loop_gain"] == pytest.approx(parallel_resistance(tank, capacitance, LOWQ) / R_NEGATIVE, rel=HAND)
 
 
 def test_negative_conductance(core):
@@ -375,12 +548,13 @@ def test_gate_coupling(core):
 
 
 def test_core_resonance(core, tank):
-    assert core["f_res_ghz"] == pytest.approx(resonance_ghz(tank, tank.capacitance()), rel=FREQUENCY)
+    hand = resonance_ghz(tank, point_capacitance(tank, "b1111_vt10"))
+    assert core["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
 
 
 def test_core_resonance_includes_pair_capacitance(ngspice, tmp_path, tank):
     values = ngspice(core_deck(rneg=R_NEGATIVE, kc=K_GATE, cpair=60e-15), tmp_path)
-    hand = resonance_ghz(tank, tank.capacitance(60e-15))
+    hand = resonance_ghz(tank, point_capacitance(tank, "b1111_vt10", 60e-15))
     assert values["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     assert values["loop_gain"] == pytest.approx(hand_loop_gains(tank, 60e-15)[1], rel=HAND)
 
@@ -435,6 +609,127 @@ def test_core_without_prediction_fails(ngspice, tmp_path):
         ngspice(text, tmp_path)
 
 
+# PUSHING
+CIRCUIT_START, CIRCUIT_END = "* CIRCUIT\n", "* END CIRCUIT\n"
+STEP_V = 0.12
+PUSHING_POINTS = [f"b{code}_v{round(100 * (VDD + step))}" for code in ("0000", "1000") for step in (-STEP_V, 0, STEP_V)]
+NOISE_FLOOR = 5                                 # MHz/V, the calibration deck's bound
+SLOPE_TOLERANCE = 0.01
+
+
+def pushing_deck(circuit=None, standin="osc", bench=PUSHING):
+    """The pushing bench, with the text between its circuit markers replaced where a circuit is given."""
+    text = deck(bench, standin if circuit is None else None, bank=circuit is None)
+    if circuit is None:
+        return text
+    if text.count(CIRCUIT_START) != 1 or text.count(CIRCUIT_END) != 1:
+        raise ValueError("the pushing bench marks its circuit other than once")
+    head, rest = text.split(CIRCUIT_START)
+    _, tail = rest.split(CIRCUIT_END)
+    return head + CIRCUIT_START + circuit + CIRCUIT_END + tail
+
+
+def ideal_tank(text):
+    """Differential L and C of an ideal tank case, from its Lp, Ln and Ctank lines."""
+    value = {name: spice_value(found) for name, found in re.findall(r"^(Lp|Ln|Ctank) \S+ \S+ (\S+)\s*$", text, re.MULTILINE)}
+    missing = {"Lp", "Ln", "Ctank"} - set(value)
+    if missing:
+        raise ValueError(f"the ideal tank gives no {sorted(missing)}")
+    return value["Lp"] + value["Ln"], value["Ctank"]
+
+
+def ideal_ghz(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e9
+
+
+def slope_circuit(**steps):
+    return set_params(SLOPE_CIRCUIT.read_text(), "Xstep", **steps)
+
+
+def test_pushing_calibration_deck_is_under_its_bound(ngspice, tmp_path):
+    circuit = CALIBRATION.read_text()
+    values = ngspice(pushing_deck(circuit), tmp_path)
+    hand = ideal_ghz(*ideal_tank(circuit))
+    for point in PUSHING_POINTS:
+        assert values[f"f_{point}_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+    assert values["mhz_per_v"] < NOISE_FLOOR
+
+
+def test_pushing_bench_with_standins_is_under_the_bound(ngspice, tmp_path, tank):
+    values = ngspice(pushing_deck(), tmp_path)
+    for point in PUSHING_POINTS:
+        code = point[1:5]
+        hand = oscillation_ghz(tank, tank.capacitance(bank_capacitance(code, 0.6)))
+        assert values[f"f_{point}_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+    assert values["mhz_per_v"] < NOISE_FLOOR
+
+
+# Capacitance switched in by the supply: chigh above the middle of the upper
+# step and clow above the middle of the lower one, for code 0000 (0) or 1000
+# (8). In each case the largest slope is of another sign, code and step than
+# the other, so a figure that drops the magnitude, one code or one step fails.
+PUSHING_CASES = {
+    "falling_at_0000_high": dict(chigh0=10e-15, clow8=-5e-15),
+    "rising_at_1000_low": dict(chigh0=5e-15, clow8=-10e-15),
+}
+
+
+def hand_slopes(inductance, capacitance, chigh0=0.0, clow0=0.0, chigh8=0.0, clow8=0.0):
+    slopes = []
+    for low, high in ((clow0, chigh0), (clow8, chigh8)):
+        levels = [capacitance, capacitance + low, capacitance + low + high]
+        frequency = [ideal_ghz(inductance, level) for level in levels]
+        slopes += [(frequency[1] - frequency[0]) * 1e3 / STEP_V, (frequency[2] - frequency[1]) * 1e3 / STEP_V]
+    return slopes
+
+
+@pytest.mark.parametrize("case", list(PUSHING_CASES))
+def test_pushing_slope_against_hand(ngspice, tmp_path, case):
+    steps = PUSHING_CASES[case]
+    circuit = slope_circuit(**steps)
+    slopes = hand_slopes(*ideal_tank(circuit), **steps)
+    values = ngspice(pushing_deck(circuit), tmp_path)
+    names = ["slope_b0000_low", "slope_b0000_high", "slope_b1000_low", "slope_b1000_high"]
+    for name, hand in zip(names, slopes):
+        assert values[name] == pytest.approx(hand, rel=SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in slopes), rel=SLOPE_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [1 - MARGIN, 1 + MARGIN], ids=["under", "over"])
+def test_pushing_just_past_limit(ngspice, tmp_path, factor):
+    spec = spec_row("pushing")
+    assert spec["figure"] == "pushing.mhz_per_v" and "min" not in spec
+    target = spec["max"] * factor
+    inductance, capacitance = ideal_tank(SLOPE_CIRCUIT.read_text())
+    frequency = ideal_ghz(inductance, capacitance)
+    # capacitance that lowers the frequency by target * STEP_V at the upper step of 1000
+    chigh8 = capacitance * ((frequency / (frequency - target * STEP_V / 1e3)) ** 2 - 1)
+    values = ngspice(pushing_deck(slope_circuit(chigh8=chigh8)), tmp_path)
+    assert values["mhz_per_v"] == pytest.approx(target, rel=HAND)
+    assert (values["mhz_per_v"] <= spec["max"]) == (factor < 1)
+
+
+@pytest.mark.parametrize("marker", [CIRCUIT_START, CIRCUIT_END], ids=["start", "end"])
+def test_pushing_without_circuit_marker_fails(tmp_path, marker):
+    bench = tmp_path / "pushing.sp"
+    bench.write_text(PUSHING.read_text().replace(marker, "", 1))
+    with pytest.raises(ValueError, match="marks its circuit"):
+        pushing_deck(CALIBRATION.read_text(), bench=bench)
+
+
+def test_ideal_tank_without_capacitor_fails():
+    with pytest.raises(ValueError, match="Ctank"):
+        ideal_tank(re.sub(r"^Ctank .*$", "", CALIBRATION.read_text(), flags=re.MULTILINE))
+
+
+def test_pushing_too_slow_for_its_windows_fails(ngspice, tmp_path):
+    circuit = re.sub(r"^Ctank (\S+) (\S+) \S+", r"Ctank \1 \2 500f", CALIBRATION.read_text(), flags=re.MULTILINE)
+    inductance, capacitance = ideal_tank(circuit)
+    assert 100 / ideal_ghz(inductance, capacitance) > 22
+    with pytest.raises(RuntimeError, match="t2_b0000_v120"):
+        ngspice(pushing_deck(circuit), tmp_path)
+
+
 # MISSING OR GARBLED INPUT
 def test_dead_core_gives_no_frequency(ngspice, tmp_path):
     with pytest.raises((RuntimeError, KeyError)):
@@ -443,16 +738,32 @@ def test_dead_core_gives_no_frequency(ngspice, tmp_path):
 
 def test_too_few_crossings_fail(ngspice, tmp_path, tank):
     both = dict(i0=I_PAIR, cpair=1e-12)
-    period = 1 / (oscillation_ghz(tank, tank.capacitance(1e-12)) * 1e9)
-    assert 100 * period > 30e-9
-    with pytest.raises(RuntimeError, match="t_last"):
+    start, stop = windows(TUNING)["b1111_vt10"]
+    period = 1 / (oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10", 1e-12)) * 1e9)
+    assert 100 * period > stop - start
+    with pytest.raises(RuntimeError, match="t2_b1111_vt10"):
         ngspice(tuning_deck(nominal=both, lowq=both), tmp_path)
 
 
-@pytest.mark.parametrize("bench", [TUNING, CORE], ids=["tuning", "core"])
+@pytest.mark.parametrize("point", POINTS)
+def test_every_window_holds_100_cycles(tank, point):
+    # the stand-in's slowest case, the apart overlap case, still fits in each window
+    start, stop = windows(TUNING)[point]
+    period = 1 / (oscillation_ghz(tank, point_capacitance(tank, point, c0=40e-15)) * 1e9)
+    assert 100.5 * period < stop - start
+
+
+@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
 def test_missing_core_fails(ngspice, tmp_path, bench):
     with pytest.raises(RuntimeError, match="unknown subckt"):
         ngspice(deck(bench, None), tmp_path)
+
+
+@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
+def test_missing_bank_fails(ngspice, tmp_path, bench):
+    standin = "ac" if bench == CORE else "osc"
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        ngspice(deck(bench, standin, bank=False), tmp_path)
 
 
 def test_core_with_pin_left_out_fails(ngspice, tmp_path):
@@ -463,20 +774,28 @@ def test_core_with_pin_left_out_fails(ngspice, tmp_path):
         ngspice(garbled, tmp_path)
 
 
+def test_bank_with_pin_left_out_fails(ngspice, tmp_path):
+    text = tuning_deck()
+    garbled = text.replace(".subckt cap_bank VP VN VTUNE", ".subckt cap_bank VP VTUNE", 1)
+    assert garbled != text
+    with pytest.raises(RuntimeError, match="Too many parameters"):
+        ngspice(garbled, tmp_path)
+
+
 def test_core_without_resonance_in_sweep_fails(ngspice, tmp_path, tank):
-    assert resonance_ghz(tank, tank.capacitance(1e-12)) < 3
+    assert resonance_ghz(tank, point_capacitance(tank, "b1111_vt10", 1e-12)) < 3
     with pytest.raises(RuntimeError, match="f_res"):
         ngspice(core_deck(rneg=R_NEGATIVE, cpair=1e-12), tmp_path)
 
 
 # JUST PAST EACH LIMIT
 def loop_gain_case(tank, target):
-    rneg = parallel_resistance(tank, tank.capacitance(), LOWQ) / target
+    rneg = parallel_resistance(tank, point_capacitance(tank, "b1111_vt10"), LOWQ) / target
     return core_deck(rneg=rneg, kc=K_GATE), target
 
 
 def swing_case(tank, target):
-    i0 = target / limited_swing(tank, 1.0, tank.capacitance(), LOWQ)
+    i0 = target / limited_swing(tank, 1.0, point_capacitance(tank, LOWQ_POINT), LOWQ)
     return tuning_deck(nominal=dict(i0=i0), lowq=dict(i0=i0)), target
 
 
@@ -485,30 +804,48 @@ def current_case(tank, target):
     return tuning_deck(nominal=dict(i0=I_PAIR, idc=idc), lowq=dict(i0=I_PAIR)), target
 
 
-def frequency_case(tank, target):
-    # capacitance for a resonance at the target, then the hand figure of that tank
-    omega = 2 * math.pi * target * 1e9
-    capacitance = 1 / (tank.inductance * (omega**2 + (tank.resistance / tank.inductance) ** 2))
-    cpair = capacitance - tank.capacitance()
-    both = dict(i0=I_PAIR, cpair=cpair)
-    return tuning_deck(nominal=both, lowq=both), oscillation_ghz(tank, capacitance)
+def band_edge_case(point):
+    def build(tank, target):
+        # direct capacitor for a resonance at the target, then the hand figure of that tank
+        omega = 2 * math.pi * target * 1e9
+        capacitance = 1 / (tank.inductance * (omega**2 + (tank.resistance / tank.inductance) ** 2))
+        cd = capacitance - point_capacitance(tank, point, cd=0.0)
+        assert cd > 0
+        return tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR), bank=dict(cd=cd)), oscillation_ghz(tank, capacitance)
+    return build
 
 
 def device_case(tank, target):
     # a small swing keeps the drains below the gate level
     i0 = 0.15e-3
-    peak = VDD + limited_swing(tank, i0, tank.capacitance()) / 2
+    peak = VDD + limited_swing(tank, i0, point_capacitance(tank, "b0000_vt02")) / 2
     both = dict(i0=i0, g1=target)
     return tuning_deck(nominal=both, lowq=both), max(target, peak)
+
+
+def plate_case(tank, target):
+    return tuning_deck(bank=dict(voff_n2=target)), target
+
+
+def overlap_case(tank, target):
+    # bit 0's capacitor that gives the target overlap, by bisection, since the overlap falls as it grows
+    low, high = 1e-15, 40e-15
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if overlap_pct(hand_ranges(tank, c0=middle)) > target else (low, middle)
+    c0 = (low + high) / 2
+    return tuning_deck(bank=dict(c0=c0)), overlap_pct(hand_ranges(tank, c0=c0))
 
 
 LIMIT_CASES = {
     "startup_margin": ("core.loop_gain", loop_gain_case, HAND),
     "swing": ("tuning.swing_min_v", swing_case, HAND),
     "core_current": ("tuning.i_core_ma", current_case, HAND),
-    "f_low": ("tuning.f_low_ghz", frequency_case, FREQUENCY),
-    "f_high": ("tuning.f_high_ghz", frequency_case, FREQUENCY),
+    "f_low": ("tuning.f_low_ghz", band_edge_case("b1111_vt10"), FREQUENCY),
+    "f_high": ("tuning.f_high_ghz", band_edge_case("b0000_vt02"), FREQUENCY),
     "device_stress": ("tuning.v_device_v", device_case, HAND),
+    "plate_min": ("tuning.v_plate_min_v", plate_case, 1e-6),
+    "band_overlap": ("tuning.overlap_pct", overlap_case, OVERLAP / 20),
 }
 
 
@@ -522,9 +859,11 @@ def test_just_past_limit(ngspice, tmp_path, tank, row, factor):
     side = "min" if "min" in spec else "max"
     limit = spec[side]
 
-    text, hand = build(tank, limit * factor)
+    target = limit * factor
+    text, hand = build(tank, target)
     value = ngspice(text, tmp_path)[figure.split(".")[1]]
     assert value == pytest.approx(hand, rel=tolerance)
+    # a negative limit moves the other way when scaled
     met = value >= limit if side == "min" else value <= limit
-    expected = factor > 1 if side == "min" else factor < 1
+    expected = target >= limit if side == "min" else target <= limit
     assert met == expected, f"{figure} = {value} against {side} {limit}"

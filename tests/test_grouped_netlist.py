@@ -61,13 +61,13 @@ def test_signoff_simulates_the_grouped_netlist():
 
 
 # SAME FIGURES ON THE CORE BENCH AT TT
-def core_deck(path):
+def core_deck(folder):
     config = tomllib.loads(CONFIG.read_text())
     corner = next(corner for corner in tomllib.loads((ROOT / "signoff" / "vco.limits.toml").read_text())["corner"]
                   if corner["name"] == "tt")
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = [
-        f"core bench at tt on {path.parent.name}",
+        f"core bench at tt on {folder.name}",
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
         f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerCAP.lib'} cap_typ",
@@ -75,7 +75,7 @@ def core_deck(path):
         f".param vdd={corner['vdd']}",
         *[f".param {name}={value}" for name, value in corner["params"].items()],
         *[f".include {ROOT / include}" for include in config["spice"]["include"]],
-        f".include {path}",
+        *[f".include {netlist(folder, cell)}" for cell in CELLS],
         ".param " + " ".join(f"{name}={value}" for name, value in held_params(SIZES, "tt").items()),
     ]
     return "\n".join(header) + "\n" + CORE.read_text()
@@ -83,7 +83,7 @@ def core_deck(path):
 
 @pytest.fixture(scope="module")
 def core_runs(ngspice, tmp_path_factory):
-    return {folder.name: ngspice(core_deck(netlist(folder, "vco_core")), tmp_path_factory.mktemp(folder.name))
+    return {folder.name: ngspice(core_deck(folder), tmp_path_factory.mktemp(folder.name))
             for folder in (FLAT, GROUPED)}
 
 

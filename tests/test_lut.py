@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -12,7 +13,9 @@ from kick.spec import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lut"
-TABLES = ROOT / "build" / "lut-test"
+# Each pytest-xdist worker sweeps into its own folder, because the module's fixtures empty it.
+TABLES = ROOT / "build" / ("lut-test" + (f"-{os.environ['PYTEST_XDIST_WORKER']}"
+                                         if "PYTEST_XDIST_WORKER" in os.environ else ""))
 NMOS, PMOS = sweep.DEVICES
 
 # Own grid of the tests: the V axes of the full grid, fewer lengths

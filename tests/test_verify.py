@@ -283,20 +283,20 @@ def test_a_netlist_or_sizes_file_out_of_step_is_refused():
     assert error.value.field == "predicted.tt.gneg_kick_ms"
 
 
-def test_the_tuning_deck_is_the_bench_with_vref_seed_and_extra_measurements(monkeypatch):
+def test_the_stated_tuning_deck_takes_vref_seed_and_extra_measurements(monkeypatch):
     corners = load_corners(LIMITS)
     ctx = SimpleNamespace(candidate=SimpleNamespace(vref_v=0.575), corners=corners, netlist=CASES / "core_48.spice",
                           sizes_path=Path("design/sizes.toml"))
     run = verify.tuning_run(ctx, "ss_hot")
     lines = run.deck.splitlines()
-    assert lines[0].startswith("* tuning bench at ss_hot")
+    assert lines[0].startswith("* stated tuning at ss_hot")
     assert ".param vref=0.575" in lines and not any(line.startswith(".param vref=0.5") and line != ".param vref=0.575"
                                                     for line in lines)
     assert lines[lines.index(".control") + 1:lines.index(".control") + 3] == ["setseed 1", "reset"]
     assert "meas tran vgd_p max vgd_p_wave from=60n to=85n" in lines
     assert lines.index("print vgd_p vgd_n vp_max vn_max") < lines.index(".endc")
     assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in lines) and ".temp 125" in lines
-    monkeypatch.setattr(verify, "TUNING_BENCH", CASES / "tuning_no_vref.sp")
+    monkeypatch.setattr(verify, "STATED_TUNING", CASES / "tuning_no_vref.sp")
     with pytest.raises(KickError, match="found 0 times"):
         verify.tuning_run(ctx, "ss_hot")
 

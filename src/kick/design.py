@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from kick import bank as bank_model
 from kick import classc, tank
 from kick.errors import KickError
 from kick.lut import load
@@ -49,7 +50,7 @@ def load_spec(path=SPEC):
             if not isinstance(name, str):
                 raise KickError(source, f"spec[{index}].name", "missing")
             bounds = {key: number(source, f"spec[{index}].{key}", row[key]) for key in ("min", "max") if key in row}
-            rows[name] = dict(figure=row.get("figure"), source=str(source), **bounds)
+            rows[name] = dict(figure=row.get("figure"), source=str(source), at=row.get("at", {}), **bounds)
     return corners, rows
 
 
@@ -83,9 +84,16 @@ TARGET_FIELDS = [
     "tail.clamp_a", "tail.ibias_a", "tail.l_um", "tail.finger_um", "tail.mirror_fingers", "tail.capacitor_side_um",
     "tail.filter_l_um", "tail.switch_w_um", "tail.switch_l_um",
     "stress.limit_v",
+    "bank.corner", "bank.f_low_hz", "bank.f_high_hz", "bank.vtune_min_v", "bank.vtune_max_v", "bank.fine_over_step",
+    "bank.varactor_swing_v", "bank.q_margin", "bank.finger_um", "bank.switch_l_um", "bank.varactor_l_um",
+    "bank.coupling_ratio", "bank.resistor_w_um", "bank.bias_resistor_l_um", "bank.gate_resistor_l_um",
+    "bank.node_wiring_f", "bank.node_wiring_f_per_um", "bank.node_coupling_f", "bank.node_coupling_f_per_um",
+    "bank.tank_wiring_f", "bank.gate_wiring_f", "bank.gate_tank_wiring_f", "bank.inverter_n_w_um",
+    "bank.inverter_p_w_um",
 ]
 # fields that may be zero
-MAY_BE_ZERO = {"hardest.margin", "layout.gate_vss_f_per_um", "layout.gate_tail_f_per_um", "layout.gate_gate_f_per_um",
+MAY_BE_ZERO = {"hardest.margin", "bank.q_margin", *bank_model.WIRING_FIELDS.values(),
+               "layout.gate_vss_f_per_um", "layout.gate_tail_f_per_um", "layout.gate_gate_f_per_um",
                "layout.drain_ground_f_per_um", "layout.drain_drain_f_per_um"}
 
 
@@ -95,8 +103,14 @@ def load_targets(path=TARGETS, corners=None):
     targets = {}
     for dotted in TARGET_FIELDS:
         targets[dotted] = _field(data, path, dotted, allow_zero=dotted in MAY_BE_ZERO)
-    if corners is not None and targets["hardest.corner"] not in corners:
-        raise KickError(path, "hardest.corner", f"unknown corner {targets['hardest.corner']!r}")
+    for dotted in ("hardest.corner", "bank.corner"):
+        if corners is not None and targets[dotted] not in corners:
+            raise KickError(path, dotted, f"unknown corner {targets[dotted]!r}")
+    if not targets["bank.vtune_min_v"] < targets["bank.vtune_max_v"]:
+        raise KickError(path, "bank.vtune_max_v", "must lie above bank.vtune_min_v")
+    if not targets["bank.f_low_hz"] < targets["bank.f_high_hz"]:
+        raise KickError(path, "bank.f_high_hz", "must lie above bank.f_low_hz")
+
     if not targets["pair.k_min"] < targets["pair.k_max"] <= 1:
         raise KickError(path, "pair.k_max", "must lie above pair.k_min and at most 1")
     for dotted in ("pair.parts", "tail.mirror_fingers", "tank.turns"):
@@ -225,6 +239,26 @@ class Core:
         r_p = tank.tank_parallel_resistance_ohm(r_inductor, self.t["hardest.bank_q"], omega, c_bank, self.t["hardest.load_ohm"])
         return dict(f_hz=f, r_p_ohm=r_p, c_diff_f=c_total, c_bank_f=c_bank)
 
+    def fixed_capacitance_diff_f(self, kick):
+        """Everything across the tank but the bank: the pair, C_c, the wiring and the spiral."""
+        return self.pair_capacitance_diff_f(kick) + tank.spiral_capacitance_f(*self.spiral()) / 8
+
+    def drain_slope_f_per_v(self, vref, k, v_tail):
+        """d C / d VDD of the differential capacitance from the pair's drains at the class-C tail node.
+
+        Each side holds C_db + C_gd (1 + k) + C_c (1 - k), and C_gd moves k as well, so a change of
+        C_gd counts (1 + k)² times (k = (C_c - C_gd)/C_gate, d k/d C_gd = -(1 + k)/C_gate). The
+        supply moves only V_DS, and both slopes are central differences of the tables 0.12 V either
+        side of VDD.
+        """
+        def slopes(name):
+            step = bank_model.SUPPLY_STEP_V
+            values = [self.table.lookup(name, self.t["pair.l_um"], vref - v_tail, self.vdd + sign * step - v_tail,
+                                        v_tail, self.c.pair_w_um) for sign in (1, -1)]
+            return (values[0] - values[1]) / (2 * step)
+
+        return (slopes("cdb") + (1 + k) ** 2 * slopes("cgd")) / 2
+
     # CLASS-C STEADY STATE
     def cycle(self, vref, k, a, v_tail):
         """One device's current over a cycle of its own drain, peak a per side."""
@@ -330,6 +364,83 @@ def evaluate(candidate, corners, targets, tables, rows):
     return result
 
 
+# BANK
+def pushing_supply(rows, source=SPEC):
+    """The supply at which the pushing row is judged, from its `at`."""
+    row = rows.get("pushing")
+    at = row.get("at") if row else None
+    vdd = at.get("vdd") if isinstance(at, dict) else None
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+        raise KickError(source, "spec.pushing.at.vdd", f"not one positive supply: {vdd!r}")
+    return float(vdd)
+
+
+def characterise_bank(corners, targets, pushing_vdd, folder):
+    return {name: bank_model.characterise(corner, targets, folder, supplies=(pushing_vdd,))
+            for name, corner in corners.items()}
+
+
+def fixed_capacitances(candidate, corners, targets, tables):
+    return {name: Core(corner, targets, candidate, tables[name]).fixed_capacitance_diff_f(
+        Core(corner, targets, candidate, tables[name]).kick()) for name, corner in corners.items()}
+
+
+def evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predicted, pushing_vdd):
+    """The bank's band, overlap, Q, loop gain at B = 1111 and pushing at every corner."""
+    t = targets
+    vtune = (t["bank.vtune_min_v"], t["bank.vtune_max_v"])
+    middle = (vtune[0] + vtune[1]) / 2
+    swing = t["bank.varactor_swing_v"]
+    top = bank_model.CODES - 1
+    result = {}
+    for name, corner in corners.items():
+        core = Core(corner, t, candidate, tables[name])
+        kick = core.kick()
+        fixed = core.fixed_capacitance_diff_f(kick)
+        geometry = core.spiral()
+        inductance = tank.spiral_inductance_wheeler_h(*geometry)
+        devices_here = devices[name]
+
+        def f_of(code, vt, amplitude=swing):
+            return bank_model.frequency_hz(the_bank, devices_here, corner, bank_model.State(code, vt), inductance,
+                                           fixed, amplitude)
+
+        f_low, f_high = f_of(top, vtune[1]), f_of(0, vtune[0])
+        ranges = [(f_of(code, vtune[1]), f_of(code, vtune[0])) for code in (0, 1)]
+
+        # LOOP GAIN AT B = 1111 WITH THE BANK'S LOSS, SMALL-SIGNAL AS THE CORE BENCH
+        state = bank_model.State(top, vtune[1])
+        f_small = f_of(top, vtune[1], 0.0)
+        c_bank, q_bank = bank_model.capacitance_q(the_bank, devices_here, corner, state, f_small)
+        r_bank = tank.capacitor_parallel_resistance_ohm(2 * math.pi * f_small, c_bank, q_bank)
+        gains = {}
+        for label, rscale in (("nominal", 1.0), ("lowq", t["hardest.rscale"])):
+            r_inductor = tank.spiral_parallel_resistance_ohm(*geometry, f_small, corner.temp, rscale)
+            gains[label] = classc.startup_loop_gain(kick["gneg_s"], tank.parallel_resistance_ohm(r_inductor, r_bank))
+
+        # PUSHING AT THE ROW'S SUPPLY
+        pushed = replace(corner, vdd=pushing_vdd)
+        core_p = Core(pushed, t, candidate, tables[name])
+        kick_p = core_p.kick()
+        fixed_p = core_p.fixed_capacitance_diff_f(kick_p)
+        slope = core_p.drain_slope_f_per_v(candidate.vref_v, kick_p["k"], predicted["corners"][name]["vtail_classc_v"])
+        pushing = {code: bank_model.pushing_mhz_per_v(the_bank, devices_here, pushed, bank_model.State(code, middle),
+                                                      inductance, fixed_p, slope) for code in (0, bank_model.CODES // 2)}
+        f_p = bank_model.frequency_hz(the_bank, devices_here, pushed, bank_model.State(0, middle), inductance, fixed_p)
+        result[name] = dict(
+            f_low_ghz=f_low / 1e9, f_high_ghz=f_high / 1e9, range_pct=tank.tuning_range_pct(f_low, f_high),
+            overlap_pct=bank_model.overlap_pct(*ranges),
+            q_b1111=bank_model.hardest_q(the_bank, devices_here, corner, t, inductance, fixed),
+            f_b1111_small_ghz=f_small / 1e9, c_b1111_f=c_bank, q_b1111_small=q_bank,
+            loop_gain_b1111=min(gains.values()), loop_gain_b1111_nominal=gains["nominal"],
+            loop_gain_b1111_lowq=gains["lowq"],
+            pushing_b0000_mhz_per_v=pushing[0], pushing_b1000_mhz_per_v=pushing[bank_model.CODES // 2],
+            pushing_drain_mhz_per_v=-f_p / (2 * tank.capacitance_for_f(inductance, f_p)) * slope / 1e6,
+            pushing_mhz_per_v=max(abs(value) for value in pushing.values()),
+        )
+    return result
+
+
 # SEARCH
 def kick_screen(corner, targets, table, pair_w_um, coupling_side_um):
     """Loop gain and k at the hardest point at the KICK bias, without the class-C solve."""
@@ -426,7 +537,8 @@ def toml_value(value):
     return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
 
 
-def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command):
+def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command, bank_sizes=None, bank_summary=None,
+           bank_predicted=None):
     lines = [f"# Written by `{command}` (src/kick/design.py) from signoff/vco.toml and design/targets.toml.",
              "# Change the targets and run it again. The schematic (kick apply) and the layout generator read it.", ""]
 
@@ -440,11 +552,16 @@ def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command):
     for name, values in sizes.items():
         table(f"vco_core.{name}", values)
     table("vco_core.bias", dict(vref_v=candidate.vref_v), "VREF, the class-C gate bias")
+    for name, values in (bank_sizes or {}).items():
+        table(f"cap_bank.{name}", values)
     table("tank", tank_sizes, "the drawn spiral")
-    table("bank", dict(q_min_b1111=targets["hardest.bank_q"]), "the bank's Q that B = 1111 needs at ss_hot")
+    table("bank", dict(q_min_b1111=targets["hardest.bank_q"], **(bank_summary or {})),
+          "the bank's Q that B = 1111 needs at ss_hot, and what the sized bank gives")
     table("hardest", {**predicted["hardest"], **bounds}, "ss_hot, B = 1111, inductor R raised by a third")
     for name, values in predicted["corners"].items():
         table(f"predicted.{name}", values, "the KICK point, and class-C on the stated tank of the benches")
+    for name, values in (bank_predicted or {}).items():
+        table(f"predicted_bank.{name}", values, "vco_core with cap_bank and the stated inductor")
     return "\n".join(lines)
 
 
@@ -464,7 +581,22 @@ def size(spec=SPEC, targets_path=TARGETS, out=SIZES, lut=LUT, command="kick size
     tank_sizes = tank_of(targets)
     candidate, bounds = choose(corners, targets, tables, rows, echo)
     predicted = evaluate(candidate, corners, targets, tables, rows)
-    text = render(sizes_of(candidate, targets), tank_sizes, candidate, predicted, bounds, targets, command)
+
+    # BANK
+    pushing_vdd = pushing_supply(rows, spec)
+    devices = characterise_bank(corners, targets, pushing_vdd, Path(lut).parent / "size")
+    fixed = fixed_capacitances(candidate, corners, targets, tables)
+    inductance = tank.spiral_inductance_wheeler_h(*Core(corners[targets["bank.corner"]], targets, candidate,
+                                                         tables[targets["bank.corner"]]).spiral())
+    q_min = targets["hardest.bank_q"] * (1 + targets["bank.q_margin"])
+    the_bank = bank_model.size_bank(targets, corners, devices, inductance, fixed, q_min, echo)
+    bank_predicted = evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predicted, pushing_vdd)
+    hardest = corners[targets["hardest.corner"]]
+    summary = dict(q_b1111=bank_predicted[hardest.name]["q_b1111"],
+                   on_off_ratio=bank_model.on_off_ratio(the_bank, devices[targets["bank.corner"]],
+                                                        corners[targets["bank.corner"]]))
+    text = render(sizes_of(candidate, targets), tank_sizes, candidate, predicted, bounds, targets, command,
+                  bank_model.sizes_of(the_bank, targets), summary, bank_predicted)
     write_atomic(out, text)
     echo(f"kick size: wrote {out}")
     return predicted

@@ -6,3 +6,7 @@ class KickError(Exception):
         self.field = field
         self.message = message
         super().__init__(f"{self.source}: {field}: {message}")
+
+    def __reduce__(self):
+        # a worker process sends the error back to its parent pickled
+        return KickError, (self.source, self.field, self.message)

@@ -7,16 +7,20 @@ from kick.spec import read_toml
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "xschem" / "vco_core.sch"
+CELLS = ("vco_core", "cap_bank")
 
 INSTANCE = re.compile(r"^(C \{[^}]*\}[^{]*\{)([^}]*)(\}.*)$")
 ATTRIBUTE = re.compile(r"(\w+)=(\S+)")
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-# How each group of design/sizes.toml is written on its instances
+# How each group of design/sizes.toml is written on its instances, by the group's model
 MOS = {"w": ("w_um", "u"), "l": ("l_um", "u"), "ng": ("fingers", "")}
 PASSIVE = {"w": ("w_um", "e-6"), "l": ("l_um", "e-6")}
-GROUPS = {"pair": MOS, "tail": MOS, "mirror": MOS, "switch": MOS,
-          "coupling": PASSIVE, "tail_capacitor": PASSIVE, "bias_resistor": PASSIVE, "filter": PASSIVE}
+ATTRIBUTES = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "cap_cmim": PASSIVE, "rppd": PASSIVE}
+
+
+def schematic_of(cell):
+    return ROOT / "xschem" / f"{cell}.sch"
 
 
 def spice_number(text, source, field):
@@ -32,26 +36,28 @@ def written(value, unit):
     return f"{value:g}{unit}"
 
 
-def expected(sizes_path=SIZES):
-    """Attributes of each schematic instance as design/sizes.toml gives them."""
+def expected(sizes_path=SIZES, cell="vco_core"):
+    """Attributes of each schematic instance of a cell as design/sizes.toml gives them."""
     sizes = read_toml(sizes_path)
-    core = sizes.get("vco_core")
-    if not isinstance(core, dict):
-        raise KickError(sizes_path, "vco_core", "missing")
+    groups = sizes.get(cell)
+    if not isinstance(groups, dict):
+        raise KickError(sizes_path, cell, "missing")
     wanted = {}
-    for group, attributes in GROUPS.items():
-        values = core.get(group)
-        if not isinstance(values, dict):
-            raise KickError(sizes_path, f"vco_core.{group}", "missing")
+    for group, values in groups.items():
+        if not isinstance(values, dict) or "model" not in values:
+            continue
+        attributes = ATTRIBUTES.get(values["model"])
+        if attributes is None:
+            raise KickError(sizes_path, f"{cell}.{group}.model", f"no schematic form for {values['model']!r}")
         instances = values.get("instances")
         if not isinstance(instances, str) or not instances.split():
-            raise KickError(sizes_path, f"vco_core.{group}.instances", "missing")
+            raise KickError(sizes_path, f"{cell}.{group}.instances", "missing")
         for name in instances.split():
             wanted[name] = {}
             for attribute, (key, unit) in attributes.items():
                 value = values.get(key)
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                    raise KickError(sizes_path, f"vco_core.{group}.{key}", f"not a positive number: {value!r}")
+                    raise KickError(sizes_path, f"{cell}.{group}.{key}", f"not a positive number: {value!r}")
                 wanted[name][attribute] = written(value, unit)
     return wanted
 
@@ -70,11 +76,11 @@ def instances(schematic_path=SCHEMATIC):
     return found
 
 
-def differences(schematic_path=SCHEMATIC, sizes_path=SIZES):
+def differences(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
     """(instance, attribute, schematic value, sizes value) wherever the two disagree."""
     found = instances(schematic_path)
     listed = []
-    for name, attributes in expected(sizes_path).items():
+    for name, attributes in expected(sizes_path, cell).items():
         if name not in found:
             listed.append((name, "(instance)", "missing", "in the sizes"))
             continue
@@ -89,15 +95,15 @@ def differences(schematic_path=SCHEMATIC, sizes_path=SIZES):
     return listed
 
 
-def apply(schematic_path=SCHEMATIC, sizes_path=SIZES):
+def apply(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
     """Write the sizes into the schematic's instance attributes; returns the changes."""
     schematic_path = Path(schematic_path)
-    changes = differences(schematic_path, sizes_path)
+    changes = differences(schematic_path, sizes_path, cell)
     missing = [change for change in changes if change[2] == "missing"]
     if missing:
         name, attribute, _, _ = missing[0]
         raise KickError(schematic_path, f"{name}.{attribute}", "missing in the schematic")
-    wanted = expected(sizes_path)
+    wanted = expected(sizes_path, cell)
     lines = schematic_path.read_text().splitlines(keepends=True)
     for index, line in enumerate(lines):
         match = INSTANCE.match(line.rstrip("\n"))
@@ -115,17 +121,22 @@ def apply(schematic_path=SCHEMATIC, sizes_path=SIZES):
 
 
 def add_arguments(parser):
-    parser.add_argument("--schematic", default=str(SCHEMATIC), help="xschem schematic (default %(default)s)")
+    parser.add_argument("--cell", choices=CELLS, action="append",
+                        help="this cell only, from xschem/CELL.sch (default every cell)")
     parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default %(default)s)")
     parser.add_argument("--check", action="store_true", help="only list differences, and fail if there are any")
 
 
 def run(args):
-    if args.check:
-        changes = differences(args.schematic, args.sizes)
-        for name, attribute, present, value in changes:
-            print(f"kick apply: {args.schematic}: {name}.{attribute} is {present}, the sizes give {value}")
-        return 1 if changes else 0
-    for name, attribute, present, value in apply(args.schematic, args.sizes):
-        print(f"kick apply: {name}.{attribute} {present} -> {value}")
-    return 0
+    status = 0
+    for cell in args.cell or CELLS:
+        path = schematic_of(cell)
+        if args.check:
+            changes = differences(path, args.sizes, cell)
+            for name, attribute, present, value in changes:
+                print(f"kick apply: {path}: {name}.{attribute} is {present}, the sizes give {value}")
+            status = status or (1 if changes else 0)
+            continue
+        for name, attribute, present, value in apply(path, args.sizes, cell):
+            print(f"kick apply: {cell}: {name}.{attribute} {present} -> {value}")
+    return status

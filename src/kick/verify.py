@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 import resource
@@ -5,11 +6,12 @@ import shutil
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
+from kick import bank as bank_model
 from kick import classc, design, simulate, tank
 from kick.errors import KickError
 from kick.lut import load
@@ -25,7 +27,9 @@ LUT = ROOT / "build" / "lut"
 NETLIST = ROOT / "build" / "extracted-grouped" / "vco_core.spice"
 INDUCTOR = ROOT / "models" / "inductor3.lib"
 STATED_TANK = ROOT / "models" / "stated_tank.lib"
-TUNING_BENCH = ROOT / "benches" / "tuning.sp"
+STATED_TUNING = DECKS / "stated_tuning.sp"
+SIGNOFF_VALUES = ROOT / "build" / "signoff" / "vco" / "spec" / "values.csv"
+BANK_NETLIST = ROOT / "build" / "extracted-grouped" / "cap_bank.spice"
 NMOS = design.NMOS
 FINGER_UM = 2.0                                 # the kit finger of the pair, the bank switch and the tables
 
@@ -54,6 +58,10 @@ SETTLED = 0.02                                  # largest change of the swing be
 PAPER_BAND_HZ = (19.3e9, 22.0e9)
 PAPER_RANGE_PCT = 13.1
 TUNING_CORNERS = ("tt", "ss_hot")
+BANK_CORNERS = ("tt", "ss_hot")                 # the bank's Q and C at every code
+PUSHING_CORNER = "tt"
+PUSHING_SPAN_HZ = (4.0e9, 6.5e9)
+PUSHING_POINTS = 2501
 
 # INDUCTANCE
 INDUCTOR_HZ = 100e6
@@ -106,6 +114,12 @@ TAIL = Tolerance(0.02, False, "on the tail node", "20 mV at the tail moves the p
 FREQUENCY = Tolerance(0.02, True, "on the frequency", "A code of the bank moves the frequency by 1.24 % at the "
                       "bottom of the band (\"Class-C VCO with automatic start-up on SG13G2\", section Tuning), so the prediction must hold to about one and a "
                       "half codes.")
+CAPACITANCE = Tolerance(0.03, True, "on the bank's capacitance", "A code of the bank is 3 to 4 % of its "
+                        "capacitance at the top of the band, so the prediction must hold to less than a code.")
+OVERLAP = Tolerance(10.0, False, "on the band overlap", "The overlap is a difference of two fine-tuning ranges, "
+                    "so 10 percentage points is about 2 % of the fine range at each end.")
+PUSHING = Tolerance(0.25, True, "on df/dVDD", "The pushing row allows 50 MHz/V, and the junction and overlap "
+                    "slopes of the prediction come from central differences over 0.24 V.")
 PAPER_RANGE = Tolerance(0.05, False, "on the paper's range", "The paper gives the range to one decimal.")
 METHODS = Tolerance(0.10, True, "between two methods", "\"Class-C VCO with automatic start-up on SG13G2\", section Sizing tool, holds a second "
                     "inductance method to 10 %.")
@@ -282,14 +296,9 @@ def spice_number(text, source, field_name):
     return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
 
 
-def netlist_core(path):
-    """Pair width of each side (um) and the coupling capacitors' sides (um) of a vco_core netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise KickError(path, "(file)", "missing; the flow writes the grouped extracted netlist")
-    widths = {"g1": 0.0, "g2": 0.0}
-    couplings = []
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
+def device_lines(path):
+    """(line number, words, parameters by lower-case name) of each device line of a netlist."""
+    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0][0] in "*.+":
             continue
@@ -298,6 +307,17 @@ def netlist_core(path):
             if "=" in word:
                 name, value = word.split("=", 1)
                 params[name.lower()] = value
+        yield number_, words, params
+
+
+def netlist_core(path):
+    """Pair width of each side (um) and the coupling capacitors' sides (um) of a vco_core netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise KickError(path, "(file)", "missing; the flow writes the grouped extracted netlist")
+    widths = {"g1": 0.0, "g2": 0.0}
+    couplings = []
+    for number_, words, params in device_lines(path):
         if len(words) > 5 and words[5] == NMOS and words[2].lower() in widths:
             width = spice_number(params.get("w", ""), path, f"line {number_} w")
             count = spice_number(params.get("m", "1"), path, f"line {number_} m")
@@ -309,6 +329,32 @@ def netlist_core(path):
     if not all(widths.values()) or len(couplings) != 2:
         raise KickError(path, "vco_core", "no pair on g1 and g2 with two coupling capacitors to VN and VP")
     return widths, couplings
+
+
+def netlist_bank(path, the_bank):
+    """Check the switch width and capacitor side of each bit of a cap_bank netlist against the sizes."""
+    path = Path(path)
+    if not path.is_file():
+        raise KickError(path, "(file)", "missing; the flow writes the grouped extracted netlist")
+    switch = {bit: 0.0 for bit in range(bank_model.BITS)}
+    sides = {bit: [] for bit in range(bank_model.BITS)}
+    for number_, words, params in device_lines(path):
+        nets = [word.lower() for word in words[1:5]]
+        for bit in range(bank_model.BITS):
+            nodes = {f"xp{bit}", f"xn{bit}"}
+            if len(words) > 5 and words[5] == NMOS and {nets[0], nets[2]} == nodes:
+                width = spice_number(params.get("w", ""), path, f"line {number_} w")
+                count = spice_number(params.get("m", "1"), path, f"line {number_} m")
+                switch[bit] += width * count * 1e6
+            if len(words) > 3 and words[3] == "cap_cmim" and {nets[0], nets[1]} in ({"vp", f"xp{bit}"}, {"vn", f"xn{bit}"}):
+                sides[bit].append(spice_number(params.get("w", ""), path, f"line {number_} w") * 1e6)
+    for bit in range(bank_model.BITS):
+        if abs(switch[bit] - the_bank.switch_w_um(bit)) > 1e-6:
+            raise KickError(path, f"switch of bit {bit}", f"{switch[bit]:g} um wide, but the sizes give "
+                            f"{the_bank.switch_w_um(bit):g} um; rebuild the extracted netlist")
+        if len(sides[bit]) != 2 or any(abs(side - the_bank.bit_sides_um[bit]) > 1e-6 for side in sides[bit]):
+            raise KickError(path, f"capacitors of bit {bit}", f"{sides[bit]} um, but the sizes give two of "
+                            f"{the_bank.bit_sides_um[bit]:g} um; rebuild the extracted netlist")
 
 
 @dataclass
@@ -323,6 +369,24 @@ class Context:
     tables: dict
     cores: dict
     kicks: dict
+    bank: bank_model.Bank | None = None
+    pushing_vdd: float = 1.2
+    bank_netlist: Path = BANK_NETLIST
+    folder: Path = FOLDER
+    _devices: dict = field(default_factory=dict)
+
+    def devices(self, corner):
+        """The bank's devices at one corner, characterised once per context."""
+        if corner not in self._devices:
+            self._devices[corner] = bank_model.characterise(self.corners[corner], self.targets, self.folder,
+                                                            supplies=(self.pushing_vdd,))
+        return self._devices[corner]
+
+    def fixed(self, corner):
+        return self.cores[corner].fixed_capacitance_diff_f(self.kicks[corner])
+
+    def inductance(self):
+        return tank.spiral_inductance_wheeler_h(*self.geometry())
 
     def size(self, dotted, positive=False):
         return size_field(self.sizes, self.sizes_path, dotted, positive)
@@ -335,10 +399,10 @@ class Context:
                 self.size("tank.spacing_um", True) * 1e-6, self.size("tank.inner_diameter_um", True) * 1e-6)
 
 
-def context(sizes_path=SIZES, lut=LUT, netlist=NETLIST):
+def context(sizes_path=SIZES, lut=LUT, netlist=NETLIST, bank_netlist=BANK_NETLIST, folder=FOLDER):
     """Sizes, targets, tables and the tool's core at every corner, checked against each other."""
     sizes_path = Path(sizes_path)
-    corners, _ = design.load_spec()
+    corners, rows = design.load_spec()
     targets = design.load_targets(corners=corners)
     sizes = read_toml(sizes_path)
     candidate = design.Candidate(size_field(sizes, sizes_path, "vco_core.pair.w_um", True),
@@ -367,7 +431,15 @@ def context(sizes_path=SIZES, lut=LUT, netlist=NETLIST):
             raise KickError(sizes_path, f"predicted.{name}.gneg_kick_ms",
                             f"{written:g} mS, but the tables in {lut} give {kicks[name]['gneg_s'] * 1e3:.6g} mS; "
                             "run kick size again, or name its tables with --lut")
-    return Context(sizes_path, Path(lut), Path(netlist), corners, targets, sizes, candidate, tables, cores, kicks)
+
+    # BANK AGAINST SIZES
+    groups = sizes.get("cap_bank")
+    if not isinstance(groups, dict):
+        raise KickError(sizes_path, "cap_bank", "missing; run kick size")
+    the_bank = bank_model.bank_from_sizes(groups, bank_model.wiring_of(targets), sizes_path)
+    netlist_bank(bank_netlist, the_bank)
+    return Context(sizes_path, Path(lut), Path(netlist), corners, targets, sizes, candidate, tables, cores, kicks,
+                   the_bank, design.pushing_supply(rows), Path(bank_netlist), Path(folder))
 
 
 # DECKS
@@ -491,31 +563,139 @@ def hardest_runs(ctx):
             Run(f"hardest_tran_{corner}", tran, corner, f"transient {g(HARDEST_STOP_NS)} ns", "hardest_tran.sp")]
 
 
-def bench_window(body):
+def bench_window(body, source=STATED_TUNING):
     match = re.search(r"^meas tran i_nominal avg i\(vtank\) from=(\S+) to=(\S+)\s*$", body, re.MULTILINE)
     if not match:
-        raise KickError(TUNING_BENCH, "meas i_nominal", "not found; the extra measurements take its window")
+        raise KickError(source, "meas i_nominal", "not found; the extra measurements take its window")
     return match.group(1), match.group(2)
 
 
-def tuning_run(ctx, corner):
-    """benches/tuning.sp behind the corner's models, with VREF from the sizes and a fixed noise seed."""
-    if not TUNING_BENCH.is_file():
-        raise KickError(TUNING_BENCH, "(file)", "missing")
-    body = TUNING_BENCH.read_text().split("\n", 1)[1]
-    body, count = re.subn(r"^\.param vref=\S+\s*$", f".param vref={g(ctx.candidate.vref_v)}", body,
-                          flags=re.MULTILINE)
+def deck_body(path, vref):
+    """A bench's deck without its title line, with VREF from the sizes and a fixed noise seed."""
+    path = Path(path)
+    if not path.is_file():
+        raise KickError(path, "(file)", "missing")
+    body = path.read_text().split("\n", 1)[1]
+    body, count = re.subn(r"^\.param vref=\S+\s*$", f".param vref={g(vref)}", body, flags=re.MULTILINE)
     if count != 1:
-        raise KickError(TUNING_BENCH, ".param vref", f"found {count} times, not once")
+        raise KickError(path, ".param vref", f"found {count} times, not once")
+    if body.count(".control\n") != 1:
+        raise KickError(path, ".control", "not found once")
+    return body.replace(".control\n", ".control\nsetseed 1\nreset\n")
+
+
+def tuning_run(ctx, corner):
+    """The stated-tank tuning deck behind the corner's models, with extra measurements."""
+    body = deck_body(STATED_TUNING, ctx.candidate.vref_v)
     start, end = bench_window(body)
     extra = template("tuning_extra.sp", **{"from": start, "to": end})
-    for marker, text in ((".control\n", ".control\nsetseed 1\nreset\n"), (".endc\n", extra + ".endc\n")):
-        if body.count(marker) != 1:
-            raise KickError(TUNING_BENCH, marker.strip(), "not found once")
-        body = body.replace(marker, text)
-    deck = "\n".join([f"* tuning bench at {corner}, VREF from {ctx.sizes_path.name}",
+    if body.count(".endc\n") != 1:
+        raise KickError(STATED_TUNING, ".endc", "not found once")
+    body = body.replace(".endc\n", extra + ".endc\n")
+    deck = "\n".join([f"* stated tuning at {corner}, VREF from {ctx.sizes_path.name}",
                       simulate.corner_header(ctx.corners[corner]).rstrip(), includes(ctx), body])
-    return Run(f"tuning_{corner}", deck, corner, "transient 85 ns, two core copies", "benches/tuning.sp")
+    return Run(f"stated_tuning_{corner}", deck, corner, "transient 85 ns, two core copies", "stated_tuning.sp")
+
+
+def bank_includes(ctx):
+    return "\n".join(f".include {path}" for path in (INDUCTOR, STATED_TANK, ctx.netlist, ctx.bank_netlist))
+
+
+def signoff_values(path):
+    """Row figures of the last sign-off run by (row, corner), from its spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unmeasured(f"{path} is missing; make signoff runs before kick verify")
+    values = {}
+    with open(path, newline="") as handle:
+        for number_, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                corner = row["where"].split()[0]
+                values[(row["row"], corner)] = float(row["value"])
+            except (KeyError, IndexError, TypeError, ValueError):
+                raise Unmeasured(f"{path}: line {number_} is not a row, a corner and a number") from None
+    return values
+
+
+class SignoffFigures:
+    """Row figures of the sign-off run; a missing file or row raises Unmeasured when asked for."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            self.values, self.failure = signoff_values(path), None
+        except Unmeasured as error:
+            self.values, self.failure = {}, str(error)
+
+    def get(self, row, corner):
+        if self.failure:
+            raise Unmeasured(self.failure)
+        if (row, corner) not in self.values:
+            raise Unmeasured(f"{self.path} holds no {row} at {corner}")
+        return self.values[(row, corner)]
+
+
+def code_name(code):
+    return f"b{code:0{bank_model.BITS}b}"
+
+
+def vtune_ends(ctx):
+    return (("vtlow", ctx.targets["bank.vtune_min_v"]), ("vthigh", ctx.targets["bank.vtune_max_v"]))
+
+
+def bank_frequency(ctx, corner, code, vtune):
+    """The small-signal resonance that the tool predicts for one state, where the bank's Q is compared."""
+    return bank_model.frequency_hz(ctx.bank, ctx.devices(corner), ctx.corners[corner], bank_model.State(code, vtune),
+                                   ctx.inductance(), ctx.fixed(corner))
+
+
+def alter_lines(params):
+    return [f"alterparam {name}={g(value)}" for name, value in params.items()] + ["reset"]
+
+
+def bank_ac_run(ctx, corner):
+    lines = []
+    for code in range(bank_model.CODES):
+        bits = bank_model.bits_of(code)
+        for label, vtune in vtune_ends(ctx):
+            f = bank_frequency(ctx, corner, code, vtune)
+            name = f"{code_name(code)}_{label}"
+            lines += alter_lines({**{f"b{bit}": bits[bit] for bit in range(bank_model.BITS)}, "vt": vtune})
+            lines += [f"ac lin 1 {g(f)} {g(f)}", "let y = (i(vn) - i(vp)) / 2",
+                      f"let c_{name} = imag(y) / (2 * 3.14159265358979 * {g(f)})", f"let q_{name} = imag(y) / real(y)",
+                      f"print c_{name} q_{name}"]
+    deck = template("bank_ac.sp", header=simulate.corner_header(ctx.corners[corner]).rstrip(),
+                    bank_netlist=ctx.bank_netlist, points="\n".join(lines))
+    return Run(f"bank_ac_{corner}", deck, corner, "AC at each code's own frequency", "bank_ac.sp")
+
+
+def pushing_states(ctx):
+    middle = (ctx.targets["bank.vtune_min_v"] + ctx.targets["bank.vtune_max_v"]) / 2
+    return [0, bank_model.CODES // 2], middle
+
+
+def pushing_supplies(ctx):
+    step = bank_model.SUPPLY_STEP_V
+    return [ctx.pushing_vdd - step, ctx.pushing_vdd, ctx.pushing_vdd + step]
+
+
+def pushing_ac_run(ctx):
+    corner = replace(ctx.corners[PUSHING_CORNER], vdd=ctx.pushing_vdd)
+    codes, middle = pushing_states(ctx)
+    turns, width, spacing, inner = ctx.geometry()
+    lines = []
+    for code in codes:
+        bits = bank_model.bits_of(code)
+        for index, supply in enumerate(pushing_supplies(ctx)):
+            lines += alter_lines({**{f"b{bit}": bits[bit] for bit in range(bank_model.BITS)}, "vs": supply})
+            lines += [f"ac lin {PUSHING_POINTS} {g(PUSHING_SPAN_HZ[0])} {g(PUSHING_SPAN_HZ[1])}",
+                      "let y = (i(vn) - i(vp)) / 2", "let b_total = imag(y)",
+                      f"meas ac f_{code_name(code)}_s{index} when b_total=0", f"print f_{code_name(code)}_s{index}"]
+    deck = template("pushing_ac.sp", header=simulate.corner_header(corner).rstrip(), includes=bank_includes(ctx),
+                    vref=g(ctx.candidate.vref_v), vtune=g(middle),
+                    vtail=g(ctx.predicted(PUSHING_CORNER, "vtail_classc_v")), w=g(width), s=g(spacing), d=g(inner),
+                    nr_r=turns, points="\n".join(lines))
+    return Run(f"pushing_ac_{PUSHING_CORNER}", deck, PUSHING_CORNER, "AC, resonance at three supplies", "pushing_ac.sp")
 
 
 def table_bias(ctx):
@@ -536,6 +716,7 @@ def table_run(ctx):
 def plan(ctx):
     """Every run, the long ones first so that the jobs finish together."""
     runs = hardest_runs(ctx)[::-1] + [tuning_run(ctx, corner) for corner in TUNING_CORNERS] + [amplitude_run(ctx)]
+    runs += [bank_ac_run(ctx, corner) for corner in BANK_CORNERS] + [pushing_ac_run(ctx)]
     runs += [gneg_run(ctx, corner) for corner in ctx.corners] + [array_run(ctx, corner) for corner in ARRAY_CORNERS]
     runs += [inductor_run(ctx), table_run(ctx)]
     return runs
@@ -777,11 +958,82 @@ def tuning_checks(ctx, results):
     checks = [check("tuning_range", "range", "paper", "%", PAPER_RANGE, "the reference paper, Section IV",
                     lambda: tank.tuning_range_pct(*PAPER_BAND_HZ), lambda: PAPER_RANGE_PCT)]
     for corner in TUNING_CORNERS:
-        run = f"tuning_{corner}"
+        run = f"stated_tuning_{corner}"
         figures = Figures(run, results.get(run))
         checks.append(check("tuning_range", "frequency", corner, "GHz", FREQUENCY, run,
                             lambda corner=corner: ctx.predicted(corner, "f_stated_ghz"),
                             lambda figures=figures: figures["f_low_ghz"]))
+    return checks
+
+
+def bank_checks(ctx, results):
+    """The bank's C and its Q from the capacitor-array relation at every code, against the AC run."""
+    checks = []
+    for corner_name in BANK_CORNERS:
+        corner = ctx.corners[corner_name]
+        run = f"bank_ac_{corner_name}"
+        figures = Figures(run, results.get(run))
+        for code in range(bank_model.CODES):
+            for label, vtune in vtune_ends(ctx):
+                name = f"{code_name(code)}_{label}"
+                state = bank_model.State(code, vtune)
+
+                def relation(state=state):
+                    f = bank_frequency(ctx, corner_name, state.code, state.vtune_v)
+                    omega = 2 * math.pi * f
+                    branches = bank_model.branches(ctx.bank, ctx.devices(corner_name), corner, state, omega)
+                    return tank.capacitor_array_q(omega, *branches, weighted=True)
+
+                def capacitance(state=state):
+                    f = bank_frequency(ctx, corner_name, state.code, state.vtune_v)
+                    return bank_model.capacitance_q(ctx.bank, ctx.devices(corner_name), corner, state, f)[0] * 1e15
+
+                checks.append(check("bank", f"q_{name}", corner_name, "", Q_ARRAY, run, relation,
+                                    lambda name=name, figures=figures: figures[f"q_{name}"]))
+                if label == "vthigh":
+                    checks.append(check("bank", f"c_{name}", corner_name, "fF", CAPACITANCE, run, capacitance,
+                                        lambda name=name, figures=figures: figures[f"c_{name}"] * 1e15))
+    return checks
+
+
+def bank_tuning_checks(ctx, figures):
+    checks = []
+    for corner in ctx.corners:
+        for row, figure, unit, tolerance in (("f_low", "f_low_ghz", "GHz", FREQUENCY),
+                                             ("f_high", "f_high_ghz", "GHz", FREQUENCY),
+                                             ("band_overlap", "overlap_pct", "%", OVERLAP)):
+            checks.append(check("bank_tuning", figure.rsplit("_", 1)[0], corner, unit, tolerance,
+                                "sign-off, tuning bench", lambda corner=corner, figure=figure:
+                                ctx.size(f"predicted_bank.{corner}.{figure}"),
+                                lambda corner=corner, row=row: figures.get(row, corner)))
+    return checks
+
+
+def slope_mhz_per_v(frequencies_hz, supplies_v):
+    """Largest magnitude of df/dV between neighbouring supplies, in MHz/V, with its sign."""
+    if len(frequencies_hz) != len(supplies_v) or len(supplies_v) < 2:
+        raise Unmeasured("needs a frequency at each of at least two supplies")
+    slopes = [(frequencies_hz[i + 1] - frequencies_hz[i]) / (supplies_v[i + 1] - supplies_v[i]) / 1e6
+              for i in range(len(supplies_v) - 1)]
+    return max(slopes, key=abs)
+
+
+def pushing_checks(ctx, results, figures):
+    checks = []
+    codes, _ = pushing_states(ctx)
+    supplies = pushing_supplies(ctx)
+    run = f"pushing_ac_{PUSHING_CORNER}"
+    ac = Figures(run, results.get(run))
+    for code in codes:
+        name = code_name(code)
+        checks.append(check("pushing", f"junctions_{name}", PUSHING_CORNER, "MHz/V", PUSHING, run,
+                            lambda name=name: ctx.size(f"predicted_bank.{PUSHING_CORNER}.pushing_{name}_mhz_per_v"),
+                            lambda name=name: slope_mhz_per_v([ac[f"f_{name}_s{index}"] for index in
+                                                               range(len(supplies))], supplies)))
+    for corner in ctx.corners:
+        checks.append(check("pushing", "bench", corner, "MHz/V", PUSHING, "sign-off, pushing bench",
+                            lambda corner=corner: ctx.size(f"predicted_bank.{corner}.pushing_mhz_per_v"),
+                            lambda corner=corner: figures.get("pushing", corner)))
     return checks
 
 
@@ -836,7 +1088,7 @@ def hardest_checks(ctx, results, folder):
 def stated_checks(ctx, results):
     checks = []
     for corner in TUNING_CORNERS:
-        run = f"tuning_{corner}"
+        run = f"stated_tuning_{corner}"
         figures = Figures(run, results.get(run))
         vdd = ctx.corners[corner].vdd
 
@@ -889,8 +1141,20 @@ FIGURES = {
     "loop_gain": "loop gain", "r_p": "tank R_p", "tau": "growth time constant τ", "swing": "differential swing",
     "core_current": "core current", "stress_gate_drain": "gate-drain voltage",
     "stress_drain_bulk": "drain-bulk voltage",
-    "id": "I_D", "gm": "g_m", "gds": "g_ds",
+    "id": "I_D", "gm": "g_m", "gds": "g_ds", "f_low": "f_low", "f_high": "f_high", "overlap": "band overlap",
+    "bench": "df/dVDD of the pushing bench",
 }
+
+
+def figure_text(figure):
+    """A figure's name in the document; a bank state reads as its code and VTUNE end."""
+    match = re.fullmatch(r"([qc])_b([01]{4})_vt(low|high)", figure)
+    if match:
+        return f"{'Q' if match.group(1) == 'q' else 'C'} at B = {match.group(2)}, VTUNE {match.group(3)}"
+    match = re.fullmatch(r"junctions_b([01]{4})", figure)
+    if match:
+        return f"df/dVDD at B = {match.group(1)}, small-signal"
+    return FIGURES.get(figure, figure)
 
 
 def show(value):
@@ -927,7 +1191,7 @@ def check_rows(checks, listed):
         result = item.status
         if result == MISS:
             result = "miss, listed" if item.key in listed else "miss, not listed"
-        rows.append([FIGURES.get(item.figure, item.figure) + (f" ({item.unit})" if item.unit else ""), item.point,
+        rows.append([figure_text(item.figure) + (f" ({item.unit})" if item.unit else ""), item.point,
                      show(item.predicted), show(item.compared), item.source, show_error(item),
                      item.tolerance.text(item.unit).strip(), result])
     return rst_table(["Figure", "Point", "Predicted", "Compared", "Source", "Error", "Tolerance", "Result"], rows)
@@ -1046,7 +1310,8 @@ def relative(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def sections_of(ctx, results, folder):
+def sections_of(ctx, results, folder, signoff=None):
+    signoff = signoff if signoff is not None else SignoffFigures(SIGNOFF_VALUES)
     bits = ", ".join(f"the {name} bit two {side:g} µm cap_cmim with {fingers} switch fingers of {FINGER_UM:g} µm"
                      for name, (side, fingers) in ARRAY_BITS.items())
     hardest = ctx.size("hardest.corner")
@@ -1084,11 +1349,37 @@ def sections_of(ctx, results, folder):
             "negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because "
             "the held copy is only as good as that voltage."]),
         dict(title="Tuning range", checks=tuning_checks(ctx, results), text=[
-            "The relation gives the paper's range from its band of 19.3 to 22.0 GHz. The bank does not exist "
-            "yet, so the tuning bench has a single fixed capacitor and its f_low and f_high are one frequency. Our "
-            "own range is therefore 0 and is not compared. The frequency of the bench's nominal copy "
-            "(benches/tuning.sp, 100 cycles from 60 ns) is compared with Core.stated_tank(), whose capacitance "
-            "is the stated fixed capacitor, the pair and C_c at the KICK point and an eighth of the spiral's."]),
+            "The relation gives the paper's range from its band of 19.3 to 22.0 GHz. The frequency of the stated "
+            "tank's nominal copy (src/kick/decks/stated_tuning.sp, 100 cycles from 60 ns) is compared with "
+            "Core.stated_tank(), whose capacitance is the stated fixed capacitor, the pair and C_c at the KICK "
+            "point and an eighth of the spiral's."]),
+        dict(title="Capacitor bank at every code", checks=bank_checks(ctx, results), text=[
+            f"The grouped extracted cap_bank ({relative(ctx.bank_netlist)}) runs in AC at "
+            f"{' and '.join(BANK_CORNERS)}, driven differentially between VP and VN, at every code with VTUNE at "
+            f"{ctx.targets['bank.vtune_min_v']:g} V (vtlow) and {ctx.targets['bank.vtune_max_v']:g} V (vthigh). "
+            "Each state is measured at the small-signal resonance that the tool predicts for it with the core and "
+            "the spiral. Q = Im(Y)/Re(Y) and C = Im(Y)/ω of the run are compared with the capacitor-array "
+            "relation in its weighted form, whose R_S,VAR, C_VAR, R_S,SC and C_SC are the series equivalents of "
+            "the varactor branch and of the switched branch (bits, C_D and the layout allowance) of kick.bank, and "
+            "with the bank's capacitance from the same model. The model's switch and varactor come from "
+            "src/kick/decks/bank_devices.sp at the corner."]),
+        dict(title="Tuning bench with the bank", checks=bank_tuning_checks(ctx, signoff), text=[
+            "The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted core "
+            "and bank with the stated inductor, and its f_low, f_high and band_overlap rows are read from "
+            f"{relative(signoff.path)}. They are compared with the sizes file's [predicted_bank] tables, which "
+            "take the varactor's describing-function capacitance at the differential swing of the bank's targets "
+            f"({ctx.targets['bank.varactor_swing_v']:g} V)."]),
+        dict(title="Pushing", checks=pushing_checks(ctx, results, signoff), text=[
+            "The tool predicts df/dVDD from the capacitances that the supply biases: the off switch nodes "
+            "(through VDDA) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, "
+            "through the centre tap), each as a central difference over 0.12 V either side. An AC run of the "
+            f"extracted core, bank and spiral at {PUSHING_CORNER} with every supply tied and stepped to "
+            f"{', '.join(f'{v:g}' for v in pushing_supplies(ctx))} V, the core's tail node held at its predicted "
+            "class-C voltage and VCBS at VREF, finds the small-signal resonance at each supply. Its largest slope "
+            "between neighbouring supplies is compared with the prediction at B = 0000 and at the middle code. "
+            "The pushing row of the sign-off run (benches/pushing.sp, a transient at each corner's process and "
+            f"temperature at {ctx.pushing_vdd:g} V) is compared with the larger of the two, read from "
+            f"{relative(signoff.path)}."]),
         dict(title="Inductance of the drawn spiral", checks=inductance_checks(ctx, results), text=[
             f"The geometry is that of {relative(ctx.sizes_path)} [tank]. The modified Wheeler and current-sheet "
             "expressions are compared with each other and with an AC run of models/inductor3.lib between LA and LB "
@@ -1134,13 +1425,15 @@ def notes_of(ctx):
                f"one thread per run. The sizes and predictions are those of {relative(ctx.sizes_path)}, the gm/ID "
                f"tables those of {relative(ctx.lut)}, and the core is the grouped extracted netlist "
                f"{relative(ctx.netlist)} (pair {widths['g1']:g} µm a side, C_c {couplings[0][0]:g} µm square), "
-               "whose pair and coupling capacitors match the sizes file. Every run at a corner sets .option "
+               "whose pair and coupling capacitors match the sizes file, as the bank's switches and bit capacitors "
+               f"in {relative(ctx.bank_netlist)} do. Every run at a corner sets .option "
                "seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.",
                "An error is the compared figure less the predicted one, over the predicted figure where the "
                "tolerance is relative. A check passes when the error lies within its tolerance on either side. A "
                "miss that design/verify_misses.toml lists with its reason is accepted, and any other miss, an entry "
                "that no longer misses, or a run that gave no figure makes the command fail."],
-        runs=["The decks are in src/kick/decks, apart from the tuning bench (benches/tuning.sp). Each run leaves "
+        runs=["The decks are in src/kick/decks. The tuning and pushing benches are not run again here: their rows come "
+              "from the sign-off run, which make runs first. Each run leaves "
               "its deck, output and raw file in its own folder under the run folder. The CPU seconds are those of "
               "each ngspice process."])
 
@@ -1153,15 +1446,15 @@ def simulate_version():
 
 # COMMAND
 def verify(sizes=SIZES, misses=MISSES, out=OUT, folder=FOLDER, lut=LUT, jobs=2, netlist=NETLIST,
-           command="kick verify", echo=print):
+           command="kick verify", echo=print, bank_netlist=BANK_NETLIST, signoff_values=SIGNOFF_VALUES):
     """Run every deck, compare, write the document and return whether every miss is listed."""
     listed = load_misses(misses)
-    ctx = context(sizes, lut, netlist)
+    ctx = context(sizes, lut, netlist, bank_netlist, folder)
     runs = plan(ctx)
     echo(f"kick verify: {len(runs)} runs, {min(jobs, len(runs))} at a time, in {folder}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     results = run_all(runs, folder, jobs, echo)
-    sections = sections_of(ctx, results, folder)
+    sections = sections_of(ctx, results, folder, SignoffFigures(signoff_values))
     checks = [item for section in sections for item in section["checks"]]
     verdict = reconcile(checks, listed)
     text = render(sections, verdict, listed, runs, results, notes_of(ctx), command)
@@ -1191,11 +1484,14 @@ def add_arguments(parser):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default %(default)s)")
     parser.add_argument("--sizes", default=str(SIZES), help="sizes and predictions (default %(default)s)")
     parser.add_argument("--lut", default=str(LUT), help="folder of the gm/ID tables (default %(default)s)")
+    parser.add_argument("--signoff", default=str(SIGNOFF_VALUES),
+                        help="row figures of the sign-off run (default %(default)s)")
 
 
 def run(args):
-    defaults = dict(sizes=SIZES, lut=LUT, misses=MISSES, out=OUT, folder=FOLDER)
+    defaults = dict(sizes=SIZES, lut=LUT, misses=MISSES, out=OUT, folder=FOLDER, signoff=SIGNOFF_VALUES)
     command = "kick verify" + "".join(f" --{name} {getattr(args, name)}" for name, default in defaults.items()
                                       if Path(getattr(args, name)).resolve() != default)
-    ok = verify(args.sizes, args.misses, args.out, args.folder, args.lut, args.jobs, command=command)
+    ok = verify(args.sizes, args.misses, args.out, args.folder, args.lut, args.jobs, command=command,
+                signoff_values=args.signoff)
     return 0 if ok else 1

@@ -8,9 +8,9 @@ The Python package `kick` in `src/kick` is the project's sizing tool. It turns t
 |---|---|
 | `kick lut` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at every corner into gm/ID tables in `build/lut` (`doc/tables.rst`) |
 | `kick plot` | the gm/ID charts of the tables as PNG files in `build/plots` |
-| `kick size` | sizes of vco_core for the hardest point from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
-| `kick apply` | the sizes into the xschem schematic (`--check` only lists differences) |
-| `kick verify` | each relation against an ngspice run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
+| `kick size` | sizes of vco_core for the hardest point and of cap_bank for the band, from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
+| `kick apply` | the sizes into the xschem schematics of vco_core and cap_bank (`--check` only lists differences) |
+| `kick verify` | each relation against an ngspice run, and the tuning and pushing predictions against the rows of the last sign-off run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
 
 `design/sizes.toml` is the one place of the sizes: the layout generator reads it, and a test fails when the schematic differs from it. `python3 scripts/bench_sizing.py` compares the tables' search for the pair width with an ngspice-in-the-loop search (outside CI).
 
@@ -20,8 +20,8 @@ On a fresh machine, from the project root:
 
 | Command | Does |
 |---|---|
-| `make all` | the main job: setup, tables, sizing, netlists, layout, extracted netlists, the checks against ngspice and sign-off |
-| `make check` | setup, tables, the tests, the checks against ngspice and sign-off (the test command that CI runs) |
+| `make all` | the main job: setup, tables, sizing, netlists, layout, extracted netlists, sign-off and the checks against ngspice |
+| `make check` | setup, tables, the tests, sign-off and the checks against ngspice (the test command that CI runs) |
 
 `make extracted` writes the netlists that sign-off simulates. `signoff extract` on `signoff/extract.toml` gives Magic's flat extraction of each cell in `build/extracted-flat`, and `scripts/group_extracted.py` groups its identical parallel kit MOS fingers into one line with m=N in `build/extracted-grouped`, which `signoff/vco.toml` names as each cell's `extracted` netlist. `python3 scripts/bench_grouping.py` runs the spec group on both and prints the ratio of their CPU times (outside CI). `doc/extraction.rst` describes the grouping and what it means under mismatch.
 
