@@ -111,15 +111,37 @@ unregulated amplitude, which grows with the supply.
 Coverage of the band
 --------------------
 
-``make study-tuning`` (``scripts/study_tuning.py``) steps every code at both
-ends of VTUNE in one transient at tt, ss_hot and ff_cold and draws the
-frequency of each code with its fine range into ``doc/tuning_coverage.png``.
-It has not given a plot yet: ngspice stopped with "timestep too small" at
-a code step at 529 ns, both at tt (codes in Gray order) and at ss_hot
-(ascending order), and at 617 ns at tt with 0.2 ns edges. Before it stopped
-at tt, the codes at VTUNE 0.2 V read 5.641 GHz at 0000 down to 4.706 GHz at
-1111 in monotonic steps. The tuning bench, whose steps are the same kind,
-ran at every corner.
+``make study-tuning`` (``scripts/study_tuning.py``, outside CI) runs every
+code at both ends of VTUNE on the extracted vco_core and cap_bank with
+the stated inductor at tt, ss_hot and ff_cold. Each code has a transient
+of its own, which starts from the tuning bench's KICK ramp, holds VTUNE at
+0.2 V and then at 1.0 V, and counts 100 cycles in a 25 ns window after
+each setting has settled. An earlier form that stepped all 16 codes in one
+transient stopped with "timestep too small" at a code step, so every code
+now starts afresh. The figure below is from the run of 2026-12-23 on this
+tree, 48 transients three at a time, and ``doc/tuning_coverage.png`` is
+written by the script.
+
+.. image:: tuning_coverage.png
+
+========  ========  ========  ===========  ==========  =============  ========
+Corner    f_min     f_max     Smallest     Between     Band           CPU s
+          (GHz)     (GHz)     overlap (%)  codes       4.888 to 5.512
+========  ========  ========  ===========  ==========  =============  ========
+tt        4.629     5.643     28.3         0011/0100   covered        3168
+ss_hot    4.513     5.560     27.6         0001/0010   covered        2690
+ff_cold   4.768     5.746     27.7         0011/0100   covered        2650
+========  ========  ========  ===========  ==========  =============  ========
+
+The codes fall in frequency in monotonic steps of 0.9 to 1.5 % at every
+corner, and the fine range of each code is 1.6 to 2.2 % of its frequency,
+so every pair of neighbouring codes overlaps and the union of the fine
+ranges holds the band without a gap at all three corners. The smallest
+overlap lies in the middle of the band, not only between B = 0000 and
+B = 0001 where the band_overlap row takes it, and it still exceeds that
+row's 20 %. The smallest differential peak of the 96 points is 1.62 V at
+ss_hot. The study costs about 8500 CPU seconds, which is why it stays
+outside CI.
 
 Cost of the benches
 -------------------
