@@ -3,14 +3,14 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := vco_core cap_bank
+CELLS := vco_core cap_bank ldo
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 FLAT := $(CELLS:%=build/extracted-flat/%.spice)
 GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
 .PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping \
-	study-tuning study-core-b0000
+	study-tuning study-core-b0000 study-ldo
 
 all: setup lut size netlists layout extracted signoff verify
 
@@ -89,3 +89,7 @@ study-tuning: netlists extracted
 # the core bench's loop gain with the bank at B = 0000, at every corner
 study-core-b0000: netlists extracted
 	$(PYTHON) scripts/study_core_b0000.py
+
+# the ldo bench at every corner and at the ss, -40 C crossing, with the load step drawn
+study-ldo: netlists extracted
+	$(PYTHON) scripts/study_ldo.py

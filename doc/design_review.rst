@@ -17,7 +17,10 @@ figures of R12 to R16 come from the review's calculations and short runs, which
 are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
-checked with the shortest run that shows it, where the part exists.
+checked with the shortest run that shows it, where the part exists. P1 is
+this project's own finding. R17 to R21 come from "Review of the tank
+supply", which read the plan after the tank supply VDDT was added to it,
+by hand calculation and the runs it names.
 
 The severities of R1 to R16 are the review's. Cases 1 and 2 are rated high
 here, because a binding row fails at the hardest point, and cases 3 and 4
@@ -202,9 +205,48 @@ Summary
    * - P1
      - Pushing from the pair's gate-drain overlap and the off bank
        switches is about twice the row
-     - none within the plan (see below)
-     - ``spec:pushing``, the pushing check of ``kick verify``
-     - open under ``vco:spec:pushing``
+     - the regulated tank supply VDDT from the cell ldo
+     - ``spec:ldo_line`` on the ldo bench; ``spec:pushing`` once the tank
+       is on VDDT
+     - regulator built and its line row met; pushing open under
+       ``vco:spec:pushing`` until the tank runs on VDDT
+   * - R17
+     - The output buffers' first stage brings the pushing back through
+       VDDB
+     - high
+     - the buffers' first stage on a second regulated rail
+     - the pushing bench with out_buffer and amp_control
+     - not built yet (``plan:cell:out_buffer``)
+   * - R18
+     - The bias converter would ramp between VDDT and VREF, with 0.41 V
+       across it
+     - high
+     - the converter's input side on VDDS, only the KICK pull-up on VDDT
+     - the start-up bench with the RAMP duration
+     - not built yet (``plan:cell:bias_converter``)
+   * - R19
+     - A reset that turns the regulator off makes every recovery a cold
+       start
+     - high
+     - the regulator's enable PON driven only by the power-on detector
+     - the recovery deck with the real regulator
+     - enable pin built; test not built yet (``vco:spec:recovery``,
+       ``plan:cell:supervisor``)
+   * - R20
+     - The error amplifier has no headroom at VREF on 1.08 V
+     - high
+     - NMOS input pair on a resistive tail, common-source output stage,
+       pass device sized for its gate at 0.3 V at ss_hot and 1.08 V
+     - ``spec:vddt_error`` at every corner, ``make study-ldo`` at the ss,
+       -40 °C crossing
+     - met
+   * - R21
+     - The phase margin row is not taken at the regulator's lightest load
+     - medium
+     - Miller compensation, divider of 0.1 mA, margin at the divider alone
+       and at the clamp, feed-forward capacitor across the upper divider
+     - ``spec:ldo_phase_margin``, ``spec:ldo_noise`` (stretch)
+     - phase margin met; noise row missed (stretch)
 
 Findings of the first part
 --------------------------
@@ -570,3 +612,54 @@ P1 Pushing from the pair's overlap and the off switches
    or a compensating capacitance that rises with the supply. The row stays
    open, with its figures in the note "Tuning and pushing of vco_core with
    cap_bank", section Pushing.
+
+   The regulator ldo now exists and holds VDDT within 3.1 mV of its target
+   with a line sensitivity of at most 0.036 V/V (sign-off run of
+   2026-12-23, the note "Tank supply regulator", section Results). With df/dVDDT of up to 121 MHz/V that
+   leaves about 4 MHz/V of pushing. The pushing row stays open until the
+   tank runs on VDDT, which is the next step of the plan.
+
+Findings of the review of the tank supply
+-----------------------------------------
+
+R17 Output buffers on an unregulated supply
+   A self-biased first buffer stage on the unregulated VDDB changes its
+   input capacitance by tens of fF/V, which behind its coupling capacitor
+   gives 40 to 150 MHz/V. Its first stage must run from a second pass
+   device held at the same 7/4 VREF. The test is the pushing bench with the
+   buffers and their loads, which comes with ``plan:cell:out_buffer``.
+
+R18 Bias converter between VDDT and VREF
+   An inverter between VDDT and VREF has at most 0.41 V for its pull-down,
+   which makes the RAMP phase 14 ns at ss_hot and about 2 µs at the ss,
+   -40 °C crossing. The converter's input side must run on VDDS. The test is
+   the start-up bench, which comes with ``plan:cell:bias_converter``.
+
+R19 Regulator restart on recovery
+   The regulator's only enable is PON, which only the supervisor's
+   power-on detector will drive; EN, PORB and the brown-out comparator do
+   not reach it. With PON high through a dip the amplifier stays enabled
+   and drives the pass gate low while VDDT is under its target, so VDDT
+   should follow VDD back up; no run shows this yet. The test with the real
+   regulator is the recovery deck, which comes with the supervisor and the
+   start-up circuit (``plan:cell:supervisor``, ``vco:spec:recovery``).
+
+R20 Error amplifier headroom and dropout
+   The amplifier's input pair is NMOS on a resistive tail, and its output
+   stage is a common-source NMOS against a PMOS mirror, so the pass gate
+   can be pulled to about 0.1 V. The pass device is sized from the tables
+   at ss_hot and 1.08 V for the clamp and the divider with 35 % to spare
+   with its gate at 0.3 V. The ldo bench at every corner gives vddt_error
+   of at most 3.1 mV with the gate at 0.35 V or higher (sign-off run of
+   2026-12-23), and the run at the
+   ss, -40 °C crossing (``make study-ldo``) 3.0 mV with the gate at 0.32 V.
+
+R21 Phase margin at the lightest load
+   The loop is Miller-compensated, the divider draws 0.1 mA, and the bench
+   takes the phase margin at the divider alone and at the clamp. The
+   smaller is 71.6° to 84.0° at the five corners (sign-off run of
+   2026-12-23). The noise at 1 MHz with
+   eight feed-forward units across the upper divider is 13.4 to 19.6
+   nV/√Hz, above the stretch row's 10. The amplifier's input pair and
+   mirrors carry most of it, and a larger pair costs current on VDDA,
+   which the plan holds to 250 µA.

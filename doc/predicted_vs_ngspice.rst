@@ -17,11 +17,12 @@ Tuning range                                          3       3     0           
 Capacitor bank at every code                          96      96    0              0             0
 Tuning bench with the bank                            15      11    4              0             0
 Pushing                                               7       6     1              0             0
+Tank supply regulator                                 45      45    0              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   185     176   9              0             0
+All                                                   230     221   9              0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -314,6 +315,73 @@ df/dVDD of the pushing bench (MHz/V)       sf       95.97      88.89     sign-of
 df/dVDD of the pushing bench (MHz/V)       fs       99.54      101.8     sign-off, pushing bench  +2.24 %  25 %       pass
 =========================================  =======  =========  ========  =======================  =======  =========  ============
 
+Tank supply regulator
+---------------------
+
+The ldo bench (benches/ldo.sp) runs on the grouped extracted regulator (build/extracted-grouped/ldo.spice) at every corner's process, temperature and supply, as the sign-off run does. VDDT at 1.08 V with the clamp current drawn is compared with the sizes file's regulator.vddt_v, and the pass gate there with the operating point of kick.ldo, which solves the amplifier and the pass device from the PMOS and NMOS tables. The line sensitivity (the larger of the two supply steps at the steady current), the phase margin and unity-gain frequency of the loop at the divider alone and at the clamp (Middlebrook's double injection), the noise of VDDT at 1 MHz and the amplifier's current from VDDA are compared with the sizes file's [predicted_ldo] tables.
+
+The tool's loop model keeps two nodes, the amplifier's output with the Miller capacitor and its zero resistor and VDDT with the output capacitor and the divider with its feed-forward capacitor, and it takes the poles of the two current mirrors from the tables' capacitances.
+
+Tolerances:
+
+- 0.02 V on VDDT. The vddt_error row allows 20 mV.
+- 0.03 V on the pass gate. The pass device is sized for its gate at 0.3 V, and the lowest predicted gate stands about 50 mV above that, so the prediction must hold to 30 mV.
+- 30 % on the line sensitivity. The highest prediction (about 0.03 V/V) stays under the ldo_line row's 0.05 V/V with 30 % added, so the tool can still tell a met row from a missed one.
+- 15 deg on the phase margin. The tool keeps its predicted margin 15 degrees above the ldo_phase_margin row for the model's error (pm_margin_deg of design/targets.toml).
+- 20 % on the unity-gain frequency. The tool holds the second pole at twice the unity-gain frequency or more, and 20 % keeps that separation above 1.6.
+- 20 % on the noise. The input pair and the mirrors carry about two thirds of the model's noise power at tt, so a factor of 2 in their share moves the noise by about 28 %.
+- 10 % on the amplifier's current. The tail resistor sets the current, and the rppd corner alone moves it by 10 %.
+
+===============  =======  =========  ========  ===========  ===========  =========  ======
+Figure           Point    Predicted  Compared  Source       Error        Tolerance  Result
+===============  =======  =========  ========  ===========  ===========  =========  ======
+vddt (V)         tt       0.9625     0.9607    ldo_tt       -0.00178 V   0.02 V     pass
+gate (V)         tt       0.3923     0.3922    ldo_tt       -1.64e-05 V  0.03 V     pass
+line (V/V)       tt       0.01926    0.02414   ldo_tt       +25.4 %      30 %       pass
+pm_light (deg)   tt       69.04      77.82     ldo_tt       +8.78 deg    15 deg     pass
+pm_clamp (deg)   tt       92.03      102.6     ldo_tt       +10.6 deg    15 deg     pass
+ugf_light (MHz)  tt       10.15      9.812     ldo_tt       -3.32 %      20 %       pass
+ugf_clamp (MHz)  tt       11.5       11.43     ldo_tt       -0.592 %     20 %       pass
+noise (nV/√Hz)   tt       15.84      16.77     ldo_tt       +5.9 %       20 %       pass
+i_vdda (µA)      tt       200.9      198.9     ldo_tt       -0.993 %     10 %       pass
+vddt (V)         ss_hot   0.9625     0.9594    ldo_ss_hot   -0.00312 V   0.02 V     pass
+gate (V)         ss_hot   0.3716     0.3724    ldo_ss_hot   +0.000816 V  0.03 V     pass
+line (V/V)       ss_hot   0.02804    0.03545   ldo_ss_hot   +26.4 %      30 %       pass
+pm_light (deg)   ss_hot   72.83      84        ldo_ss_hot   +11.2 deg    15 deg     pass
+pm_clamp (deg)   ss_hot   103.2      108.9     ldo_ss_hot   +5.7 deg     15 deg     pass
+ugf_light (MHz)  ss_hot   6.219      5.304     ldo_ss_hot   -14.7 %      20 %       pass
+ugf_clamp (MHz)  ss_hot   3.618      2.92      ldo_ss_hot   -19.3 %      20 %       pass
+noise (nV/√Hz)   ss_hot   18.67      19.63     ldo_ss_hot   +5.15 %      20 %       pass
+i_vdda (µA)      ss_hot   192        182.1     ldo_ss_hot   -5.19 %      10 %       pass
+vddt (V)         ff_cold  0.9625     0.9618    ldo_ff_cold  -0.000695 V  0.02 V     pass
+gate (V)         ff_cold  0.4305     0.4297    ldo_ff_cold  -0.000802 V  0.03 V     pass
+line (V/V)       ff_cold  0.01404    0.01769   ldo_ff_cold  +26 %        30 %       pass
+pm_light (deg)   ff_cold  66.5       71.58     ldo_ff_cold  +5.08 deg    15 deg     pass
+pm_clamp (deg)   ff_cold  86.8       93.33     ldo_ff_cold  +6.53 deg    15 deg     pass
+ugf_light (MHz)  ff_cold  15.48      16.14     ldo_ff_cold  +4.26 %      20 %       pass
+ugf_clamp (MHz)  ff_cold  19.01      22.36     ldo_ff_cold  +17.7 %      20 %       pass
+noise (nV/√Hz)   ff_cold  12.72      13.41     ldo_ff_cold  +5.44 %      20 %       pass
+i_vdda (µA)      ff_cold  226.9      227.7     ldo_ff_cold  +0.336 %     10 %       pass
+vddt (V)         sf       0.9625     0.9613    ldo_sf       -0.00116 V   0.02 V     pass
+gate (V)         sf       0.43       0.4291    ldo_sf       -0.000904 V  0.03 V     pass
+line (V/V)       sf       0.01908    0.02352   ldo_sf       +23.2 %      30 %       pass
+pm_light (deg)   sf       69.77      77.95     ldo_sf       +8.19 deg    15 deg     pass
+pm_clamp (deg)   sf       92.31      102.3     ldo_sf       +10 deg      15 deg     pass
+ugf_light (MHz)  sf       9.576      9.348     ldo_sf       -2.38 %      20 %       pass
+ugf_clamp (MHz)  sf       10.81      10.84     ldo_sf       +0.239 %     20 %       pass
+noise (nV/√Hz)   sf       16.21      17.09     ldo_sf       +5.46 %      20 %       pass
+i_vdda (µA)      sf       186.8      187.4     ldo_sf       +0.32 %      10 %       pass
+vddt (V)         fs       0.9625     0.96      ldo_fs       -0.00246 V   0.02 V     pass
+gate (V)         fs       0.3532     0.3539    ldo_fs       +0.000647 V  0.03 V     pass
+line (V/V)       fs       0.01949    0.02486   ldo_fs       +27.6 %      30 %       pass
+pm_light (deg)   fs       68.52      77.88     ldo_fs       +9.35 deg    15 deg     pass
+pm_clamp (deg)   fs       91.75      102.9     ldo_fs       +11.1 deg    15 deg     pass
+ugf_light (MHz)  fs       10.73      10.28     ldo_fs       -4.2 %       20 %       pass
+ugf_clamp (MHz)  fs       12.2       12.04     ldo_fs       -1.26 %      20 %       pass
+noise (nV/√Hz)   fs       15.51      16.49     ldo_fs       +6.3 %       20 %       pass
+i_vdda (µA)      fs       214.6      209.8     ldo_fs       -2.22 %      10 %       pass
+===============  =======  =========  ========  ===========  ===========  =========  ======
+
 Inductance of the drawn spiral
 ------------------------------
 
@@ -465,26 +533,31 @@ Runs
 
 The decks are in src/kick/decks. The tuning and pushing benches are not run again here: their rows come from the sign-off run, which make runs first. Each run leaves its deck, output and raw file in its own folder under the run folder. The CPU seconds are those of each ngspice process.
 
-====================  =======================  =======  ================================  =====  ======
-Run                   Deck                     Corner   Analysis                          CPU s  Result
-====================  =======================  =======  ================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                  80.5   done
-hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                    0.2    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies  46.4   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies  45.6   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                  35.9   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency   5.5    done
-bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency   4.2    done
-pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three supplies   2.7    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                    0.4    done
-gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                    0.4    done
-gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                    0.4    done
-gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                    0.4    done
-gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                    0.3    done
-cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                     0.2    done
-cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                     0.2    done
-inductor              inductor.sp              27 °C    AC at 100 MHz                     0.0    done
-table_tt              table_point.sp           tt       operating point                   0.3    done
-All                                                                                       223.5
-====================  =======================  =======  ================================  =====  ======
+====================  =======================  =======  ==================================================  =====  ======
+Run                   Deck                     Corner   Analysis                                            CPU s  Result
+====================  =======================  =======  ==================================================  =====  ======
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    49.7   done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    27.0   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    25.9   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    22.0   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     2.1    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.1    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three supplies                     1.2    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.2    done
+gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.2    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
+gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
+cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
+cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  7.3    done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  7.7    done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  8.4    done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  8.1    done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  7.9    done
+inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
+table_tt              table_point.sp           tt       operating point                                     0.2    done
+All                                                                                                         171.1
+====================  =======================  =======  ==================================================  =====  ======
 

@@ -13,7 +13,10 @@ exactly the committed file.
 The tool works from the gm/ID tables of ``kick lut`` (doc/tables.rst) and
 the relations of ``src/kick/tank.py`` and ``src/kick/classc.py``
 (doc/relations.rst). ``kick verify`` holds each relation to an ngspice run
-(doc/predicted_vs_ngspice.rst).
+(doc/predicted_vs_ngspice.rst). The same command sizes cap_bank (doc/cap_bank.rst)
+and the tank supply regulator ldo (``src/kick/ldo.py``, the note "Tank supply
+regulator", section How the tool sizes it), after vco_core, because both take
+the core's predictions.
 
 The hardest point
 -----------------

@@ -104,18 +104,19 @@ Grid
 ==========  ==============================================  ======
 Axis        Values                                          Points
 ==========  ==============================================  ======
-L           0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5,         10
-            0.7 and 1.0 µm
+L           0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5,         12
+            0.7, 1.0, 1.4 and 2.0 µm
 V_GS        0 to 1.6 V in 25 mV steps                           65
 V_DS        0 to 1.6 V in 50 mV steps                           33
-V_SB        0 to 0.6 V in 0.1 V steps                            7
+V_SB        0 to 0.9 V in 0.1 V steps                           10
 ==========  ==============================================  ======
 
 V_DS reaches 1.6 V because the class-C drains swing above VDD, and 1.6 V
 is the kit's safe operating area. V_SB covers the tail node of the pair
-(0.1 to 0.55 V). The V_GS step is fine enough for cubic interpolation to
-stay within 0.4 % in subthreshold, where linear interpolation at 25 mV is
-5 to 6 % off (see below).
+(0.1 to 0.55 V), and L reaches 2 µm for the regulator's input pair and
+mirrors. The V_GS step is fine enough for cubic interpolation to stay
+within 0.4 % in subthreshold, where linear interpolation at 25 mV is 5 to
+6 % off (see below).
 
 One ngspice run covers one device at one corner. It holds one copy of the
 device for each L on shared gate, drain and bulk nodes, runs a nested DC
@@ -241,7 +242,10 @@ g_m/g_ds       16.9
 CPU cost
 --------
 
-``kick lut`` for all ten tables took 65.1 CPU seconds by its own count
+With the grid above, ``kick lut`` for all ten tables took 73.6 CPU
+seconds by its own count on 2026-12-23 (5.7 to 10.1 CPU seconds a table),
+and the tables take 197 MB. The figures below are of the grid before L
+reached 2 µm. ``kick lut`` for all ten tables took 65.1 CPU seconds by its own count
 (ngspice and reading the raw files) and 67.0 CPU seconds by
 ``/usr/bin/time`` (59.2 s user, 7.8 s system), 34 s wall with two runs at a
 time, with ngspice-45 on an AMD EPYC host. Each table took 5.3 to 8.1

@@ -410,3 +410,46 @@ def test_amplitude_step_margin_and_bound_from_the_waveform_extremes():
     assert step["bound_sim"] == pytest.approx(0.945 + margin / (1 + k_run), rel=1e-12)
     assert step["margin_pred"] == pytest.approx((1.2 - 0.945) - (0.9 + kick["k"] * 0.945 - vth), abs=1e-12)
     assert step["i_sim"] == pytest.approx(2.44, rel=1e-9)
+
+
+# REGULATOR
+def test_the_netlist_gives_the_pass_width():
+    # 37 grouped fingers of 5 um and one finger with drain and source the other way round
+    assert verify.netlist_pass_um(CASES / "ldo_pass.spice") == pytest.approx(190.0, abs=1e-9)
+    with pytest.raises(KickError, match="not a number"):
+        verify.netlist_pass_um(CASES / "ldo_pass_bad_width.spice")
+    with pytest.raises(KickError, match="no sg13_lv_pmos between VDD and VDDT"):
+        verify.netlist_pass_um(CASES / "ldo_no_pass.spice")
+    with pytest.raises(KickError, match="missing"):
+        verify.netlist_pass_um(CASES / "ldo_missing.spice")
+
+
+def test_the_ldo_deck_puts_the_bench_behind_the_corner(tmp_path):
+    corners = load_corners(LIMITS)
+    ctx = SimpleNamespace(corners=corners, ldo_netlist=CASES / "ldo_pass.spice")
+    lines = verify.ldo_run(ctx, "ss_hot").deck.splitlines()
+    bench = (ROOT / "benches" / "ldo.sp").read_text().splitlines()
+    assert lines[0].startswith("* ldo bench at ss_hot")
+    assert ".param vdd=1.08" in lines and ".temp 125" in lines and ".param ibias_scale=0.9" in lines
+    assert f".include {CASES / 'ldo_pass.spice'}" in lines
+    assert bench[0] not in lines and lines[-len(bench) + 1:] == bench[1:]
+
+
+def test_ldo_checks_pair_each_figure_with_its_prediction():
+    corners = load_corners(LIMITS)
+    predicted = dict(gate_1v08_v=0.39, line_v_per_v=0.02, pm_light_deg=70.0, pm_clamp_deg=90.0, ugf_light_mhz=10.0,
+                     ugf_clamp_mhz=12.0, noise_nv_1mhz=16.0, i_vdda_ua=200.0)
+    ctx = SimpleNamespace(corners={"tt": corners["tt"]}, size=lambda dotted, positive=False: 0.9625,
+                          predicted_ldo=lambda corner, name: predicted[name])
+    # the light load's margin above the clamp's in the run, the other way round in the prediction
+    results = {"ldo_tt": printed(vddt_1v08_v=0.9606, gate_1v08_v=0.40, line_v_per_v=0.027, pm_light_deg=95.0,
+                                 pm_clamp_deg=78.0, ugf_light_mhz=9.0, ugf_clamp_mhz=12.0, noise_nv_1mhz=17.0,
+                                 i_vdda_ua=199.0)}
+    checks = {item.figure: item for item in verify.ldo_checks(ctx, results)}
+    assert checks["vddt"].error == pytest.approx(-1.9e-3, abs=1e-9) and checks["vddt"].status == verify.PASS
+    assert checks["gate"].error == pytest.approx(0.01, abs=1e-9)
+    assert checks["line"].error == pytest.approx(0.35) and checks["line"].status == verify.MISS
+    assert checks["pm_light"].error == pytest.approx(25.0) and checks["pm_light"].status == verify.MISS
+    assert checks["pm_clamp"].error == pytest.approx(-12.0) and checks["pm_clamp"].status == verify.PASS
+    assert checks["ugf_light"].error == pytest.approx(-0.1)
+    assert {item.status for item in verify.ldo_checks(ctx, {})} == {verify.FAILED}

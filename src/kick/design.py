@@ -9,16 +9,16 @@ from scipy.optimize import brentq
 
 from kick import bank as bank_model
 from kick import classc, tank
+from kick import ldo as ldo_model
 from kick.errors import KickError
 from kick.lut import load
+from kick.project import project_file, project_root
 from kick.spec import load_corners, number, read_toml, walk
 
-ROOT = Path(__file__).resolve().parents[2]
-SPEC = ROOT / "signoff" / "vco.toml"
-TARGETS = ROOT / "design" / "targets.toml"
-SIZES = ROOT / "design" / "sizes.toml"
-LUT = ROOT / "build" / "lut"
+FILES = {"SPEC": "signoff/vco.toml", "TARGETS": "design/targets.toml", "SIZES": "design/sizes.toml",
+         "LUT": "build/lut"}                    # under the project root
 NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
 
 # CAP_CMIM, AS THE KIT'S cornerCAP.lib AND capacitors_mod.lib
 CMIM_AREA_F_PER_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
@@ -33,15 +33,22 @@ AMPLITUDE_MAX_V = 2.0                           # per side, far above any class-
 AMPLITUDE_STEPS = 40
 
 
+def __getattr__(name):
+    # design.SIZES and the others name the files of the project of the moment, not of the installed copy
+    if name in FILES:
+        return project_file(FILES[name])
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
 # SPECIFICATION AND TARGETS
-def load_spec(path=SPEC):
+def load_spec(path=None):
     """Corners and rows of the signoff configuration with its included limits."""
-    path = Path(path)
+    path = project_file(FILES["SPEC"], path)
     config = read_toml(path)
     include = config.get("include")
     if not isinstance(include, str):
         raise KickError(path, "include", "names no limits file")
-    limits_path = ROOT / include if not Path(include).is_absolute() else Path(include)
+    limits_path = project_root() / include if not Path(include).is_absolute() else Path(include)
     corners = load_corners(limits_path)
     rows = {}
     for source, data in ((limits_path, read_toml(limits_path)), (path, config)):
@@ -54,10 +61,10 @@ def load_spec(path=SPEC):
     return corners, rows
 
 
-def row_bound(rows, name, key, source=SPEC):
+def row_bound(rows, name, key, source=None):
     row = rows.get(name)
     if row is None or key not in row:
-        raise KickError(source, f"spec.{name}.{key}", "missing from the specification")
+        raise KickError(project_file(FILES["SPEC"], source), f"spec.{name}.{key}", "missing from the specification")
     return row[key]
 
 
@@ -97,8 +104,8 @@ MAY_BE_ZERO = {"hardest.margin", "bank.q_margin", *bank_model.WIRING_FIELDS.valu
                "layout.drain_ground_f_per_um", "layout.drain_drain_f_per_um"}
 
 
-def load_targets(path=TARGETS, corners=None):
-    path = Path(path)
+def load_targets(path=None, corners=None):
+    path = project_file(FILES["TARGETS"], path)
     data = read_toml(path)
     targets = {}
     for dotted in TARGET_FIELDS:
@@ -138,11 +145,11 @@ class Candidate:
 class Core:
     """Predicted figures of vco_core at one corner, from the gm/ID tables."""
 
-    def __init__(self, corner, targets, candidate, table=None, lut=LUT):
+    def __init__(self, corner, targets, candidate, table=None, lut=None):
         self.corner = corner
         self.t = targets
         self.c = candidate
-        self.table = table or load(NMOS, corner.name, folder=lut)
+        self.table = table or load(NMOS, corner.name, folder=project_file(FILES["LUT"], lut))
         self.vdd = corner.vdd
         self.ibias = targets["tail.ibias_a"] * corner.ibias_scale
         self.tail_w = tail_width_um(targets)
@@ -365,13 +372,14 @@ def evaluate(candidate, corners, targets, tables, rows):
 
 
 # BANK
-def pushing_supply(rows, source=SPEC):
+def pushing_supply(rows, source=None):
     """The supply at which the pushing row is judged, from its `at`."""
     row = rows.get("pushing")
     at = row.get("at") if row else None
     vdd = at.get("vdd") if isinstance(at, dict) else None
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
-        raise KickError(source, "spec.pushing.at.vdd", f"not one positive supply: {vdd!r}")
+        raise KickError(project_file(FILES["SPEC"], source), "spec.pushing.at.vdd",
+                        f"not one positive supply: {vdd!r}")
     return float(vdd)
 
 
@@ -471,7 +479,8 @@ def choose(corners, targets, tables, rows, echo=print):
         if pair:
             break
     if pair is None:
-        raise KickError(TARGETS, "pair.widths_um", f"no candidate reaches a hardest loop gain of {loop_gain_min:.3f} "
+        raise KickError(project_file(FILES["TARGETS"]), "pair.widths_um",
+                        f"no candidate reaches a hardest loop gain of {loop_gain_min:.3f} "
                         f"with k inside {targets['pair.k_min']:g} to {targets['pair.k_max']:g}")
 
     for vref in targets["bias.vref_v"]:
@@ -482,7 +491,8 @@ def choose(corners, targets, tables, rows, echo=print):
         echo(f"kick size: VREF {vref:g} V: hardest swing {swing:.3f} V")
         if swing >= swing_min:
             return candidate, dict(loop_gain_min=loop_gain_min, swing_min_v=swing_min)
-    raise KickError(TARGETS, "bias.vref_v", f"no VREF reaches a hardest swing of {swing_min:.3f} V")
+    raise KickError(project_file(FILES["TARGETS"]), "bias.vref_v",
+                    f"no VREF reaches a hardest swing of {swing_min:.3f} V")
 
 
 # SIZES FILE
@@ -517,7 +527,8 @@ def tank_of(targets):
     sheet = tank.spiral_inductance_current_sheet_h(*geometry)
     budget = t["tank.l_budget_h"]
     if abs(wheeler / budget - 1) > 0.1:
-        raise KickError(TARGETS, "tank", f"the drawn spiral gives {wheeler * 1e9:.3f} nH, not within 10 % of the "
+        raise KickError(project_file(FILES["TARGETS"]), "tank",
+                        f"the drawn spiral gives {wheeler * 1e9:.3f} nH, not within 10 % of the "
                         f"budget's {budget * 1e9:.3f} nH")
     return dict(turns=int(t["tank.turns"]), width_um=t["tank.width_um"], spacing_um=t["tank.spacing_um"],
                 inner_diameter_um=t["tank.inner_diameter_um"], l_wheeler_h=wheeler, l_current_sheet_h=sheet,
@@ -538,7 +549,7 @@ def toml_value(value):
 
 
 def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command, bank_sizes=None, bank_summary=None,
-           bank_predicted=None):
+           bank_predicted=None, ldo_sizes=None, ldo_summary=None, ldo_predicted=None):
     lines = [f"# Written by `{command}` (src/kick/design.py) from signoff/vco.toml and design/targets.toml.",
              "# Change the targets and run it again. The schematic (kick apply) and the layout generator read it.", ""]
 
@@ -562,6 +573,12 @@ def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command, ba
         table(f"predicted.{name}", values, "the KICK point, and class-C on the stated tank of the benches")
     for name, values in (bank_predicted or {}).items():
         table(f"predicted_bank.{name}", values, "vco_core with cap_bank and the stated inductor")
+    for name, values in (ldo_sizes or {}).items():
+        table(f"ldo.{name}", values)
+    if ldo_summary:
+        table("regulator", ldo_summary, "the tank supply VDDT and the currents of the ldo bench")
+    for name, values in (ldo_predicted or {}).items():
+        table(f"predicted_ldo.{name}", values, "the ldo bench's figures at the corner's supply")
     return "\n".join(lines)
 
 
@@ -574,7 +591,11 @@ def write_atomic(path, text):
     os.replace(temporary, path)
 
 
-def size(spec=SPEC, targets_path=TARGETS, out=SIZES, lut=LUT, command="kick size", echo=print):
+def size(spec=None, targets_path=None, out=None, lut=None, command="kick size", echo=print):
+    spec = project_file(FILES["SPEC"], spec)
+    out = project_file(FILES["SIZES"], out)
+    lut = project_file(FILES["LUT"], lut)
+    targets_path = project_file(FILES["TARGETS"], targets_path)
     corners, rows = load_spec(spec)
     targets = load_targets(targets_path, corners)
     tables = {name: load(NMOS, name, folder=lut) for name in corners}
@@ -595,8 +616,21 @@ def size(spec=SPEC, targets_path=TARGETS, out=SIZES, lut=LUT, command="kick size
     summary = dict(q_b1111=bank_predicted[hardest.name]["q_b1111"],
                    on_off_ratio=bank_model.on_off_ratio(the_bank, devices[targets["bank.corner"]],
                                                         corners[targets["bank.corner"]]))
+
+    # REGULATOR
+    t = {**targets, **ldo_model.read_targets(read_toml(targets_path), targets_path)}
+    ldo_tables = {name: {NMOS: tables[name], PMOS: load(PMOS, name, folder=lut)} for name in corners}
+    regulator, details = ldo_model.size_regulator(t, corners, ldo_tables, candidate.vref_v, predicted["corners"],
+                                                  row_bound(rows, "ldo_phase_margin", "min", spec), targets_path,
+                                                  echo)
+    ldo_predicted = ldo_model.predict(regulator, t, corners, ldo_tables)
+    echo(f"kick size: VDDT {regulator.vddt_v:.4g} V, pass device {regulator.pass_w_um:g} um, "
+         f"C_c of {regulator.miller_units} units")
+
     text = render(sizes_of(candidate, targets), tank_sizes, candidate, predicted, bounds, targets, command,
-                  bank_model.sizes_of(the_bank, targets), summary, bank_predicted)
+                  bank_model.sizes_of(the_bank, targets), summary, bank_predicted,
+                  ldo_model.sizes_of(regulator, details, t), ldo_model.summary_of(regulator, details, t),
+                  ldo_predicted)
     write_atomic(out, text)
     echo(f"kick size: wrote {out}")
     return predicted
@@ -604,11 +638,12 @@ def size(spec=SPEC, targets_path=TARGETS, out=SIZES, lut=LUT, command="kick size
 
 # COMMAND
 def add_arguments(parser):
-    parser.add_argument("--spec", default=str(SPEC), help="signoff configuration with the limits (default %(default)s)")
-    parser.add_argument("--targets", default=str(TARGETS), help="design targets (default %(default)s)")
-    parser.add_argument("--out", default=str(SIZES), help="sizes file to write (default %(default)s)")
-    parser.add_argument("--lut", default=str(LUT), help="folder of the gm/ID tables (default %(default)s)")
+    parser.add_argument("--spec", help=f"signoff configuration with the limits (default {FILES['SPEC']})")
+    parser.add_argument("--targets", help=f"design targets (default {FILES['TARGETS']})")
+    parser.add_argument("--out", help=f"sizes file to write (default {FILES['SIZES']})")
+    parser.add_argument("--lut", help=f"folder of the gm/ID tables (default {FILES['LUT']})")
 
 
 def run(args):
+    project_root()                              # outside a project nothing is read or written
     size(args.spec, args.targets, args.out, args.lut)

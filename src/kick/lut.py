@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from kick.errors import KickError
+from kick.project import project_file
 from kick.spec import KIT, load_corners
 from kick.sweep import AXES, AXIS_UNITS, DEVICES, FORMAT, LIMITS, OUT, PER_WIDTH, QUANTITIES, table_name
 
@@ -14,9 +15,10 @@ EDGE = 1e-9                                     # a point this close to the grid
 _cache = {}
 
 
-def load(device, corner, folder=OUT, limits=LIMITS):
+def load(device, corner, folder=None, limits=None):
     """Table of one kit device at one corner from folder/<device>_<corner>.npz."""
-    folder = Path(folder)
+    folder = project_file(OUT, folder)
+    limits = project_file(LIMITS, limits)
     path = folder / table_name(device, corner)
     if device not in DEVICES:
         raise KickError(path, "device", f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")

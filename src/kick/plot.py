@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 
 from kick import lut
+from kick.project import project_root
 from kick.spec import load_corners
 from kick.sweep import DEVICES, LIMITS, OUT
 
-PLOTS = Path("build/plots")
+PLOTS = Path("build/plots")                     # under the project root, as the tables
 LENGTHS = (0.13, 0.5)                           # um, the pair and the tail
 VDS = 0.6
 VSB = 0.0
@@ -81,12 +82,16 @@ def folders(by_corner):
 
 
 def add_arguments(parser):
-    parser.add_argument("--out", type=Path, default=PLOTS, help="PNG folder (default: build/plots)")
-    parser.add_argument("--tables", type=Path, default=OUT, help="table folder (default: build/lut)")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file holding the corners")
+    parser.add_argument("--out", type=Path, help=f"PNG folder (default: {PLOTS})")
+    parser.add_argument("--tables", type=Path, help=f"table folder (default: {OUT})")
+    parser.add_argument("--limits", type=Path, help=f"limits file holding the corners (default: {LIMITS})")
 
 
 def run(args):
+    root = project_root()
+    args.out = args.out or root / PLOTS
+    args.tables = args.tables or root / OUT
+    args.limits = args.limits or root / LIMITS
     corners = list(load_corners(args.limits))
     # every table is loaded before anything is drawn, so a bad table writes nothing
     tables = {device: {corner: lut.load(device, corner, args.tables, args.limits) for corner in corners}

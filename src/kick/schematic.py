@@ -1,13 +1,12 @@
 import re
 from pathlib import Path
 
-from kick.design import SIZES, write_atomic
+from kick.design import FILES, write_atomic
 from kick.errors import KickError
+from kick.project import project_file, project_root
 from kick.spec import read_toml
 
-ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "xschem" / "vco_core.sch"
-CELLS = ("vco_core", "cap_bank")
+CELLS = ("vco_core", "cap_bank", "ldo")
 
 INSTANCE = re.compile(r"^(C \{[^}]*\}[^{]*\{)([^}]*)(\}.*)$")
 ATTRIBUTE = re.compile(r"(\w+)=(\S+)")
@@ -19,8 +18,17 @@ PASSIVE = {"w": ("w_um", "e-6"), "l": ("l_um", "e-6")}
 ATTRIBUTES = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "cap_cmim": PASSIVE, "rppd": PASSIVE}
 
 
+def __getattr__(name):
+    # schematic.SCHEMATIC and schematic.SIZES are files of the project of the moment
+    if name == "SCHEMATIC":
+        return schematic_of("vco_core")
+    if name == "SIZES":
+        return project_file(FILES["SIZES"])
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
 def schematic_of(cell):
-    return ROOT / "xschem" / f"{cell}.sch"
+    return project_root() / "xschem" / f"{cell}.sch"
 
 
 def spice_number(text, source, field):
@@ -36,8 +44,9 @@ def written(value, unit):
     return f"{value:g}{unit}"
 
 
-def expected(sizes_path=SIZES, cell="vco_core"):
+def expected(sizes_path=None, cell="vco_core"):
     """Attributes of each schematic instance of a cell as design/sizes.toml gives them."""
+    sizes_path = project_file(FILES["SIZES"], sizes_path)
     sizes = read_toml(sizes_path)
     groups = sizes.get(cell)
     if not isinstance(groups, dict):
@@ -62,8 +71,8 @@ def expected(sizes_path=SIZES, cell="vco_core"):
     return wanted
 
 
-def instances(schematic_path=SCHEMATIC):
-    schematic_path = Path(schematic_path)
+def instances(schematic_path=None):
+    schematic_path = Path(schematic_path) if schematic_path is not None else schematic_of("vco_core")
     if not schematic_path.is_file():
         raise KickError(schematic_path, "(file)", "missing")
     found = {}
@@ -76,8 +85,10 @@ def instances(schematic_path=SCHEMATIC):
     return found
 
 
-def differences(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
+def differences(schematic_path=None, sizes_path=None, cell="vco_core"):
     """(instance, attribute, schematic value, sizes value) wherever the two disagree."""
+    schematic_path = Path(schematic_path) if schematic_path is not None else schematic_of("vco_core")
+    sizes_path = project_file(FILES["SIZES"], sizes_path)
     found = instances(schematic_path)
     listed = []
     for name, attributes in expected(sizes_path, cell).items():
@@ -95,9 +106,10 @@ def differences(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
     return listed
 
 
-def apply(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
+def apply(schematic_path=None, sizes_path=None, cell="vco_core"):
     """Write the sizes into the schematic's instance attributes; returns the changes."""
-    schematic_path = Path(schematic_path)
+    schematic_path = Path(schematic_path) if schematic_path is not None else schematic_of("vco_core")
+    sizes_path = project_file(FILES["SIZES"], sizes_path)
     changes = differences(schematic_path, sizes_path, cell)
     missing = [change for change in changes if change[2] == "missing"]
     if missing:
@@ -123,20 +135,21 @@ def apply(schematic_path=SCHEMATIC, sizes_path=SIZES, cell="vco_core"):
 def add_arguments(parser):
     parser.add_argument("--cell", choices=CELLS, action="append",
                         help="this cell only, from xschem/CELL.sch (default every cell)")
-    parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default %(default)s)")
+    parser.add_argument("--sizes", help=f"sizes file (default {FILES['SIZES']})")
     parser.add_argument("--check", action="store_true", help="only list differences, and fail if there are any")
 
 
 def run(args):
+    sizes = project_file(FILES["SIZES"], args.sizes)
     status = 0
     for cell in args.cell or CELLS:
         path = schematic_of(cell)
         if args.check:
-            changes = differences(path, args.sizes, cell)
+            changes = differences(path, sizes, cell)
             for name, attribute, present, value in changes:
                 print(f"kick apply: {path}: {name}.{attribute} is {present}, the sizes give {value}")
             status = status or (1 if changes else 0)
             continue
-        for name, attribute, present, value in apply(path, args.sizes, cell):
+        for name, attribute, present, value in apply(path, sizes, cell):
             print(f"kick apply: {cell}: {name}.{attribute} {present} -> {value}")
     return status

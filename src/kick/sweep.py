@@ -12,10 +12,11 @@ import numpy as np
 
 from kick import simulate
 from kick.errors import KickError
+from kick.project import project_root
 from kick.spec import KIT, load_corners
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "vco.limits.toml"
+# Under the project root. kick.lut imports both when it is imported, so they stay relative.
+LIMITS = Path("signoff/vco.limits.toml")
 OUT = Path("build/lut")
 FORMAT = 1
 
@@ -85,7 +86,7 @@ class Grid:
 
 
 FULL = Grid(
-    l_um=(0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0),
+    l_um=(0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0),
     vgs=(0.0, 1.6, 0.025),
     vds=(0.0, 1.6, 0.05),
     vsb=(0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9),
@@ -367,12 +368,15 @@ def names(text, known, field):
 def add_arguments(parser):
     parser.add_argument("--corners", help="comma-separated corners of the limits file (default: all)")
     parser.add_argument("--devices", help=f"comma-separated devices (default: {','.join(DEVICES)})")
-    parser.add_argument("--out", type=Path, default=OUT, help="table folder (default: build/lut)")
+    parser.add_argument("--out", type=Path, help=f"table folder (default: {OUT})")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file holding the corners")
+    parser.add_argument("--limits", type=Path, help=f"limits file holding the corners (default: {LIMITS})")
 
 
 def run(args):
+    root = project_root()
+    args.out = args.out or root / OUT
+    args.limits = args.limits or root / LIMITS
     corners = load_corners(args.limits)
     chosen = names(args.corners, list(corners), "--corners") if args.corners else list(corners)
     devices = names(args.devices, DEVICES, "--devices") if args.devices else list(DEVICES)

@@ -15,21 +15,25 @@ from kick import bank as bank_model
 from kick import classc, design, simulate, tank
 from kick.errors import KickError
 from kick.lut import load
+from kick.project import project_file, project_root
 from kick.spec import number, read_toml, walk
 
-ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent / "decks"
-SIZES = ROOT / "design" / "sizes.toml"
-MISSES = ROOT / "design" / "verify_misses.toml"
-OUT = ROOT / "doc" / "predicted_vs_ngspice.rst"
-FOLDER = ROOT / "build" / "verify"
-LUT = ROOT / "build" / "lut"
-NETLIST = ROOT / "build" / "extracted-grouped" / "vco_core.spice"
-INDUCTOR = ROOT / "models" / "inductor3.lib"
-STATED_TANK = ROOT / "models" / "stated_tank.lib"
 STATED_TUNING = DECKS / "stated_tuning.sp"
-SIGNOFF_VALUES = ROOT / "build" / "signoff" / "vco" / "spec" / "values.csv"
-BANK_NETLIST = ROOT / "build" / "extracted-grouped" / "cap_bank.spice"
+FILES = {                                       # under the project root
+    "SIZES": "design/sizes.toml",
+    "MISSES": "design/verify_misses.toml",
+    "OUT": "doc/predicted_vs_ngspice.rst",
+    "FOLDER": "build/verify",
+    "LUT": "build/lut",
+    "NETLIST": "build/extracted-grouped/vco_core.spice",
+    "INDUCTOR": "models/inductor3.lib",
+    "STATED_TANK": "models/stated_tank.lib",
+    "SIGNOFF_VALUES": "build/signoff/vco/spec/values.csv",
+    "BANK_NETLIST": "build/extracted-grouped/cap_bank.spice",
+    "LDO_NETLIST": "build/extracted-grouped/ldo.spice",
+    "LDO_BENCH": "benches/ldo.sp",
+}
 NMOS = design.NMOS
 FINGER_UM = 2.0                                 # the kit finger of the pair, the bank switch and the tables
 
@@ -37,6 +41,14 @@ PASS, MISS, FAILED = "pass", "miss", "failed"
 PLACEHOLDER = re.compile(r"@([A-Za-z_]\w*)@")
 KEY = re.compile(r"^[a-z][a-z0-9_]*/[a-z][a-z0-9_]*/[a-z0-9_.]+$")
 REASON_WORDS = 5
+
+
+def __getattr__(name):
+    # verify.SIZES and the others name the files of the project of the moment, not of the installed copy
+    if name in FILES:
+        return project_file(FILES[name])
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
 
 # CAPACITOR ARRAY
 ARRAY_HZ = 4.4e9
@@ -135,6 +147,19 @@ STRESS = Tolerance(0.03, True, "on the stress figures", "The stress figures are 
 TABLE_ID = Tolerance(0.02, True, "on I_D and g_m", "The tables' own tests hold I_D and g_m to 1.5 % between grid "
                      "points, and the central difference adds a little.")
 TABLE_GDS = Tolerance(0.05, True, "on g_ds", "The tables' own tests hold g_ds to 5 % between grid points.")
+VDDT = Tolerance(0.02, False, "on VDDT", "The vddt_error row allows 20 mV.")
+GATE = Tolerance(0.03, False, "on the pass gate", "The pass device is sized for its gate at 0.3 V, and the "
+                 "lowest predicted gate stands about 50 mV above that, so the prediction must hold to 30 mV.")
+LINE = Tolerance(0.30, True, "on the line sensitivity", "The highest prediction (about 0.03 V/V) stays under the "
+                 "ldo_line row's 0.05 V/V with 30 % added, so the tool can still tell a met row from a missed one.")
+PHASE = Tolerance(15.0, False, "on the phase margin", "The tool keeps its predicted margin 15 degrees above the "
+                  "ldo_phase_margin row for the model's error (pm_margin_deg of design/targets.toml).")
+UGF = Tolerance(0.20, True, "on the unity-gain frequency", "The tool holds the second pole at twice the "
+                "unity-gain frequency or more, and 20 % keeps that separation above 1.6.")
+LDO_NOISE = Tolerance(0.20, True, "on the noise", "The input pair and the mirrors carry about two thirds of the "
+                      "model's noise power at tt, so a factor of 2 in their share moves the noise by about 28 %.")
+LDO_CURRENT = Tolerance(0.10, True, "on the amplifier's current", "The tail resistor sets the current, and the "
+                        "rppd corner alone moves it by 10 %.")
 
 
 def growth_tolerance(loop_gain):
@@ -357,6 +382,22 @@ def netlist_bank(path, the_bank):
                             f"{the_bank.bit_sides_um[bit]:g} um; rebuild the extracted netlist")
 
 
+def netlist_pass_um(path):
+    """Total width (um) of the regulator's pass device: the sg13_lv_pmos lines between VDD and VDDT."""
+    path = Path(path)
+    if not path.is_file():
+        raise KickError(path, "(file)", "missing; the flow writes the grouped extracted netlist")
+    total = 0.0
+    for number_, words, params in device_lines(path):
+        if len(words) > 5 and words[5] == "sg13_lv_pmos" and {words[1].upper(), words[3].upper()} == {"VDD", "VDDT"}:
+            width = spice_number(params.get("w", ""), path, f"line {number_} w")
+            count = spice_number(params.get("m", "1"), path, f"line {number_} m")
+            total += width * count * 1e6
+    if total == 0:
+        raise KickError(path, "pass device", "no sg13_lv_pmos between VDD and VDDT")
+    return total
+
+
 @dataclass
 class Context:
     sizes_path: Path
@@ -371,8 +412,9 @@ class Context:
     kicks: dict
     bank: bank_model.Bank | None = None
     pushing_vdd: float = 1.2
-    bank_netlist: Path = BANK_NETLIST
-    folder: Path = FOLDER
+    bank_netlist: Path = field(default_factory=lambda: project_file(FILES["BANK_NETLIST"]))
+    folder: Path = field(default_factory=lambda: project_file(FILES["FOLDER"]))
+    ldo_netlist: Path = field(default_factory=lambda: project_file(FILES["LDO_NETLIST"]))
     _devices: dict = field(default_factory=dict)
 
     def devices(self, corner):
@@ -394,14 +436,22 @@ class Context:
     def predicted(self, corner, name):
         return self.size(f"predicted.{corner}.{name}")
 
+    def predicted_ldo(self, corner, name):
+        return self.size(f"predicted_ldo.{corner}.{name}")
+
     def geometry(self):
         return (int(self.size("tank.turns", True)), self.size("tank.width_um", True) * 1e-6,
                 self.size("tank.spacing_um", True) * 1e-6, self.size("tank.inner_diameter_um", True) * 1e-6)
 
 
-def context(sizes_path=SIZES, lut=LUT, netlist=NETLIST, bank_netlist=BANK_NETLIST, folder=FOLDER):
+def context(sizes_path=None, lut=None, netlist=None, bank_netlist=None, folder=None, ldo_netlist=None):
     """Sizes, targets, tables and the tool's core at every corner, checked against each other."""
-    sizes_path = Path(sizes_path)
+    sizes_path = project_file(FILES["SIZES"], sizes_path)
+    ldo_netlist = project_file(FILES["LDO_NETLIST"], ldo_netlist)
+    lut = project_file(FILES["LUT"], lut)
+    netlist = project_file(FILES["NETLIST"], netlist)
+    bank_netlist = project_file(FILES["BANK_NETLIST"], bank_netlist)
+    folder = project_file(FILES["FOLDER"], folder)
     corners, rows = design.load_spec()
     targets = design.load_targets(corners=corners)
     sizes = read_toml(sizes_path)
@@ -438,8 +488,15 @@ def context(sizes_path=SIZES, lut=LUT, netlist=NETLIST, bank_netlist=BANK_NETLIS
         raise KickError(sizes_path, "cap_bank", "missing; run kick size")
     the_bank = bank_model.bank_from_sizes(groups, bank_model.wiring_of(targets), sizes_path)
     netlist_bank(bank_netlist, the_bank)
+
+    # REGULATOR AGAINST SIZES
+    pass_w = netlist_pass_um(ldo_netlist)
+    written = size_field(sizes, sizes_path, "ldo.pass.w_um", True)
+    if abs(pass_w - written) > 1e-6:
+        raise KickError(ldo_netlist, "pass device", f"{pass_w:g} um wide, but {sizes_path} gives ldo.pass.w_um "
+                        f"{written:g} um; rebuild the extracted netlist")
     return Context(sizes_path, Path(lut), Path(netlist), corners, targets, sizes, candidate, tables, cores, kicks,
-                   the_bank, design.pushing_supply(rows), Path(bank_netlist), Path(folder))
+                   the_bank, design.pushing_supply(rows), Path(bank_netlist), Path(folder), Path(ldo_netlist))
 
 
 # DECKS
@@ -460,8 +517,12 @@ def template(name, **values):
     return text
 
 
+def tank_models():
+    return project_file(FILES["INDUCTOR"]), project_file(FILES["STATED_TANK"])
+
+
 def includes(ctx):
-    return "\n".join(f".include {path}" for path in (INDUCTOR, STATED_TANK, ctx.netlist))
+    return "\n".join(f".include {path}" for path in (*tank_models(), ctx.netlist))
 
 
 def g(value):
@@ -531,8 +592,8 @@ def gneg_run(ctx, corner):
 
 def inductor_run(ctx):
     turns, width, spacing, inner = ctx.geometry()
-    deck = template("inductor.sp", inductor=INDUCTOR, width_m=g(width), spacing_m=g(spacing),
-                    inner_diameter_m=g(inner), turns=turns, freq_hz=g(INDUCTOR_HZ))
+    deck = template("inductor.sp", inductor=project_file(FILES["INDUCTOR"]), width_m=g(width),
+                    spacing_m=g(spacing), inner_diameter_m=g(inner), turns=turns, freq_hz=g(INDUCTOR_HZ))
     return Run("inductor", deck, "27 °C", f"AC at {INDUCTOR_HZ / 1e6:g} MHz", "inductor.sp")
 
 
@@ -598,7 +659,7 @@ def tuning_run(ctx, corner):
 
 
 def bank_includes(ctx):
-    return "\n".join(f".include {path}" for path in (INDUCTOR, STATED_TANK, ctx.netlist, ctx.bank_netlist))
+    return "\n".join(f".include {path}" for path in (*tank_models(), ctx.netlist, ctx.bank_netlist))
 
 
 def signoff_values(path):
@@ -713,11 +774,23 @@ def table_run(ctx):
     return Run(f"table_{TABLE_CORNER}", deck, TABLE_CORNER, "operating point", "table_point.sp")
 
 
+def ldo_run(ctx, corner):
+    """The ldo bench on the grouped extracted regulator, behind the corner's models."""
+    bench = project_file(FILES["LDO_BENCH"])
+    if not bench.is_file():
+        raise KickError(bench, "(file)", "missing")
+    body = bench.read_text().split("\n", 1)[1]
+    deck = "\n".join([f"* ldo bench at {corner} on {relative(ctx.ldo_netlist)}",
+                      simulate.corner_header(ctx.corners[corner]).rstrip(), f".include {ctx.ldo_netlist}", body])
+    return Run(f"ldo_{corner}", deck, corner, "transient, operating point, noise, AC and DC sweep", "benches/ldo.sp")
+
+
 def plan(ctx):
     """Every run, the long ones first so that the jobs finish together."""
     runs = hardest_runs(ctx)[::-1] + [tuning_run(ctx, corner) for corner in TUNING_CORNERS] + [amplitude_run(ctx)]
     runs += [bank_ac_run(ctx, corner) for corner in BANK_CORNERS] + [pushing_ac_run(ctx)]
     runs += [gneg_run(ctx, corner) for corner in ctx.corners] + [array_run(ctx, corner) for corner in ARRAY_CORNERS]
+    runs += [ldo_run(ctx, corner) for corner in ctx.corners]
     runs += [inductor_run(ctx), table_run(ctx)]
     return runs
 
@@ -1037,6 +1110,27 @@ def pushing_checks(ctx, results, figures):
     return checks
 
 
+LDO_FIGURES = (("gate", "gate_1v08_v", "V", GATE), ("line", "line_v_per_v", "V/V", LINE),
+               ("pm_light", "pm_light_deg", "deg", PHASE), ("pm_clamp", "pm_clamp_deg", "deg", PHASE),
+               ("ugf_light", "ugf_light_mhz", "MHz", UGF), ("ugf_clamp", "ugf_clamp_mhz", "MHz", UGF),
+               ("noise", "noise_nv_1mhz", "nV/√Hz", LDO_NOISE), ("i_vdda", "i_vdda_ua", "µA", LDO_CURRENT))
+
+
+def ldo_checks(ctx, results):
+    """Each figure of the ldo bench against kick.ldo's prediction at every corner."""
+    checks = []
+    for corner in ctx.corners:
+        run = f"ldo_{corner}"
+        figures = Figures(run, results.get(run))
+        checks.append(check("ldo", "vddt", corner, "V", VDDT, run, lambda: ctx.size("regulator.vddt_v", True),
+                            lambda figures=figures: figures["vddt_1v08_v"]))
+        for figure, name, unit, tolerance in LDO_FIGURES:
+            checks.append(check("ldo", figure, corner, unit, tolerance, run,
+                                lambda corner=corner, name=name: ctx.predicted_ldo(corner, name),
+                                lambda figures=figures, name=name: figures[name]))
+    return checks
+
+
 def inductance_checks(ctx, results):
     geometry = ctx.geometry()
     figures = Figures("inductor", results.get("inductor"))
@@ -1307,11 +1401,12 @@ def triode_note(checks):
 
 def relative(path):
     path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    root = project_root()
+    return path.relative_to(root) if path.is_relative_to(root) else path
 
 
 def sections_of(ctx, results, folder, signoff=None):
-    signoff = signoff if signoff is not None else SignoffFigures(SIGNOFF_VALUES)
+    signoff = signoff if signoff is not None else SignoffFigures(project_file(FILES["SIGNOFF_VALUES"]))
     bits = ", ".join(f"the {name} bit two {side:g} µm cap_cmim with {fingers} switch fingers of {FINGER_UM:g} µm"
                      for name, (side, fingers) in ARRAY_BITS.items())
     hardest = ctx.size("hardest.corner")
@@ -1380,6 +1475,18 @@ def sections_of(ctx, results, folder, signoff=None):
             "The pushing row of the sign-off run (benches/pushing.sp, a transient at each corner's process and "
             f"temperature at {ctx.pushing_vdd:g} V) is compared with the larger of the two, read from "
             f"{relative(signoff.path)}."]),
+        dict(title="Tank supply regulator", checks=ldo_checks(ctx, results), text=[
+            f"The ldo bench (benches/ldo.sp) runs on the grouped extracted regulator ({relative(ctx.ldo_netlist)}) "
+            "at every corner's process, temperature and supply, as the sign-off run does. VDDT at 1.08 V with the "
+            "clamp current drawn is compared with the sizes file's regulator.vddt_v, and the pass gate there with "
+            "the operating point of kick.ldo, which solves the amplifier and the pass device from the PMOS and "
+            "NMOS tables. The line sensitivity (the larger of the two supply steps at the steady current), the "
+            "phase margin and unity-gain frequency of the loop at the divider alone and at the clamp (Middlebrook's "
+            "double injection), the noise of VDDT at 1 MHz and the amplifier's current from VDDA are compared with "
+            "the sizes file's [predicted_ldo] tables.",
+            "The tool's loop model keeps two nodes, the amplifier's output with the Miller capacitor and its zero "
+            "resistor and VDDT with the output capacitor and the divider with its feed-forward capacitor, and it "
+            "takes the poles of the two current mirrors from the tables' capacitances."]),
         dict(title="Inductance of the drawn spiral", checks=inductance_checks(ctx, results), text=[
             f"The geometry is that of {relative(ctx.sizes_path)} [tank]. The modified Wheeler and current-sheet "
             "expressions are compared with each other and with an AC run of models/inductor3.lib between LA and LB "
@@ -1445,9 +1552,13 @@ def simulate_version():
 
 
 # COMMAND
-def verify(sizes=SIZES, misses=MISSES, out=OUT, folder=FOLDER, lut=LUT, jobs=2, netlist=NETLIST,
-           command="kick verify", echo=print, bank_netlist=BANK_NETLIST, signoff_values=SIGNOFF_VALUES):
+def verify(sizes=None, misses=None, out=None, folder=None, lut=None, jobs=2, netlist=None,
+           command="kick verify", echo=print, bank_netlist=None, signoff_values=None):
     """Run every deck, compare, write the document and return whether every miss is listed."""
+    misses = project_file(FILES["MISSES"], misses)
+    out = project_file(FILES["OUT"], out)
+    folder = project_file(FILES["FOLDER"], folder)
+    signoff_values = project_file(FILES["SIGNOFF_VALUES"], signoff_values)
     listed = load_misses(misses)
     ctx = context(sizes, lut, netlist, bank_netlist, folder)
     runs = plan(ctx)
@@ -1478,18 +1589,22 @@ def verify(sizes=SIZES, misses=MISSES, out=OUT, folder=FOLDER, lut=LUT, jobs=2, 
 
 
 def add_arguments(parser):
-    parser.add_argument("--out", default=str(OUT), help="document to write (default %(default)s)")
-    parser.add_argument("--misses", default=str(MISSES), help="list of known misses (default %(default)s)")
-    parser.add_argument("--folder", default=str(FOLDER), help="run folders (default %(default)s)")
+    parser.add_argument("--out", help=f"document to write (default {FILES['OUT']})")
+    parser.add_argument("--misses", help=f"list of known misses (default {FILES['MISSES']})")
+    parser.add_argument("--folder", help=f"run folders (default {FILES['FOLDER']})")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default %(default)s)")
-    parser.add_argument("--sizes", default=str(SIZES), help="sizes and predictions (default %(default)s)")
-    parser.add_argument("--lut", default=str(LUT), help="folder of the gm/ID tables (default %(default)s)")
-    parser.add_argument("--signoff", default=str(SIGNOFF_VALUES),
-                        help="row figures of the sign-off run (default %(default)s)")
+    parser.add_argument("--sizes", help=f"sizes and predictions (default {FILES['SIZES']})")
+    parser.add_argument("--lut", help=f"folder of the gm/ID tables (default {FILES['LUT']})")
+    parser.add_argument("--signoff", help=f"row figures of the sign-off run (default {FILES['SIGNOFF_VALUES']})")
 
 
 def run(args):
-    defaults = dict(sizes=SIZES, lut=LUT, misses=MISSES, out=OUT, folder=FOLDER, signoff=SIGNOFF_VALUES)
+    root = project_root()
+    options = dict(sizes="SIZES", lut="LUT", misses="MISSES", out="OUT", folder="FOLDER", signoff="SIGNOFF_VALUES")
+    defaults = {name: root / FILES[key] for name, key in options.items()}
+    for name, default in defaults.items():
+        if getattr(args, name) is None:
+            setattr(args, name, str(default))
     command = "kick verify" + "".join(f" --{name} {getattr(args, name)}" for name, default in defaults.items()
                                       if Path(getattr(args, name)).resolve() != default)
     ok = verify(args.sizes, args.misses, args.out, args.folder, args.lut, args.jobs, command=command,

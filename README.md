@@ -8,9 +8,11 @@ The Python package `kick` in `src/kick` is the project's sizing tool. It turns t
 |---|---|
 | `kick lut` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at every corner into gm/ID tables in `build/lut` (`doc/tables.rst`) |
 | `kick plot` | the gm/ID charts of the tables as PNG files in `build/plots` |
-| `kick size` | sizes of vco_core for the hardest point and of cap_bank for the band, from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
-| `kick apply` | the sizes into the xschem schematics of vco_core and cap_bank (`--check` only lists differences) |
-| `kick verify` | each relation against an ngspice run, and the tuning and pushing predictions against the rows of the last sign-off run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
+| `kick size` | sizes of vco_core for the hardest point, of cap_bank for the band and of the tank supply regulator ldo (`src/kick/ldo.py`), from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
+| `kick apply` | the sizes into the xschem schematics of vco_core, cap_bank and ldo (`--check` only lists differences) |
+| `kick verify` | each relation against an ngspice run, the regulator's predictions against the ldo bench, and the tuning and pushing predictions against the rows of the last sign-off run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
+
+Each command works on the project of the current directory, which is the nearest folder at or above it that holds both `pyproject.toml` and `signoff/vco.toml`, and the paths above are taken from that folder. Called outside a project, or where one of those two files does not parse, a command stops before it reads or writes anything else.
 
 `design/sizes.toml` is the one place of the sizes: the layout generator reads it, and a test fails when the schematic differs from it. `python3 scripts/bench_sizing.py` compares the tables' search for the pair width with an ngspice-in-the-loop search (outside CI).
 
