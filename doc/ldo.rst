@@ -118,7 +118,7 @@ poles of the two current mirrors come from the tables' capacitances. It
 predicts the pass-gate voltage at 1.08 V, the line sensitivity, the phase
 margin and unity-gain frequency at both loads, the noise at 1 MHz and the
 amplifier's current, which ``kick verify`` holds against the ldo bench
-(doc/predicted_vs_ngspice.rst, section Tank supply regulator).
+(the note "Predicted against ngspice", section Tank supply regulator).
 
 Bench
 -----
