@@ -867,3 +867,125 @@ def test_just_past_limit(ngspice, tmp_path, tank, row, factor):
     met = value >= limit if side == "min" else value <= limit
     expected = target >= limit if side == "min" else target <= limit
     assert met == expected, f"{figure} = {value} against {side} {limit}"
+
+
+# EVERY SUPPLY PIN ON THE STEPPED SUPPLY
+# A supply pin of the block is a VDD pin of a cell or the inductor's centre tap. Each is given a
+# capacitance slope in a stand-in here: the bank's off-switch junctions on its VDDA, and the pair's
+# overlap on the drains' common level, which is the centre tap's.
+SUPPLY_PIN = re.compile(r"^(VDD\w*|TAP)$")
+SUPPLY_SLOPES = {                               # (cell, pin): (stand-in instance, parameter, F/V)
+    ("cap_bank", "VDDA"): ("Xbank", "kvdda", 6e-15),
+    ("stated_inductor", "TAP"): ("Xdut", "kcm", 10e-15),
+}
+PORT_SOURCES = [ROOT / "build" / "netlist" / "{cell}.spice", STATED]
+
+
+def circuit_instances(text):
+    """(name, nets, cell) of each subcircuit instance between the bench's circuit markers."""
+    if text.count(CIRCUIT_START) != 1 or text.count(CIRCUIT_END) != 1:
+        raise ValueError("the pushing bench marks its circuit other than once")
+    section = text.split(CIRCUIT_START)[1].split(CIRCUIT_END)[0]
+    found = []
+    for line in section.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "Xx":
+            found.append((words[0], words[1:-1], words[-1]))
+    return found
+
+
+def cell_ports(cell):
+    """Port names of a cell from its netlist, or of a model from the stated tank's library."""
+    for source in PORT_SOURCES:
+        path = Path(str(source).format(cell=cell))
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+                return [word for word in words[2:] if "=" not in word]
+    raise FileNotFoundError(f"no .subckt {cell} in {', '.join(str(source) for source in PORT_SOURCES)}")
+
+
+def supply_pins(text):
+    """(cell, pin, instance, net) of every supply pin that the bench's circuit places."""
+    pins = []
+    for name, nets, cell in circuit_instances(text):
+        ports = cell_ports(cell)
+        if len(ports) != len(nets):
+            raise ValueError(f"{name} gives {len(nets)} nets to the {len(ports)} ports of {cell}")
+        pins += [(cell, port, name, net) for port, net in zip(ports, nets) if SUPPLY_PIN.match(port)]
+    return pins
+
+
+def hold_pin(text, instance, net, pin):
+    """The bench with one instance's supply pin moved from its net to a source held at {vdd}."""
+    pattern = re.compile(rf"^({re.escape(instance)} .*)$", re.MULTILINE)
+    line = pattern.search(text).group(1)
+    words = line.split()
+    position = words.index(net)
+    held = f"held_{pin.lower()}"
+    words[position] = held
+    return pattern.sub(lambda match: " ".join(words) + f"\nVheld_{pin.lower()} {held} 0 {{vdd}}", text, count=1)
+
+
+def sloped_deck(text=None):
+    text = text if text is not None else pushing_deck()
+    for instance, parameter, slope in SUPPLY_SLOPES.values():
+        text = set_params(text, instance, **{parameter: slope})
+    return text
+
+
+def hand_pushing(tank, held=()):
+    """Frequencies (GHz) and slopes (MHz/V) of the sloped stand-ins, each held pin fixed at VDD."""
+    frequencies, slopes = {}, {}
+    for code in ("0000", "1000"):
+        levels = []
+        for step in (-STEP_V, 0, STEP_V):
+            supply = VDD + step
+            extra = sum(slope * (VDD if key in held else supply) for key, (_, _, slope) in SUPPLY_SLOPES.items())
+            frequency = oscillation_ghz(tank, tank.capacitance(bank_capacitance(code, 0.6) + extra))
+            frequencies[f"b{code}_v{round(100 * supply)}"] = frequency
+            levels.append(frequency)
+        slopes[f"slope_b{code}_low"] = (levels[1] - levels[0]) * 1e3 / STEP_V
+        slopes[f"slope_b{code}_high"] = (levels[2] - levels[1]) * 1e3 / STEP_V
+    return frequencies, slopes
+
+
+def test_every_supply_pin_has_a_sloped_standin():
+    pins = {(cell, pin) for cell, pin, _, _ in supply_pins(PUSHING.read_text())}
+    assert pins, "the pushing bench places no supply pin"
+    assert pins <= set(SUPPLY_SLOPES), f"supply pins without a capacitance slope: {sorted(pins - set(SUPPLY_SLOPES))}"
+
+
+def test_supply_pins_found_in_the_bench():
+    pins = supply_pins(PUSHING.read_text())
+    assert ("cap_bank", "VDDA", "Xbank", "vdda") in pins and ("stated_inductor", "TAP", "Xind", "tap") in pins
+
+
+def test_a_cell_without_its_netlist_fails():
+    with pytest.raises(FileNotFoundError, match="nokit_cell"):
+        cell_ports("nokit_cell")
+
+
+def test_pushing_sees_every_supply_pin(ngspice, tmp_path, tank):
+    frequencies, slopes = hand_pushing(tank)
+    values = ngspice(sloped_deck(), tmp_path)
+    for point, hand in frequencies.items():
+        assert values[f"f_{point}_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+    for name, hand in slopes.items():
+        assert values[name] == pytest.approx(hand, rel=SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in slopes.values()), rel=SLOPE_TOLERANCE)
+
+
+@pytest.mark.parametrize("key", list(SUPPLY_SLOPES), ids=[pin for _, pin in SUPPLY_SLOPES])
+def test_a_pin_held_off_the_stepped_supply_reads_less(ngspice, tmp_path, tank, key):
+    # the probe that the bench's tests once let through: one supply pin on a fixed source
+    text = pushing_deck()
+    cell, pin, instance, net = next(found for found in supply_pins(text) if found[:2] == key)
+    values = ngspice(sloped_deck(hold_pin(text, instance, net, pin)), tmp_path)
+    _, full = hand_pushing(tank)
+    _, held = hand_pushing(tank, held=(key,))
+    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in held.values()), rel=SLOPE_TOLERANCE,
+                                                abs=NOISE_FLOOR / 10)
+    assert values["mhz_per_v"] < 0.9 * max(abs(slope) for slope in full.values())

@@ -1,4 +1,4 @@
-.subckt vco_core VCBS IBIAS ICTL TOFF VP VN VSS i0=0.5m idc=0 cpair=0 g1=0 g2=0 tail=0 ctl=0
+.subckt vco_core VCBS IBIAS ICTL TOFF VP VN VSS i0=0.5m idc=0 cpair=0 g1=0 g2=0 tail=0 ctl=0 kcm=0
 
 * PAIR
 * The tanh knee of 10 mV is small against every swing the tests use, so the
@@ -14,4 +14,8 @@ Vgate2 G2 VSS {g2}
 Vtail TAIL VSS {tail}
 Vctl ICTL VSS {ctl}
 Rbias IBIAS VSS 10k
+* CAPACITANCE THAT THE CENTRE TAP SETS
+* kcm farads across the tank for each volt of the drains' common level, which is the centre tap's,
+* as the pair's overlap capacitance gives
+Bsupply VP VN I = ddt(v(VP,VN)) * {kcm} * (v(VP) + v(VN)) / 2
 .ends vco_core
