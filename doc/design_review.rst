@@ -19,8 +19,8 @@ of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
 checked with the shortest run that shows it, where the part exists. P1 is
 this project's own finding. R17 to R21 come from "Review of the tank
-supply", which read the plan after the tank supply VDDT was added to it,
-by hand calculation and the runs it names.
+supply", written after the tank supply VDDT was added to the plan, whose
+figures are hand calculations and the runs it names.
 
 The severities of R1 to R16 are the review's. Cases 1 and 2 are rated high
 here, because a binding row fails at the hardest point, and cases 3 and 4

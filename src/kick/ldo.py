@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from kick.errors import KickError
+from kick.spec import number, walk
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -431,8 +432,6 @@ def summary_of(regulator, details, targets):
 # TARGETS
 def read_targets(data, path):
     """The [ldo] fields of design/targets.toml, each checked; divider_units as pairs of whole numbers."""
-    from kick.spec import number, walk
-
     targets = {}
     for dotted in FIELDS:
         node = walk(data, path, dotted)

@@ -335,6 +335,12 @@ def device_lines(path):
         yield number_, words, params
 
 
+def line_width_um(path, number_, params):
+    """Width of one device line in um, its m= fingers included."""
+    width = spice_number(params.get("w", ""), path, f"line {number_} w")
+    return width * spice_number(params.get("m", "1"), path, f"line {number_} m") * 1e6
+
+
 def netlist_core(path):
     """Pair width of each side (um) and the coupling capacitors' sides (um) of a vco_core netlist."""
     path = Path(path)
@@ -344,9 +350,7 @@ def netlist_core(path):
     couplings = []
     for number_, words, params in device_lines(path):
         if len(words) > 5 and words[5] == NMOS and words[2].lower() in widths:
-            width = spice_number(params.get("w", ""), path, f"line {number_} w")
-            count = spice_number(params.get("m", "1"), path, f"line {number_} m")
-            widths[words[2].lower()] += width * count * 1e6
+            widths[words[2].lower()] += line_width_um(path, number_, params)
         plates = {word.lower() for word in words[1:3]}
         if len(words) > 3 and words[3] == "cap_cmim" and plates in ({"g1", "vn"}, {"g2", "vp"}):
             couplings.append((spice_number(params.get("w", ""), path, f"line {number_} w") * 1e6,
@@ -368,9 +372,7 @@ def netlist_bank(path, the_bank):
         for bit in range(bank_model.BITS):
             nodes = {f"xp{bit}", f"xn{bit}"}
             if len(words) > 5 and words[5] == NMOS and {nets[0], nets[2]} == nodes:
-                width = spice_number(params.get("w", ""), path, f"line {number_} w")
-                count = spice_number(params.get("m", "1"), path, f"line {number_} m")
-                switch[bit] += width * count * 1e6
+                switch[bit] += line_width_um(path, number_, params)
             if len(words) > 3 and words[3] == "cap_cmim" and {nets[0], nets[1]} in ({"vp", f"xp{bit}"}, {"vn", f"xn{bit}"}):
                 sides[bit].append(spice_number(params.get("w", ""), path, f"line {number_} w") * 1e6)
     for bit in range(bank_model.BITS):
@@ -390,9 +392,7 @@ def netlist_pass_um(path):
     total = 0.0
     for number_, words, params in device_lines(path):
         if len(words) > 5 and words[5] == "sg13_lv_pmos" and {words[1].upper(), words[3].upper()} == {"VDD", "VDDT"}:
-            width = spice_number(params.get("w", ""), path, f"line {number_} w")
-            count = spice_number(params.get("m", "1"), path, f"line {number_} m")
-            total += width * count * 1e6
+            total += line_width_um(path, number_, params)
     if total == 0:
         raise KickError(path, "pass device", "no sg13_lv_pmos between VDD and VDDT")
     return total
