@@ -1,37 +1,45 @@
-* core bench: small-signal loop gain of vco_core with VCBS at VDD (KICK)
+* core bench: small-signal loop gain of vco_core with VCBS and the drains at VDDT from the ldo (KICK)
+.param vref=0.55
 
 * SUPPLIES AND BIAS
+* Each core copy has its own regulator, whose VDDT is the KICK level and the drains' bias; the tanks
+* alone draw no DC current and sit on the first copy's VDDT.
 Vsup vdd 0 {vdd}
+Vref vref 0 {vref}
+Xldo vdd vdd vref vdd vddt vddt 0 ldo
 Xibias vdd ibias reference_current
 Vtoff toff 0 0
 
-* PAIR DRIVEN DIFFERENTIALLY AROUND VDD
-Vp vp vdd dc 0 ac 0.5
-Vn vn vdd dc 0 ac 0.5 180
-Xdut vdd ibias ictl toff vp vn 0 vco_core
+* PAIR DRIVEN DIFFERENTIALLY AROUND VDDT
+Vp vp vddt dc 0 ac 0.5
+Vn vn vddt dc 0 ac 0.5 180
+Xdut vddt ibias ictl toff vp vn 0 vco_core
 
 * PAIR WITH ITS TAIL NODE HELD AT THE SIZING TOOL'S PREDICTED KICK VOLTAGE
 * With the tail held, the pair's current follows its width ("Design review of the plan", R15).
 * vtail_hold and gneg_predicted_ms come from design/sizes.toml for the corner.
-Vph vph vdd dc 0 ac 0.5
-Vnh vnh vdd dc 0 ac 0.5 180
+Xldoh vdd vdd vref vdd vddth vddth 0 ldo
+Vph vph vddth dc 0 ac 0.5
+Vnh vnh vddth dc 0 ac 0.5 180
 Xibiash vdd ibiash reference_current
-Xhold vdd ibiash ictlh toff vph vnh 0 vco_core
+Xhold vddth ibiash ictlh toff vph vnh 0 vco_core
 Vhold xhold.tail 0 {vtail_hold}
 .csparam gneg_predicted_ms={gneg_predicted_ms}
 
 * TANKS ALONE, NOMINAL AND WITH THE INDUCTOR R RAISED BY A THIRD
 * The bank sits at B = 1111 and VTUNE 1.0 V, its lowest frequency, where R_p is least.
 Vtune vtune 0 1.0
-Vbank vdd vdda 0
-Vpt vpt vdd dc 0 ac 0.5
-Vnt vnt vdd dc 0 ac 0.5 180
-Xtank vpt vdd vnt 0 stated_inductor
-Xbank vpt vnt vtune vdd vdd vdd vdd vdda 0 cap_bank
-Vpl vpl vdd dc 0 ac 0.5
-Vnl vnl vdd dc 0 ac 0.5 180
-Xtankl vpl vdd vnl 0 stated_inductor rscale=1.3333
-Xbankl vpl vnl vtune vdd vdd vdd vdd vdda 0 cap_bank
+Vpt vpt vddt dc 0 ac 0.5
+Vnt vnt vddt dc 0 ac 0.5 180
+Xtank vpt vddt vnt 0 stated_inductor
+Xbank vpt vnt vtune vdd vdd vdd vdd vddt 0 cap_bank
+Vpl vpl vddt dc 0 ac 0.5
+Vnl vnl vddt dc 0 ac 0.5 180
+Xtankl vpl vddt vnl 0 stated_inductor rscale=1.3333
+Xbankl vpl vnl vtune vdd vdd vdd vdd vddt 0 cap_bank
+
+* a start near the regulated point, so that the operating point needs no gmin stepping
+.nodeset v(vddt)=0.96 v(vddth)=0.96
 
 .control
 ac lin 501 3g 8g
@@ -46,7 +54,7 @@ let g_tank = real(y_tank)
 let g_lowq = real(y_lowq)
 let y_hold = (i(vnh) - i(vph)) / 2
 let g_hold = real(y_hold)
-let k_gate = mag(v(xdut.g1)) / mag(v(vn) - v(vdd))
+let k_gate = mag(v(xdut.g1)) / mag(v(vn) - v(vddt))
 
 * AT THE RESONANCE OF PAIR AND TANK
 meas ac f_res when b_sum=0

@@ -1,87 +1,99 @@
-* tuning bench: vco_core with cap_bank and the stated inductor, stepped through its codes
+* tuning bench: vco_core with cap_bank and the stated inductor on VDDT from the ldo, stepped through its codes
 .param vref=0.55
+* Each corner of the sources sits half a step off the 10 ps grid of the tank's noise source: a corner
+* within rounding of a noise step stopped the transient with a timestep of 1e-24 s.
+.param skew=5p
 
 * SUPPLIES AND BIAS
+* Each copy has its own regulator, whose VDDT feeds the copy's centre tap, its bank's supply pin and
+* the KICK level. The regulator's VDD pin current, through the meter Vcore, is the copy's core current;
+* its VDDA and PON sit on the shared supply.
 Vsup vdd 0 {vdd}
-Vtank vdd tap 0
-Vtankl vdd tapl 0
-Vbank vdd vdda 0
-Vbankl vdd vddal 0
+Vref vref 0 {vref}
+Vcore vdd vddc 0
+Vcorel vdd vddcl 0
+Xldo vddc vdd vref vdd vddt vddt 0 ldo
+Xldol vddcl vdd vref vdd vddtl vddtl 0 ldo
 Xibias vdd ibias reference_current
 Xibiasl vdd ibiasl reference_current
 Vtoff toff 0 0
-* the sequencer's ramp from KICK to VREF
-Vcbs vcbs 0 pwl(0 {vdd} 15n {vdd} 45n {vref})
+* the sequencer's ramp of VCBS from KICK (VDDT) to VREF, as a fraction of the way
+Vramp ramp 0 pwl(0 0 {15n+skew} 0 {45n+skew} 1)
+Bcbs vcbs 0 V = v(vddt) + (v(vref) - v(vddt)) * v(ramp)
+Bcbsl vcbsl 0 V = v(vddtl) + (v(vref) - v(vddtl)) * v(ramp)
 
 * OPERATING POINTS
 * B3..B0 and VTUNE for each window, after the settling time before it:
-*   b1111_vt10   60n to 85n
-*   b0001_vt10  100n to 120n   15 ns for the nodes of bits 1 to 3 to reach VDDA
-*   b0000_vt10  125n to 145n
-*   b0000_vt02  175n to 195n   30 ns for the varactor gates (20.8 kOhm into about 300 fF)
-*   b0001_vt02  200n to 220n
-Vb0 b0 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 195n 0 195.1n {vdd})
-Vb1 b1 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
-Vb2 b2 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
-Vb3 b3 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
-Vtune vtune 0 pwl(0 1.0 145n 1.0 145.1n 0.2)
+*   b1111_vt10   60n to  72n
+*   b0001_vt10   87n to  99n   15 ns for the nodes of bits 1 to 3 to reach VDDT
+*   b0000_vt10  104n to 116n
+*   b0000_vt02  146n to 158n   30 ns for the varactor gates (20.8 kOhm into about 300 fF)
+*   b0001_vt02  163n to 175n
+Vb0 b0 0 pwl(0 {vdd} {99n+skew} {vdd} {99.1n+skew} 0 {158n+skew} 0 {158.1n+skew} {vdd})
+Vb1 b1 0 pwl(0 {vdd} {72n+skew} {vdd} {72.1n+skew} 0)
+Vb2 b2 0 pwl(0 {vdd} {72n+skew} {vdd} {72.1n+skew} 0)
+Vb3 b3 0 pwl(0 {vdd} {72n+skew} {vdd} {72.1n+skew} 0)
+Vtune vtune 0 pwl(0 1.0 {116n+skew} 1.0 {116.1n+skew} 0.2)
 
 * NOMINAL TANK
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xind vp tap vn 0 stated_inductor
-Xbank vp vn vtune b0 b1 b2 b3 vdda 0 cap_bank
+Xind vp vddt vn 0 stated_inductor
+Xbank vp vn vtune b0 b1 b2 b3 vddt 0 cap_bank
 
 * TANK WITH THE INDUCTOR R RAISED BY A THIRD, AT B = 1111 AND VTUNE 1.0
 Vtunel vtunel 0 1.0
-Xlowq vcbs ibiasl ictll toff vpl vnl 0 vco_core
-Xindl vpl tapl vnl 0 stated_inductor rscale=1.3333
-Xbankl vpl vnl vtunel vdd vdd vdd vdd vddal 0 cap_bank
+Xlowq vcbsl ibiasl ictll toff vpl vnl 0 vco_core
+Xindl vpl vddtl vnl 0 stated_inductor rscale=1.3333
+Xbankl vpl vnl vtunel vdd vdd vdd vdd vddtl 0 cap_bank
+
+* a start near the regulated point, so that the operating point needs no gmin stepping
+.nodeset v(vddt)=0.96 v(vddtl)=0.96
 
 .control
 save vp vn vpl vnl xdut.g1 xdut.g2 xdut.tail xlowq.g1 xlowq.g2 xlowq.tail
-save ictl ictll ibias ibiasl toff vtank#branch vtankl#branch vdd vdda vddal vtune vtunel b0 b1 b2 b3
+save ictl ictll ibias ibiasl toff vcore#branch vcorel#branch vdd vddt vddtl vtune vtunel b0 b1 b2 b3
 save xbank.xp0 xbank.xn0 xbank.g0 xbank.h0 xbank.xp1 xbank.xn1 xbank.g1 xbank.h1
 save xbank.xp2 xbank.xn2 xbank.g2 xbank.h2 xbank.xp3 xbank.xn3 xbank.g3 xbank.h3 xbank.va xbank.vb
 save xbankl.xp0 xbankl.xn0 xbankl.g0 xbankl.h0 xbankl.xp1 xbankl.xn1 xbankl.g1 xbankl.h1
 save xbankl.xp2 xbankl.xn2 xbankl.g2 xbankl.h2 xbankl.xp3 xbankl.xn3 xbankl.g3 xbankl.h3 xbankl.va xbankl.vb
-* maximum step T/200 at 6 GHz
-tran 10p 220n 0 0.8p
+* maximum step T/100 at 6 GHz; a probe at T/200 moved the frequencies by less than 0.02 %
+tran 10p 175n 0 1.6p
 let vd = v(vp) - v(vn)
 let vdl = v(vpl) - v(vnl)
 
-* FREQUENCY OVER 100 CYCLES IN EACH WINDOW
+* FREQUENCY OVER 50 CYCLES IN EACH WINDOW
 * Crossings at 0.1 V rather than 0 V, because the noise source alone makes a dead tank cross zero.
 * Each measure stops at its window's end, so a slow tank fails rather than reading the next point.
-meas tran t1_b1111_vt10 when vd=0.1 rise=1 from=60n to=85n
-meas tran t2_b1111_vt10 when vd=0.1 rise=101 from=60n to=85n
-meas tran t1_b0001_vt10 when vd=0.1 rise=1 from=100n to=120n
-meas tran t2_b0001_vt10 when vd=0.1 rise=101 from=100n to=120n
-meas tran t1_b0000_vt10 when vd=0.1 rise=1 from=125n to=145n
-meas tran t2_b0000_vt10 when vd=0.1 rise=101 from=125n to=145n
-meas tran t1_b0000_vt02 when vd=0.1 rise=1 from=175n to=195n
-meas tran t2_b0000_vt02 when vd=0.1 rise=101 from=175n to=195n
-meas tran t1_b0001_vt02 when vd=0.1 rise=1 from=200n to=220n
-meas tran t2_b0001_vt02 when vd=0.1 rise=101 from=200n to=220n
-let f_b1111_vt10_ghz = 100 / (t2_b1111_vt10 - t1_b1111_vt10) / 1e9
-let f_b0001_vt10_ghz = 100 / (t2_b0001_vt10 - t1_b0001_vt10) / 1e9
-let f_b0000_vt10_ghz = 100 / (t2_b0000_vt10 - t1_b0000_vt10) / 1e9
-let f_b0000_vt02_ghz = 100 / (t2_b0000_vt02 - t1_b0000_vt02) / 1e9
-let f_b0001_vt02_ghz = 100 / (t2_b0001_vt02 - t1_b0001_vt02) / 1e9
+meas tran t1_b1111_vt10 when vd=0.1 rise=1 from=60n to=72n
+meas tran t2_b1111_vt10 when vd=0.1 rise=51 from=60n to=72n
+meas tran t1_b0001_vt10 when vd=0.1 rise=1 from=87n to=99n
+meas tran t2_b0001_vt10 when vd=0.1 rise=51 from=87n to=99n
+meas tran t1_b0000_vt10 when vd=0.1 rise=1 from=104n to=116n
+meas tran t2_b0000_vt10 when vd=0.1 rise=51 from=104n to=116n
+meas tran t1_b0000_vt02 when vd=0.1 rise=1 from=146n to=158n
+meas tran t2_b0000_vt02 when vd=0.1 rise=51 from=146n to=158n
+meas tran t1_b0001_vt02 when vd=0.1 rise=1 from=163n to=175n
+meas tran t2_b0001_vt02 when vd=0.1 rise=51 from=163n to=175n
+let f_b1111_vt10_ghz = 50 / (t2_b1111_vt10 - t1_b1111_vt10) / 1e9
+let f_b0001_vt10_ghz = 50 / (t2_b0001_vt10 - t1_b0001_vt10) / 1e9
+let f_b0000_vt10_ghz = 50 / (t2_b0000_vt10 - t1_b0000_vt10) / 1e9
+let f_b0000_vt02_ghz = 50 / (t2_b0000_vt02 - t1_b0000_vt02) / 1e9
+let f_b0001_vt02_ghz = 50 / (t2_b0001_vt02 - t1_b0001_vt02) / 1e9
 
 * SWING IN EACH WINDOW
-meas tran vd_high_b1111_vt10 max vd from=60n to=85n
-meas tran vd_low_b1111_vt10 min vd from=60n to=85n
-meas tran vd_high_b0001_vt10 max vd from=100n to=120n
-meas tran vd_low_b0001_vt10 min vd from=100n to=120n
-meas tran vd_high_b0000_vt10 max vd from=125n to=145n
-meas tran vd_low_b0000_vt10 min vd from=125n to=145n
-meas tran vd_high_b0000_vt02 max vd from=175n to=195n
-meas tran vd_low_b0000_vt02 min vd from=175n to=195n
-meas tran vd_high_b0001_vt02 max vd from=200n to=220n
-meas tran vd_low_b0001_vt02 min vd from=200n to=220n
+meas tran vd_high_b1111_vt10 max vd from=60n to=72n
+meas tran vd_low_b1111_vt10 min vd from=60n to=72n
+meas tran vd_high_b0001_vt10 max vd from=87n to=99n
+meas tran vd_low_b0001_vt10 min vd from=87n to=99n
+meas tran vd_high_b0000_vt10 max vd from=104n to=116n
+meas tran vd_low_b0000_vt10 min vd from=104n to=116n
+meas tran vd_high_b0000_vt02 max vd from=146n to=158n
+meas tran vd_low_b0000_vt02 min vd from=146n to=158n
+meas tran vd_high_b0001_vt02 max vd from=163n to=175n
+meas tran vd_low_b0001_vt02 min vd from=163n to=175n
 * the low-Q copy settles slowest, so it is read in the last window
-meas tran vdl_high max vdl from=200n to=220n
-meas tran vdl_low min vdl from=200n to=220n
+meas tran vdl_high max vdl from=163n to=175n
+meas tran vdl_low min vdl from=163n to=175n
 let swing_b1111_vt10_v = min(vd_high_b1111_vt10, 0 - vd_low_b1111_vt10)
 let swing_b0001_vt10_v = min(vd_high_b0001_vt10, 0 - vd_low_b0001_vt10)
 let swing_b0000_vt10_v = min(vd_high_b0000_vt10, 0 - vd_low_b0000_vt10)
@@ -89,13 +101,13 @@ let swing_b0000_vt02_v = min(vd_high_b0000_vt02, 0 - vd_low_b0000_vt02)
 let swing_b0001_vt02_v = min(vd_high_b0001_vt02, 0 - vd_low_b0001_vt02)
 let swing_lowq_v = min(vdl_high, 0 - vdl_low)
 
-* TAP CURRENT IN EACH WINDOW
-meas tran i_nominal avg i(vtank) from=60n to=85n
-meas tran i_b0001_vt10 avg i(vtank) from=100n to=120n
-meas tran i_b0000_vt10 avg i(vtank) from=125n to=145n
-meas tran i_b0000_vt02 avg i(vtank) from=175n to=195n
-meas tran i_b0001_vt02 avg i(vtank) from=200n to=220n
-meas tran i_lowq avg i(vtankl) from=200n to=220n
+* VDD PIN CURRENT OF EACH COPY'S REGULATOR IN EACH WINDOW
+meas tran i_nominal avg i(vcore) from=60n to=72n
+meas tran i_b0001_vt10 avg i(vcore) from=87n to=99n
+meas tran i_b0000_vt10 avg i(vcore) from=104n to=116n
+meas tran i_b0000_vt02 avg i(vcore) from=146n to=158n
+meas tran i_b0001_vt02 avg i(vcore) from=163n to=175n
+meas tran i_lowq avg i(vcorel) from=163n to=175n
 
 * DEVICE TERMINAL VOLTAGES
 * core: pair, tail, mirror and the switch that turns the tail off
@@ -136,10 +148,10 @@ let vm = max(vm, abs(v(xbank.xp0)))
 let vm = max(vm, abs(v(xbank.g0) - v(xbank.xn0)))
 let vm = max(vm, abs(v(xbank.g0)))
 let vm = max(vm, abs(v(xbank.xn0)))
-let vm = max(vm, abs(v(xbank.g0) - v(vdda)))
-let vm = max(vm, abs(v(xbank.h0) - v(vdda)))
+let vm = max(vm, abs(v(xbank.g0) - v(vddt)))
+let vm = max(vm, abs(v(xbank.h0) - v(vddt)))
 let vm = max(vm, abs(v(xbank.h0)))
-let vm = max(vm, abs(v(b0) - v(vdda)))
+let vm = max(vm, abs(v(b0) - v(vddt)))
 let vm = max(vm, abs(v(b0)))
 let vm = max(vm, abs(v(xbank.xp1) - v(xbank.g1)))
 let vm = max(vm, abs(v(xbank.xp1) - v(xbank.xn1)))
@@ -147,10 +159,10 @@ let vm = max(vm, abs(v(xbank.xp1)))
 let vm = max(vm, abs(v(xbank.g1) - v(xbank.xn1)))
 let vm = max(vm, abs(v(xbank.g1)))
 let vm = max(vm, abs(v(xbank.xn1)))
-let vm = max(vm, abs(v(xbank.g1) - v(vdda)))
-let vm = max(vm, abs(v(xbank.h1) - v(vdda)))
+let vm = max(vm, abs(v(xbank.g1) - v(vddt)))
+let vm = max(vm, abs(v(xbank.h1) - v(vddt)))
 let vm = max(vm, abs(v(xbank.h1)))
-let vm = max(vm, abs(v(b1) - v(vdda)))
+let vm = max(vm, abs(v(b1) - v(vddt)))
 let vm = max(vm, abs(v(b1)))
 let vm = max(vm, abs(v(xbank.xp2) - v(xbank.g2)))
 let vm = max(vm, abs(v(xbank.xp2) - v(xbank.xn2)))
@@ -158,10 +170,10 @@ let vm = max(vm, abs(v(xbank.xp2)))
 let vm = max(vm, abs(v(xbank.g2) - v(xbank.xn2)))
 let vm = max(vm, abs(v(xbank.g2)))
 let vm = max(vm, abs(v(xbank.xn2)))
-let vm = max(vm, abs(v(xbank.g2) - v(vdda)))
-let vm = max(vm, abs(v(xbank.h2) - v(vdda)))
+let vm = max(vm, abs(v(xbank.g2) - v(vddt)))
+let vm = max(vm, abs(v(xbank.h2) - v(vddt)))
 let vm = max(vm, abs(v(xbank.h2)))
-let vm = max(vm, abs(v(b2) - v(vdda)))
+let vm = max(vm, abs(v(b2) - v(vddt)))
 let vm = max(vm, abs(v(b2)))
 let vm = max(vm, abs(v(xbank.xp3) - v(xbank.g3)))
 let vm = max(vm, abs(v(xbank.xp3) - v(xbank.xn3)))
@@ -169,12 +181,12 @@ let vm = max(vm, abs(v(xbank.xp3)))
 let vm = max(vm, abs(v(xbank.g3) - v(xbank.xn3)))
 let vm = max(vm, abs(v(xbank.g3)))
 let vm = max(vm, abs(v(xbank.xn3)))
-let vm = max(vm, abs(v(xbank.g3) - v(vdda)))
-let vm = max(vm, abs(v(xbank.h3) - v(vdda)))
+let vm = max(vm, abs(v(xbank.g3) - v(vddt)))
+let vm = max(vm, abs(v(xbank.h3) - v(vddt)))
 let vm = max(vm, abs(v(xbank.h3)))
-let vm = max(vm, abs(v(b3) - v(vdda)))
+let vm = max(vm, abs(v(b3) - v(vddt)))
 let vm = max(vm, abs(v(b3)))
-let vm = max(vm, abs(v(vdda)))
+let vm = max(vm, abs(v(vddt)))
 let vm = max(vm, abs(v(xbank.va)))
 let vm = max(vm, abs(v(xbank.vb)))
 let vm = max(vm, abs(v(xbankl.xp0) - v(xbankl.g0)))
@@ -183,8 +195,8 @@ let vm = max(vm, abs(v(xbankl.xp0)))
 let vm = max(vm, abs(v(xbankl.g0) - v(xbankl.xn0)))
 let vm = max(vm, abs(v(xbankl.g0)))
 let vm = max(vm, abs(v(xbankl.xn0)))
-let vm = max(vm, abs(v(xbankl.g0) - v(vddal)))
-let vm = max(vm, abs(v(xbankl.h0) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.g0) - v(vddtl)))
+let vm = max(vm, abs(v(xbankl.h0) - v(vddtl)))
 let vm = max(vm, abs(v(xbankl.h0)))
 let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.g1)))
 let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.xn1)))
@@ -192,8 +204,8 @@ let vm = max(vm, abs(v(xbankl.xp1)))
 let vm = max(vm, abs(v(xbankl.g1) - v(xbankl.xn1)))
 let vm = max(vm, abs(v(xbankl.g1)))
 let vm = max(vm, abs(v(xbankl.xn1)))
-let vm = max(vm, abs(v(xbankl.g1) - v(vddal)))
-let vm = max(vm, abs(v(xbankl.h1) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.g1) - v(vddtl)))
+let vm = max(vm, abs(v(xbankl.h1) - v(vddtl)))
 let vm = max(vm, abs(v(xbankl.h1)))
 let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.g2)))
 let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.xn2)))
@@ -201,8 +213,8 @@ let vm = max(vm, abs(v(xbankl.xp2)))
 let vm = max(vm, abs(v(xbankl.g2) - v(xbankl.xn2)))
 let vm = max(vm, abs(v(xbankl.g2)))
 let vm = max(vm, abs(v(xbankl.xn2)))
-let vm = max(vm, abs(v(xbankl.g2) - v(vddal)))
-let vm = max(vm, abs(v(xbankl.h2) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.g2) - v(vddtl)))
+let vm = max(vm, abs(v(xbankl.h2) - v(vddtl)))
 let vm = max(vm, abs(v(xbankl.h2)))
 let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.g3)))
 let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.xn3)))
@@ -210,18 +222,20 @@ let vm = max(vm, abs(v(xbankl.xp3)))
 let vm = max(vm, abs(v(xbankl.g3) - v(xbankl.xn3)))
 let vm = max(vm, abs(v(xbankl.g3)))
 let vm = max(vm, abs(v(xbankl.xn3)))
-let vm = max(vm, abs(v(xbankl.g3) - v(vddal)))
-let vm = max(vm, abs(v(xbankl.h3) - v(vddal)))
+let vm = max(vm, abs(v(xbankl.g3) - v(vddtl)))
+let vm = max(vm, abs(v(xbankl.h3) - v(vddtl)))
 let vm = max(vm, abs(v(xbankl.h3)))
-let vm = max(vm, abs(v(vdd) - v(vddal)))
-let vm = max(vm, abs(v(vddal)))
+let vm = max(vm, abs(v(vdd) - v(vddtl)))
+let vm = max(vm, abs(v(vddtl)))
+* regulators: every terminal lies between VSS and VDD
+let vm = max(vm, abs(v(vdd)))
 let vm = max(vm, abs(v(xbankl.va)))
 let vm = max(vm, abs(v(xbankl.vb)))
-meas tran vm_b1111_vt10 max vm from=60n to=85n
-meas tran vm_b0001_vt10 max vm from=100n to=120n
-meas tran vm_b0000_vt10 max vm from=125n to=145n
-meas tran vm_b0000_vt02 max vm from=175n to=195n
-meas tran vm_b0001_vt02 max vm from=200n to=220n
+meas tran vm_b1111_vt10 max vm from=60n to=72n
+meas tran vm_b0001_vt10 max vm from=87n to=99n
+meas tran vm_b0000_vt10 max vm from=104n to=116n
+meas tran vm_b0000_vt02 max vm from=146n to=158n
+meas tran vm_b0001_vt02 max vm from=163n to=175n
 
 * OFF BITS' SWITCH NODES
 * Only the nodes of a bit that is off in the window are read: an on bit's nodes sit at VSS and swing below it.
@@ -231,10 +245,10 @@ let plate3 = min(v(xbank.xp3), v(xbank.xn3))
 let plate0 = min(v(xbank.xp0), v(xbank.xn0))
 let plate123 = min(plate1, min(plate2, plate3))
 let plate0123 = min(plate0, plate123)
-meas tran plate_b0001_vt10 min plate123 from=100n to=120n
-meas tran plate_b0000_vt10 min plate0123 from=125n to=145n
-meas tran plate_b0000_vt02 min plate0123 from=175n to=195n
-meas tran plate_b0001_vt02 min plate123 from=200n to=220n
+meas tran plate_b0001_vt10 min plate123 from=87n to=99n
+meas tran plate_b0000_vt10 min plate0123 from=104n to=116n
+meas tran plate_b0000_vt02 min plate0123 from=146n to=158n
+meas tran plate_b0001_vt02 min plate123 from=163n to=175n
 
 * FIGURES
 let f_low_ghz = f_b1111_vt10_ghz

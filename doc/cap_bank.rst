@@ -49,7 +49,7 @@ Pin         Direction  Function
 VP, VN      inout      tank nodes
 B0 to B3    input      coarse code, B3 the largest bit; high adds capacitance
 VTUNE       input      fine tuning, 0.2 to 1.0 V; higher lowers the frequency
-VDDA        supply     bit inverters, and through them the off switch nodes
+VDDA        supply     bit inverters and the off switch nodes, fed from VDDT
 VSS         ground     ground and the only substrate tap
 ==========  =========  =====================================================
 
@@ -58,10 +58,14 @@ Design choices
 
 - The switches are sized for the bank's Q at B = 1111 at ss_hot, where the
   swing rests on R_p (design review R14), and not for the largest on/off
-  ratio. The tool takes the smallest LSB switch whose bank reaches Q 33 (30
-  and 10 %) there. It gives C_on/C_off of about 4.6 per bit, below the 5.6 of
-  the architecture's budget. The band still fits, because C_D and the
-  varactor take up what the off bits do not.
+  ratio. The bank's supply pin sits on VDDT, so the bit inverters drive the
+  switches' gates to 0.96 V at every corner. The tool takes the smallest LSB
+  switch whose bank reaches Q 31.5 (30 and 5 %) there, which is 6 fingers.
+  Seven fingers cannot place the band, so the margin above 30 is 5 % rather
+  than the 10 % that the bank had on the shared supply (design review P2).
+  The bank's C_on/C_off of 2.90 lies below the 5.6 of the architecture's
+  budget. The band still fits, because C_D and the varactor take up what the
+  off bits do not.
 - The bias resistors of the switch nodes (19.8 kΩ) and of the varactor gates
   (20.8 kΩ) load an off node and a varactor gate. Their share of R_p is
   in the tool's admittance of the bank, and they set how fast a bench can
@@ -73,8 +77,8 @@ Design choices
 Layout
 ------
 
-``layout/cap_bank.py`` draws the cell with the kit's PCells (112.4 µm by
-75.8 µm). ``draw(canvas)`` draws it and returns its size and port boxes, so
+``layout/cap_bank.py`` draws the cell with the kit's PCells (114.0 µm by
+75.9 µm with the 6-finger LSB switch). ``draw(canvas)`` draws it and returns its size and port boxes, so
 that the top cell can call it, and the script lines sit behind the
 module's entry point. The two sides mirror each other about a vertical
 centre line: the C_D pair at the top, then C_M, the varactor and its
@@ -87,12 +91,15 @@ the cell's only substrate net. Each switch strip takes its via only at the
 end where its strap leaves, which brought the coupling between XP3 and XN3
 from 24 fF to 10 fF.
 
-drc, lvs and pex pass (sign-off run of doc/tuning.rst). The Magic
-extraction holds 306 fF of wiring capacitance. Per switch node it has 2.2
+drc, lvs and pex pass (sign-off run of doc/tuning.rst). The figures of
+wiring capacitance below come from the extraction of the bank with the
+5-finger LSB switch, and the 6-finger bank was not analysed again. That
+extraction held 306 fF of wiring capacitance. Per switch node it has 2.2
 to 7.5 fF to ground and 1.6 to 10.1 fF between the two nodes of a bit
 (bits 0 to 3), about 12 fF from VP and from VN to VSS and 7.3 fF from each
 varactor gate to VSS. ``design/targets.toml`` carries these as the bank's
-layout allowances. The grouped netlist holds 30 MOS lines for 111 fingers,
+layout allowances, whose parts per µm of switch follow the wider switches.
+The grouped netlist of the 6-finger bank holds 29 MOS lines for 126 fingers,
 because the end fingers of each switch have other diffusion areas than the
 inner ones.
 
@@ -102,6 +109,6 @@ Results
 ``kick verify`` compares Q and C at every code, at both ends of VTUNE, at tt
 and ss_hot with the AC admittance of the extracted cell
 (doc/predicted_vs_ngspice.rst, section Capacitor bank at every code). At
-ss_hot and B = 1111 the extracted bank has Q 34.2 at VTUNE 0.2 V and 38.2
-at 1.0 V, each at its own frequency near 4.5 GHz, so it meets the 30 of
-design review R14.
+ss_hot and B = 1111 the extracted bank on VDDT has Q 30.3 at VTUNE 0.2 V and
+33.8 at 1.0 V, each at its own frequency near 4.5 GHz, so it meets the 30 of
+design review R14 with little to spare (design review P2).

@@ -17,8 +17,8 @@ figures of R12 to R16 come from the review's calculations and short runs, which
 are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
-checked with the shortest run that shows it, where the part exists. P1 is
-this project's own finding. R17 to R21 come from "Review of the tank
+checked with the shortest run that shows it, where the part exists. P1 and
+P2 are this project's own findings. R17 to R21 come from "Review of the tank
 supply", written after the tank supply VDDT was added to the plan, whose
 figures are hand calculations and the runs it names.
 
@@ -127,11 +127,14 @@ Summary
    * - R11
      - The pushing bench cannot resolve its own limit
      - medium
-     - maximum step T/200 and the same options at every supply
+     - the same steps and options at every supply (three copies in one
+       transient)
      - pushing calibration deck in ``tests/test_benches.py``,
        ``spec:pushing``
-     - met (the calibration deck reads 0.18 MHz/V); the pushing row
-       itself is missed, open under ``vco:spec:pushing`` (P1)
+     - met (the calibration deck reads 0.18 MHz/V on the shared supply and
+       at most 0.09 MHz/V between the windows of the three copies in the
+       bench on VDDT, ``tests/test_benches.py``); the
+       pushing row itself is met since the tank runs on VDDT (P1)
    * - R12
      - The benches still to come do not fit CI on 2 cores
      - high
@@ -201,15 +204,25 @@ Summary
      - 1.08, 1.20 and 1.32 V at each corner, largest slope over B = 0000
        and the middle code
      - ``spec:pushing``
-     - bench built, row missed and open under ``vco:spec:pushing`` (P1)
+     - met, on the tank on VDDT (P1)
    * - P1
      - Pushing from the pair's gate-drain overlap and the off bank
        switches is about twice the row
+     - high
      - the regulated tank supply VDDT from the cell ldo
-     - ``spec:ldo_line`` on the ldo bench; ``spec:pushing`` once the tank
-       is on VDDT
-     - regulator built and its line row met; pushing open under
-       ``vco:spec:pushing`` until the tank runs on VDDT
+     - ``spec:ldo_line`` on the ldo bench; ``spec:pushing`` with the tank
+       on VDDT from the extracted ldo; df/dVDDT in ``kick verify``
+     - met on the core, the bank and the regulator (4.75 MHz/V at most);
+       to be judged again with the output buffers (R17)
+   * - P2
+     - The bank's switches lose gate drive on VDDT, and with them the
+       bank's Q at B = 1111
+     - medium
+     - LSB switch of 6 fingers instead of 5, with 5 % above the bank's
+       Q of 30 instead of 10 %
+     - the bank's Q in ``kick verify`` at ss_hot; ``spec:swing`` and
+       ``spec:startup_margin``
+     - met (Q 30.3 at VTUNE 0.2 V and ss_hot)
    * - R17
      - The output buffers' first stage brings the pushing back through
        VDDB
@@ -420,11 +433,14 @@ R11 Pushing resolution
    6 MHz. Step control that settles differently at two supplies moves the
    figure by about 28 MHz/V.
 
-   The tuning bench already runs with a maximum step of 0.8 ps (T/200 at
-   6 GHz). The pushing bench must use the same step and the same options at
-   every supply. A calibration deck with an ideal LC tank and a
-   supply-independent negative resistor must print under 5 MHz/V. Neither
-   exists yet, and the pushing row is open under ``vco:spec:pushing``.
+   The pushing bench must use the same step and the same options at every
+   supply, and a calibration deck with an ideal LC tank and a
+   supply-independent negative resistor must print under 5 MHz/V. The
+   bench now runs its three supplies as three copies in one transient, so
+   they share every step, at a maximum of 1.6 ps (T/100 at 6 GHz, a
+   trapezoidal error of 0.03 % that is the same in every copy). The
+   calibration deck reads at most 0.09 MHz/V between the copies' windows
+   (``tests/test_benches.py``).
 
 Findings of the second part
 ---------------------------
@@ -587,8 +603,8 @@ Case 4: pushing over the wrong supply range and at an easy code
    corner supply ± 0.12 V at the middle code only. The pushing bench must
    measure at 1.08, 1.20 and 1.32 V with each corner's process and
    temperature, and print the largest slope over B = 0000 and the middle
-   code. The bench is not built yet, and the row is open under
-   ``vco:spec:pushing``.
+   code. The pushing bench measures there with three copies on those
+   supplies, and the row is met (P1).
 
 Findings of this project
 ------------------------
@@ -607,17 +623,34 @@ P1 Pushing from the pair's overlap and the off switches
 
    The drains alone exceed the row at the top of the band, whatever the
    bank does, and smaller switches would lose the bank's Q at B = 1111
-   that R14 needs. Meeting the row needs a change of the plan, for example
-   a supply for the centre tap and VDDA that the tied supply does not move,
-   or a compensating capacitance that rises with the supply. The row stays
-   open, with its figures in the note "Tuning and pushing of vco_core with
-   cap_bank", section Pushing.
+   that R14 needs. On the shared supply the sign-off run of 2026-12-23 read
+   82.8 to 133.9 MHz/V, so the plan gave the tank a supply that the tied
+   supply does not move.
 
-   The regulator ldo now exists and holds VDDT within 3.1 mV of its target
-   with a line sensitivity of at most 0.036 V/V (sign-off run of
-   2026-12-23, the note "Tank supply regulator", section Results). With df/dVDDT of up to 121 MHz/V that
-   leaves about 4 MHz/V of pushing. The pushing row stays open until the
-   tank runs on VDDT, which is the next step of the plan.
+   The regulator ldo holds VDDT within 3.1 mV of its target with a line
+   sensitivity of at most 0.036 V/V (the note "Tank supply regulator",
+   section Results), and the tank now runs on it in the tuning, pushing and
+   core benches: the centre tap, the bank's supply pin and the KICK level sit
+   on VDDT from the extracted ldo. The sign-off run of 2026-12-24 read 2.3 to
+   4.75 MHz/V at the five corners, worst at ss_hot and B = 0000, with
+   df/dVDDT of 92 to 130 MHz/V, and every tuning row held (the note "Tuning
+   and pushing of vco_core with cap_bank", sections Results and Pushing).
+   The row is met on the core, the bank and the regulator only. R17 shows
+   that the output buffers can bring the pushing back, so the row must be
+   held again when out_buffer and amp_control enter the bench.
+
+P2 The bank's switches on VDDT
+   On VDDT the bit inverters drive the switches' gates to 0.96 V instead of
+   the supply, 0.12 V less at ss_hot and 0.36 V less at ff_cold. The landed
+   bank, with an LSB switch of 5 fingers, then falls to a predicted Q of 28.8
+   at B = 1111 and ss_hot, under the 30 that R14 asks for. Seven fingers
+   cannot place the band, because their off capacitance leaves too little for
+   C_D and the varactor at the top. The bank now has 6 fingers in its LSB
+   switch (predicted Q 31.6), and the tool's margin above the Q of 30 comes
+   down from 10 % to 5 % (``bank.q_margin`` in ``design/targets.toml``). The
+   extracted bank reads Q 30.3 at VTUNE 0.2 V and 33.8 at 1.0 V there (``kick
+   verify``, section Capacitor bank at every code), and the swing and
+   start-up rows hold with it.
 
 Findings of the review of the tank supply
 -----------------------------------------

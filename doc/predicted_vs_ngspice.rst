@@ -5,6 +5,8 @@ Predicted against ngspice
 
 Each relation of the sizing tool is compared here with an ngspice run (ngspice-45), one thread per run. The sizes and predictions are those of design/sizes.toml, the gm/ID tables those of build/lut, and the core is the grouped extracted netlist build/extracted-grouped/vco_core.spice (pair 80 µm a side, C_c 16 µm square), whose pair and coupling capacitors match the sizes file, as the bank's switches and bit capacitors in build/extracted-grouped/cap_bank.spice do. Every run at a corner sets .option seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.
 
+The tank sits on the regulator's VDDT, so every deck of the core and the bank takes its {vdd} as VDDT, held by a source at regulator.vddt_v of the sizes file (0.9625 V), as kick size predicts them: the centre tap, the bank's supply pin, the switch gates of its on bits and the KICK level. Only the regulator's own runs stand on each corner's VDD.
+
 An error is the compared figure less the predicted one, over the predicted figure where the tolerance is relative. A check passes when the error lies within its tolerance on either side. A miss that design/verify_misses.toml lists with its reason is accepted, and any other miss, an entry that no longer misses, or a run that gave no figure makes the command fail.
 
 ====================================================  ======  ====  =============  ============  ======
@@ -15,14 +17,14 @@ Class-C amplitude bound                               16      16    0           
 Negative conductance                                  20      20    0              0             0
 Tuning range                                          3       3     0              0             0
 Capacitor bank at every code                          96      96    0              0             0
-Tuning bench with the bank                            15      11    4              0             0
-Pushing                                               7       6     1              0             0
+Tuning bench with the bank                            15      15    0              0             0
+Pushing                                               12      7     5              0             0
 Tank supply regulator                                 45      45    0              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   230     221   9              0             0
+All                                                   235     226   9              0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -30,7 +32,7 @@ Every miss is listed in design/verify_misses.toml with its reason, and every run
 Capacitor-array Q
 -----------------
 
-The coarse bank is not drawn yet, so a deck of two switched bits stands for it, each bit two cap_cmim with an sg13_lv_nmos switch between their bottom plates, its gate at VDD (the large bit two 14 µm cap_cmim with 64 switch fingers of 2 µm, the small bit two 10 µm cap_cmim with 24 switch fingers of 2 µm). The AC admittance between the two tank nodes at 4.4 GHz gives Q = Im(Y)/Re(Y) of the pair of bits and of each bit alone. The prediction takes R_on as 1/g_ds of the table at V_DS = 0 and V_GS = VDD, at the switch's own V_SB from the run's operating point, and C as the series pair of the kit's cap_cmim (kick.design.cmim_f).
+The coarse bank is not drawn yet, so a deck of two switched bits stands for it, each bit two cap_cmim with an sg13_lv_nmos switch between their bottom plates, its gate at VDDT (the large bit two 14 µm cap_cmim with 64 switch fingers of 2 µm, the small bit two 10 µm cap_cmim with 24 switch fingers of 2 µm). The AC admittance between the two tank nodes at 4.4 GHz gives Q = Im(Y)/Re(Y) of the pair of bits and of each bit alone. The prediction takes R_on as 1/g_ds of the table at V_DS = 0 and V_GS = VDDT, at the switch's own V_SB from the run's operating point, and C as the series pair of the kit's cap_cmim (kick.design.cmim_f).
 
 The paper's Eq. 1 adds the branches' 1/Q as losses in series, so it understates the Q of parallel branches (doc/relations.rst). The weighted form and the single-bit relation are the ones the tool should use.
 
@@ -41,20 +43,20 @@ Tolerances:
 ======================  ======  =========  ========  ================  ========  =========  ============
 Figure                  Point   Predicted  Compared  Source            Error     Tolerance  Result
 ======================  ======  =========  ========  ================  ========  =========  ============
-Q by the paper's Eq. 1  tt      20         41.46     cap_array_tt      +107 %    10 %       miss, listed
-Q by the weighted form  tt      42.1       41.46     cap_array_tt      -1.52 %   10 %       pass
-Q of the large bit      tt      47.29      46.32     cap_array_tt      -2.06 %   10 %       pass
-Q of the small bit      tt      34.66      34.4      cap_array_tt      -0.752 %  10 %       pass
-Q by the paper's Eq. 1  ss_hot  12.07      25.15     cap_array_ss_hot  +108 %    10 %       miss, listed
-Q by the weighted form  ss_hot  25.4       25.15     cap_array_ss_hot  -0.983 %  10 %       pass
-Q of the large bit      ss_hot  28.53      28.14     cap_array_ss_hot  -1.36 %   10 %       pass
-Q of the small bit      ss_hot  20.91      20.82     cap_array_ss_hot  -0.465 %  10 %       pass
+Q by the paper's Eq. 1  tt      13.59      28.33     cap_array_tt      +108 %    10 %       miss, listed
+Q by the weighted form  tt      28.61      28.33     cap_array_tt      -0.987 %  10 %       pass
+Q of the large bit      tt      32.14      31.7      cap_array_tt      -1.37 %   10 %       pass
+Q of the small bit      tt      23.56      23.45     cap_array_tt      -0.456 %  10 %       pass
+Q by the paper's Eq. 1  ss_hot  9.684      20.23     cap_array_ss_hot  +109 %    10 %       miss, listed
+Q by the weighted form  ss_hot  20.38      20.23     cap_array_ss_hot  -0.731 %  10 %       pass
+Q of the large bit      ss_hot  22.9       22.66     cap_array_ss_hot  -1.04 %   10 %       pass
+Q of the small bit      ss_hot  16.78      16.73     cap_array_ss_hot  -0.31 %   10 %       pass
 ======================  ======  =========  ========  ================  ========  =========  ============
 
 Class-C amplitude bound
 -----------------------
 
-The extracted core runs on the stated tank (models/stated_tank.lib, nominal inductor) at tt. VCBS stays at VDD for 15 ns and then steps down through 0.9, 0.8, 0.7, 0.6 V, 30 ns at each value, in one transient. Each step is measured over its last 10 ns and counts as settled when its largest differential peak moved less than 2 % from the 10 ns before.
+The extracted core runs on the stated tank (models/stated_tank.lib, nominal inductor) at tt. VCBS stays at VDDT for 15 ns and then steps down through 0.9, 0.8, 0.7, 0.6 V, 30 ns at each value, in one transient. Each step is measured over its last 10 ns and counts as settled when its largest differential peak moved less than 2 % from the 10 ns before.
 
 The amplitude and the pair current are compared with Core.classc at the step's V_B, which integrates the table's current over the cycle. The simulated saturation margin is the drain's minimum less the opposite gate's maximum, plus V_th of the table at the device's bias at that instant (V_DS taken as at least 0), for the worse of the two devices. Its prediction is saturation_margin_v at the simulated amplitude with the same V_th and the tool's k. The simulated bound is the amplitude at which that margin reaches zero, A + margin/(1 + k) with the run's own k, and its prediction is amplitude_bound_v with the tool's k and V_th at the predicted class-C point.
 
@@ -70,22 +72,22 @@ Tolerances:
 =================================  =======  =========  ========  ============  =========  =========  ======
 Figure                             Point    Predicted  Compared  Source        Error      Tolerance  Result
 =================================  =======  =========  ========  ============  =========  =========  ======
-differential swing (V)             vb_0.90  1.866      1.89      amplitude_tt  +1.29 %    15 %       pass
-pair current (mA)                  vb_0.90  2.566      2.44      amplitude_tt  -4.89 %    10 %       pass
-saturation margin at the peak (V)  vb_0.90  -0.7768    -0.8101   amplitude_tt  -0.0332 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.90  0.475      0.4612    amplitude_tt  -2.91 %    10 %       pass
-differential swing (V)             vb_0.80  1.985      2.037     amplitude_tt  +2.65 %    15 %       pass
-pair current (mA)                  vb_0.80  2.486      2.442     amplitude_tt  -1.78 %    10 %       pass
-saturation margin at the peak (V)  vb_0.80  -0.8051    -0.8357   amplitude_tt  -0.0306 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.80  0.532      0.5197    amplitude_tt  -2.31 %    10 %       pass
-differential swing (V)             vb_0.70  2.097      2.171     amplitude_tt  +3.51 %    15 %       pass
-pair current (mA)                  vb_0.70  2.4        2.349     amplitude_tt  -2.12 %    10 %       pass
-saturation margin at the peak (V)  vb_0.70  -0.8217    -0.8475   amplitude_tt  -0.0258 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.70  0.589      0.5798    amplitude_tt  -1.56 %    10 %       pass
-differential swing (V)             vb_0.60  2.2        2.284     amplitude_tt  +3.81 %    15 %       pass
-pair current (mA)                  vb_0.60  2.295      2.261     amplitude_tt  -1.49 %    10 %       pass
-saturation margin at the peak (V)  vb_0.60  -0.8208    -0.8501   amplitude_tt  -0.0293 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.60  0.6461     0.6348    amplitude_tt  -1.75 %    10 %       pass
+differential swing (V)             vb_0.90  1.487      1.517     amplitude_tt  +2 %       15 %       pass
+pair current (mA)                  vb_0.90  2.486      2.472     amplitude_tt  -0.551 %   10 %       pass
+saturation margin at the peak (V)  vb_0.90  -0.7122    -0.737    amplitude_tt  -0.0249 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.90  0.3282     0.3173    amplitude_tt  -3.34 %    10 %       pass
+differential swing (V)             vb_0.80  1.613      1.647     amplitude_tt  +2.08 %    15 %       pass
+pair current (mA)                  vb_0.80  2.393      2.36      amplitude_tt  -1.36 %    10 %       pass
+saturation margin at the peak (V)  vb_0.80  -0.7256    -0.7487   amplitude_tt  -0.0231 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.80  0.385      0.3755    amplitude_tt  -2.45 %    10 %       pass
+differential swing (V)             vb_0.70  1.728      1.771     amplitude_tt  +2.5 %     15 %       pass
+pair current (mA)                  vb_0.70  2.273      2.24      amplitude_tt  -1.47 %    10 %       pass
+saturation margin at the peak (V)  vb_0.70  -0.7343    -0.7552   amplitude_tt  -0.0209 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.70  0.4419     0.434     amplitude_tt  -1.77 %    10 %       pass
+differential swing (V)             vb_0.60  1.817      1.872     amplitude_tt  +3 %       15 %       pass
+pair current (mA)                  vb_0.60  2.067      2.043     amplitude_tt  -1.15 %    10 %       pass
+saturation margin at the peak (V)  vb_0.60  -0.7231    -0.7444   amplitude_tt  -0.0213 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.60  0.4992     0.4913    amplitude_tt  -1.59 %    10 %       pass
 =================================  =======  =========  ========  ============  =========  =========  ======
 
 The gate coupling and the tail node of the same steps are shown without a verdict. The predicted k is that of the KICK point, which the relations use, while the simulated k is the gate swing over the opposite drain's swing in class-C.
@@ -93,16 +95,16 @@ The gate coupling and the tail node of the same steps are shown without a verdic
 =======  =======  ==============  ==================  ==================
 Point    k, KICK  k, class-C run  Tail predicted (V)  Tail simulated (V)
 =======  =======  ==============  ==================  ==================
-vb_0.90  0.657    0.674           0.348               0.371
-vb_0.80  0.657    0.675           0.290               0.301
-vb_0.70  0.657    0.677           0.233               0.239
-vb_0.60  0.657    0.677           0.180               0.184
+vb_0.90  0.657    0.670           0.290               0.299
+vb_0.80  0.657    0.672           0.229               0.239
+vb_0.70  0.657    0.673           0.172               0.180
+vb_0.60  0.657    0.674           0.124               0.130
 =======  =======  ==============  ==================  ==================
 
 Negative conductance
 --------------------
 
-Each corner runs the extracted core at the KICK point (VCBS at VDD, drains at VDD) in AC, driven differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because the held copy is only as good as that voltage.
+Each corner runs the extracted core at the KICK point (VCBS and the drains at VDDT) in AC, driven differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because the held copy is only as good as that voltage.
 
 Tolerances:
 
@@ -113,26 +115,26 @@ Tolerances:
 =====================  =======  =========  ========  ============  ===========  =========  ======
 Figure                 Point    Predicted  Compared  Source        Error        Tolerance  Result
 =====================  =======  =========  ========  ============  ===========  =========  ======
-g_neg (mS)             tt       4.283      4.236     gneg_tt       -1.09 %      15 %       pass
-k                      tt       0.6569     0.6536    gneg_tt       -0.5 %       10 %       pass
--1/g_neg (Ω)           tt       -233.5     -236.1    gneg_tt       -1.11 %      15 %       pass
-tail node at KICK (V)  tt       0.5615     0.5609    gneg_tt       -0.000563 V  0.02 V     pass
-g_neg (mS)             ss_hot   3.58       3.54      gneg_ss_hot   -1.14 %      15 %       pass
-k                      ss_hot   0.6877     0.6846    gneg_ss_hot   -0.455 %     10 %       pass
--1/g_neg (Ω)           ss_hot   -279.3     -282.5    gneg_ss_hot   -1.15 %      15 %       pass
-tail node at KICK (V)  ss_hot   0.4586     0.458     gneg_ss_hot   -0.00059 V   0.02 V     pass
-g_neg (mS)             ff_cold  4.844      4.792     gneg_ff_cold  -1.08 %      15 %       pass
-k                      ff_cold  0.6211     0.6177    gneg_ff_cold  -0.545 %     10 %       pass
--1/g_neg (Ω)           ff_cold  -206.4     -208.7    gneg_ff_cold  -1.09 %      15 %       pass
-tail node at KICK (V)  ff_cold  0.6781     0.6775    gneg_ff_cold  -0.000599 V  0.02 V     pass
-g_neg (mS)             sf       4.315      4.268     gneg_sf       -1.09 %      15 %       pass
-k                      sf       0.6587     0.6554    gneg_sf       -0.5 %       10 %       pass
--1/g_neg (Ω)           sf       -231.7     -234.3    gneg_sf       -1.1 %       15 %       pass
-tail node at KICK (V)  sf       0.5389     0.5384    gneg_sf       -0.000579 V  0.02 V     pass
-g_neg (mS)             fs       4.33       4.283     gneg_fs       -1.09 %      15 %       pass
-k                      fs       0.6546     0.6514    gneg_fs       -0.499 %     10 %       pass
--1/g_neg (Ω)           fs       -230.9     -233.5    gneg_fs       -1.1 %       15 %       pass
-tail node at KICK (V)  fs       0.5848     0.5843    gneg_fs       -0.000537 V  0.02 V     pass
+g_neg (mS)             tt       4.092      4.047     gneg_tt       -1.12 %      15 %       pass
+k                      tt       0.6572     0.6539    gneg_tt       -0.5 %       10 %       pass
+-1/g_neg (Ω)           tt       -244.4     -247.1    gneg_tt       -1.13 %      15 %       pass
+tail node at KICK (V)  tt       0.3511     0.3506    gneg_tt       -0.000517 V  0.02 V     pass
+g_neg (mS)             ss_hot   3.506      3.465     gneg_ss_hot   -1.15 %      15 %       pass
+k                      ss_hot   0.6879     0.6847    gneg_ss_hot   -0.455 %     10 %       pass
+-1/g_neg (Ω)           ss_hot   -285.2     -288.6    gneg_ss_hot   -1.17 %      15 %       pass
+tail node at KICK (V)  ss_hot   0.3548     0.3542    gneg_ss_hot   -0.000595 V  0.02 V     pass
+g_neg (mS)             ff_cold  4.518      4.468     gneg_ff_cold  -1.11 %      15 %       pass
+k                      ff_cold  0.6216     0.6182    gneg_ff_cold  -0.546 %     10 %       pass
+-1/g_neg (Ω)           ff_cold  -221.3     -223.8    gneg_ff_cold  -1.13 %      15 %       pass
+tail node at KICK (V)  ff_cold  0.361      0.3605    gneg_ff_cold  -0.000454 V  0.02 V     pass
+g_neg (mS)             sf       4.115      4.069     gneg_sf       -1.11 %      15 %       pass
+k                      sf       0.6591     0.6558    gneg_sf       -0.501 %     10 %       pass
+-1/g_neg (Ω)           sf       -243       -245.8    gneg_sf       -1.12 %      15 %       pass
+tail node at KICK (V)  sf       0.3286     0.3281    gneg_sf       -0.00053 V   0.02 V     pass
+g_neg (mS)             fs       4.145      4.099     gneg_fs       -1.11 %      15 %       pass
+k                      fs       0.655      0.6517    gneg_fs       -0.499 %     10 %       pass
+-1/g_neg (Ω)           fs       -241.2     -244      gneg_fs       -1.12 %      15 %       pass
+tail node at KICK (V)  fs       0.3741     0.3736    gneg_fs       -0.000492 V  0.02 V     pass
 =====================  =======  =========  ========  ============  ===========  =========  ======
 
 Tuning range
@@ -149,8 +151,8 @@ Tolerances:
 Figure            Point   Predicted  Compared  Source                           Error           Tolerance               Result
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
 tuning range (%)  paper   13.08      13.1      the reference paper, Section IV  +0.0249 points  0.05 percentage points  pass
-frequency (GHz)   tt      5.168      5.177     stated_tuning_tt                 +0.174 %        2 %                     pass
-frequency (GHz)   ss_hot  5.164      5.158     stated_tuning_ss_hot             -0.119 %        2 %                     pass
+frequency (GHz)   tt      5.166      5.162     stated_tuning_tt                 -0.0737 %       2 %                     pass
+frequency (GHz)   ss_hot  5.163      5.151     stated_tuning_ss_hot             -0.236 %        2 %                     pass
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
 
 Capacitor bank at every code
@@ -163,106 +165,106 @@ Tolerances:
 - 10 % on every Q. The bank's share of R_p is Q/(ωC), and the hardest swing keeps about 12 % of R_p in hand (640 Ω against the 570 Ω that 0.8 V needs, "Class-C VCO with automatic start-up on SG13G2", section Budgets), so Q must be known to 10 %.
 - 3 % on the bank's capacitance. A code of the bank is 3 to 4 % of its capacitance at the top of the band, so the prediction must hold to less than a code.
 
-==============================  ======  =========  ========  ==============  =========  =========  ======
-Figure                          Point   Predicted  Compared  Source          Error      Tolerance  Result
-==============================  ======  =========  ========  ==============  =========  =========  ======
-Q at B = 0000, VTUNE low        tt      58.78      62.51     bank_ac_tt      +6.35 %    10 %       pass
-Q at B = 0000, VTUNE high       tt      71.91      74.83     bank_ac_tt      +4.07 %    10 %       pass
-C at B = 0000, VTUNE high (fF)  tt      134.8      137.9     bank_ac_tt      +2.31 %    3 %        pass
-Q at B = 0001, VTUNE low        tt      62.09      64.24     bank_ac_tt      +3.47 %    10 %       pass
-Q at B = 0001, VTUNE high       tt      76.27      77.47     bank_ac_tt      +1.57 %    10 %       pass
-C at B = 0001, VTUNE high (fF)  tt      142.8      145.7     bank_ac_tt      +2 %       3 %        pass
-Q at B = 0010, VTUNE low        tt      57.45      59.63     bank_ac_tt      +3.79 %    10 %       pass
-Q at B = 0010, VTUNE high       tt      70.14      71.71     bank_ac_tt      +2.24 %    10 %       pass
-C at B = 0010, VTUNE high (fF)  tt      150.9      153.8     bank_ac_tt      +1.94 %    3 %        pass
-Q at B = 0011, VTUNE low        tt      61.23      62.11     bank_ac_tt      +1.44 %    10 %       pass
-Q at B = 0011, VTUNE high       tt      75.02      75.08     bank_ac_tt      +0.0823 %  10 %       pass
-C at B = 0011, VTUNE high (fF)  tt      158.9      161.5     bank_ac_tt      +1.63 %    3 %        pass
-Q at B = 0100, VTUNE low        tt      51.06      52.77     bank_ac_tt      +3.36 %    10 %       pass
-Q at B = 0100, VTUNE high       tt      61.49      62.89     bank_ac_tt      +2.28 %    10 %       pass
-C at B = 0100, VTUNE high (fF)  tt      167        169.9     bank_ac_tt      +1.73 %    3 %        pass
-Q at B = 0101, VTUNE low        tt      54.53      55.32     bank_ac_tt      +1.45 %    10 %       pass
-Q at B = 0101, VTUNE high       tt      65.82      66.15     bank_ac_tt      +0.508 %   10 %       pass
-C at B = 0101, VTUNE high (fF)  tt      175        177.6     bank_ac_tt      +1.5 %     3 %        pass
-Q at B = 0110, VTUNE low        tt      52.57      53.57     bank_ac_tt      +1.91 %    10 %       pass
-Q at B = 0110, VTUNE high       tt      63.04      63.77     bank_ac_tt      +1.15 %    10 %       pass
-C at B = 0110, VTUNE high (fF)  tt      183        185.6     bank_ac_tt      +1.42 %    3 %        pass
-Q at B = 0111, VTUNE low        tt      56.34      56.42     bank_ac_tt      +0.15 %    10 %       pass
-Q at B = 0111, VTUNE high       tt      67.75      67.39     bank_ac_tt      -0.532 %   10 %       pass
-C at B = 0111, VTUNE high (fF)  tt      191.1      193.3     bank_ac_tt      +1.19 %    3 %        pass
-Q at B = 1000, VTUNE low        tt      44.7       45.88     bank_ac_tt      +2.64 %    10 %       pass
-Q at B = 1000, VTUNE high       tt      52.55      53.65     bank_ac_tt      +2.09 %    10 %       pass
-C at B = 1000, VTUNE high (fF)  tt      199.1      202       bank_ac_tt      +1.44 %    3 %        pass
-Q at B = 1001, VTUNE low        tt      47.68      48.28     bank_ac_tt      +1.24 %    10 %       pass
-Q at B = 1001, VTUNE high       tt      56.13      56.57     bank_ac_tt      +0.776 %   10 %       pass
-C at B = 1001, VTUNE high (fF)  tt      207.1      209.8     bank_ac_tt      +1.26 %    3 %        pass
-Q at B = 1010, VTUNE low        tt      46.96      47.7      bank_ac_tt      +1.56 %    10 %       pass
-Q at B = 1010, VTUNE high       tt      55.01      55.68     bank_ac_tt      +1.21 %    10 %       pass
-C at B = 1010, VTUNE high (fF)  tt      215.2      217.9     bank_ac_tt      +1.24 %    3 %        pass
-Q at B = 1011, VTUNE low        tt      50.19      50.29     bank_ac_tt      +0.199 %   10 %       pass
-Q at B = 1011, VTUNE high       tt      58.91      58.85     bank_ac_tt      -0.0984 %  10 %       pass
-C at B = 1011, VTUNE high (fF)  tt      223.2      225.6     bank_ac_tt      +1.05 %    3 %        pass
-Q at B = 1100, VTUNE low        tt      45.58      46.29     bank_ac_tt      +1.56 %    10 %       pass
-Q at B = 1100, VTUNE high       tt      52.89      53.61     bank_ac_tt      +1.36 %    10 %       pass
-C at B = 1100, VTUNE high (fF)  tt      231.3      233.9     bank_ac_tt      +1.11 %    3 %        pass
-Q at B = 1101, VTUNE low        tt      48.64      48.81     bank_ac_tt      +0.347 %   10 %       pass
-Q at B = 1101, VTUNE high       tt      56.54      56.65     bank_ac_tt      +0.194 %   10 %       pass
-C at B = 1101, VTUNE high (fF)  tt      239.3      241.6     bank_ac_tt      +0.964 %   3 %        pass
-Q at B = 1110, VTUNE low        tt      48.23      48.57     bank_ac_tt      +0.698 %   10 %       pass
-Q at B = 1110, VTUNE high       tt      55.83      56.19     bank_ac_tt      +0.63 %    10 %       pass
-C at B = 1110, VTUNE high (fF)  tt      247.4      249.7     bank_ac_tt      +0.926 %   3 %        pass
-Q at B = 1111, VTUNE low        tt      51.56      51.29     bank_ac_tt      -0.524 %   10 %       pass
-Q at B = 1111, VTUNE high       tt      59.83      59.49     bank_ac_tt      -0.562 %   10 %       pass
-C at B = 1111, VTUNE high (fF)  tt      255.4      257.3     bank_ac_tt      +0.769 %   3 %        pass
-Q at B = 0000, VTUNE low        ss_hot  66.32      71.35     bank_ac_ss_hot  +7.59 %    10 %       pass
-Q at B = 0000, VTUNE high       ss_hot  77.22      81.58     bank_ac_ss_hot  +5.66 %    10 %       pass
-C at B = 0000, VTUNE high (fF)  ss_hot  140.2      143.5     bank_ac_ss_hot  +2.32 %    3 %        pass
-Q at B = 0001, VTUNE low        ss_hot  61.21      63.48     bank_ac_ss_hot  +3.71 %    10 %       pass
-Q at B = 0001, VTUNE high       ss_hot  71.87      73.49     bank_ac_ss_hot  +2.25 %    10 %       pass
-C at B = 0001, VTUNE high (fF)  ss_hot  149.2      152.2     bank_ac_ss_hot  +2 %       3 %        pass
-Q at B = 0010, VTUNE low        ss_hot  52.43      54.32     bank_ac_ss_hot  +3.61 %    10 %       pass
-Q at B = 0010, VTUNE high       ss_hot  61.41      62.92     bank_ac_ss_hot  +2.45 %    10 %       pass
-C at B = 0010, VTUNE high (fF)  ss_hot  158.2      161.3     bank_ac_ss_hot  +1.93 %    3 %        pass
-Q at B = 0011, VTUNE low        ss_hot  51.08      51.78     bank_ac_ss_hot  +1.36 %    10 %       pass
-Q at B = 0011, VTUNE high       ss_hot  59.94      60.16     bank_ac_ss_hot  +0.383 %   10 %       pass
-C at B = 0011, VTUNE high (fF)  ss_hot  167.2      169.9     bank_ac_ss_hot  +1.62 %    3 %        pass
-Q at B = 0100, VTUNE low        ss_hot  42.63      43.92     bank_ac_ss_hot  +3.01 %    10 %       pass
-Q at B = 0100, VTUNE high       ss_hot  49.47      50.56     bank_ac_ss_hot  +2.2 %     10 %       pass
-C at B = 0100, VTUNE high (fF)  ss_hot  176.2      179.2     bank_ac_ss_hot  +1.72 %    3 %        pass
-Q at B = 0101, VTUNE low        ss_hot  42.7       43.22     bank_ac_ss_hot  +1.21 %    10 %       pass
-Q at B = 0101, VTUNE high       ss_hot  49.54      49.8      bank_ac_ss_hot  +0.514 %   10 %       pass
-C at B = 0101, VTUNE high (fF)  ss_hot  185.2      187.9     bank_ac_ss_hot  +1.49 %    3 %        pass
-Q at B = 0110, VTUNE low        ss_hot  40.26      40.87     bank_ac_ss_hot  +1.51 %    10 %       pass
-Q at B = 0110, VTUNE high       ss_hot  46.46      46.9      bank_ac_ss_hot  +0.93 %    10 %       pass
-C at B = 0110, VTUNE high (fF)  ss_hot  194.2      196.9     bank_ac_ss_hot  +1.42 %    3 %        pass
-Q at B = 0111, VTUNE low        ss_hot  40.81      40.85     bank_ac_ss_hot  +0.104 %   10 %       pass
-Q at B = 0111, VTUNE high       ss_hot  47.06      46.87     bank_ac_ss_hot  -0.412 %   10 %       pass
-C at B = 0111, VTUNE high (fF)  ss_hot  203.1      205.6     bank_ac_ss_hot  +1.18 %    3 %        pass
-Q at B = 1000, VTUNE low        ss_hot  34.47      35.23     bank_ac_ss_hot  +2.21 %    10 %       pass
-Q at B = 1000, VTUNE high       ss_hot  39.23      39.93     bank_ac_ss_hot  +1.79 %    10 %       pass
-C at B = 1000, VTUNE high (fF)  ss_hot  212.1      215.2     bank_ac_ss_hot  +1.45 %    3 %        pass
-Q at B = 1001, VTUNE low        ss_hot  35.23      35.58     bank_ac_ss_hot  +0.987 %   10 %       pass
-Q at B = 1001, VTUNE high       ss_hot  40.06      40.31     bank_ac_ss_hot  +0.62 %    10 %       pass
-C at B = 1001, VTUNE high (fF)  ss_hot  221.1      223.9     bank_ac_ss_hot  +1.27 %    3 %        pass
-Q at B = 1010, VTUNE low        ss_hot  34.34      34.73     bank_ac_ss_hot  +1.13 %    10 %       pass
-Q at B = 1010, VTUNE high       ss_hot  38.88      39.2      bank_ac_ss_hot  +0.827 %   10 %       pass
-C at B = 1010, VTUNE high (fF)  ss_hot  230.1      233       bank_ac_ss_hot  +1.25 %    3 %        pass
-Q at B = 1011, VTUNE low        ss_hot  35.24      35.27     bank_ac_ss_hot  +0.0721 %  10 %       pass
-Q at B = 1011, VTUNE high       ss_hot  39.87      39.79     bank_ac_ss_hot  -0.191 %   10 %       pass
-C at B = 1011, VTUNE high (fF)  ss_hot  239.1      241.6     bank_ac_ss_hot  +1.06 %    3 %        pass
-Q at B = 1100, VTUNE low        ss_hot  32.86      33.23     bank_ac_ss_hot  +1.13 %    10 %       pass
-Q at B = 1100, VTUNE high       ss_hot  36.92      37.26     bank_ac_ss_hot  +0.917 %   10 %       pass
-C at B = 1100, VTUNE high (fF)  ss_hot  248.1      250.9     bank_ac_ss_hot  +1.12 %    3 %        pass
-Q at B = 1101, VTUNE low        ss_hot  33.82      33.86     bank_ac_ss_hot  +0.144 %   10 %       pass
-Q at B = 1101, VTUNE high       ss_hot  37.96      37.95     bank_ac_ss_hot  -0.0326 %  10 %       pass
-C at B = 1101, VTUNE high (fF)  ss_hot  257.1      259.6     bank_ac_ss_hot  +0.977 %   3 %        pass
-Q at B = 1110, VTUNE low        ss_hot  33.35      33.47     bank_ac_ss_hot  +0.356 %   10 %       pass
-Q at B = 1110, VTUNE high       ss_hot  37.31      37.39     bank_ac_ss_hot  +0.226 %   10 %       pass
-C at B = 1110, VTUNE high (fF)  ss_hot  266.1      268.6     bank_ac_ss_hot  +0.942 %   3 %        pass
-Q at B = 1111, VTUNE low        ss_hot  34.38      34.2      bank_ac_ss_hot  -0.536 %   10 %       pass
-Q at B = 1111, VTUNE high       ss_hot  38.45      38.2      bank_ac_ss_hot  -0.645 %   10 %       pass
-C at B = 1111, VTUNE high (fF)  ss_hot  275.1      277.3     bank_ac_ss_hot  +0.785 %   3 %        pass
-==============================  ======  =========  ========  ==============  =========  =========  ======
+==============================  ======  =========  ========  ==============  ==========  =========  ======
+Figure                          Point   Predicted  Compared  Source          Error       Tolerance  Result
+==============================  ======  =========  ========  ==============  ==========  =========  ======
+Q at B = 0000, VTUNE low        tt      62.44      65.89     bank_ac_tt      +5.52 %     10 %       pass
+Q at B = 0000, VTUNE high       tt      76.66      79.11     bank_ac_tt      +3.21 %     10 %       pass
+C at B = 0000, VTUNE high (fF)  tt      134.5      137.4     bank_ac_tt      +2.14 %     3 %        pass
+Q at B = 0001, VTUNE low        tt      61.27      62.91     bank_ac_tt      +2.67 %     10 %       pass
+Q at B = 0001, VTUNE high       tt      75.66      76.24     bank_ac_tt      +0.77 %     10 %       pass
+C at B = 0001, VTUNE high (fF)  tt      142.5      145.2     bank_ac_tt      +1.87 %     3 %        pass
+Q at B = 0010, VTUNE low        tt      54.28      55.85     bank_ac_tt      +2.88 %     10 %       pass
+Q at B = 0010, VTUNE high       tt      66.6       67.49     bank_ac_tt      +1.33 %     10 %       pass
+C at B = 0010, VTUNE high (fF)  tt      150.6      153.3     bank_ac_tt      +1.81 %     3 %        pass
+Q at B = 0011, VTUNE low        tt      54.78      55.29     bank_ac_tt      +0.932 %    10 %       pass
+Q at B = 0011, VTUNE high       tt      67.35      67.07     bank_ac_tt      -0.422 %    10 %       pass
+C at B = 0011, VTUNE high (fF)  tt      158.6      161       bank_ac_tt      +1.54 %     3 %        pass
+Q at B = 0100, VTUNE low        tt      45.75      46.93     bank_ac_tt      +2.57 %     10 %       pass
+Q at B = 0100, VTUNE high       tt      55.33      56.14     bank_ac_tt      +1.46 %     10 %       pass
+C at B = 0100, VTUNE high (fF)  tt      166.7      169.4     bank_ac_tt      +1.62 %     3 %        pass
+Q at B = 0101, VTUNE low        tt      46.9       47.36     bank_ac_tt      +0.972 %    10 %       pass
+Q at B = 0101, VTUNE high       tt      56.75      56.75     bank_ac_tt      -0.00197 %  10 %       pass
+C at B = 0101, VTUNE high (fF)  tt      174.7      177.2     bank_ac_tt      +1.42 %     3 %        pass
+Q at B = 0110, VTUNE low        tt      44.56      45.15     bank_ac_tt      +1.32 %     10 %       pass
+Q at B = 0110, VTUNE high       tt      53.55      53.82     bank_ac_tt      +0.509 %    10 %       pass
+C at B = 0110, VTUNE high (fF)  tt      182.8      185.3     bank_ac_tt      +1.35 %     3 %        pass
+Q at B = 0111, VTUNE low        tt      46.01      46.01     bank_ac_tt      -0.00251 %  10 %       pass
+Q at B = 0111, VTUNE high       tt      55.31      54.9      bank_ac_tt      -0.738 %    10 %       pass
+C at B = 0111, VTUNE high (fF)  tt      190.8      193       bank_ac_tt      +1.15 %     3 %        pass
+Q at B = 1000, VTUNE low        tt      38.08      38.83     bank_ac_tt      +1.98 %     10 %       pass
+Q at B = 1000, VTUNE high       tt      44.9       45.51     bank_ac_tt      +1.37 %     10 %       pass
+C at B = 1000, VTUNE high (fF)  tt      198.9      201.6     bank_ac_tt      +1.39 %     3 %        pass
+Q at B = 1001, VTUNE low        tt      39.48      39.81     bank_ac_tt      +0.849 %    10 %       pass
+Q at B = 1001, VTUNE high       tt      46.53      46.67     bank_ac_tt      +0.313 %    10 %       pass
+C at B = 1001, VTUNE high (fF)  tt      206.9      209.5     bank_ac_tt      +1.23 %     3 %        pass
+Q at B = 1010, VTUNE low        tt      38.59      38.99     bank_ac_tt      +1.05 %     10 %       pass
+Q at B = 1010, VTUNE high       tt      45.24      45.52     bank_ac_tt      +0.607 %    10 %       pass
+C at B = 1010, VTUNE high (fF)  tt      215        217.6     bank_ac_tt      +1.21 %     3 %        pass
+Q at B = 1011, VTUNE low        tt      40.1       40.12     bank_ac_tt      +0.0411 %   10 %       pass
+Q at B = 1011, VTUNE high       tt      47.02      46.86     bank_ac_tt      -0.352 %    10 %       pass
+C at B = 1011, VTUNE high (fF)  tt      223        225.3     bank_ac_tt      +1.04 %     3 %        pass
+Q at B = 1100, VTUNE low        tt      37.07      37.46     bank_ac_tt      +1.07 %     10 %       pass
+Q at B = 1100, VTUNE high       tt      43.04      43.36     bank_ac_tt      +0.749 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  tt      231.1      233.6     bank_ac_tt      +1.09 %     3 %        pass
+Q at B = 1101, VTUNE low        tt      38.57      38.62     bank_ac_tt      +0.139 %    10 %       pass
+Q at B = 1101, VTUNE high       tt      44.78      44.72     bank_ac_tt      -0.133 %    10 %       pass
+C at B = 1101, VTUNE high (fF)  tt      239.2      241.5     bank_ac_tt      +0.966 %    3 %        pass
+Q at B = 1110, VTUNE low        tt      38.08      38.22     bank_ac_tt      +0.381 %    10 %       pass
+Q at B = 1110, VTUNE high       tt      44.02      44.09     bank_ac_tt      +0.175 %    10 %       pass
+C at B = 1110, VTUNE high (fF)  tt      247.2      249.5     bank_ac_tt      +0.933 %    3 %        pass
+Q at B = 1111, VTUNE low        tt      39.67      39.48     bank_ac_tt      -0.487 %    10 %       pass
+Q at B = 1111, VTUNE high       tt      45.88      45.57     bank_ac_tt      -0.662 %    10 %       pass
+C at B = 1111, VTUNE high (fF)  tt      255.3      257.3     bank_ac_tt      +0.794 %    3 %        pass
+Q at B = 0000, VTUNE low        ss_hot  69.54      74.45     bank_ac_ss_hot  +7.05 %     10 %       pass
+Q at B = 0000, VTUNE high       ss_hot  81.2       85.31     bank_ac_ss_hot  +5.06 %     10 %       pass
+C at B = 0000, VTUNE high (fF)  ss_hot  139.1      142.2     bank_ac_ss_hot  +2.25 %     3 %        pass
+Q at B = 0001, VTUNE low        ss_hot  60.66      62.63     bank_ac_ss_hot  +3.24 %     10 %       pass
+Q at B = 0001, VTUNE high       ss_hot  71.52      72.77     bank_ac_ss_hot  +1.75 %     10 %       pass
+C at B = 0001, VTUNE high (fF)  ss_hot  148.1      151       bank_ac_ss_hot  +1.95 %     3 %        pass
+Q at B = 0010, VTUNE low        ss_hot  50.56      52.13     bank_ac_ss_hot  +3.1 %      10 %       pass
+Q at B = 0010, VTUNE high       ss_hot  59.45      60.59     bank_ac_ss_hot  +1.91 %     10 %       pass
+C at B = 0010, VTUNE high (fF)  ss_hot  157.1      160.1     bank_ac_ss_hot  +1.88 %     3 %        pass
+Q at B = 0011, VTUNE low        ss_hot  47.85      48.39     bank_ac_ss_hot  +1.15 %     10 %       pass
+Q at B = 0011, VTUNE high       ss_hot  56.31      56.39     bank_ac_ss_hot  +0.141 %    10 %       pass
+C at B = 0011, VTUNE high (fF)  ss_hot  166.2      168.8     bank_ac_ss_hot  +1.59 %     3 %        pass
+Q at B = 0100, VTUNE low        ss_hot  39.96      41        bank_ac_ss_hot  +2.61 %     10 %       pass
+Q at B = 0100, VTUNE high       ss_hot  46.51      47.33     bank_ac_ss_hot  +1.77 %     10 %       pass
+C at B = 0100, VTUNE high (fF)  ss_hot  175.3      178.2     bank_ac_ss_hot  +1.68 %     3 %        pass
+Q at B = 0101, VTUNE low        ss_hot  39.28      39.68     bank_ac_ss_hot  +1.04 %     10 %       pass
+Q at B = 0101, VTUNE high       ss_hot  45.67      45.81     bank_ac_ss_hot  +0.31 %     10 %       pass
+C at B = 0101, VTUNE high (fF)  ss_hot  184.3      187       bank_ac_ss_hot  +1.46 %     3 %        pass
+Q at B = 0110, VTUNE low        ss_hot  36.81      37.28     bank_ac_ss_hot  +1.28 %     10 %       pass
+Q at B = 0110, VTUNE high       ss_hot  42.57      42.85     bank_ac_ss_hot  +0.658 %    10 %       pass
+C at B = 0110, VTUNE high (fF)  ss_hot  193.4      196.1     bank_ac_ss_hot  +1.39 %     3 %        pass
+Q at B = 0111, VTUNE low        ss_hot  36.77      36.8      bank_ac_ss_hot  +0.0995 %   10 %       pass
+Q at B = 0111, VTUNE high       ss_hot  42.45      42.26     bank_ac_ss_hot  -0.45 %     10 %       pass
+C at B = 0111, VTUNE high (fF)  ss_hot  202.5      204.8     bank_ac_ss_hot  +1.18 %     3 %        pass
+Q at B = 1000, VTUNE low        ss_hot  31.61      32.22     bank_ac_ss_hot  +1.91 %     10 %       pass
+Q at B = 1000, VTUNE high       ss_hot  36.05      36.57     bank_ac_ss_hot  +1.44 %     10 %       pass
+C at B = 1000, VTUNE high (fF)  ss_hot  211.5      214.5     bank_ac_ss_hot  +1.43 %     3 %        pass
+Q at B = 1001, VTUNE low        ss_hot  31.94      32.21     bank_ac_ss_hot  +0.846 %    10 %       pass
+Q at B = 1001, VTUNE high       ss_hot  36.37      36.53     bank_ac_ss_hot  +0.441 %    10 %       pass
+C at B = 1001, VTUNE high (fF)  ss_hot  220.6      223.3     bank_ac_ss_hot  +1.26 %     3 %        pass
+Q at B = 1010, VTUNE low        ss_hot  31.05      31.34     bank_ac_ss_hot  +0.941 %    10 %       pass
+Q at B = 1010, VTUNE high       ss_hot  35.2       35.41     bank_ac_ss_hot  +0.597 %    10 %       pass
+C at B = 1010, VTUNE high (fF)  ss_hot  229.6      232.5     bank_ac_ss_hot  +1.24 %     3 %        pass
+Q at B = 1011, VTUNE low        ss_hot  31.54      31.56     bank_ac_ss_hot  +0.0642 %   10 %       pass
+Q at B = 1011, VTUNE high       ss_hot  35.7       35.61     bank_ac_ss_hot  -0.241 %    10 %       pass
+C at B = 1011, VTUNE high (fF)  ss_hot  238.7      241.2     bank_ac_ss_hot  +1.06 %     3 %        pass
+Q at B = 1100, VTUNE low        ss_hot  29.62      29.89     bank_ac_ss_hot  +0.936 %    10 %       pass
+Q at B = 1100, VTUNE high       ss_hot  33.3       33.53     bank_ac_ss_hot  +0.681 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  ss_hot  247.8      250.6     bank_ac_ss_hot  +1.12 %     3 %        pass
+Q at B = 1101, VTUNE low        ss_hot  30.2       30.23     bank_ac_ss_hot  +0.108 %    10 %       pass
+Q at B = 1101, VTUNE high       ss_hot  33.91      33.87     bank_ac_ss_hot  -0.115 %    10 %       pass
+C at B = 1101, VTUNE high (fF)  ss_hot  256.9      259.4     bank_ac_ss_hot  +0.986 %    3 %        pass
+Q at B = 1110, VTUNE low        ss_hot  29.74      29.82     bank_ac_ss_hot  +0.27 %     10 %       pass
+Q at B = 1110, VTUNE high       ss_hot  33.28      33.31     bank_ac_ss_hot  +0.089 %    10 %       pass
+C at B = 1110, VTUNE high (fF)  ss_hot  265.9      268.5     bank_ac_ss_hot  +0.952 %    3 %        pass
+Q at B = 1111, VTUNE low        ss_hot  30.39      30.25     bank_ac_ss_hot  -0.459 %    10 %       pass
+Q at B = 1111, VTUNE high       ss_hot  33.98      33.77     bank_ac_ss_hot  -0.615 %    10 %       pass
+C at B = 1111, VTUNE high (fF)  ss_hot  275        277.2     bank_ac_ss_hot  +0.808 %    3 %        pass
+==============================  ======  =========  ========  ==============  ==========  =========  ======
 
 Tuning bench with the bank
 --------------------------
@@ -274,46 +276,54 @@ Tolerances:
 - 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
 - 10 percentage points on the band overlap. The overlap is a difference of two fine-tuning ranges, so 10 percentage points is about 2 % of the fine range at each end.
 
-================  =======  =========  ========  ======================  ============  ====================  ============
+================  =======  =========  ========  ======================  ============  ====================  ======
 Figure            Point    Predicted  Compared  Source                  Error         Tolerance             Result
-================  =======  =========  ========  ======================  ============  ====================  ============
-f_low (GHz)       tt       4.65       4.629     sign-off, tuning bench  -0.448 %      2 %                   pass
-f_high (GHz)      tt       5.699      5.642     sign-off, tuning bench  -1 %          2 %                   pass
-band overlap (%)  tt       43.04      32.26     sign-off, tuning bench  -10.8 points  10 percentage points  miss, listed
-f_low (GHz)       ss_hot   4.539      4.514     sign-off, tuning bench  -0.538 %      2 %                   pass
-f_high (GHz)      ss_hot   5.634      5.558     sign-off, tuning bench  -1.34 %       2 %                   pass
-band overlap (%)  ss_hot   34.25      29.92     sign-off, tuning bench  -4.33 points  10 percentage points  pass
-f_low (GHz)       ff_cold  4.775      4.767     sign-off, tuning bench  -0.178 %      2 %                   pass
-f_high (GHz)      ff_cold  5.765      5.746     sign-off, tuning bench  -0.322 %      2 %                   pass
-band overlap (%)  ff_cold  48.52      33.91     sign-off, tuning bench  -14.6 points  10 percentage points  miss, listed
-f_low (GHz)       sf       4.656      4.634     sign-off, tuning bench  -0.465 %      2 %                   pass
-f_high (GHz)      sf       5.71       5.647     sign-off, tuning bench  -1.11 %       2 %                   pass
-band overlap (%)  sf       43.85      33        sign-off, tuning bench  -10.9 points  10 percentage points  miss, listed
-f_low (GHz)       fs       4.644      4.624     sign-off, tuning bench  -0.421 %      2 %                   pass
-f_high (GHz)      fs       5.687      5.637     sign-off, tuning bench  -0.877 %      2 %                   pass
-band overlap (%)  fs       42.16      31.33     sign-off, tuning bench  -10.8 points  10 percentage points  miss, listed
-================  =======  =========  ========  ======================  ============  ====================  ============
+================  =======  =========  ========  ======================  ============  ====================  ======
+f_low (GHz)       tt       4.649      4.621     sign-off, tuning bench  -0.618 %      2 %                   pass
+f_high (GHz)      tt       5.7        5.634     sign-off, tuning bench  -1.16 %       2 %                   pass
+band overlap (%)  tt       42.88      39.58     sign-off, tuning bench  -3.3 points   10 percentage points  pass
+f_low (GHz)       ss_hot   4.538      4.512     sign-off, tuning bench  -0.584 %      2 %                   pass
+f_high (GHz)      ss_hot   5.645      5.567     sign-off, tuning bench  -1.37 %       2 %                   pass
+band overlap (%)  ss_hot   33.71      32.61     sign-off, tuning bench  -1.1 points   10 percentage points  pass
+f_low (GHz)       ff_cold  4.774      4.743     sign-off, tuning bench  -0.646 %      2 %                   pass
+f_high (GHz)      ff_cold  5.756      5.709     sign-off, tuning bench  -0.821 %      2 %                   pass
+band overlap (%)  ff_cold  48.69      44.55     sign-off, tuning bench  -4.13 points  10 percentage points  pass
+f_low (GHz)       sf       4.655      4.627     sign-off, tuning bench  -0.617 %      2 %                   pass
+f_high (GHz)      sf       5.711      5.641     sign-off, tuning bench  -1.22 %       2 %                   pass
+band overlap (%)  sf       43.71      40.99     sign-off, tuning bench  -2.73 points  10 percentage points  pass
+f_low (GHz)       fs       4.643      4.615     sign-off, tuning bench  -0.617 %      2 %                   pass
+f_high (GHz)      fs       5.689      5.626     sign-off, tuning bench  -1.09 %       2 %                   pass
+band overlap (%)  fs       41.99      38.23     sign-off, tuning bench  -3.76 points  10 percentage points  pass
+================  =======  =========  ========  ======================  ============  ====================  ======
 
 Pushing
 -------
 
-The tool predicts df/dVDD from the capacitances that the supply biases: the off switch nodes (through VDDA) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, through the centre tap), each as a central difference over 0.12 V either side. An AC run of the extracted core, bank and spiral at tt with every supply tied and stepped to 1.08, 1.2, 1.32 V, the core's tail node held at its predicted class-C voltage and VCBS at VREF, finds the small-signal resonance at each supply. Its largest slope between neighbouring supplies is compared with the prediction at B = 0000 and at the middle code. The pushing row of the sign-off run (benches/pushing.sp, a transient at each corner's process and temperature at 1.2 V) is compared with the larger of the two, read from build/signoff/vco/spec/values.csv.
+The tank sits on VDDT, so the tool predicts df/dVDDT from the capacitances that VDDT biases: the off switch nodes (through the bank's supply pin) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, through the centre tap), each as a central difference over 0.12 V either side of VDDT. An AC run of the extracted core, bank and spiral at tt with VDDT held by a source and stepped to 0.8425, 0.9625, 1.0825 V, the core's tail node held at its predicted class-C voltage and VCBS at VREF, finds the small-signal resonance at each VDDT. Its largest slope between neighbouring steps is compared with df/dVDDT at B = 0000 and at the middle code.
+
+The pushing that the tool predicts is the larger df/dVDDT times the regulator's line sensitivity from kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the oscillator, each on VDDT from its own extracted regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's process and temperature) is compared with it, read from build/signoff/vco/spec/values.csv, and the bench's own df/dVDDT (the frequency over the whole span against the copies' VDDT in the same windows) with the larger df/dVDDT, read from the bench's log beside it.
 
 Tolerances:
 
-- 25 % on df/dVDD. The pushing row allows 50 MHz/V, and the junction and overlap slopes of the prediction come from central differences over 0.24 V.
+- 25 % on df/dVDDT. The junction and overlap slopes of the prediction come from central differences over 0.24 V, and the line sensitivity that carries them to the pushing row is 0.05 V/V at most, so 25 % of df/dVDDT is far inside the row's 50 MHz/V.
+- 25 % on df/dVDD. The pushing is df/dVDDT times the line sensitivity, and the ldo checks hold that to 30 %; the bench's windows resolve about 0.3 MHz/V.
 
-=========================================  =======  =========  ========  =======================  =======  =========  ============
-Figure                                     Point    Predicted  Compared  Source                   Error    Tolerance  Result
-=========================================  =======  =========  ========  =======================  =======  =========  ============
-df/dVDD at B = 0000, small-signal (MHz/V)  tt       97.71      92.26     pushing_ac_tt            -5.58 %  25 %       pass
-df/dVDD at B = 1000, small-signal (MHz/V)  tt       58.06      55.44     pushing_ac_tt            -4.52 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)       tt       97.71      95.15     sign-off, pushing bench  -2.62 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)       ss_hot   91.73      82.79     sign-off, pushing bench  -9.74 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)       ff_cold  105.1      133.9     sign-off, pushing bench  +27.4 %  25 %       miss, listed
-df/dVDD of the pushing bench (MHz/V)       sf       95.97      88.89     sign-off, pushing bench  -7.37 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)       fs       99.54      101.8     sign-off, pushing bench  +2.24 %  25 %       pass
-=========================================  =======  =========  ========  =======================  =======  =========  ============
+==========================================  =======  =========  ========  =======================  =======  =========  ============
+Figure                                      Point    Predicted  Compared  Source                   Error    Tolerance  Result
+==========================================  =======  =========  ========  =======================  =======  =========  ============
+df/dVDDT at B = 0000, small-signal (MHz/V)  tt       107.6      98.51     pushing_ac_tt            -8.48 %  25 %       pass
+df/dVDDT at B = 1000, small-signal (MHz/V)  tt       62.24      56.09     pushing_ac_tt            -9.88 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        tt       2.073      2.688     sign-off, pushing bench  +29.7 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       tt       107.6      104.8     sign-off, pushing bench  -2.64 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        ss_hot   2.865      4.747     sign-off, pushing bench  +65.7 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ss_hot   102.2      130       sign-off, pushing bench  +27.2 %  25 %       miss, listed
+df/dVDD of the pushing bench (MHz/V)        ff_cold  1.629      2.491     sign-off, pushing bench  +53 %    25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ff_cold  116        129.2     sign-off, pushing bench  +11.4 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        sf       2.016      2.322     sign-off, pushing bench  +15.2 %  25 %       pass
+df/dVDDT of the pushing bench (MHz/V)       sf       105.6      94.1      sign-off, pushing bench  -10.9 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        fs       2.139      3.006     sign-off, pushing bench  +40.5 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       fs       109.8      112.1     sign-off, pushing bench  +2.16 %  25 %       pass
+==========================================  =======  =========  ========  =======================  =======  =========  ============
 
 Tank supply regulator
 ---------------------
@@ -403,28 +413,28 @@ L by current sheet (nH)     ngspice        2.886      2.903     inductor        
 Start-up at the hardest point
 -----------------------------
 
-The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 301.5 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
+The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 301.4 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
 
-An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDD, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
+An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
 
 Tolerances:
 
 - 15 % on the loop gain. The tank's R_p comes from exact relations, so the loop gain carries the error of g_neg and takes the 15 % of gneg_error.
 - 5 % on the tank's R_p. R_p comes from exact relations of the model's elements, and 5 % leaves room for the resonance lying off 4.4 GHz (the inductor's R_p goes with f²).
 - 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
-- 25.8 % on τ. τ = 2 R_p C/(G - 1), so the loop gain's 15 % becomes 15 % × G/(G - 1), which is 25.8 % at the predicted G of 2.39.
+- 26.2 % on τ. τ = 2 R_p C/(G - 1), so the loop gain's 15 % becomes 15 % × G/(G - 1), which is 26.2 % at the predicted G of 2.34.
 - 15 % on the class-C swing. amp_control's target keeps 15 % above the swing row (0.95 V against 0.8 V), and a prediction outside that cannot choose VREF.
 - 10 % on the class-C current. The clamp leaves 10 % to the core current row.
 
 ===========================  ======  =========  ========  ===================  ========  =========  ======
 Figure                       Point   Predicted  Compared  Source               Error     Tolerance  Result
 ===========================  ======  =========  ========  ===================  ========  =========  ======
-loop gain                    ss_hot  2.391      2.357     hardest_ac_ss_hot    -1.45 %   15 %       pass
-tank R_p (Ω)                 ss_hot  667.9      662.3     hardest_ac_ss_hot    -0.835 %  5 %        pass
-frequency (GHz)              ss_hot  4.4        4.368     hardest_ac_ss_hot    -0.721 %  2 %        pass
-growth time constant τ (ns)  ss_hot  0.4326     0.4397    hardest_tran_ss_hot  +1.64 %   25.8 %     pass
-differential swing (V)       ss_hot  1.106      1.08      hardest_tran_ss_hot  -2.31 %   15 %       pass
-pair current (mA)            ss_hot  1.974      1.99      hardest_tran_ss_hot  +0.798 %  10 %       pass
+loop gain                    ss_hot  2.342      2.308     hardest_ac_ss_hot    -1.44 %   15 %       pass
+tank R_p (Ω)                 ss_hot  668        662.4     hardest_ac_ss_hot    -0.83 %   5 %        pass
+frequency (GHz)              ss_hot  4.4        4.368     hardest_ac_ss_hot    -0.717 %  2 %        pass
+growth time constant τ (ns)  ss_hot  0.4487     0.456     hardest_tran_ss_hot  +1.63 %   26.2 %     pass
+differential swing (V)       ss_hot  1.063      1.036     hardest_tran_ss_hot  -2.51 %   15 %       pass
+pair current (mA)            ss_hot  1.913      1.927     hardest_tran_ss_hot  +0.734 %  10 %       pass
 ===========================  ======  =========  ========  ===================  ========  =========  ======
 
 Class-C swing, current and stress on the stated tank
@@ -440,91 +450,91 @@ Tolerances:
 - 10 % on the class-C current. The clamp leaves 10 % to the core current row.
 - 3 % on the stress figures. The stress figures are read against the kit's 1.6 V, where 3 % is 48 mV.
 
-======================  ======  =========  ========  ====================  ========  =========  ============
-Figure                  Point   Predicted  Compared  Source                Error     Tolerance  Result
-======================  ======  =========  ========  ====================  ========  =========  ============
-differential swing (V)  tt      2.159      2.232     stated_tuning_tt      +3.42 %   15 %       pass
-core current (mA)       tt      2.292      2.169     stated_tuning_tt      -5.38 %   10 %       pass
-gate-drain voltage (V)  tt      2.586      2.627     stated_tuning_tt      +1.57 %   3 %        pass
-drain-bulk voltage (V)  tt      2.369      2.515     stated_tuning_tt      +6.18 %   3 %        miss, listed
-differential swing (V)  ss_hot  1.781      1.777     stated_tuning_ss_hot  -0.231 %  15 %       pass
-core current (mA)       ss_hot  2.056      2.004     stated_tuning_ss_hot  -2.56 %   10 %       pass
-gate-drain voltage (V)  ss_hot  2.174      2.196     stated_tuning_ss_hot  +0.979 %  3 %        pass
-drain-bulk voltage (V)  ss_hot  2.054      2.146     stated_tuning_ss_hot  +4.49 %   3 %        miss, listed
-======================  ======  =========  ========  ====================  ========  =========  ============
+======================  ======  =========  ========  ====================  =========  =========  ============
+Figure                  Point   Predicted  Compared  Source                Error      Tolerance  Result
+======================  ======  =========  ========  ====================  =========  =========  ============
+differential swing (V)  tt      1.79       1.84      stated_tuning_tt      +2.77 %    15 %       pass
+core current (mA)       tt      2.035      1.983     stated_tuning_tt      -2.54 %    10 %       pass
+gate-drain voltage (V)  tt      1.997      2.025     stated_tuning_tt      +1.44 %    3 %        pass
+drain-bulk voltage (V)  tt      1.918      2.035     stated_tuning_tt      +6.1 %     3 %        miss, listed
+differential swing (V)  ss_hot  1.62       1.619     stated_tuning_ss_hot  -0.0504 %  15 %       pass
+core current (mA)       ss_hot  1.934      1.909     stated_tuning_ss_hot  -1.3 %     10 %       pass
+gate-drain voltage (V)  ss_hot  1.895      1.913     stated_tuning_ss_hot  +0.94 %    3 %        pass
+drain-bulk voltage (V)  ss_hot  1.841      1.923     stated_tuning_ss_hot  +4.48 %    3 %        miss, listed
+======================  ======  =========  ========  ====================  =========  =========  ============
 
 Tables
 ------
 
-One sg13_lv_nmos of the pair's width at the pair's KICK bias at tt (V_GS and V_DS 0.6385 V, V_SB 0.5615 V) runs in an operating point with copies whose gate or drain is stepped by ±5 mV. The table's I_D, g_m and g_ds are compared with the centre copy's current and the central differences.
+One sg13_lv_nmos of the pair's width at the pair's KICK bias at tt (V_GS and V_DS 0.6114 V, V_SB 0.3511 V) runs in an operating point with copies whose gate or drain is stepped by ±5 mV. The table's I_D, g_m and g_ds are compared with the centre copy's current and the central differences.
 
 Tolerances:
 
 - 2 % on I_D and g_m. The tables' own tests hold I_D and g_m to 1.5 % between grid points, and the central difference adds a little.
 - 5 % on g_ds. The tables' own tests hold g_ds to 5 % between grid points.
 
-=========  =====  =========  ========  ========  ==========  =========  ======
-Figure     Point  Predicted  Compared  Source    Error       Tolerance  Result
-=========  =====  =========  ========  ========  ==========  =========  ======
-I_D (mA)   tt     1.41       1.41      table_tt  -0.00113 %  2 %        pass
-g_m (mS)   tt     14.47      14.47     table_tt  +0.00988 %  2 %        pass
-g_ds (mS)  tt     0.9395     0.9395    table_tt  +0.00517 %  5 %        pass
-=========  =====  =========  ========  ========  ==========  =========  ======
+=========  =====  =========  ========  ========  ===========  =========  ======
+Figure     Point  Predicted  Compared  Source    Error        Tolerance  Result
+=========  =====  =========  ========  ========  ===========  =========  ======
+I_D (mA)   tt     1.285      1.285     table_tt  -0.00168 %   2 %        pass
+g_m (mS)   tt     13.78      13.78     table_tt  +0.00998 %   2 %        pass
+g_ds (mS)  tt     0.8725     0.8725    table_tt  -0.000461 %  5 %        pass
+=========  =====  =========  ========  ========  ===========  =========  ======
 
 Misses
 ------
 
 ``capacitor_array/q_paper/tt``
 
-   Predicted 20, compared 41.46 (cap_array_tt), error +107 % against 10 %.
+   Predicted 13.59, compared 28.33 (cap_array_tt), error +108 % against 10 %.
 
    Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
 
 ``capacitor_array/q_paper/ss_hot``
 
-   Predicted 12.07, compared 25.15 (cap_array_ss_hot), error +108 % against 10 %.
+   Predicted 9.684, compared 20.23 (cap_array_ss_hot), error +109 % against 10 %.
 
    Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
 
-``bank_tuning/overlap/tt``
+``pushing/bench/tt``
 
-   Predicted 43.04 %, compared 32.26 % (sign-off, tuning bench), error -10.8 points against 10 percentage points.
+   Predicted 2.073 MHz/V, compared 2.688 MHz/V (sign-off, pushing bench), error +29.7 % against 25 %.
 
-   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
 
-``bank_tuning/overlap/ff_cold``
+``pushing/bench/ss_hot``
 
-   Predicted 48.52 %, compared 33.91 % (sign-off, tuning bench), error -14.6 points against 10 percentage points.
+   Predicted 2.865 MHz/V, compared 4.747 MHz/V (sign-off, pushing bench), error +65.7 % against 25 %.
 
-   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
 
-``bank_tuning/overlap/sf``
+``pushing/bench_vddt/ss_hot``
 
-   Predicted 43.85 %, compared 33 % (sign-off, tuning bench), error -10.9 points against 10 percentage points.
+   Predicted 102.2 MHz/V, compared 130 MHz/V (sign-off, pushing bench), error +27.2 % against 25 %.
 
-   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
-
-``bank_tuning/overlap/fs``
-
-   Predicted 42.16 %, compared 31.33 % (sign-off, tuning bench), error -10.8 points against 10 percentage points.
-
-   The prediction takes the varactor's describing-function capacitance at the 2.0 V swing of the bank's targets. In the tuning bench the unregulated swing at B = 0000 and 0001 is 2.2 to 2.4 V, and the fine range of both codes comes out about a fifth narrower than predicted, while the step between the codes agrees within 1 MHz at tt. band_overlap itself holds with 29.9 to 33.9 %.
+   At ss_hot the bench's df/dVDDT from the windows reads 27 % above the prediction, while the AC run with VDDT stepped by a source agrees with the prediction at tt within 10 %. The windows start 35 ns after the KICK ramp, and the copies' amplitudes still settle at slightly different rates there, which adds to the frequency step between the copies at 1.08 and 1.32 V. The bench's pushing carries this on the high side of the row.
 
 ``pushing/bench/ff_cold``
 
-   Predicted 105.1 MHz/V, compared 133.9 MHz/V (sign-off, pushing bench), error +27.4 % against 25 %.
+   Predicted 1.629 MHz/V, compared 2.491 MHz/V (sign-off, pushing bench), error +53 % against 25 %.
 
-   The prediction holds the small-signal capacitances that the supply biases, and the AC check of pushing at tt agrees within 6 %. The pushing bench at ff_cold runs the largest unregulated swing (2.4 V), which grows with the supply and adds its own pushing on the step from 1.20 to 1.32 V (133.9 MHz/V there against 68.5 below). The row is missed either way (design review P1).
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
+
+``pushing/bench/fs``
+
+   Predicted 2.139 MHz/V, compared 3.006 MHz/V (sign-off, pushing bench), error +40.5 % against 25 %.
+
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
 
 ``stated_tank/stress_drain_bulk/tt``
 
-   Predicted 2.369 V, compared 2.515 V (stated_tuning_tt), error +6.18 % against 3 %.
+   Predicted 1.918 V, compared 2.035 V (stated_tuning_tt), error +6.1 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
 ``stated_tank/stress_drain_bulk/ss_hot``
 
-   Predicted 2.054 V, compared 2.146 V (stated_tuning_ss_hot), error +4.49 % against 3 %.
+   Predicted 1.841 V, compared 1.923 V (stated_tuning_ss_hot), error +4.48 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
@@ -536,28 +546,28 @@ The decks are in src/kick/decks. The tuning and pushing benches are not run agai
 ====================  =======================  =======  ==================================================  =====  ======
 Run                   Deck                     Corner   Analysis                                            CPU s  Result
 ====================  =======================  =======  ==================================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    49.7   done
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    54.4   done
 hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    27.0   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    25.9   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                                    22.0   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     2.1    done
-bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.1    done
-pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three supplies                     1.2    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.2    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    33.1   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    32.0   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    25.0   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     2.0    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.0    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.3    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.3    done
 gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.2    done
 gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
 gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
 gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
 cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
 cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
-ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  7.3    done
-ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  7.7    done
-ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  8.4    done
-ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  8.1    done
-ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  7.9    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  8.5    done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  8.1    done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  7.6    done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  7.6    done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  7.8    done
 inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
 table_tt              table_point.sp           tt       operating point                                     0.2    done
-All                                                                                                         171.1
+All                                                                                                         191.3
 ====================  =======================  =======  ==================================================  =====  ======
 

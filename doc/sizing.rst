@@ -18,6 +18,21 @@ and the tank supply regulator ldo (``src/kick/ldo.py``, the note "Tank supply
 regulator", section How the tool sizes it), after vco_core, because both take
 the core's predictions.
 
+The tank supply
+---------------
+
+The core and the bank sit on VDDT, the regulator's output, so the tool
+predicts them with the tank's supply in place of each corner's VDD: the
+pair's drains and the KICK level of its gates, the bank's bit inverters and
+the off switches' nodes all sit at VDDT. VDDT itself follows from the
+class-C floor of the core's prediction, which is made on VDDT. The first
+pass stands on each corner's VDD, sizes the regulator and takes its VDDT,
+and each further pass predicts the core on the VDDT of the pass before,
+until the regulator keeps the same divider (at most four passes). On the
+present targets the second pass keeps 0.9625 V (the divider of 3 and 4
+units on VREF 0.55 V). The regulator itself is sized and predicted at each
+corner's own VDD.
+
 The hardest point
 -----------------
 
@@ -29,7 +44,7 @@ Q 30 holding the capacitance that brings the tank to 4.4 GHz, and a 20 kΩ
 differential allowance for the buffers. This gives R_p = 668 Ω. Both rows
 must hold there with 15 % margin:
 
-- loop gain g_neg R_p at the KICK point (VCBS at VDD, tail at its clamp) of
+- loop gain g_neg R_p at the KICK point (VCBS and the drains at VDDT, tail at its clamp) of
   at least 2 × 1.15 = 2.3, the startup_margin row;
 - swing of at least 0.8 × 1.15 = 0.92 V with the pair's class-C current,
   the swing row.
@@ -43,7 +58,7 @@ How the tool predicts
 
 KICK point. The tail current is the mirror's (IBIAS × 54, from the
 tables at the mirror's own V_GS and the tail's V_DS). The tail node is
-solved where the two pair devices, gates and drains at VDD, carry that
+solved where the two pair devices, gates and drains at VDDT, carry that
 current. g_m, g_ds and the capacitances come from the tables at that bias.
 k follows from C_c (the kit's cap_cmim formula at the corner's cap case),
 C_gs, C_gd, C_gb and the layout's wiring capacitance, which the targets give
@@ -51,7 +66,7 @@ per µm of pair width from an extraction of the cell. g_neg = (k g_m - g_ds)/2.
 
 Class-C steady state. With the gates at VREF, one device's current is
 taken from the tables over a whole cycle, its gate at VREF - k a cos θ and
-its drain at VDD + a cos θ (a the per-side amplitude). The tail node is
+its drain at VDDT + a cos θ (a the per-side amplitude). The tail node is
 solved where the pair's average current equals the tail's own current at
 that V_DS, so the current falls below the clamp when the tail leaves
 saturation. The amplitude is the largest a at which the fundamental of the
@@ -75,20 +90,22 @@ lowest VREF of the targets (0.55 to 0.75 V) that reaches the swing. The
 upper bound on k holds the gate-drain stress at the regulated amplitude
 within 1.6 V (1.54 V predicted at ff_cold).
 
-``kick size`` on commit 455aa3e printed (hardest loop gain and k of each
-candidate at ss_hot):
+``kick size`` on the tree of this note printed, in its pass on VDDT (hardest
+loop gain and k of each candidate at ss_hot):
 
 ==========  ======  ======  ======  ======  ======  ======  ======
 Pair, C_c   10 µm   11 µm   12 µm   13 µm   14 µm   15 µm   16 µm
 ==========  ======  ======  ======  ======  ======  ======  ======
-48 µm       1.59    1.75    1.89    2.01    k 0.71  k 0.74  k 0.77
-64 µm       1.49    1.70    1.86    2.01    2.15    k 0.71  k 0.73
-80 µm       1.34    1.57    1.78    1.96    2.12    2.27    2.39
+48 µm       1.55    1.71    1.85    k 0.71  k 0.74  k 0.77  k 0.79
+64 µm       1.45    1.65    1.82    1.97    2.10    k 0.71  k 0.74
+80 µm       1.31    1.54    1.74    1.92    2.08    2.22    2.34
 ==========  ======  ======  ======  ======  ======  ======  ======
 
 Entries marked with k lie outside the target range. The pair of 80 µm with
 C_c of 16 µm (k 0.69) is the first to reach 2.3, and VREF 0.55 V already
-gives 1.11 V of swing at the hardest point. The old core (48 µm, 10 µm)
+gives 1.06 V of swing at the hardest point. On the shared supply (commit
+455aa3e) the same pair reached 2.39 and 1.11 V, so VDDT takes about 2 % off
+the loop gain and 4 % off the swing there. The old core (48 µm, 10 µm)
 gives a loop gain of 1.59 there and no class-C oscillation at VREF 0.60 V
 in the tool's model.
 
@@ -101,21 +118,22 @@ At the hardest point (``design/sizes.toml``, table ``hardest``):
 Figure                 Predicted
 =====================  ==========
 R_p                    668 Ω
-loop gain (KICK)       2.39
-class-C swing          1.11 V
-pair current           1.97 mA
-tail node, class-C     0.17 V
-growth time constant   0.43 ns
-bank capacitance       302 fF differential
+loop gain (KICK)       2.34
+class-C swing          1.06 V
+pair current           1.91 mA
+tail node, class-C     0.16 V
+growth time constant   0.45 ns
+bank capacitance       301 fF differential
 =====================  ==========
 
 This point has no bench yet: the bank comes with the next cell, and the
 core bench moves to B = 1111 then. ``kick verify`` runs the hardest point
 with a capacitor and a series resistor standing for the bank.
 
-On the stated tank of the present benches, the predictions of
-``design/sizes.toml`` against the sign-off run on the tree of commit 455aa3e
-(extracted, grouped netlist; the circuit has not changed since):
+On the stated tank, the predictions of the sizes file of commit 455aa3e
+against the sign-off run on that tree (extracted, grouped netlist), with the
+core on the shared supply before the tank moved to VDDT. The same figures on
+VDDT are compared in doc/predicted_vs_ngspice.rst:
 
 =======  ===============  ===========  ===============  ===============  ===============
 Corner   g_neg held (mS)  k            loop gain low-Q  swing (V)        VDD current (mA)
@@ -143,8 +161,8 @@ The capacitor bank
 ss_hot about 1.5 % lower, which leaves about 2 % to the 4.888 and 5.512 GHz
 edges of the specification at those corners. The switch and the varactor come from
 ``src/kick/decks/bank_devices.sp``, an AC run at each corner of a 10 µm
-switch (on resistance with its gate at VDD, both nodes together off at
-VSS gate and at each node bias) and of the varactor's gate capacitance from
+switch (on resistance with its gate at VDDT, both nodes together off at
+VSS gate and at VDDT and 0.12 V either side) and of the varactor's gate capacitance from
 -1.5 to 2.5 V. The layout allowances of the targets come from the extracted
 cell (switch nodes to ground and to each other, VP and VN, the varactor
 gates).
@@ -164,29 +182,51 @@ For each switch of 1, 2, ... fingers at the LSB (twice as many at each bit
 up), it solves the LSB step, the varactor fingers (1.6 LSB steps of fine
 range at the top code, at a differential swing of 2.0 V) and C_D (B = 0000 at
 VTUNE 0.2 V on 5.70 GHz) so that B = 1111 at VTUNE 1.0 V lands on 4.65 GHz.
-It takes the first switch whose bank holds Q 33 at B = 1111 at ss_hot, at
-both ends of VTUNE, at the bank's own frequency. ``kick size`` printed:
+It takes the first switch whose bank holds Q 31.5 (30 and 5 %) at B = 1111
+at ss_hot, at both ends of VTUNE, at the bank's own frequency. ``kick size``
+printed on the tree of this note:
 
 =============  ===================  =========
 LSB fingers    Q at B = 1111        C_on/C_off
 =============  ===================  =========
-1              11.7                 5.81
-2              20.1                 4.56
-3              26.5                 3.88
-4              31.6                 3.46
-5              35.7                 3.15
+1              9.4                  5.91
+2              16.2                 4.56
+3              21.3                 3.86
+4              25.4                 3.43
+5              28.8                 3.12
+6              31.6                 2.90
 =============  ===================  =========
 
-The chosen bank has switches of 5, 10, 20 and 40 fingers of 2 µm, bit
-capacitors of 3.91, 5.48, 7.72 and 10.9 µm, C_D of two 3.34 µm cap_cmim
-and a varactor of 10 fingers (L 0.5 µm) behind 12.87 µm C_M. Its C_on/C_off
-of 3.15 lies below the architecture's 5.6. The 5.6 of the budget was the
+With the switches' gates at VDDT instead of the supply the Q of every
+switch falls, by a fifth at 5 fingers (35.7 on the shared supply), and
+7 fingers no longer place the band, so the margin above the Q of 30 is 5 %
+(design review P2). The chosen bank has switches of 6, 12, 24 and
+48 fingers of 2 µm, bit capacitors of 4.0, 5.61, 7.91 and 11.17 µm, C_D of
+two 2.9 µm cap_cmim and a varactor of 10 fingers (L 0.5 µm) behind
+12.87 µm C_M. Its C_on/C_off of 2.90 lies below the architecture's 5.6. The 5.6 of the budget was the
 ratio that leaves room in the band for the off bits, and the tool places
 the band with the off bits, C_D and the varactor as they are, so the ratio
 is a result here and Q is the requirement. The sizes file's
 ``[predicted_bank.<corner>]`` tables hold the band, the overlap, the Q and
-the loop gain at B = 1111 and the pushing at every corner, and
+the loop gain at B = 1111 at every corner, and
 doc/predicted_vs_ngspice.rst compares them with the benches.
+
+Pushing
+-------
+
+The supply reaches the tank only through VDDT, so the tool predicts
+df/dVDDT and multiplies it by the regulator's line sensitivity. df/dVDDT is
+-f/(2 C) times the slope of the tank's capacitance with VDDT, at VTUNE
+0.6 V and at B = 0000 and B = 1000. The slope has two parts, each a central
+difference over 0.12 V either side of VDDT: the pair's drains (C_db, and
+C_gd counted (1 + k)² because it moves k as well, from the tables at the
+class-C tail node) and the off switches' nodes, whose junctions sit in
+series with their bit capacitors. The line sensitivity is kick.ldo's at the
+steady current between 1.08 and 1.20 V, the larger step, which is the
+pushing row's lower step. The tool refuses a pushing row whose lowest
+supply is not the regulator's ``vdd_min_v``. At tt it predicts
+df/dVDDT of 107.6 MHz/V at B = 0000 (65.4 of it from the drains) and a
+pushing of 2.07 MHz/V, in ``[predicted_bank.<corner>]``.
 
 Speed
 -----

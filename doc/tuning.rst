@@ -5,25 +5,33 @@ The tuning rows are judged on the extracted vco_core with the extracted
 cap_bank (doc/cap_bank.rst) and the stated inductor model
 (``models/stated_tank.lib``, subcircuit ``stated_inductor``: the spiral of
 ``models/inductor3.lib`` and the trrandom start-up current, with no fixed
-capacitor). Every supply pin is tied to the one supply through zero-volt
-sources. The drawn spiral and its wiring come with the top cell.
+capacitor). The tank sits on VDDT, the regulated tank supply, which the
+extracted ldo makes from VDD in every bench (the note "Tank supply
+regulator"). VDDT feeds the centre tap, the bank's supply pin (its bit
+inverters and the pull-ups of the off switches' nodes) and the KICK level of
+the VCBS ramp. Each oscillator copy has its own regulator, and its core
+current is the current of that regulator's VDD pin. The other supply pins
+are tied to the one supply. The drawn spiral and its wiring come with the
+top cell.
 
 Benches
 -------
 
-``benches/tuning.sp`` runs one transient of 220 ns at each corner with a
-maximum step of 0.8 ps (T/200 at 6 GHz). The nominal copy steps through five
-operating points. The frequency of each comes from the rising crossings of
-0.1 V over 100 cycles inside its own window.
+``benches/tuning.sp`` runs one transient of 175 ns at each corner with a
+maximum step of 1.6 ps (T/100 at 6 GHz). A probe of the bench at T/200 at
+ss_hot (2026-12-24, before the edges were moved off the noise steps) moved
+every frequency by less than 0.02 % and cost 45 % more. The nominal copy
+steps through five operating points. The frequency of each comes from the
+rising crossings of 0.1 V over 50 cycles inside its own window.
 
 ============  =========  ==========  ===================================
 Point         B3..B0     VTUNE       Window
 ============  =========  ==========  ===================================
-b1111_vt10    1111       1.0 V       60 to 85 ns, after the KICK ramp
-b0001_vt10    0001       1.0 V       100 to 120 ns
-b0000_vt10    0000       1.0 V       125 to 145 ns
-b0000_vt02    0000       0.2 V       175 to 195 ns, 30 ns after VTUNE
-b0001_vt02    0001       0.2 V       200 to 220 ns
+b1111_vt10    1111       1.0 V       60 to 72 ns, after the KICK ramp
+b0001_vt10    0001       1.0 V       87 to 99 ns
+b0000_vt10    0000       1.0 V       104 to 116 ns
+b0000_vt02    0000       0.2 V       146 to 158 ns, 30 ns after VTUNE
+b0001_vt02    0001       0.2 V       163 to 175 ns
 ============  =========  ==========  ===================================
 
 f_low is the first point and f_high the fourth. band_overlap is the overlap
@@ -33,80 +41,127 @@ of the plan", R10). A second copy with the inductor R raised by a third sits
 at B = 1111 and VTUNE 1.0 V throughout, the hardest point for the swing
 (R14), and is read in the last window. swing_min_v, i_core_ma and v_device_v
 take the worst of every window of both copies, and v_plate_min_v the lowest
-switch node of any bit while it is off.
+switch node of any bit while it is off. i_core_ma is the regulator's VDD pin
+current, so it holds the divider's 0.1 mA and the bank's supply current
+besides the core's. Every edge of the sources sits 5 ps off the 10 ps steps
+of the tank's noise source, because an edge within rounding of a noise step
+stopped the transient with a timestep of 1e-24 s in a test of the bench.
 
-``benches/pushing.sp`` holds one copy at VTUNE 0.6 V and steps the tied
-supply to {vdd} - 0.12 V, {vdd} and {vdd} + 0.12 V at B = 0000 and at the
-middle code B = 1000, six windows in one transient of 280 ns, each change
-moving one thing only. The locked row runs it at vdd = 1.2 V at every
-corner's process and temperature. mhz_per_v is the largest magnitude of
-df/dVDD between neighbouring supplies. The deck sets reltol 1e-4, because at
-the default the stand-in test bench, whose true pushing is zero, read
-10.5 MHz/V. The calibration deck of R11 (an ideal LC tank and a negative
-resistor that the supply does not reach) is built by
-``tests/test_benches.py`` from the pushing deck itself, with its circuit
-section replaced, and must print under 5 MHz/V.
+``benches/pushing.sp`` runs three copies of the oscillator in one transient
+of 114 ns, each on VDDT from its own regulator, on supplies of {vdd} - 0.12,
+{vdd} and {vdd} + 0.12 V, at VTUNE 0.6 V. The locked row runs it at
+vdd = 1.2 V at every corner's process and temperature. A supply stepped in
+time would ring each regulator into the next window, and an alter of the
+supply moved the operating point of the whole deck, so the supplies are
+separate copies. Each copy reaches its supply only through its regulator
+(the reference current is an ideal source), so its pushing is df/dVDDT times
+dVDDT/dVDD:
 
-The core bench (``benches/core.sp``) now loads the pair with the stated
+- df/dVDDT of each code is the frequency step between the copies at 1.08 and
+  1.32 V over their VDDT step, both read in the same window (B = 0000 from
+  70 to 82 ns, B = 1000 from 102 to 114 ns), because the frequency follows
+  VDDT at once.
+- dVDDT/dVDD of each step is read at the operating point. Near dropout the
+  regulator settles over microseconds after the oscillation starts, so in
+  the windows the copies' VDDT have not yet parted by their line
+  sensitivity, and the slopes taken between the copies' frequencies alone
+  read low (the bench prints them as window_b0000_low and the like). At the
+  operating point each copy draws the KICK current, which is larger than the
+  class-C current, and the step from 1.08 V is 3 to 9 % larger than the ldo
+  bench's line at the steady current (same sign-off run), so the figure
+  errs on the high side.
+
+mhz_per_v is the largest magnitude of the four slopes, B = 0000 and 1000 at
+the lower and upper step. The deck sets reltol 1e-4, because at the default
+the stand-in test bench, whose true pushing is zero, read 10.5 MHz/V. The
+calibration deck of R11 (an ideal LC tank and a negative resistor that the
+supply does not reach) is built by ``tests/test_benches.py`` from the
+pushing deck itself, with its circuit section replaced, and must print
+under 5 MHz/V. The same file gives each supply pin of the circuit a
+stand-in whose capacitance, or whose share of VDDT, follows that pin, and a
+bench that holds any supply pin on a fixed source reads less than the
+stand-ins' known pushing and fails.
+
+The core bench (``benches/core.sp``) loads the pair with the stated
 inductor and cap_bank at B = 1111 and VTUNE 1.0 V, nominal and low-Q, so
 startup_margin is judged at the lowest frequency with the bank's loss (the
-second review of the plan, case 2).
+second review of the plan, case 2). The pair's gates and drains sit at
+VDDT from a regulator, which is the KICK point on the regulated tank, and
+the copy with its tail node held has a regulator of its own.
 
 Results
 -------
 
-The sign-off run of 2026-12-23 on the tree committed with this note
-(``signoff run signoff/vco.toml``, extracted and grouped netlists, 2 cores)
+The sign-off run of 2026-12-24 on the tree committed with this note
+(``signoff run signoff/vco.toml``, extracted and grouped netlists, 6 cores)
 gave:
 
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 Corner     f_low    f_high    range  band         swing_min   i_core       plate_min     v_device
            (GHz)    (GHz)     (%)    overlap (%)  (V)         (mA)         (V)           (V)
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
-tt         4.629    5.642     19.7   32.3         1.98        2.40         0.353         2.60
-ss_hot     4.514    5.558     20.7   29.9         1.31        2.09         0.280         2.19
-ff_cold    4.767    5.746     18.6   33.9         2.40        2.61         0.449         2.96
-sf         4.634    5.647     19.7   33.0         1.99        2.36         0.346         2.61
-fs         4.624    5.637     19.7   31.3         1.97        2.44         0.362         2.59
+tt         4.621    5.634     19.8   39.6         1.66        2.32         0.270         2.01
+ss_hot     4.512    5.567     20.9   32.6         1.21        2.09         0.235         1.92
+ff_cold    4.743    5.709     18.5   44.6         1.82        2.44         0.322         2.05
+sf         4.627    5.641     19.8   41.0         1.66        2.26         0.267         2.02
+fs         4.615    5.626     19.8   38.2         1.65        2.38         0.274         2.00
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 
 Every tuning row holds at every corner: the band covers 4.888 to
-5.512 GHz with the least margin at ss_hot for f_high (46 MHz) and at
-ff_cold for f_low (121 MHz), and the smallest swing is that of the low-Q
-copy at ss_hot and B = 1111 (1.31 V against 0.8 V, design review R14).
+5.512 GHz with the least margin at ss_hot for f_high (55 MHz) and at
+ff_cold for f_low (145 MHz), and the smallest swing is that of the low-Q
+copy at ss_hot and B = 1111 (1.21 V against 0.8 V, design review R14).
 device_stress is a stretch row and is missed, because the amplitude is not
-regulated until amp_control exists. startup_margin at B = 1111 with the
-bank's loss was 2.69 at ss_hot (4.71 at tt, 7.51 at ff_cold, 4.75 at sf,
-4.76 at fs), and gneg_error 1.05 to 1.09 %. With the bank at B = 0000 and
-VTUNE 0.2 V instead (``make study-core-b0000``, outside CI) the loop gain
-was 7.41 at tt, 4.56 at ss_hot, 10.95 at ff_cold, 7.50 at sf and 7.45 at fs.
+regulated until amp_control exists. On VDDT its largest figure came down
+from 2.96 V to 2.05 V (ff_cold). startup_margin at B = 1111 with the
+bank's loss was 2.58 at ss_hot (4.32 at tt, 6.65 at ff_cold, 4.32 at sf,
+4.40 at fs), and gneg_error 0.06 to 3.04 %. Against the sign-off run of
+2026-12-23, with the tank on the shared supply and the bank's LSB switch of
+5 fingers (doc/cap_bank.rst), the swing fell by 8 to 24 % with the drains'
+lower bias, and f_high moved by -37 to +9 MHz.
 
 Pushing
 -------
 
-The pushing row is missed at every corner (same sign-off run):
+The pushing row is met at every corner (same sign-off run):
 
-=========  ===============  ===============  ===============  ===============  ============
-Corner     B = 0000, low    B = 0000, high   B = 1000, low    B = 1000, high   mhz_per_v
-=========  ===============  ===============  ===============  ===============  ============
-tt         64.6             95.2             54.3             51.5             95.2
-ss_hot     82.0             82.8             58.2             72.5             82.8
-ff_cold    68.5             133.9            70.6             58.7             133.9
-sf         67.7             88.9             50.1             49.6             88.9
-fs         60.0             101.8            58.0             54.1             101.8
-=========  ===============  ===============  ===============  ===============  ============
+=========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
+Corner     B = 0000,    B = 0000,    B = 1000,    B = 1000,    mhz_per_v   df/dVDDT   df/dVDDT   line,
+           low          high         low          high                     B = 0000   B = 1000   low step
+=========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
+tt         2.69         1.79         2.36         1.57         2.69        104.8      91.8       0.0257
+ss_hot     4.75         2.98         1.53         0.96         4.75        130.0      42.0       0.0365
+ff_cold    2.49         1.70         2.10         1.43         2.49        129.2      108.9      0.0193
+sf         2.26         1.54         2.32         1.58         2.32        91.7       94.1       0.0247
+fs         2.93         1.91         3.01         1.96         3.01        109.1      112.1      0.0268
+=========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
 
-Low is the step from 1.08 to 1.20 V and high from 1.20 to 1.32 V, in MHz/V;
-the frequency rises with the supply in every case. The calibration deck
-reads 0.18 MHz/V, so the figures are the circuit's. ``kick size`` predicts
-98 MHz/V at B = 0000 at tt from the capacitances that the supply biases: 63
-from the pair's drains, where the gate-drain overlap falls with V_DG and
-counts (1 + k)² because it also moves k, and 35 from the off switch nodes
-on VDDA. An AC run of the extracted cells with the tail node held gives
-92 MHz/V (doc/predicted_vs_ngspice.rst, section Pushing). The drains alone
-exceed the row at the top of the band, so the row cannot be met by sizing
-the bank (design review P1). The transient figures also carry the
-unregulated amplitude, which grows with the supply.
+Slopes and df/dVDDT are in MHz/V, the line in V/V. Low is the step from
+1.08 to 1.20 V and high from 1.20 to 1.32 V, and the frequency rises with
+the supply in every case. The largest figure, 4.75 MHz/V at ss_hot, is under
+a tenth of the row's 50 MHz/V, against 82.8 to 133.9 MHz/V with the tank on
+the shared supply (sign-off run of 2026-12-23). The lower step is the larger
+one, because the copy at 1.08 V runs its pass device near dropout, where the
+regulator's loop gain is least. The B = 1000 figure at ss_hot is the least
+certain one: its window follows the code step by 20 ns, and its copies still
+settle at different rates there.
+
+``kick size`` predicts df/dVDDT from the capacitances that VDDT biases
+(107.6 MHz/V at B = 0000 at tt: 65.4 from the pair's drains and the rest
+from the off switches' nodes) and the pushing as that times the regulator's
+line from kick.ldo, 2.07 MHz/V at tt and 1.63 to 2.86 MHz/V over the
+corners. ``kick verify`` holds df/dVDDT within 10 % of an AC run with VDDT
+stepped by a source and within 12 % of the bench at four corners. The
+bench's pushing lies 15 to 66 % above the prediction, because the ldo bench
+reads the line 23 to 28 % above the tool's and the pushing bench takes its
+line at the KICK current (doc/predicted_vs_ngspice.rst, section Pushing, with
+the misses listed).
+
+The row is met here on the core, the bank and the regulator. The output
+buffers are not built yet, and design review R17 shows that a first buffer
+stage on an unregulated supply can add 40 to 150 MHz/V through its input
+capacitance, so the row must be judged again with out_buffer and its loads
+in this bench.
 
 Coverage of the band
 --------------------
@@ -146,10 +201,12 @@ outside CI.
 Cost of the benches
 -------------------
 
-One core copy with the bank costs about 0.78 CPU s for each simulated
-nanosecond, against about 0.25 for the core alone. Measured on this
-machine, one corner costs about 340 to 370 CPU s for the tuning bench
-(two copies, 220 ns), 240 to 330 CPU s for the pushing bench (one copy,
-280 ns, reltol 1e-4) and about 1.3 CPU s for the core bench. The sign-off
-run above took 2682 s of wall time on 2 cores, with the kit's DRC of both
-cells running beside the benches.
+The regulator roughly doubles the cost of a copy: one copy of the core,
+the bank and the ldo costs about 1.1 CPU s for each simulated nanosecond at
+the 1.6 ps step, against about 0.78 for the core and the bank at 0.8 ps
+before. Single runs of the decks on this machine on 2026-12-24 cost about
+380 CPU s a corner for the tuning bench (two copies, 175 ns, ss_hot),
+350 to 380 CPU s for the pushing bench (three copies, 114 ns, reltol 1e-4,
+all five corners) and about 3 CPU s for the core bench, so the spec group
+with the ldo bench comes to about 3800 CPU s of its 5000. In the sign-off
+run above the spec group took 804 s of wall time on 6 cores.

@@ -239,6 +239,11 @@ read, so the bank will replace one file. Each bench holds two copies of the core
 nominal inductor and one with the inductor R raised by a third
 (``rscale=1.3333``), so that every figure covers the low-Q case as well.
 
+This section describes the benches as the core was landed, on the shared
+supply and the stated tank. With the bank and the tank on VDDT from the ldo
+they are described in the note "Tuning and pushing of vco_core with
+cap_bank", section Benches.
+
 ``benches/tuning.sp`` (bench ``tuning``) holds VCBS at VDD for 15 ns, ramps
 it to VREF by 45 ns, and measures from 60 ns to 85 ns with the tail at its
 clamp and a maximum step of 0.8 ps (T/200 at 6 GHz). The oscillators start

@@ -17,7 +17,7 @@ from kick.spec import read_toml
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "study" / "tuning"
 PLOT = ROOT / "doc" / "tuning_coverage.png"
-NETLISTS = [ROOT / "build" / "extracted-grouped" / f"{cell}.spice" for cell in ("vco_core", "cap_bank")]
+NETLISTS = [ROOT / "build" / "extracted-grouped" / f"{cell}.spice" for cell in ("vco_core", "cap_bank", "ldo")]
 MODELS = [ROOT / "models" / "inductor3.lib", ROOT / "models" / "stated_tank.lib"]
 GENERATOR = "scripts/study_tuning.py"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -33,6 +33,9 @@ BIT_SETTLE_NS = 15.0                            # the switch nodes of a changed 
 VTUNE_SETTLE_NS = 30.0                          # the varactor gates, 20.8 kOhm into about 300 fF
 WINDOW_NS = 25.0                                # 101 rising crossings at 4.5 GHz take 22.4 ns
 EDGE_NS = 0.1                                   # as the tuning bench
+# Each corner of the sources sits half a step off the 10 ps grid of the tank's noise source, as in the
+# tuning bench: a corner within rounding of a noise step stopped a transient with a timestep of 1e-24 s.
+SKEW_NS = 0.005
 CYCLES = 100
 THRESHOLD_V = 0.1
 KINDS = ("t1", "t2", "high", "low")             # the measures of each window
@@ -43,22 +46,27 @@ DECK = """* tuning coverage at {corner}: codes {codes} at both ends of VTUNE
 .param vref={vref}
 
 * SUPPLIES AND BIAS
+* The regulator makes VDDT for the centre tap, the bank's supply pin and the KICK level, as in the
+* tuning bench.
 Vsup vdd 0 {{vdd}}
-Vtank vdd tap 0
-Vdda vdd vdda 0
+Vref vref 0 {{vref}}
+Xldo vdd vdd vref vdd vddt vddt 0 ldo
 Xibias vdd ibias reference_current
 Vtoff toff 0 0
-Vcbs vcbs 0 pwl(0 {{vdd}} 15n {{vdd}} {kick}n {{vref}})
+Vramp ramp 0 pwl(0 0 {ramp_start}n 0 {kick}n 1)
+Bcbs vcbs 0 V = v(vddt) + (v(vref) - v(vddt)) * v(ramp)
 {sources}
 
 * OSCILLATOR
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xbank vp vn vtune b0 b1 b2 b3 vdda 0 cap_bank
-Xtank vp tap vn 0 stated_inductor
+Xbank vp vn vtune b0 b1 b2 b3 vddt 0 cap_bank
+Xtank vp vddt vn 0 stated_inductor
+.nodeset v(vddt)=0.96
 
 .control
 save vp vn
-tran 10p {stop}n 0 0.8p
+* maximum step T/100 at 6 GHz, as the tuning bench
+tran 10p {stop}n 0 1.6p
 let vd = v(vp) - v(vn)
 
 * FREQUENCY AND SWING IN EACH WINDOW
@@ -122,7 +130,7 @@ def source(steps, level=lambda value: f"{value:g}"):
     pairs = [f"0 {level(steps[0][1])}"]
     for (time, value), (_, previous) in zip(steps[1:], steps[:-1]):
         if value != previous:
-            pairs += [f"{time:g}n {level(previous)}", f"{time + EDGE_NS:g}n {level(value)}"]
+            pairs += [f"{time + SKEW_NS:g}n {level(previous)}", f"{time + SKEW_NS + EDGE_NS:g}n {level(value)}"]
     if len(pairs) == 1:
         return level(steps[0][1])
     return f"pwl({' '.join(pairs)})"
@@ -149,7 +157,7 @@ def deck(corner, vref, codes, vtune):
                      f"meas tran low_{point.name} min vd {window}"]
 
     includes = "\n".join(f".include {path}" for path in MODELS + NETLISTS)
-    return DECK.format(kick=f"{KICK_NS:g}", corner=corner.name, codes=" ".join(f"{code:04b}" for code in codes),
+    return DECK.format(kick=f"{KICK_NS + SKEW_NS:g}", ramp_start=f"{15 + SKEW_NS:g}", corner=corner.name, codes=" ".join(f"{code:04b}" for code in codes),
                        header=simulate.corner_header(corner).rstrip(), includes=includes, vref=f"{vref:g}",
                        sources="\n".join(sources), stop=f"{points[-1].end_ns:g}", measures="\n".join(measures))
 

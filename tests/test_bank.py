@@ -265,3 +265,40 @@ def test_signoff_values_by_row_and_corner():
 def test_signoff_values_missing_or_garbled_fail(name, message):
     with pytest.raises(verify.Unmeasured, match=message):
         verify.SignoffFigures(CASES / name).get("f_low", "tt")
+
+
+# FIGURES THAT A BENCH PRINTED
+def printed_runs(tmp_path, runs):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    for folder, text in runs.items():
+        (tmp_path / "pushing" / folder).mkdir(parents=True)
+        (tmp_path / "pushing" / folder / "run.log").write_text(text)
+    return verify.SignoffFigures(tmp_path / "values.csv")
+
+
+def test_a_printed_figure_is_read_from_the_corners_one_run(tmp_path):
+    figures = printed_runs(tmp_path, {"tt_vdd_1.2": "dfdvddt_mhz_per_v = 1.0e+02\ndfdvddt_mhz_per_v = 1.2e+02\n",
+                                      "ss_hot_vdd_1.2": "dfdvddt_mhz_per_v = 9.0e+01\n"})
+    assert figures.printed("pushing", "tt", "dfdvddt_mhz_per_v") == pytest.approx(120.0)
+    assert figures.printed("pushing", "ss_hot", "dfdvddt_mhz_per_v") == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("runs, message", [
+    ({}, "0 runs at tt"),
+    ({"tt_vdd_1.08": "x = 1\n", "tt_vdd_1.32": "x = 1\n"}, "2 runs at tt"),
+    ({"ttx_vdd_1.2": "x = 1\n"}, "0 runs at tt"),
+    ({"tt_vdd_1.2": "y = 1\n"}, "prints no x"),
+    ({"tt_vdd_1.2": "x = 1.0x\n"}, "not a number"),
+], ids=["missing", "two", "other_corner", "no_figure", "garbled"])
+def test_a_printed_figure_missing_ambiguous_or_garbled_fails(tmp_path, runs, message):
+    with pytest.raises(verify.Unmeasured, match=message):
+        printed_runs(tmp_path, runs).printed("pushing", "tt", "x")
+
+
+# PUSHING THROUGH THE REGULATOR
+def test_tank_corners_put_vddt_in_place_of_vdd():
+    corners, _ = design.load_spec()
+    tank_at = design.tank_corners(corners, 0.9625)
+    assert set(tank_at) == set(corners)
+    for name, corner in tank_at.items():
+        assert corner.vdd == 0.9625 and corner.temp == corners[name].temp and corner.process == corners[name].process

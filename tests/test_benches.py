@@ -16,6 +16,7 @@ STUDY = ROOT / "benches" / "study_vref.sp"
 CASES = ROOT / "tests" / "cases"
 INDUCTOR_DECK = CASES / "inductor3_ac.sp"
 BANK_STANDIN = CASES / "cap_bank_standin.sp"
+LDO_STANDIN = CASES / "ldo_standin.sp"
 CALIBRATION = CASES / "pushing_calibration_circuit.sp"
 SLOPE_CIRCUIT = CASES / "pushing_slope_circuit.sp"
 SIZES = ROOT / "design" / "sizes.toml"
@@ -23,6 +24,12 @@ SPECS = [ROOT / "signoff" / "vco.toml", ROOT / "signoff" / "vco.limits.toml"]
 
 VDD = 1.2
 LOWQ = 4 / 3
+
+# REGULATOR STAND-IN
+# Without its loop (a0 = 0) the stand-in's VDDT is kline V(VDD) + kvdda V(VDDA) exactly, behind 1 mOhm,
+# and its VDD pin carries the load and the divider's rtop + rbot.
+LDO = dict(a0=0, kline=0.8, ro=1e-3)
+VDDT = LDO["kline"] * VDD
 
 # STAND-IN SETTINGS
 I_PAIR = 0.5e-3
@@ -34,12 +41,12 @@ HAND = 0.01                                     # simulated against hand figure
 FREQUENCY = 1e-3                                # frequency against hand figure
 MARGIN = 0.02                                   # distance from a limit
 
-SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 # STATED TANK
 def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", text.strip(), re.IGNORECASE)
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnumk]?)", text.strip(), re.IGNORECASE)
     if not match:
         raise ValueError(f"cannot read {text!r} as a number")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
@@ -142,7 +149,25 @@ def point_capacitance(tank, point, cpair=0.0, **bank):
 
 
 # DECKS
-def deck(bench, standin, bank=True):
+def ldo_standin():
+    """The regulator stand-in with the settings of LDO as its defaults."""
+    text = LDO_STANDIN.read_text()
+    line = re.search(r"^\.subckt ldo .*$", text, re.MULTILINE).group(0)
+    changed = line
+    for name, value in LDO.items():
+        changed, count = re.subn(rf"\s{name}=\S+", f" {name}={value:g}", changed)
+        assert count == 1, f"the stand-in's .subckt line sets {name} other than once"
+    return text.replace(line, changed)
+
+
+def divider_a():
+    """What a copy's regulator carries on VDDT besides the core: its divider and the bank's supply pin."""
+    line = re.search(r"^\+ .*rtop=(\S+) rbot=(\S+)", LDO_STANDIN.read_text(), re.MULTILINE)
+    bank = re.search(r"^Rdda VDDA VSS (\S+)\s*$", BANK_STANDIN.read_text(), re.MULTILINE)
+    return VDDT / (spice_value(line.group(1)) + spice_value(line.group(2))) + VDDT / spice_value(bank.group(1))
+
+
+def deck(bench, standin, bank=True, ldo=True):
     header = [
         f"{bench.stem} bench with stand-in {standin or 'missing'}",
         f".param vdd={VDD} ibias_scale=1.0",
@@ -155,6 +180,8 @@ def deck(bench, standin, bank=True):
         header.append((CASES / f"vco_core_standin_{standin}.sp").read_text())
     if bank:
         header.append(BANK_STANDIN.read_text())
+    if ldo:
+        header.append(ldo_standin())
     return "\n".join(header) + "\n" + bench.read_text()
 
 
@@ -407,8 +434,9 @@ def test_swing_min_follows_swapped_tanks(ngspice, tmp_path, tank):
 
 # TUNING CURRENT
 def test_core_current_takes_larger_instance(tuning):
-    # each stand-in draws idc from VP and from VN, so its tap carries 2 idc
-    assert tuning["i_core_ma"] == pytest.approx(2 * 0.8, rel=HAND)
+    # each stand-in draws idc from VP and from VN, so its tap carries 2 idc, and its regulator's VDD pin
+    # that and the divider
+    assert tuning["i_core_ma"] == pytest.approx((2 * 0.8e-3 + divider_a()) * 1e3, rel=HAND)
 
 
 # The bank stand-in draws iload from each side while VTUNE is low, which is
@@ -421,7 +449,7 @@ def test_core_current_takes_larger_instance(tuning):
 def test_core_current_takes_largest_window(ngspice, tmp_path, idc, iload, idc_lowq):
     text = tuning_deck(nominal=dict(i0=I_PAIR, idc=idc), lowq=dict(i0=I_PAIR, idc=idc_lowq),
                        bank=dict(iload=iload), bankl={})
-    hand = 2 * max(idc + iload, idc_lowq) * 1e3
+    hand = (2 * max(idc + iload, idc_lowq) + divider_a()) * 1e3
     assert ngspice(text, tmp_path)["i_core_ma"] == pytest.approx(hand, rel=HAND)
 
 
@@ -438,7 +466,7 @@ def device_voltage(ngspice, tmp_path, instance, bank=None, bankl=None, **levels)
 
 def drain_peak(tank, instance):
     nominal, lowq = hand_swings(tank)
-    return VDD + (max(nominal.values()) if instance == "Xdut" else lowq) / 2
+    return VDDT + (max(nominal.values()) if instance == "Xdut" else lowq) / 2
 
 
 @pytest.mark.parametrize("instance", list(RSCALE))
@@ -498,12 +526,12 @@ def test_figures_read_only_their_window(ngspice, tmp_path, tank, larger):
         amplitudes = [limited_swing(tank, I_PAIR, point_capacitance(tank, point), rscale) for point in points]
         offset = OFFSET * rscale * tank.resistance
         swings[instance] = min(amplitudes) - offset
-        peaks.append(VDD + (max(amplitudes) + offset) / 2)
+        peaks.append(VDDT + (max(amplitudes) + offset) / 2)
     hand = oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10"))
     assert values["f_low_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     assert values["swing_nominal_v"] == pytest.approx(swings["Xdut"], rel=HAND)
     assert values["swing_lowq_v"] == pytest.approx(swings["Xlowq"], rel=HAND)
-    assert values["i_core_ma"] == pytest.approx(2 * 0.7, rel=HAND)
+    assert values["i_core_ma"] == pytest.approx((2 * 0.7e-3 + divider_a()) * 1e3, rel=HAND)
     assert values["v_device_v"] == pytest.approx(max(peaks), rel=HAND)
 
 
@@ -615,6 +643,9 @@ STEP_V = 0.12
 PUSHING_POINTS = [f"b{code}_v{round(100 * (VDD + step))}" for code in ("0000", "1000") for step in (-STEP_V, 0, STEP_V)]
 NOISE_FLOOR = 5                                 # MHz/V, the calibration deck's bound
 SLOPE_TOLERANCE = 0.01
+# The stand-in core's square-wave current puts harmonics into the tank, and at the bench's T/100 step the
+# integration reads its frequency about 0.16 % low, more at higher f, which moves a slope by up to about 1 %.
+STANDIN_SLOPE_TOLERANCE = 0.02
 
 
 def pushing_deck(circuit=None, standin="osc", bench=PUSHING):
@@ -642,8 +673,9 @@ def ideal_ghz(inductance, capacitance):
     return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e9
 
 
-def slope_circuit(**steps):
-    return set_params(SLOPE_CIRCUIT.read_text(), "Xstep", **steps)
+def slope_circuit(k0=0.0, k8=0.0, kl=0.5, kq=0.0):
+    text = set_params(SLOPE_CIRCUIT.read_text(), "Xstep", k0=k0, k8=k8)
+    return set_params(text, "Xline", kl=kl, kq=kq)
 
 
 def test_pushing_calibration_deck_is_under_its_bound(ngspice, tmp_path):
@@ -664,35 +696,56 @@ def test_pushing_bench_with_standins_is_under_the_bound(ngspice, tmp_path, tank)
     assert values["mhz_per_v"] < NOISE_FLOOR
 
 
-# Capacitance switched in by the supply: chigh above the middle of the upper
-# step and clow above the middle of the lower one, for code 0000 (0) or 1000
-# (8). In each case the largest slope is of another sign, code and step than
-# the other, so a figure that drops the magnitude, one code or one step fails.
+# A regulator line and a capacitance that follows VDDT: k0 F/V at code 0000, k8 at 1000, and VDDT
+# 0.96 + kl d + kq d^2 at the supply {vdd} + d. In each case the largest slope is of another sign, code
+# and step than in the other, so a figure that drops the magnitude, one code or one step fails.
 PUSHING_CASES = {
-    "falling_at_0000_high": dict(chigh0=10e-15, clow8=-5e-15),
-    "rising_at_1000_low": dict(chigh0=5e-15, clow8=-10e-15),
+    "falling_at_0000_low": dict(k0=40e-15, k8=-20e-15, kl=0.5, kq=-1.0),
+    "rising_at_1000_high": dict(k0=20e-15, k8=-40e-15, kl=0.5, kq=1.0),
 }
 
 
-def hand_slopes(inductance, capacitance, chigh0=0.0, clow0=0.0, chigh8=0.0, clow8=0.0):
-    slopes = []
-    for low, high in ((clow0, chigh0), (clow8, chigh8)):
-        levels = [capacitance, capacitance + low, capacitance + low + high]
-        frequency = [ideal_ghz(inductance, level) for level in levels]
-        slopes += [(frequency[1] - frequency[0]) * 1e3 / STEP_V, (frequency[2] - frequency[1]) * 1e3 / STEP_V]
-    return slopes
+def line_vddt(kl, kq):
+    return [0.96 + kl * d + kq * d * d for d in (-STEP_V, 0, STEP_V)]
+
+
+def bench_slopes(frequencies, vddt):
+    """The bench's slopes: df/dVDDT of a code over the span times the line of each step."""
+    span = (frequencies[2] - frequencies[0]) * 1e3 / (vddt[2] - vddt[0])
+    return span, [span * (vddt[1] - vddt[0]) / STEP_V, span * (vddt[2] - vddt[1]) / STEP_V]
+
+
+def hand_slopes(inductance, capacitance, k0=0.0, k8=0.0, kl=0.5, kq=0.0):
+    """df/dVDDT of each code and the slopes of the bench (0000 low, high, 1000 low, high), and the true slopes."""
+    vddt = line_vddt(kl, kq)
+    spans, slopes, true = [], [], []
+    for k in (k0, k8):
+        frequency = [ideal_ghz(inductance, capacitance + k * (level - 0.96)) for level in vddt]
+        span, pair = bench_slopes(frequency, vddt)
+        spans.append(span)
+        slopes += pair
+        true += [(frequency[1] - frequency[0]) * 1e3 / STEP_V, (frequency[2] - frequency[1]) * 1e3 / STEP_V]
+    return spans, slopes, true
 
 
 @pytest.mark.parametrize("case", list(PUSHING_CASES))
 def test_pushing_slope_against_hand(ngspice, tmp_path, case):
     steps = PUSHING_CASES[case]
     circuit = slope_circuit(**steps)
-    slopes = hand_slopes(*ideal_tank(circuit), **steps)
+    spans, slopes, true = hand_slopes(*ideal_tank(circuit), **steps)
     values = ngspice(pushing_deck(circuit), tmp_path)
     names = ["slope_b0000_low", "slope_b0000_high", "slope_b1000_low", "slope_b1000_high"]
-    for name, hand in zip(names, slopes):
+    for name, hand, exact in zip(names, slopes, true):
         assert values[name] == pytest.approx(hand, rel=SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+        # df/dVDDT over the span stands for each step's own to a few parts in a thousand here
+        assert hand == pytest.approx(exact, rel=0.01)
     assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in slopes), rel=SLOPE_TOLERANCE)
+    for code, hand in zip(("b0000", "b1000"), spans):
+        assert values[f"dfdvddt_{code}"] == pytest.approx(hand, rel=SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+    assert values["dfdvddt_mhz_per_v"] == pytest.approx(max(abs(span) for span in spans), rel=SLOPE_TOLERANCE)
+    vddt = line_vddt(steps["kl"], steps["kq"])
+    assert values["line_low_v_per_v"] == pytest.approx((vddt[1] - vddt[0]) / STEP_V, rel=1e-6)
+    assert values["line_high_v_per_v"] == pytest.approx((vddt[2] - vddt[1]) / STEP_V, rel=1e-6)
 
 
 @pytest.mark.parametrize("factor", [1 - MARGIN, 1 + MARGIN], ids=["under", "over"])
@@ -700,11 +753,14 @@ def test_pushing_just_past_limit(ngspice, tmp_path, factor):
     spec = spec_row("pushing")
     assert spec["figure"] == "pushing.mhz_per_v" and "min" not in spec
     target = spec["max"] * factor
-    inductance, capacitance = ideal_tank(SLOPE_CIRCUIT.read_text())
-    frequency = ideal_ghz(inductance, capacitance)
-    # capacitance that lowers the frequency by target * STEP_V at the upper step of 1000
-    chigh8 = capacitance * ((frequency / (frequency - target * STEP_V / 1e3)) ** 2 - 1)
-    values = ngspice(pushing_deck(slope_circuit(chigh8=chigh8)), tmp_path)
+    tank = ideal_tank(SLOPE_CIRCUIT.read_text())
+    # the capacitance slope at code 1000 whose largest bench slope is the target, by bisection
+    low, high = 0.0, 100e-15
+    for _ in range(60):
+        middle = (low + high) / 2
+        _, slopes, _ = hand_slopes(*tank, k8=middle)
+        low, high = (middle, high) if max(abs(slope) for slope in slopes) < target else (low, middle)
+    values = ngspice(pushing_deck(slope_circuit(k8=(low + high) / 2)), tmp_path)
     assert values["mhz_per_v"] == pytest.approx(target, rel=HAND)
     assert (values["mhz_per_v"] <= spec["max"]) == (factor < 1)
 
@@ -725,8 +781,8 @@ def test_ideal_tank_without_capacitor_fails():
 def test_pushing_too_slow_for_its_windows_fails(ngspice, tmp_path):
     circuit = re.sub(r"^Ctank (\S+) (\S+) \S+", r"Ctank \1 \2 500f", CALIBRATION.read_text(), flags=re.MULTILINE)
     inductance, capacitance = ideal_tank(circuit)
-    assert 100 / ideal_ghz(inductance, capacitance) > 22
-    with pytest.raises(RuntimeError, match="t2_b0000_v120"):
+    assert 50 / ideal_ghz(inductance, capacitance) > 10
+    with pytest.raises(RuntimeError, match="t2_b0000_v108"):
         ngspice(pushing_deck(circuit), tmp_path)
 
 
@@ -740,17 +796,17 @@ def test_too_few_crossings_fail(ngspice, tmp_path, tank):
     both = dict(i0=I_PAIR, cpair=1e-12)
     start, stop = windows(TUNING)["b1111_vt10"]
     period = 1 / (oscillation_ghz(tank, point_capacitance(tank, "b1111_vt10", 1e-12)) * 1e9)
-    assert 100 * period > stop - start
+    assert 50 * period > stop - start
     with pytest.raises(RuntimeError, match="t2_b1111_vt10"):
         ngspice(tuning_deck(nominal=both, lowq=both), tmp_path)
 
 
 @pytest.mark.parametrize("point", POINTS)
-def test_every_window_holds_100_cycles(tank, point):
+def test_every_window_holds_50_cycles(tank, point):
     # the stand-in's slowest case, the apart overlap case, still fits in each window
     start, stop = windows(TUNING)[point]
     period = 1 / (oscillation_ghz(tank, point_capacitance(tank, point, c0=40e-15)) * 1e9)
-    assert 100.5 * period < stop - start
+    assert 50.5 * period < stop - start
 
 
 @pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
@@ -764,6 +820,13 @@ def test_missing_bank_fails(ngspice, tmp_path, bench):
     standin = "ac" if bench == CORE else "osc"
     with pytest.raises(RuntimeError, match="unknown subckt"):
         ngspice(deck(bench, standin, bank=False), tmp_path)
+
+
+@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
+def test_missing_regulator_fails(ngspice, tmp_path, bench):
+    standin = "ac" if bench == CORE else "osc"
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        ngspice(deck(bench, standin, ldo=False), tmp_path)
 
 
 def test_core_with_pin_left_out_fails(ngspice, tmp_path):
@@ -800,7 +863,7 @@ def swing_case(tank, target):
 
 
 def current_case(tank, target):
-    idc = target / 2 * 1e-3
+    idc = (target * 1e-3 - divider_a()) / 2
     return tuning_deck(nominal=dict(i0=I_PAIR, idc=idc), lowq=dict(i0=I_PAIR)), target
 
 
@@ -818,7 +881,7 @@ def band_edge_case(point):
 def device_case(tank, target):
     # a small swing keeps the drains below the gate level
     i0 = 0.15e-3
-    peak = VDD + limited_swing(tank, i0, point_capacitance(tank, "b0000_vt02")) / 2
+    peak = VDDT + limited_swing(tank, i0, point_capacitance(tank, "b0000_vt02")) / 2
     both = dict(i0=i0, g1=target)
     return tuning_deck(nominal=both, lowq=both), max(target, peak)
 
@@ -870,14 +933,24 @@ def test_just_past_limit(ngspice, tmp_path, tank, row, factor):
 
 
 # EVERY SUPPLY PIN ON THE STEPPED SUPPLY
-# A supply pin of the block is a VDD pin of a cell or the inductor's centre tap. Each is given a
-# capacitance slope in a stand-in here: the bank's off-switch junctions on its VDDA, and the pair's
-# overlap on the drains' common level, which is the centre tap's.
+# A supply pin of the block is a VDD pin of a cell or the inductor's centre tap; a regulator's output
+# is not one, because the pins that it feeds are judged. Each supply pin is given a slope in a stand-in
+# here: the bank's off-switch junctions on its VDDA and the pair's overlap on the drains' common level,
+# the centre tap's, as capacitance; the regulator's VDD and VDDA pins as their share of VDDT.
 SUPPLY_PIN = re.compile(r"^(VDD\w*|TAP)$")
-SUPPLY_SLOPES = {                               # (cell, pin): (stand-in instance, parameter, F/V)
+OUTPUT_PINS = {("ldo", "VDDT")}
+CAPACITANCE_SLOPES = {                          # (cell, pin): (stand-in instance, parameter, F/V)
     ("cap_bank", "VDDA"): ("Xbank", "kvdda", 6e-15),
     ("stated_inductor", "TAP"): ("Xdut", "kcm", 10e-15),
 }
+LINE_SLOPES = {                                 # (cell, pin): (stand-in instance, parameter, V/V of VDDT)
+    ("ldo", "VDD"): ("Xldo", "kline", 0.4),
+    ("ldo", "VDDA"): ("Xldo", "kvdda", 0.4),
+}
+SUPPLY_SLOPES = CAPACITANCE_SLOPES | LINE_SLOPES
+# the nets on which hand_pushing takes each pin: the copy's stepped supply or its regulator's VDDT
+PIN_NETS = {("cap_bank", "VDDA"): "VDDT", ("stated_inductor", "TAP"): "VDDT", ("ldo", "VDD"): "VDD",
+            ("ldo", "VDDA"): "VDD"}
 PORT_SOURCES = [ROOT / "build" / "netlist" / "{cell}.spice", STATED]
 
 
@@ -914,16 +987,17 @@ def supply_pins(text):
         ports = cell_ports(cell)
         if len(ports) != len(nets):
             raise ValueError(f"{name} gives {len(nets)} nets to the {len(ports)} ports of {cell}")
-        pins += [(cell, port, name, net) for port, net in zip(ports, nets) if SUPPLY_PIN.match(port)]
+        pins += [(cell, port, name, net) for port, net in zip(ports, nets)
+                 if SUPPLY_PIN.match(port) and (cell, port) not in OUTPUT_PINS]
     return pins
 
 
-def hold_pin(text, instance, net, pin):
+def hold_pin(text, instance, cell, pin):
     """The bench with one instance's supply pin moved from its net to a source held at {vdd}."""
     pattern = re.compile(rf"^({re.escape(instance)} .*)$", re.MULTILINE)
     line = pattern.search(text).group(1)
     words = line.split()
-    position = words.index(net)
+    position = 1 + cell_ports(cell).index(pin)
     held = f"held_{pin.lower()}"
     words[position] = held
     return pattern.sub(lambda match: " ".join(words) + f"\nVheld_{pin.lower()} {held} 0 {{vdd}}", text, count=1)
@@ -937,30 +1011,35 @@ def sloped_deck(text=None):
 
 
 def hand_pushing(tank, held=()):
-    """Frequencies (GHz) and slopes (MHz/V) of the sloped stand-ins, each held pin fixed at VDD."""
-    frequencies, slopes = {}, {}
+    """Frequencies (GHz) and the bench's slopes (MHz/V) of the sloped stand-ins, each held pin fixed at VDD,
+    with the true slopes between neighbouring supplies."""
+    frequencies, slopes, true = {}, {}, {}
     for code in ("0000", "1000"):
-        levels = []
+        levels, vddts = [], []
         for step in (-STEP_V, 0, STEP_V):
             supply = VDD + step
-            extra = sum(slope * (VDD if key in held else supply) for key, (_, _, slope) in SUPPLY_SLOPES.items())
+            vddt = sum(slope * (VDD if key in held else supply) for key, (_, _, slope) in LINE_SLOPES.items())
+            extra = sum(slope * (VDD if key in held else vddt) for key, (_, _, slope) in CAPACITANCE_SLOPES.items())
             frequency = oscillation_ghz(tank, tank.capacitance(bank_capacitance(code, 0.6) + extra))
             frequencies[f"b{code}_v{round(100 * supply)}"] = frequency
             levels.append(frequency)
-        slopes[f"slope_b{code}_low"] = (levels[1] - levels[0]) * 1e3 / STEP_V
-        slopes[f"slope_b{code}_high"] = (levels[2] - levels[1]) * 1e3 / STEP_V
-    return frequencies, slopes
+            vddts.append(vddt)
+        _, (low, high) = bench_slopes(levels, vddts)
+        slopes[f"slope_b{code}_low"], slopes[f"slope_b{code}_high"] = low, high
+        true[f"slope_b{code}_low"] = (levels[1] - levels[0]) * 1e3 / STEP_V
+        true[f"slope_b{code}_high"] = (levels[2] - levels[1]) * 1e3 / STEP_V
+    return frequencies, slopes, true
 
 
 def test_every_supply_pin_has_a_sloped_standin():
     pins = {(cell, pin) for cell, pin, _, _ in supply_pins(PUSHING.read_text())}
     assert pins, "the pushing bench places no supply pin"
-    assert pins <= set(SUPPLY_SLOPES), f"supply pins without a capacitance slope: {sorted(pins - set(SUPPLY_SLOPES))}"
+    assert pins <= set(SUPPLY_SLOPES), f"supply pins without a slope: {sorted(pins - set(SUPPLY_SLOPES))}"
 
 
-def test_supply_pins_found_in_the_bench():
-    pins = supply_pins(PUSHING.read_text())
-    assert ("cap_bank", "VDDA", "Xbank", "vdda") in pins and ("stated_inductor", "TAP", "Xind", "tap") in pins
+def test_supply_pins_on_the_nets_of_the_hand_figure():
+    found = {(cell, pin): net for cell, pin, _, net in supply_pins(PUSHING.read_text())}
+    assert found == PIN_NETS
 
 
 def test_a_cell_without_its_netlist_fails():
@@ -969,23 +1048,37 @@ def test_a_cell_without_its_netlist_fails():
 
 
 def test_pushing_sees_every_supply_pin(ngspice, tmp_path, tank):
-    frequencies, slopes = hand_pushing(tank)
+    frequencies, slopes, true = hand_pushing(tank)
     values = ngspice(sloped_deck(), tmp_path)
     for point, hand in frequencies.items():
         assert values[f"f_{point}_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     for name, hand in slopes.items():
-        assert values[name] == pytest.approx(hand, rel=SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
-    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in slopes.values()), rel=SLOPE_TOLERANCE)
+        assert values[name] == pytest.approx(hand, rel=STANDIN_SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+        assert hand == pytest.approx(true[name], rel=0.02)
+    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in slopes.values()), rel=STANDIN_SLOPE_TOLERANCE)
 
 
-@pytest.mark.parametrize("key", list(SUPPLY_SLOPES), ids=[pin for _, pin in SUPPLY_SLOPES])
+def test_pushing_reads_the_regulators_line_and_df_dvddt(ngspice, tmp_path, tank):
+    frequencies, _, _ = hand_pushing(tank)
+    line = sum(slope for _, _, slope in LINE_SLOPES.values())
+    values = ngspice(sloped_deck(), tmp_path)
+    assert values["line_low_v_per_v"] == pytest.approx(line, rel=HAND)
+    assert values["line_high_v_per_v"] == pytest.approx(line, rel=HAND)
+    for code in ("0000", "1000"):
+        hand = (frequencies[f"b{code}_v132"] - frequencies[f"b{code}_v108"]) * 1e3 / (line * 2 * STEP_V)
+        assert values[f"dfdvddt_b{code}"] == pytest.approx(hand, rel=STANDIN_SLOPE_TOLERANCE, abs=NOISE_FLOOR / 10)
+
+
+@pytest.mark.parametrize("key", list(SUPPLY_SLOPES), ids=[f"{cell}_{pin}" for cell, pin in SUPPLY_SLOPES])
 def test_a_pin_held_off_the_stepped_supply_reads_less(ngspice, tmp_path, tank, key):
     # the probe that the bench's tests once let through: one supply pin on a fixed source
     text = pushing_deck()
-    cell, pin, instance, net = next(found for found in supply_pins(text) if found[:2] == key)
-    values = ngspice(sloped_deck(hold_pin(text, instance, net, pin)), tmp_path)
-    _, full = hand_pushing(tank)
-    _, held = hand_pushing(tank, held=(key,))
-    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in held.values()), rel=SLOPE_TOLERANCE,
+    cell, pin, instance, _ = next(found for found in supply_pins(text) if found[:2] == key)
+    values = ngspice(sloped_deck(hold_pin(text, instance, cell, pin)), tmp_path)
+    _, full, _ = hand_pushing(tank)
+    _, held, _ = hand_pushing(tank, held=(key,))
+    # a held capacitance pin leaves a slope of a third or less, which the stand-in's harmonics move by up to
+    # about 3.5 % at this step
+    assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in held.values()), rel=0.05,
                                                 abs=NOISE_FLOOR / 10)
     assert values["mhz_per_v"] < 0.9 * max(abs(slope) for slope in full.values())

@@ -253,9 +253,10 @@ def test_committed_sizes_are_the_tools_output(tmp_path):
 
 def test_halved_pair_at_the_held_tail_misses_the_prediction():
     # the fault pair_width_halved: the predicted KICK figures stay, the pair is halved
-    corners, _ = design.load_spec()
-    targets = design.load_targets(corners=corners)
+    supplies, _ = design.load_spec()
+    targets = design.load_targets(corners=supplies)
     sizes = tomllib.loads(design.SIZES.read_text())
+    corners = design.tank_corners(supplies, sizes["regulator"]["vddt_v"])
     pair, coupling = sizes["vco_core"]["pair"], sizes["vco_core"]["coupling"]
     for name in ("tt", "ss_hot"):
         predicted = sizes["predicted"][name]
@@ -271,3 +272,20 @@ def test_halved_pair_at_the_held_tail_misses_the_prediction():
                                           halved.wiring("gate_gate"))
         gneg_ms = design.classc.negative_conductance_s(gm, k, gds) * 1e3
         assert gneg_ms < predicted["gneg_kick_ms"] * 0.85, name
+
+
+# PUSHING THROUGH THE REGULATOR
+def test_pushing_row_and_regulator_at_other_supplies_fail(tmp_path):
+    # the line sensitivity that carries the pushing is the regulator's from its lowest supply
+    size_fails(tmp_path, r"ldo\.vdd_min_v: 1\.1 V, but the pushing row's lowest supply is 1\.08 V",
+               targets=targets_copy(tmp_path, "vdd_min_v = 1.08", "vdd_min_v = 1.1"))
+
+
+def test_written_pushing_is_df_dvddt_times_the_line():
+    sizes = tomllib.loads(design.SIZES.read_text())
+    for corner, bank in sizes["predicted_bank"].items():
+        line = sizes["predicted_ldo"][corner]["line_v_per_v"]
+        assert bank["line_v_per_v"] == line
+        largest = max(abs(bank["df_dvddt_b0000_mhz_per_v"]), abs(bank["df_dvddt_b1000_mhz_per_v"]))
+        assert bank["df_dvddt_mhz_per_v"] == pytest.approx(largest, rel=1e-5)
+        assert bank["pushing_mhz_per_v"] == pytest.approx(largest * line, rel=1e-5)

@@ -76,9 +76,13 @@ def test_one_code_runs_hold_their_code(study):
     text = study.deck(TT, 0.55, [0b1010], VTUNE)
     assert re.search(r"^Vb0 b0 0 0$", text, re.MULTILINE)
     assert re.search(r"^Vb1 b1 0 \{vdd\}$", text, re.MULTILINE)
-    assert "Vtune vtune 0 pwl(0 0.2 135n 0.2 135.1n 1)" in text
-    assert "Vcbs vcbs 0 pwl(0 {vdd} 15n {vdd} 45n {vref})" in text
-    assert "tran 10p 190n 0 0.8p" in text
+    # every corner half a noise step after its time; the ramp from KICK on the regulator's VDDT
+    assert "Vtune vtune 0 pwl(0 0.2 135.005n 0.2 135.105n 1)" in text
+    assert "Vramp ramp 0 pwl(0 0 15.005n 0 45.005n 1)" in text
+    assert "Bcbs vcbs 0 V = v(vddt) + (v(vref) - v(vddt)) * v(ramp)" in text
+    assert re.search(r"^Xldo vdd vdd vref vdd vddt vddt 0 ldo$", text, re.MULTILINE)
+    assert re.search(r"^Xtank vp vddt vn 0 stated_inductor$", text, re.MULTILINE)
+    assert "tran 10p 190n 0 1.6p" in text
 
 
 def test_every_measure_stops_at_its_window(study):

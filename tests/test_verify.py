@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from kick import cli, lut, verify
+from kick import cli, design, lut, verify
 from kick.errors import KickError
 from kick.spec import load_corners
 
@@ -425,8 +425,10 @@ def test_the_netlist_gives_the_pass_width():
 
 
 def test_the_ldo_deck_puts_the_bench_behind_the_corner(tmp_path):
+    # the regulator stands on the corner's VDD, the tank's decks on VDDT
     corners = load_corners(LIMITS)
-    ctx = SimpleNamespace(corners=corners, ldo_netlist=CASES / "ldo_pass.spice")
+    ctx = SimpleNamespace(corners=design.tank_corners(corners, 0.9625), supplies=corners,
+                          ldo_netlist=CASES / "ldo_pass.spice")
     lines = verify.ldo_run(ctx, "ss_hot").deck.splitlines()
     bench = (ROOT / "benches" / "ldo.sp").read_text().splitlines()
     assert lines[0].startswith("* ldo bench at ss_hot")

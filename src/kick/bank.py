@@ -21,7 +21,7 @@ CMIM_PERIMETER_F_PER_UM = 40e-18
 RPPD_SHEET_OHM = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 GATE_STEP_V = 0.05
 GATE_RANGE_V = (-1.5, 2.5)
-SUPPLY_STEP_V = 0.12                            # the pushing bench's step
+SUPPLY_STEP_V = 0.12                            # the pushing bench's step, and that of VDDT in df/dVDDT
 ANGLES = 64                                     # points of the describing function
 SIDE_GRID_UM = 0.01
 FREQUENCY_ITERATIONS = 30
@@ -94,15 +94,14 @@ def _nearest(table, value):
     return key
 
 
-def characterise(corner, targets, folder, f_hz=5.2e9, supplies=()):
+def characterise(corner, targets, folder, f_hz=5.2e9):
     """Run the bank devices' deck at one corner and read it back.
 
-    The off switch node is characterised at the corner's VDD and at each of supplies (the pushing
-    bench's centre), each with its neighbours 0.12 V away.
+    The off switch node is characterised at the corner's vdd, the bank's supply (VDDT), and 0.12 V
+    either side of it, the step over which df/dVDDT is taken.
     """
     t = targets
-    centres = [corner.vdd, *supplies]
-    node_biases = sorted({round(centre + step, 4) for centre in centres for step in (-SUPPLY_STEP_V, 0.0, SUPPLY_STEP_V)})
+    node_biases = sorted(round(corner.vdd + step, 4) for step in (-SUPPLY_STEP_V, 0.0, SUPPLY_STEP_V))
     gate_biases = np.round(np.arange(GATE_RANGE_V[0], GATE_RANGE_V[1] + GATE_STEP_V / 2, GATE_STEP_V), 4)
     values = dict(header=corner_header(corner), switch_fingers=5, finger_um=f"{t['bank.finger_um']:g}",
                   switch_l_um=f"{t['bank.switch_l_um']:g}", varactor_fingers=5,
@@ -319,12 +318,12 @@ def overlap_pct(range_a, range_b):
 
 # PUSHING
 def pushing_mhz_per_v(bank, devices, corner, state, l_h, c_fixed_f, drain_slope_f_per_v):
-    """df/dVDD from the junctions that the supply biases, in MHz/V.
+    """df/dVDDT from the junctions that the tank's supply biases, in MHz/V, with corner.vdd at VDDT.
 
-    The supply moves the off switch nodes (through VDDA) and the pair's drains (through the
-    centre tap). drain_slope_f_per_v is the differential capacitance's slope from the drains.
-    Each side's slope is taken from the neighbouring biases of the characterisation, as the
-    bench steps the supply by 0.12 V.
+    The tank's supply moves the off switch nodes (through the bank's supply pin) and the pair's
+    drains (through the centre tap). drain_slope_f_per_v is the differential capacitance's slope
+    from the drains. Each side's slope is taken from the neighbouring biases of the
+    characterisation, 0.12 V either side.
     """
     f = frequency_hz(bank, devices, corner, state, l_h, c_fixed_f)
     slope = drain_slope_f_per_v

@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 from kick import bank as bank_model
 from kick import classc, tank
 from kick import ldo as ldo_model
+from kick.ldo import RATIO_FIELD
 from kick.errors import KickError
 from kick.lut import load
 from kick.project import project_file, project_root
@@ -31,6 +32,7 @@ ANGLES = 96                                     # points of the class-C cycle
 BISECTIONS = 48
 AMPLITUDE_MAX_V = 2.0                           # per side, far above any class-C bound here
 AMPLITUDE_STEPS = 40
+VDDT_PASSES = 4                                 # of the core and regulator until VDDT holds
 
 
 def __getattr__(name):
@@ -143,7 +145,11 @@ class Candidate:
 
 
 class Core:
-    """Predicted figures of vco_core at one corner, from the gm/ID tables."""
+    """Predicted figures of vco_core at one corner, from the gm/ID tables.
+
+    The corner's vdd is the tank's supply: the centre tap, the bank's supply pin and the KICK level,
+    which the regulator holds at VDDT (tank_corners).
+    """
 
     def __init__(self, corner, targets, candidate, table=None, lut=None):
         self.corner = corner
@@ -371,6 +377,11 @@ def evaluate(candidate, corners, targets, tables, rows):
     return result
 
 
+def tank_corners(corners, vddt_v):
+    """The corners with the tank's supply in place of VDD: the centre tap, the bank and KICK sit on VDDT."""
+    return {name: replace(corner, vdd=vddt_v) for name, corner in corners.items()}
+
+
 # BANK
 def pushing_supply(rows, source=None):
     """The supply at which the pushing row is judged, from its `at`."""
@@ -383,9 +394,9 @@ def pushing_supply(rows, source=None):
     return float(vdd)
 
 
-def characterise_bank(corners, targets, pushing_vdd, folder):
-    return {name: bank_model.characterise(corner, targets, folder, supplies=(pushing_vdd,))
-            for name, corner in corners.items()}
+def characterise_bank(tank, targets, folder):
+    """The bank's devices at each corner, with the off switches' nodes about the tank's supply."""
+    return {name: bank_model.characterise(corner, targets, folder) for name, corner in tank.items()}
 
 
 def fixed_capacitances(candidate, corners, targets, tables):
@@ -393,15 +404,19 @@ def fixed_capacitances(candidate, corners, targets, tables):
         Core(corner, targets, candidate, tables[name]).kick()) for name, corner in corners.items()}
 
 
-def evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predicted, pushing_vdd):
-    """The bank's band, overlap, Q, loop gain at B = 1111 and pushing at every corner."""
+def evaluate_bank(the_bank, candidate, tank_at, targets, tables, devices, predicted, line_v_per_v):
+    """The bank's band, overlap, Q, loop gain at B = 1111, df/dVDDT and pushing at every corner.
+
+    tank_at holds the corners with the tank's supply VDDT as vdd. Pushing is df/dVDDT times the
+    regulator's line sensitivity dVDDT/dVDD of line_v_per_v.
+    """
     t = targets
     vtune = (t["bank.vtune_min_v"], t["bank.vtune_max_v"])
     middle = (vtune[0] + vtune[1]) / 2
     swing = t["bank.varactor_swing_v"]
     top = bank_model.CODES - 1
     result = {}
-    for name, corner in corners.items():
+    for name, corner in tank_at.items():
         core = Core(corner, t, candidate, tables[name])
         kick = core.kick()
         fixed = core.fixed_capacitance_diff_f(kick)
@@ -426,15 +441,13 @@ def evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predic
             r_inductor = tank.spiral_parallel_resistance_ohm(*geometry, f_small, corner.temp, rscale)
             gains[label] = classc.startup_loop_gain(kick["gneg_s"], tank.parallel_resistance_ohm(r_inductor, r_bank))
 
-        # PUSHING AT THE ROW'S SUPPLY
-        pushed = replace(corner, vdd=pushing_vdd)
-        core_p = Core(pushed, t, candidate, tables[name])
-        kick_p = core_p.kick()
-        fixed_p = core_p.fixed_capacitance_diff_f(kick_p)
-        slope = core_p.drain_slope_f_per_v(candidate.vref_v, kick_p["k"], predicted["corners"][name]["vtail_classc_v"])
-        pushing = {code: bank_model.pushing_mhz_per_v(the_bank, devices_here, pushed, bank_model.State(code, middle),
-                                                      inductance, fixed_p, slope) for code in (0, bank_model.CODES // 2)}
-        f_p = bank_model.frequency_hz(the_bank, devices_here, pushed, bank_model.State(0, middle), inductance, fixed_p)
+        # df/dVDDT FROM THE DRAINS AND THE OFF SWITCHES' NODES, AND PUSHING THROUGH THE REGULATOR
+        slope = core.drain_slope_f_per_v(candidate.vref_v, kick["k"], predicted["corners"][name]["vtail_classc_v"])
+        sensitivity = {code: bank_model.pushing_mhz_per_v(the_bank, devices_here, corner, bank_model.State(code, middle),
+                                                          inductance, fixed, slope)
+                       for code in (0, bank_model.CODES // 2)}
+        f_p = bank_model.frequency_hz(the_bank, devices_here, corner, bank_model.State(0, middle), inductance, fixed)
+        largest = max(abs(value) for value in sensitivity.values())
         result[name] = dict(
             f_low_ghz=f_low / 1e9, f_high_ghz=f_high / 1e9, range_pct=tank.tuning_range_pct(f_low, f_high),
             overlap_pct=bank_model.overlap_pct(*ranges),
@@ -442,9 +455,10 @@ def evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predic
             f_b1111_small_ghz=f_small / 1e9, c_b1111_f=c_bank, q_b1111_small=q_bank,
             loop_gain_b1111=min(gains.values()), loop_gain_b1111_nominal=gains["nominal"],
             loop_gain_b1111_lowq=gains["lowq"],
-            pushing_b0000_mhz_per_v=pushing[0], pushing_b1000_mhz_per_v=pushing[bank_model.CODES // 2],
-            pushing_drain_mhz_per_v=-f_p / (2 * tank.capacitance_for_f(inductance, f_p)) * slope / 1e6,
-            pushing_mhz_per_v=max(abs(value) for value in pushing.values()),
+            df_dvddt_b0000_mhz_per_v=sensitivity[0], df_dvddt_b1000_mhz_per_v=sensitivity[bank_model.CODES // 2],
+            df_dvddt_drain_mhz_per_v=-f_p / (2 * tank.capacitance_for_f(inductance, f_p)) * slope / 1e6,
+            df_dvddt_mhz_per_v=largest, line_v_per_v=line_v_per_v[name],
+            pushing_mhz_per_v=largest * line_v_per_v[name],
         )
     return result
 
@@ -600,32 +614,47 @@ def size(spec=None, targets_path=None, out=None, lut=None, command="kick size", 
     targets = load_targets(targets_path, corners)
     tables = {name: load(NMOS, name, folder=lut) for name in corners}
     tank_sizes = tank_of(targets)
-    candidate, bounds = choose(corners, targets, tables, rows, echo)
-    predicted = evaluate(candidate, corners, targets, tables, rows)
-
-    # BANK
-    pushing_vdd = pushing_supply(rows, spec)
-    devices = characterise_bank(corners, targets, pushing_vdd, Path(lut).parent / "size")
-    fixed = fixed_capacitances(candidate, corners, targets, tables)
-    inductance = tank.spiral_inductance_wheeler_h(*Core(corners[targets["bank.corner"]], targets, candidate,
-                                                         tables[targets["bank.corner"]]).spiral())
-    q_min = targets["hardest.bank_q"] * (1 + targets["bank.q_margin"])
-    the_bank = bank_model.size_bank(targets, corners, devices, inductance, fixed, q_min, echo)
-    bank_predicted = evaluate_bank(the_bank, candidate, corners, targets, tables, devices, predicted, pushing_vdd)
-    hardest = corners[targets["hardest.corner"]]
-    summary = dict(q_b1111=bank_predicted[hardest.name]["q_b1111"],
-                   on_off_ratio=bank_model.on_off_ratio(the_bank, devices[targets["bank.corner"]],
-                                                        corners[targets["bank.corner"]]))
-
-    # REGULATOR
     t = {**targets, **ldo_model.read_targets(read_toml(targets_path), targets_path)}
     ldo_tables = {name: {NMOS: tables[name], PMOS: load(PMOS, name, folder=lut)} for name in corners}
-    regulator, details = ldo_model.size_regulator(t, corners, ldo_tables, candidate.vref_v, predicted["corners"],
-                                                  row_bound(rows, "ldo_phase_margin", "min", spec), targets_path,
-                                                  echo)
+    pushing_vdd = pushing_supply(rows, spec)
+    if abs(pushing_vdd - bank_model.SUPPLY_STEP_V - t["ldo.vdd_min_v"]) > 1e-9:
+        raise KickError(targets_path, "ldo.vdd_min_v", f"{t['ldo.vdd_min_v']:g} V, but the pushing row's lowest "
+                        f"supply is {pushing_vdd - bank_model.SUPPLY_STEP_V:g} V; the line sensitivity that "
+                        "carries the pushing is taken from there")
+
+    # CORE AND REGULATOR ON THE TANK'S SUPPLY
+    # VDDT follows from the class-C floor of the core's prediction, which is made on VDDT: the first
+    # pass stands on the corner's VDD, and each next on the VDDT that the one before chose.
+    tank_at = corners
+    for _ in range(VDDT_PASSES):
+        candidate, bounds = choose(tank_at, targets, tables, rows, echo)
+        predicted = evaluate(candidate, tank_at, targets, tables, rows)
+        regulator, details = ldo_model.size_regulator(t, corners, ldo_tables, candidate.vref_v, predicted["corners"],
+                                                      row_bound(rows, "ldo_phase_margin", "min", spec),
+                                                      targets_path, echo)
+        if all(corner.vdd == regulator.vddt_v for corner in tank_at.values()):
+            break
+        echo(f"kick size: VDDT {regulator.vddt_v:.4g} V; the core again on it")
+        tank_at = tank_corners(corners, regulator.vddt_v)
+    else:
+        raise KickError(targets_path, RATIO_FIELD, f"VDDT did not settle in {VDDT_PASSES} passes")
     ldo_predicted = ldo_model.predict(regulator, t, corners, ldo_tables)
     echo(f"kick size: VDDT {regulator.vddt_v:.4g} V, pass device {regulator.pass_w_um:g} um, "
          f"C_c of {regulator.miller_units} units")
+
+    # BANK ON VDDT
+    devices = characterise_bank(tank_at, targets, Path(lut).parent / "size")
+    fixed = fixed_capacitances(candidate, tank_at, targets, tables)
+    inductance = tank.spiral_inductance_wheeler_h(*Core(tank_at[targets["bank.corner"]], targets, candidate,
+                                                         tables[targets["bank.corner"]]).spiral())
+    q_min = targets["hardest.bank_q"] * (1 + targets["bank.q_margin"])
+    the_bank = bank_model.size_bank(targets, tank_at, devices, inductance, fixed, q_min, echo)
+    line = {name: values["line_v_per_v"] for name, values in ldo_predicted.items()}
+    bank_predicted = evaluate_bank(the_bank, candidate, tank_at, targets, tables, devices, predicted, line)
+    hardest = tank_at[targets["hardest.corner"]]
+    summary = dict(q_b1111=bank_predicted[hardest.name]["q_b1111"],
+                   on_off_ratio=bank_model.on_off_ratio(the_bank, devices[targets["bank.corner"]],
+                                                        tank_at[targets["bank.corner"]]))
 
     text = render(sizes_of(candidate, targets), tank_sizes, candidate, predicted, bounds, targets, command,
                   bank_model.sizes_of(the_bank, targets), summary, bank_predicted,

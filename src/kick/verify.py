@@ -130,8 +130,11 @@ CAPACITANCE = Tolerance(0.03, True, "on the bank's capacitance", "A code of the 
                         "capacitance at the top of the band, so the prediction must hold to less than a code.")
 OVERLAP = Tolerance(10.0, False, "on the band overlap", "The overlap is a difference of two fine-tuning ranges, "
                     "so 10 percentage points is about 2 % of the fine range at each end.")
-PUSHING = Tolerance(0.25, True, "on df/dVDD", "The pushing row allows 50 MHz/V, and the junction and overlap "
-                    "slopes of the prediction come from central differences over 0.24 V.")
+DF_DVDDT = Tolerance(0.25, True, "on df/dVDDT", "The junction and overlap slopes of the prediction come from "
+                     "central differences over 0.24 V, and the line sensitivity that carries them to the pushing "
+                     "row is 0.05 V/V at most, so 25 % of df/dVDDT is far inside the row's 50 MHz/V.")
+PUSHING = Tolerance(0.25, True, "on df/dVDD", "The pushing is df/dVDDT times the line sensitivity, and the ldo "
+                    "checks hold that to 30 %; the bench's windows resolve about 0.3 MHz/V.")
 PAPER_RANGE = Tolerance(0.05, False, "on the paper's range", "The paper gives the range to one decimal.")
 METHODS = Tolerance(0.10, True, "between two methods", "\"Class-C VCO with automatic start-up on SG13G2\", section Sizing tool, holds a second "
                     "inductance method to 10 %.")
@@ -411,7 +414,7 @@ class Context:
     cores: dict
     kicks: dict
     bank: bank_model.Bank | None = None
-    pushing_vdd: float = 1.2
+    supplies: dict = field(default_factory=dict)   # the corners at their own VDD, for the regulator
     bank_netlist: Path = field(default_factory=lambda: project_file(FILES["BANK_NETLIST"]))
     folder: Path = field(default_factory=lambda: project_file(FILES["FOLDER"]))
     ldo_netlist: Path = field(default_factory=lambda: project_file(FILES["LDO_NETLIST"]))
@@ -420,8 +423,7 @@ class Context:
     def devices(self, corner):
         """The bank's devices at one corner, characterised once per context."""
         if corner not in self._devices:
-            self._devices[corner] = bank_model.characterise(self.corners[corner], self.targets, self.folder,
-                                                            supplies=(self.pushing_vdd,))
+            self._devices[corner] = bank_model.characterise(self.corners[corner], self.targets, self.folder)
         return self._devices[corner]
 
     def fixed(self, corner):
@@ -452,8 +454,8 @@ def context(sizes_path=None, lut=None, netlist=None, bank_netlist=None, folder=N
     netlist = project_file(FILES["NETLIST"], netlist)
     bank_netlist = project_file(FILES["BANK_NETLIST"], bank_netlist)
     folder = project_file(FILES["FOLDER"], folder)
-    corners, rows = design.load_spec()
-    targets = design.load_targets(corners=corners)
+    supplies, rows = design.load_spec()
+    targets = design.load_targets(corners=supplies)
     sizes = read_toml(sizes_path)
     candidate = design.Candidate(size_field(sizes, sizes_path, "vco_core.pair.w_um", True),
                                  size_field(sizes, sizes_path, "vco_core.coupling.w_um", True),
@@ -471,6 +473,8 @@ def context(sizes_path=None, lut=None, netlist=None, bank_netlist=None, folder=N
                             f"vco_core.coupling.w_um {candidate.coupling_side_um:g} um; rebuild the extracted netlist")
 
     # SIZES AGAINST THE TABLES
+    # the core and the bank sit on the regulator's VDDT, as kick size predicts them
+    corners = design.tank_corners(supplies, size_field(sizes, sizes_path, "regulator.vddt_v", True))
     tables, cores, kicks = {}, {}, {}
     for name, corner in corners.items():
         tables[name] = load(NMOS, name, folder=lut)
@@ -496,7 +500,7 @@ def context(sizes_path=None, lut=None, netlist=None, bank_netlist=None, folder=N
         raise KickError(ldo_netlist, "pass device", f"{pass_w:g} um wide, but {sizes_path} gives ldo.pass.w_um "
                         f"{written:g} um; rebuild the extracted netlist")
     return Context(sizes_path, Path(lut), Path(netlist), corners, targets, sizes, candidate, tables, cores, kicks,
-                   the_bank, design.pushing_supply(rows), Path(bank_netlist), Path(folder), Path(ldo_netlist))
+                   the_bank, supplies, Path(bank_netlist), Path(folder), Path(ldo_netlist))
 
 
 # DECKS
@@ -695,6 +699,21 @@ class SignoffFigures:
             raise Unmeasured(f"{self.path} holds no {row} at {corner}")
         return self.values[(row, corner)]
 
+    def printed(self, bench, corner, name):
+        """A figure that a bench printed at a corner, from the log of its one run there."""
+        folder = self.path.parent / bench
+        runs = sorted(path for path in folder.glob(f"{corner}*/run.log")
+                      if path.parent.name == corner or path.parent.name.startswith(f"{corner}_"))
+        if len(runs) != 1:
+            raise Unmeasured(f"{folder} holds {len(runs)} runs at {corner}, not one")
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", runs[0].read_text(), re.MULTILINE)
+        if not found:
+            raise Unmeasured(f"{runs[0]} prints no {name}")
+        try:
+            return float(found[-1])
+        except ValueError:
+            raise Unmeasured(f"{runs[0]}: {name} is not a number: {found[-1]!r}") from None
+
 
 def code_name(code):
     return f"b{code:0{bank_model.BITS}b}"
@@ -736,12 +755,13 @@ def pushing_states(ctx):
 
 
 def pushing_supplies(ctx):
-    step = bank_model.SUPPLY_STEP_V
-    return [ctx.pushing_vdd - step, ctx.pushing_vdd, ctx.pushing_vdd + step]
+    """VDDT and 0.12 V either side, where the AC run finds the resonance."""
+    step, vddt = bank_model.SUPPLY_STEP_V, ctx.corners[PUSHING_CORNER].vdd
+    return [vddt - step, vddt, vddt + step]
 
 
 def pushing_ac_run(ctx):
-    corner = replace(ctx.corners[PUSHING_CORNER], vdd=ctx.pushing_vdd)
+    corner = ctx.corners[PUSHING_CORNER]
     codes, middle = pushing_states(ctx)
     turns, width, spacing, inner = ctx.geometry()
     lines = []
@@ -756,7 +776,7 @@ def pushing_ac_run(ctx):
                     vref=g(ctx.candidate.vref_v), vtune=g(middle),
                     vtail=g(ctx.predicted(PUSHING_CORNER, "vtail_classc_v")), w=g(width), s=g(spacing), d=g(inner),
                     nr_r=turns, points="\n".join(lines))
-    return Run(f"pushing_ac_{PUSHING_CORNER}", deck, PUSHING_CORNER, "AC, resonance at three supplies", "pushing_ac.sp")
+    return Run(f"pushing_ac_{PUSHING_CORNER}", deck, PUSHING_CORNER, "AC, resonance at three VDDT", "pushing_ac.sp")
 
 
 def table_bias(ctx):
@@ -781,7 +801,7 @@ def ldo_run(ctx, corner):
         raise KickError(bench, "(file)", "missing")
     body = bench.read_text().split("\n", 1)[1]
     deck = "\n".join([f"* ldo bench at {corner} on {relative(ctx.ldo_netlist)}",
-                      simulate.corner_header(ctx.corners[corner]).rstrip(), f".include {ctx.ldo_netlist}", body])
+                      simulate.corner_header(ctx.supplies[corner]).rstrip(), f".include {ctx.ldo_netlist}", body])
     return Run(f"ldo_{corner}", deck, corner, "transient, operating point, noise, AC and DC sweep", "benches/ldo.sp")
 
 
@@ -1099,14 +1119,17 @@ def pushing_checks(ctx, results, figures):
     ac = Figures(run, results.get(run))
     for code in codes:
         name = code_name(code)
-        checks.append(check("pushing", f"junctions_{name}", PUSHING_CORNER, "MHz/V", PUSHING, run,
-                            lambda name=name: ctx.size(f"predicted_bank.{PUSHING_CORNER}.pushing_{name}_mhz_per_v"),
+        checks.append(check("pushing", f"junctions_{name}", PUSHING_CORNER, "MHz/V", DF_DVDDT, run,
+                            lambda name=name: ctx.size(f"predicted_bank.{PUSHING_CORNER}.df_dvddt_{name}_mhz_per_v"),
                             lambda name=name: slope_mhz_per_v([ac[f"f_{name}_s{index}"] for index in
                                                                range(len(supplies))], supplies)))
     for corner in ctx.corners:
         checks.append(check("pushing", "bench", corner, "MHz/V", PUSHING, "sign-off, pushing bench",
                             lambda corner=corner: ctx.size(f"predicted_bank.{corner}.pushing_mhz_per_v"),
                             lambda corner=corner: figures.get("pushing", corner)))
+        checks.append(check("pushing", "bench_vddt", corner, "MHz/V", DF_DVDDT, "sign-off, pushing bench",
+                            lambda corner=corner: ctx.size(f"predicted_bank.{corner}.df_dvddt_mhz_per_v"),
+                            lambda corner=corner: figures.printed("pushing", corner, "dfdvddt_mhz_per_v")))
     return checks
 
 
@@ -1236,7 +1259,7 @@ FIGURES = {
     "core_current": "core current", "stress_gate_drain": "gate-drain voltage",
     "stress_drain_bulk": "drain-bulk voltage",
     "id": "I_D", "gm": "g_m", "gds": "g_ds", "f_low": "f_low", "f_high": "f_high", "overlap": "band overlap",
-    "bench": "df/dVDD of the pushing bench",
+    "bench": "df/dVDD of the pushing bench", "bench_vddt": "df/dVDDT of the pushing bench",
 }
 
 
@@ -1247,7 +1270,7 @@ def figure_text(figure):
         return f"{'Q' if match.group(1) == 'q' else 'C'} at B = {match.group(2)}, VTUNE {match.group(3)}"
     match = re.fullmatch(r"junctions_b([01]{4})", figure)
     if match:
-        return f"df/dVDD at B = {match.group(1)}, small-signal"
+        return f"df/dVDDT at B = {match.group(1)}, small-signal"
     return FIGURES.get(figure, figure)
 
 
@@ -1414,9 +1437,9 @@ def sections_of(ctx, results, folder, signoff=None):
     return [
         dict(title="Capacitor-array Q", checks=array_checks(ctx, results), text=[
             "The coarse bank is not drawn yet, so a deck of two switched bits stands for it, each bit two cap_cmim "
-            f"with an sg13_lv_nmos switch between their bottom plates, its gate at VDD ({bits}). The AC admittance "
+            f"with an sg13_lv_nmos switch between their bottom plates, its gate at VDDT ({bits}). The AC admittance "
             f"between the two tank nodes at {ARRAY_HZ / 1e9:g} GHz gives Q = Im(Y)/Re(Y) of the pair of bits and "
-            "of each bit alone. The prediction takes R_on as 1/g_ds of the table at V_DS = 0 and V_GS = VDD, at the "
+            "of each bit alone. The prediction takes R_on as 1/g_ds of the table at V_DS = 0 and V_GS = VDDT, at the "
             "switch's own V_SB from the run's operating point, and C as the series pair of the kit's cap_cmim "
             "(kick.design.cmim_f).",
             "The paper's Eq. 1 adds the branches' 1/Q as losses in series, so it understates the Q of parallel "
@@ -1424,7 +1447,7 @@ def sections_of(ctx, results, folder, signoff=None):
             "should use."]),
         dict(title="Class-C amplitude bound", checks=amplitude, extra=amplitude_extra(amplitude_rows), text=[
             f"The extracted core runs on the stated tank (models/stated_tank.lib, nominal inductor) at "
-            f"{AMPLITUDE_CORNER}. VCBS stays at VDD for {KICK_NS:g} ns and then steps down through "
+            f"{AMPLITUDE_CORNER}. VCBS stays at VDDT for {KICK_NS:g} ns and then steps down through "
             f"{', '.join(f'{vb:g}' for vb in VB_STEPS_V)} V, {STEP_NS:g} ns at each value, in one transient. Each "
             f"step is measured over its last {WINDOW_NS:g} ns and counts as settled when its largest differential "
             f"peak moved less than {100 * SETTLED:g} % from the {WINDOW_NS:g} ns before.",
@@ -1437,7 +1460,7 @@ def sections_of(ctx, results, folder, signoff=None):
             "with the tool's k and V_th at the predicted class-C point.",
             triode_note(amplitude)]),
         dict(title="Negative conductance", checks=gneg_checks(ctx, results), text=[
-            "Each corner runs the extracted core at the KICK point (VCBS at VDD, drains at VDD) in AC, driven "
+            "Each corner runs the extracted core at the KICK point (VCBS and the drains at VDDT) in AC, driven "
             "differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node "
             "held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at "
             "the resonance of the free copy with the stated tank, and compared with Core.kick() and "
@@ -1465,16 +1488,20 @@ def sections_of(ctx, results, folder, signoff=None):
             "take the varactor's describing-function capacitance at the differential swing of the bank's targets "
             f"({ctx.targets['bank.varactor_swing_v']:g} V)."]),
         dict(title="Pushing", checks=pushing_checks(ctx, results, signoff), text=[
-            "The tool predicts df/dVDD from the capacitances that the supply biases: the off switch nodes "
-            "(through VDDA) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, "
-            "through the centre tap), each as a central difference over 0.12 V either side. An AC run of the "
-            f"extracted core, bank and spiral at {PUSHING_CORNER} with every supply tied and stepped to "
+            "The tank sits on VDDT, so the tool predicts df/dVDDT from the capacitances that VDDT biases: the off "
+            "switch nodes (through the bank's supply pin) and the pair's drains (C_db, and C_gd counted (1 + k)² "
+            "because it moves k as well, through the centre tap), each as a central difference over 0.12 V either "
+            "side of VDDT. An AC run of the extracted core, bank and spiral at "
+            f"{PUSHING_CORNER} with VDDT held by a source and stepped to "
             f"{', '.join(f'{v:g}' for v in pushing_supplies(ctx))} V, the core's tail node held at its predicted "
-            "class-C voltage and VCBS at VREF, finds the small-signal resonance at each supply. Its largest slope "
-            "between neighbouring supplies is compared with the prediction at B = 0000 and at the middle code. "
-            "The pushing row of the sign-off run (benches/pushing.sp, a transient at each corner's process and "
-            f"temperature at {ctx.pushing_vdd:g} V) is compared with the larger of the two, read from "
-            f"{relative(signoff.path)}."]),
+            "class-C voltage and VCBS at VREF, finds the small-signal resonance at each VDDT. Its largest slope "
+            "between neighbouring steps is compared with df/dVDDT at B = 0000 and at the middle code.",
+            "The pushing that the tool predicts is the larger df/dVDDT times the regulator's line sensitivity from "
+            "kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the oscillator, "
+            "each on VDDT from its own extracted regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's "
+            f"process and temperature) is compared with it, read from {relative(signoff.path)}, and the bench's own "
+            "df/dVDDT (the frequency over the whole span against the copies' VDDT in the same windows) with the "
+            "larger df/dVDDT, read from the bench's log beside it."]),
         dict(title="Tank supply regulator", checks=ldo_checks(ctx, results), text=[
             f"The ldo bench (benches/ldo.sp) runs on the grouped extracted regulator ({relative(ctx.ldo_netlist)}) "
             "at every corner's process, temperature and supply, as the sign-off run does. VDDT at 1.08 V with the "
@@ -1499,7 +1526,7 @@ def sections_of(ctx, results, folder, signoff=None):
             f"{ctx.targets['hardest.load_ohm'] / 1e3:g} kΩ differential load. The predictions are those of the "
             "sizes file's [hardest] table.",
             "An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient "
-            f"starts from the trrandom noise of the tank with VCBS at VDD, ramps VCBS to VREF from "
+            f"starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from "
             f"{RAMP_START_NS:g} ns over {RAMP_NS:g} ns as the tuning bench does, and runs to {HARDEST_STOP_NS:g} ns. "
             "τ is fitted to the half-cycle peaks of the differential voltage between "
             f"{GROWTH_LEVELS_V[0] * 1e3:g} mV and {GROWTH_LEVELS_V[1] * 1e3:g} mV during KICK. The settled swing "
@@ -1535,6 +1562,10 @@ def notes_of(ctx):
                "whose pair and coupling capacitors match the sizes file, as the bank's switches and bit capacitors "
                f"in {relative(ctx.bank_netlist)} do. Every run at a corner sets .option "
                "seed=1, and the transients with trrandom noise set setseed 1 and reset before they start.",
+               "The tank sits on the regulator's VDDT, so every deck of the core and the bank takes its {vdd} as "
+               f"VDDT, held by a source at regulator.vddt_v of the sizes file ({ctx.size('regulator.vddt_v'):.4g} V), "
+               "as kick size predicts them: the centre tap, the bank's supply pin, the switch gates of its on bits "
+               "and the KICK level. Only the regulator's own runs stand on each corner's VDD.",
                "An error is the compared figure less the predicted one, over the predicted figure where the "
                "tolerance is relative. A check passes when the error lies within its tolerance on either side. A "
                "miss that design/verify_misses.toml lists with its reason is accepted, and any other miss, an entry "

@@ -15,3 +15,5 @@ Inoise vp vn dc 0 trrandom(2 10p 0 0.64u 0)
 
 * SUPPLY LOAD
 Rsupply vdd 0 10k
+* the ideal tank's own supply is its VDDT
+Vvddt vdd vddt 0

@@ -1,6 +1,6 @@
-* IDEAL TANK AT 5.2 GHZ
-Lp vdd vp 1.45n
-Ln vdd vn 1.45n
+* IDEAL TANK AT 5.2 GHZ ON VDDT
+Lp vddt vp 1.45n
+Ln vddt vn 1.45n
 * 100 kOhm from each side to ground holds the common mode, which nothing else loads
 Rcmp vp 0 100k
 Rcmn vn 0 100k
@@ -11,14 +11,25 @@ Rtank vp vn 2k
 Bneg vp vn I = -1m*v(vp,vn) + 0.6667m*v(vp,vn)*v(vp,vn)*v(vp,vn)
 Inoise vp vn dc 0 trrandom(2 10p 0 0.64u 0)
 
-* CAPACITANCE THAT THE SUPPLY AND CODE SWITCH
-* For each code, clow is added above the middle of the lower supply step and
-* chigh above the middle of the upper one. B3 high is code 1000.
-Xstep vp vn vdd b3 supply_capacitor clow0=0 chigh0=0 clow8=0 chigh8=0
-.subckt supply_capacitor P N SUPPLY CODE clow0=0 chigh0=0 clow8=0 chigh8=0
-Bstep P N I = ddt(v(P,N)) * ((v(CODE) < {vdd/2}) * ({clow0}*(v(SUPPLY) > {vdd-0.06}) + {chigh0}*(v(SUPPLY) > {vdd+0.06}))
-+ + (v(CODE) > {vdd/2}) * ({clow8}*(v(SUPPLY) > {vdd-0.06}) + {chigh8}*(v(SUPPLY) > {vdd+0.06})))
-.ends supply_capacitor
+* VDDT FROM THE SUPPLY
+* 0.96 V at the supply {vdd}, with a line sensitivity of kl + 2 kq (V - {vdd}), so that the two steps
+* of the supply move VDDT by kl vstep -/+ kq vstep^2.
+Xline vdd vddt regulator_line kl=0.5 kq=0
+.subckt regulator_line SUPPLY OUT kl=0.5 kq=0
+Bout OUT 0 V = 0.96 + {kl}*(v(SUPPLY) - {vdd}) + {kq}*(v(SUPPLY) - {vdd})*(v(SUPPLY) - {vdd})
+.ends regulator_line
+
+* CAPACITANCE THAT VDDT AND THE CODE SET
+* k0 farads for each volt of VDDT above 0.96 V at code 0000, k8 at code 1000; B3 high is code 1000.
+Xstep vp vn vddt b3 vddt_capacitor k0=0 k8=0
+.subckt vddt_capacitor P N SUPPLY CODE k0=0 k8=0
+* The current of 1 fF driven by v(P,N), through Vsense, scaled to the capacitance: a real capacitor
+* takes the derivative, which ddt() in the source took badly at the sources' breakpoints.
+Ecopy D 0 P N 1
+Vsense D D1 0
+Cref D1 0 1f
+Bstep P N I = i(Vsense) / 1f * ((v(CODE) < {vdd/2}) * {k0} + (v(CODE) > {vdd/2}) * {k8}) * (v(SUPPLY) - 0.96)
+.ends vddt_capacitor
 
 * SUPPLY LOAD
 Rsupply vdd 0 10k

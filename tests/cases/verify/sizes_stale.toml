@@ -10,3 +10,6 @@ vref_v = 0.6
 
 [predicted.tt]
 gneg_kick_ms = 1.0
+
+[regulator]
+vddt_v = 0.9625
