@@ -10,7 +10,7 @@ FLAT := $(CELLS:%=build/extracted-flat/%.spice)
 GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
 .PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping \
-	study-tuning study-core-b0000 study-ldo
+	study-tuning study-core-b0000 study-ldo study-pushing
 
 all: setup lut size netlists layout extracted signoff verify
 
@@ -93,3 +93,7 @@ study-core-b0000: netlists extracted
 # the ldo bench at every corner and at the ss, -40 C crossing, with the load step drawn
 study-ldo: netlists extracted
 	$(PYTHON) scripts/study_ldo.py
+
+# the pushing bench's copies over 300 ns at tt, ss_hot and ff_cold, with the direct slopes in 20 ns windows
+study-pushing: netlists extracted
+	$(PYTHON) scripts/study_pushing.py --jobs 3

@@ -5,8 +5,9 @@ The cell makes the tank supply VDDT from VDD, so that the tank's DC bias
 does not follow the supply (design review P1). VDDT feeds the centre tap,
 the bank's bit inverters and the pull-ups of the off switch nodes, and it
 is the high level of KICK. The sizes come from ``kick size`` (module
-``kick.ldo``), and the cell is proved alone here. The tank is put on it
-in the next step of the plan.
+``kick.ldo``), and the cell is proved alone here. The tuning, pushing and
+core benches run the tank on it, one extracted regulator for each oscillator
+copy (the note "Tuning and pushing of vco_core with cap_bank").
 
 Circuit
 -------
@@ -155,18 +156,18 @@ process and temperature. DRC, LVS and PEX pass for the cell, which is
 175 µm by 219 µm (38 300 µm²), and the fault ldo_inputs_swapped fails
 vddt_error as it must.
 
-=========  ===========  ==========  ============  =============  ===========
-Corner     vddt_error   ldo_line    phase margin  noise at 1 MHz  pass gate
-           (mV)         (V/V)       (deg)         (nV/√Hz)        (V)
-=========  ===========  ==========  ============  =============  ===========
-tt         1.78         0.0241      77.8          16.8           0.392
-ss_hot     3.12         0.0354      84.0          19.6           0.372
-ff_cold    0.70         0.0177      71.6          13.4           0.430
-sf         1.16         0.0235      78.0          17.1           0.429
-fs         2.46         0.0249      77.9          16.5           0.354
+=========  ===========  ==========  ============  ===============  ===========
+Corner     vddt_error   ldo_line    phase margin  noise at 1 MHz    pass gate
+           (mV)         (V/V)       (deg)         (nV/√Hz)          (V)
+=========  ===========  ==========  ============  ===============  ===========
+tt         1.78         0.0241      77.8          16.8             0.392
+ss_hot     3.12         0.0354      84.0          19.6             0.372
+ff_cold    0.70         0.0177      71.6          13.4             0.430
+sf         1.16         0.0235      78.0          17.1             0.429
+fs         2.46         0.0249      77.9          16.5             0.354
 limit      20 at most   0.05 at     45 at least   10 at most
                         most                      (stretch)
-=========  ===========  ==========  ============  =============  ===========
+=========  ===========  ==========  ============  ===============  ===========
 
 vddt_error, ldo_line and ldo_phase_margin are met at every corner, with
 the worst figures 3.12 mV (ss_hot), 0.0354 V/V (ss_hot) and 71.6°

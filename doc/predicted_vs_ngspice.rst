@@ -500,31 +500,31 @@ Misses
 
    Predicted 2.073 MHz/V, compared 2.688 MHz/V (sign-off, pushing bench), error +29.7 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench/ss_hot``
 
    Predicted 2.865 MHz/V, compared 4.747 MHz/V (sign-off, pushing bench), error +65.7 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench_vddt/ss_hot``
 
    Predicted 102.2 MHz/V, compared 130 MHz/V (sign-off, pushing bench), error +27.2 % against 25 %.
 
-   At ss_hot the bench's df/dVDDT from the windows reads 27 % above the prediction, while the AC run with VDDT stepped by a source agrees with the prediction at tt within 10 %. The windows start 35 ns after the KICK ramp, and the copies' amplitudes still settle at slightly different rates there, which adds to the frequency step between the copies at 1.08 and 1.32 V. The bench's pushing carries this on the high side of the row.
+   At ss_hot the bench's df/dVDDT from its window at 70 ns reads 27 % above the prediction, while the AC run with VDDT stepped by a source agrees with the prediction at tt within 10 %. The copies still settle at different rates there: make study-pushing (run of 2026-12-24) read 146 MHz/V at ss_hot from 60 to 80 ns and 103 to 114 MHz/V from 80 to 300 ns, within 12 % of the prediction.
 
 ``pushing/bench/ff_cold``
 
    Predicted 1.629 MHz/V, compared 2.491 MHz/V (sign-off, pushing bench), error +53 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench/fs``
 
    Predicted 2.139 MHz/V, compared 3.006 MHz/V (sign-off, pushing bench), error +40.5 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 11 % except at ss_hot. The bench reads on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``stated_tank/stress_drain_bulk/tt``
 
@@ -546,28 +546,28 @@ The decks are in src/kick/decks. The tuning and pushing benches are not run agai
 ====================  =======================  =======  ==================================================  =====  ======
 Run                   Deck                     Corner   Analysis                                            CPU s  Result
 ====================  =======================  =======  ==================================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    54.4   done
-hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    33.1   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    32.0   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                                    25.0   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     2.0    done
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    64.3   done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.2    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    36.7   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    33.5   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    27.8   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     3.1    done
 bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.0    done
-pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.3    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.3    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.5    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.2    done
 gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.2    done
-gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
-gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.3    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.3    done
 gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
 cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
 cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
-ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  8.5    done
-ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  8.1    done
-ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  7.6    done
-ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  7.6    done
-ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  7.8    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  12.5   done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  13.0   done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  11.4   done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  9.9    done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  8.2    done
 inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
 table_tt              table_point.sp           tt       operating point                                     0.2    done
-All                                                                                                         191.3
+All                                                                                                         225.8
 ====================  =======================  =======  ==================================================  =====  ======
 

@@ -68,8 +68,8 @@ dVDDT/dVDD:
   read low (the bench prints them as window_b0000_low and the like). At the
   operating point each copy draws the KICK current, which is larger than the
   class-C current, and the step from 1.08 V is 3 to 9 % larger than the ldo
-  bench's line at the steady current (same sign-off run), so the figure
-  errs on the high side.
+  bench's line at the steady current (same sign-off run), so the line errs
+  on the high side.
 
 mhz_per_v is the largest magnitude of the four slopes, B = 0000 and 1000 at
 the lower and upper step. The deck sets reltol 1e-4, because at the default
@@ -157,6 +157,30 @@ reads the line 23 to 28 % above the tool's and the pushing bench takes its
 line at the KICK current (doc/predicted_vs_ngspice.rst, section Pushing, with
 the misses listed).
 
+``make study-pushing`` (``scripts/study_pushing.py``, outside CI) runs the
+bench's three copies at B = 0000 for 300 ns at tt, ss_hot and ff_cold and
+reads the direct slopes between the copies' frequencies in windows of
+20 ns. Its run of 2026-12-24 (about 1000 CPU s a corner) gave:
+
+=========  =================  =================  ================  ===============
+Corner     direct, low step   direct, high step  df/dVDDT          bench's figure
+           280 to 300 ns      280 to 300 ns      80 to 300 ns      composed there
+=========  =================  =================  ================  ===============
+tt         2.46               1.92               108 to 126        3.02
+ss_hot     3.21               2.34               103 to 114        4.12
+ff_cold    2.73               1.75               150 to 160        2.96
+=========  =================  =================  ================  ===============
+
+In MHz/V. The direct low step still grows at 300 ns with the copies' VDDT
+step (2.54 mV at tt, still 0.04 mV up in the last 20 ns), while the high
+step has settled, which is why the bench takes its line from the operating
+point. df/dVDDT reads 168 to 234 MHz/V in the window from 40 to 60 ns and
+steadies after 80 ns, so the bench's own df/dVDDT from its window at 70 ns
+carries up to about 25 % (129 at ff_cold and 130 at ss_hot against the study's
+150 to 160 and 103 to 114). The bench's figure therefore lies within about
+20 % of the composed figure at 300 ns, above it at ss_hot and below it at
+tt and ff_cold, and every figure stays under a tenth of the row.
+
 The row is met here on the core, the bank and the regulator. The output
 buffers are not built yet, and design review R17 shows that a first buffer
 stage on an unregulated supply can add 40 to 150 MHz/V through its input
@@ -167,36 +191,37 @@ Coverage of the band
 --------------------
 
 ``make study-tuning`` (``scripts/study_tuning.py``, outside CI) runs every
-code at both ends of VTUNE on the extracted vco_core and cap_bank with
-the stated inductor at tt, ss_hot and ff_cold. Each code has a transient
-of its own, which starts from the tuning bench's KICK ramp, holds VTUNE at
-0.2 V and then at 1.0 V, and counts 100 cycles in a 25 ns window after
-each setting has settled. An earlier form that stepped all 16 codes in one
-transient stopped with "timestep too small" at a code step, so every code
-now starts afresh. The figure below is from the run of 2026-12-23 on this
-tree, 48 transients three at a time, and ``doc/tuning_coverage.png`` is
-written by the script.
+code at both ends of VTUNE on the extracted vco_core, cap_bank and ldo with
+the stated inductor at tt, ss_hot and ff_cold, the tank on VDDT as in the
+tuning bench. Each code has a transient of its own, which starts from the
+tuning bench's KICK ramp, holds VTUNE at 0.2 V and then at 1.0 V, and counts
+100 cycles in a 25 ns window after each setting has settled. An earlier form
+that stepped all 16 codes in one transient stopped with "timestep too small"
+at a code step, so every code starts afresh. The figure below is from the
+run of 2026-12-24 on the tree of this note, 48 transients three at a time,
+and ``doc/tuning_coverage.png`` is written by the script.
 
 .. image:: tuning_coverage.png
 
-========  ========  ========  ===========  ==========  =============  ========
-Corner    f_min     f_max     Smallest     Between     Band           CPU s
+========  ========  ========  ===========  ==========  ===============  ========
+Corner    f_min     f_max     Smallest     Between     Band             CPU s
           (GHz)     (GHz)     overlap (%)  codes       4.888 to 5.512
-========  ========  ========  ===========  ==========  =============  ========
-tt        4.629     5.643     28.3         0011/0100   covered        3168
-ss_hot    4.513     5.560     27.6         0001/0010   covered        2690
-ff_cold   4.768     5.746     27.7         0011/0100   covered        2650
-========  ========  ========  ===========  ==========  =============  ========
+========  ========  ========  ===========  ==========  ===============  ========
+tt        4.620     5.635     37.1         0011/0100   covered          2997
+ss_hot    4.511     5.570     30.8         0011/0100   covered          2886
+ff_cold   4.742     5.710     41.6         0011/0100   covered          2954
+========  ========  ========  ===========  ==========  ===============  ========
 
 The codes fall in frequency in monotonic steps of 0.9 to 1.5 % at every
-corner, and the fine range of each code is 1.6 to 2.2 % of its frequency,
+corner, and the fine range of each code is 1.8 to 2.4 % of its frequency,
 so every pair of neighbouring codes overlaps and the union of the fine
 ranges holds the band without a gap at all three corners. The smallest
-overlap lies in the middle of the band, not only between B = 0000 and
-B = 0001 where the band_overlap row takes it, and it still exceeds that
-row's 20 %. The smallest differential peak of the 96 points is 1.62 V at
-ss_hot. The study costs about 8500 CPU seconds, which is why it stays
-outside CI.
+overlap lies in the middle of the band, between B = 0011 and B = 0100, not
+between B = 0000 and B = 0001 where the band_overlap row takes it, and it
+still exceeds that row's 20 %. The smallest differential peak of the 96
+points is 1.47 V at ss_hot. The study costs about 8800 CPU seconds, which is
+why it stays outside CI. On the shared supply with the 5-finger bank (run
+of 2026-12-23) the smallest overlap was 27.6 %.
 
 Cost of the benches
 -------------------
