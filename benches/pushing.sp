@@ -91,9 +91,10 @@ meas tran vddt_b1000_v132 avg v(vddth) from=102n to=114n
 * VDDT OF EACH COPY AT ITS OPERATING POINT
 * Each copy reaches its supply only through its regulator, so df/dVDD is df/dVDDT times dVDDT/dVDD.
 * The frequency follows VDDT at once, but near dropout the regulator settles over microseconds, so
-* the copies' VDDT in the windows have not yet spread by their line sensitivity (a 300 ns run read the
-* step at 1.08 V still growing). dVDDT/dVDD is therefore read at the operating point, where each copy
-* draws the KICK current, more than in class-C, which gives the larger line sensitivity.
+* the copies' VDDT in the windows have not yet spread by their line sensitivity (make study-pushing
+* reads the step at 1.08 V still growing at 300 ns). dVDDT/dVDD is therefore read at the operating
+* point, where each copy draws the KICK current, more than in class-C, which gives the larger line
+* sensitivity.
 meas tran vddt0_v108 find v(vddtl) at=0
 meas tran vddt0_v120 find v(vddtn) at=0
 meas tran vddt0_v132 find v(vddth) at=0

@@ -289,3 +289,15 @@ def test_written_pushing_is_df_dvddt_times_the_line():
         largest = max(abs(bank["df_dvddt_b0000_mhz_per_v"]), abs(bank["df_dvddt_b1000_mhz_per_v"]))
         assert bank["df_dvddt_mhz_per_v"] == pytest.approx(largest, rel=1e-5)
         assert bank["pushing_mhz_per_v"] == pytest.approx(largest * line, rel=1e-5)
+
+
+def test_a_vddt_that_never_settles_fails(tmp_path, monkeypatch):
+    # a regulator whose divider changes with every pass of the core on its VDDT
+    from types import SimpleNamespace
+
+    answers = iter([0.9625, 0.99, 0.9625, 0.99, 0.9625])
+    monkeypatch.setattr(design, "choose", lambda *args: (design.Candidate(80.0, 16.0, 0.55), {}))
+    monkeypatch.setattr(design, "evaluate", lambda *args: {"corners": {}})
+    monkeypatch.setattr(design.ldo_model, "size_regulator",
+                        lambda *args: (SimpleNamespace(vddt_v=next(answers)), {}))
+    size_fails(tmp_path, r"VDDT did not settle in 4 passes")
