@@ -288,7 +288,7 @@ def test_a_printed_figure_is_read_from_the_corners_one_run(tmp_path):
     ({"tt_vdd_1.08": "x = 1\n", "tt_vdd_1.32": "x = 1\n"}, "2 runs at tt"),
     ({"ttx_vdd_1.2": "x = 1\n"}, "0 runs at tt"),
     ({"tt_vdd_1.2": "y = 1\n"}, "prints no x"),
-    ({"tt_vdd_1.2": "x = 1.0x\n"}, "not a number"),
+    ({"tt_vdd_1.2": "x = 1.0x\n"}, "prints no x as a number"),
 ], ids=["missing", "two", "other_corner", "no_figure", "garbled"])
 def test_a_printed_figure_missing_ambiguous_or_garbled_fails(tmp_path, runs, message):
     with pytest.raises(verify.Unmeasured, match=message):

@@ -10,7 +10,6 @@ from scipy.optimize import brentq
 from kick import bank as bank_model
 from kick import classc, tank
 from kick import ldo as ldo_model
-from kick.ldo import RATIO_FIELD
 from kick.errors import KickError
 from kick.lut import load
 from kick.project import project_file, project_root
@@ -394,9 +393,9 @@ def pushing_supply(rows, source=None):
     return float(vdd)
 
 
-def characterise_bank(tank, targets, folder):
+def characterise_bank(tank_at, targets, folder):
     """The bank's devices at each corner, with the off switches' nodes about the tank's supply."""
-    return {name: bank_model.characterise(corner, targets, folder) for name, corner in tank.items()}
+    return {name: bank_model.characterise(corner, targets, folder) for name, corner in tank_at.items()}
 
 
 def fixed_capacitances(candidate, corners, targets, tables):
@@ -637,7 +636,7 @@ def size(spec=None, targets_path=None, out=None, lut=None, command="kick size", 
         echo(f"kick size: VDDT {regulator.vddt_v:.4g} V; the core again on it")
         tank_at = tank_corners(corners, regulator.vddt_v)
     else:
-        raise KickError(targets_path, RATIO_FIELD, f"VDDT did not settle in {VDDT_PASSES} passes")
+        raise KickError(targets_path, ldo_model.RATIO_FIELD, f"VDDT did not settle in {VDDT_PASSES} passes")
     ldo_predicted = ldo_model.predict(regulator, t, corners, ldo_tables)
     echo(f"kick size: VDDT {regulator.vddt_v:.4g} V, pass device {regulator.pass_w_um:g} um, "
          f"C_c of {regulator.miller_units} units")

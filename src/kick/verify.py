@@ -6,7 +6,7 @@ import shutil
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -454,7 +454,7 @@ def context(sizes_path=None, lut=None, netlist=None, bank_netlist=None, folder=N
     netlist = project_file(FILES["NETLIST"], netlist)
     bank_netlist = project_file(FILES["BANK_NETLIST"], bank_netlist)
     folder = project_file(FILES["FOLDER"], folder)
-    supplies, rows = design.load_spec()
+    supplies, _ = design.load_spec()
     targets = design.load_targets(corners=supplies)
     sizes = read_toml(sizes_path)
     candidate = design.Candidate(size_field(sizes, sizes_path, "vco_core.pair.w_um", True),
@@ -706,13 +706,10 @@ class SignoffFigures:
                       if path.parent.name == corner or path.parent.name.startswith(f"{corner}_"))
         if len(runs) != 1:
             raise Unmeasured(f"{folder} holds {len(runs)} runs at {corner}, not one")
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", runs[0].read_text(), re.MULTILINE)
-        if not found:
-            raise Unmeasured(f"{runs[0]} prints no {name}")
-        try:
-            return float(found[-1])
-        except ValueError:
-            raise Unmeasured(f"{runs[0]}: {name} is not a number: {found[-1]!r}") from None
+        values = simulate.printed(runs[0].read_text(), runs[0])
+        if name.lower() not in values:
+            raise Unmeasured(f"{runs[0]} prints no {name} as a number")
+        return values[name.lower()]
 
 
 def code_name(code):
