@@ -3,14 +3,15 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := vco_core cap_bank ldo
+CHILDREN := vco_core cap_bank ldo
+CELLS := $(CHILDREN) vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 FLAT := $(CELLS:%=build/extracted-flat/%.spice)
 GROUPED := $(CELLS:%=build/extracted-grouped/%.spice)
 
 .PHONY: all check setup lut size netlists layout extracted test verify signoff clean study-vref bench-grouping \
-	study-tuning study-core-b0000 study-ldo study-pushing
+	study-tuning study-core-b0000 study-ldo study-pushing study-wiring
 
 all: setup lut size netlists layout extracted signoff verify
 
@@ -45,6 +46,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		-o ../build/netlist $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 
+# The top cell is rebuilt with any child's schematic or generator.
+build/netlist/vco.spice: $(CHILDREN:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sym)
+
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/draw.py design/sizes.toml
@@ -66,6 +70,26 @@ build/extracted-flat/%.spice: build/gds/%.gds build/netlist/%.spice signoff/extr
 build/extracted-grouped/%.spice: build/extracted-flat/%.spice scripts/group_extracted.py
 	$(PYTHON) scripts/group_extracted.py $< $@
 
+build/gds/vco.gds: $(CHILDREN:%=layout/%.py)
+
+# Magic cannot extract the spiral: the top cell is extracted with its spiral cut away, grouped,
+# and given the schematic's inductor3 line with the drawn geometry.
+build/cut/vco.gds: build/gds/vco.gds scripts/spiral_netlist.py
+	$(PYTHON) scripts/spiral_netlist.py cut $< $@
+
+build/cut/vco.spice: build/netlist/vco.spice scripts/spiral_netlist.py
+	$(PYTHON) scripts/spiral_netlist.py schematic $< $@
+
+build/extracted-flat/vco.spice: build/cut/vco.gds build/cut/vco.spice signoff/extract_cut.toml
+	signoff extract signoff/extract_cut.toml vco --to build/extracted-flat
+	@test -s $@
+
+build/cut/vco-grouped.spice: build/extracted-flat/vco.spice scripts/group_extracted.py
+	$(PYTHON) scripts/group_extracted.py $< $@
+
+build/extracted-grouped/vco.spice: build/cut/vco-grouped.spice build/gds/vco.gds build/netlist/vco.spice scripts/spiral_netlist.py
+	$(PYTHON) scripts/spiral_netlist.py add $< build/gds/vco.gds build/netlist/vco.spice $@
+
 test: $(LUT_DONE) netlists extracted
 	$(PYTHON) -m pytest -q -n 2 tests
 
@@ -86,7 +110,7 @@ study-vref: netlists
 study-tuning: netlists extracted
 	$(PYTHON) scripts/study_tuning.py --jobs 3
 
-# the core bench's loop gain with the bank at B = 0000, at every corner
+# the vco_core_loop bench's loop gain with the bank at B = 0000, at every corner
 study-core-b0000: netlists extracted
 	$(PYTHON) scripts/study_core_b0000.py
 
@@ -97,3 +121,7 @@ study-ldo: netlists extracted
 # the pushing bench's copies over 300 ns at tt, ss_hot and ff_cold, with the direct slopes in 20 ns windows
 study-pushing: netlists extracted
 	$(PYTHON) scripts/study_pushing.py --jobs 3
+
+# the cells with the stated inductor against the extracted vco at tt: frequency, swing and loop gain
+study-wiring: netlists extracted
+	$(PYTHON) scripts/study_wiring.py --corner tt

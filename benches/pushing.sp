@@ -1,4 +1,4 @@
-* pushing bench: three copies of the oscillator on VDDT from their own regulator, one supply each, B = 0000 and 1000
+* pushing bench: three copies of the extracted vco, one supply each, B = 0000 and 1000
 .param vref=0.55
 .param vstep=0.12
 .csparam vstep={vstep}
@@ -32,27 +32,25 @@ Vtoff toff 0 0
 Vramp ramp 0 pwl(0 0 {15n+skew} 0 {35n+skew} 1)
 
 * ONE COPY
-* The regulator makes VDDT from the copy's VDD, with its VDDA and PON on the same supply. VDDT feeds
-* the centre tap, the bank's supply pin and the KICK level.
-.subckt oscillator VDD VREF RAMP TOFF VTUNE B0 B1 B2 B3 VP VN VDDT VSS
+* vco's regulator makes VDDT from the copy's VDD, with its VDDA and PON on the same supply. VDDT
+* feeds the spiral's centre tap and the bank's supply inside vco and is the KICK level here.
+.subckt oscillator VDD VREF RAMP TOFF VTUNE B0 B1 B2 B3 VP VN VSS
 * CIRCUIT
-Xldo VDD VDD VREF VDD VDDT VDDT VSS ldo
 Xibias VDD ibias reference_current
-Bcbs vcbs VSS V = v(VDDT) + (v(VREF) - v(VDDT)) * v(RAMP)
-Xdut vcbs ibias ictl TOFF VP VN VSS vco_core
-Xind VP VDDT VN VSS stated_inductor
-Xbank VP VN VTUNE B0 B1 B2 B3 VDDT VSS cap_bank
+Bcbs vcbs VSS V = v(xvco.vddt) + (v(VREF) - v(xvco.vddt)) * v(RAMP)
+Xvco VDD VDD VSS VREF VDD ibias vcbs ictl TOFF B0 B1 B2 B3 VTUNE VP VN vco
+Xnoise VP VN tank_noise
 * END CIRCUIT
 .ends oscillator
 
-Xlow vlow vref ramp toff vtune b0 b1 b2 b3 vpl vnl vddtl 0 oscillator
-Xnom vnom vref ramp toff vtune b0 b1 b2 b3 vpn vnn vddtn 0 oscillator
-Xhigh vhigh vref ramp toff vtune b0 b1 b2 b3 vph vnh vddth 0 oscillator
+Xlow vlow vref ramp toff vtune b0 b1 b2 b3 vpl vnl 0 oscillator
+Xnom vnom vref ramp toff vtune b0 b1 b2 b3 vpn vnn 0 oscillator
+Xhigh vhigh vref ramp toff vtune b0 b1 b2 b3 vph vnh 0 oscillator
 * a start near the regulated point, so that the operating point needs no gmin stepping
-.nodeset v(vddtl)=0.96 v(vddtn)=0.96 v(vddth)=0.96
+.nodeset v(xlow.xvco.vddt)=0.96 v(xnom.xvco.vddt)=0.96 v(xhigh.xvco.vddt)=0.96
 
 .control
-save vpl vnl vpn vnn vph vnh vddtl vddtn vddth b3
+save vpl vnl vpn vnn vph vnh xlow.xvco.vddt xnom.xvco.vddt xhigh.xvco.vddt b3
 * maximum step T/100 at 6 GHz; a probe at T/200 moved the slopes between copies by up to 0.3 MHz/V
 tran 10p 114n 0 1.6p
 let vdl = v(vpl) - v(vnl)
@@ -81,12 +79,12 @@ let f_b1000_v120_ghz = 50 / (t2_b1000_v120 - t1_b1000_v120) / 1e9
 let f_b1000_v132_ghz = 50 / (t2_b1000_v132 - t1_b1000_v132) / 1e9
 
 * VDDT OF EACH COPY IN EACH WINDOW
-meas tran vddt_b0000_v108 avg v(vddtl) from=70n to=82n
-meas tran vddt_b0000_v120 avg v(vddtn) from=70n to=82n
-meas tran vddt_b0000_v132 avg v(vddth) from=70n to=82n
-meas tran vddt_b1000_v108 avg v(vddtl) from=102n to=114n
-meas tran vddt_b1000_v120 avg v(vddtn) from=102n to=114n
-meas tran vddt_b1000_v132 avg v(vddth) from=102n to=114n
+meas tran vddt_b0000_v108 avg v(xlow.xvco.vddt) from=70n to=82n
+meas tran vddt_b0000_v120 avg v(xnom.xvco.vddt) from=70n to=82n
+meas tran vddt_b0000_v132 avg v(xhigh.xvco.vddt) from=70n to=82n
+meas tran vddt_b1000_v108 avg v(xlow.xvco.vddt) from=102n to=114n
+meas tran vddt_b1000_v120 avg v(xnom.xvco.vddt) from=102n to=114n
+meas tran vddt_b1000_v132 avg v(xhigh.xvco.vddt) from=102n to=114n
 
 * VDDT OF EACH COPY AT ITS OPERATING POINT
 * Each copy reaches its supply only through its regulator, so df/dVDD is df/dVDDT times dVDDT/dVDD.
@@ -95,9 +93,9 @@ meas tran vddt_b1000_v132 avg v(vddth) from=102n to=114n
 * reads the step at 1.08 V still growing at 300 ns). dVDDT/dVDD is therefore read at the operating
 * point, where each copy draws the KICK current, more than in class-C, which gives the larger line
 * sensitivity.
-meas tran vddt0_v108 find v(vddtl) at=0
-meas tran vddt0_v120 find v(vddtn) at=0
-meas tran vddt0_v132 find v(vddth) at=0
+meas tran vddt0_v108 find v(xlow.xvco.vddt) at=0
+meas tran vddt0_v120 find v(xnom.xvco.vddt) at=0
+meas tran vddt0_v132 find v(xhigh.xvco.vddt) at=0
 let line_low_v_per_v = (vddt0_v120 - vddt0_v108) / vstep
 let line_high_v_per_v = (vddt0_v132 - vddt0_v120) / vstep
 

@@ -1,26 +1,24 @@
-* tuning bench: vco_core with cap_bank and the stated inductor on VDDT from the ldo, stepped through its codes
+* tuning bench: the extracted vco with its drawn spiral, regulator and bank, stepped through its codes
 .param vref=0.55
 * Each corner of the sources sits half a step off the 10 ps grid of the tank's noise source: a corner
 * within rounding of a noise step stopped the transient with a timestep of 1e-24 s.
 .param skew=5p
 
 * SUPPLIES AND BIAS
-* Each copy has its own regulator, whose VDDT feeds the copy's centre tap, its bank's supply pin and
-* the KICK level. The regulator's VDD pin current, through the meter Vcore, is the copy's core current;
-* its VDDA and PON sit on the shared supply.
+* Each copy's regulator makes its VDDT, which feeds the spiral's centre tap and the bank's supply
+* inside vco and is the KICK level here. The copy's VDD pin current, through the meter Vcore, is its
+* core current; its VDDA and PON sit on the shared supply.
 Vsup vdd 0 {vdd}
 Vref vref 0 {vref}
 Vcore vdd vddc 0
 Vcorel vdd vddcl 0
-Xldo vddc vdd vref vdd vddt vddt 0 ldo
-Xldol vddcl vdd vref vdd vddtl vddtl 0 ldo
 Xibias vdd ibias reference_current
 Xibiasl vdd ibiasl reference_current
 Vtoff toff 0 0
 * the sequencer's ramp of VCBS from KICK (VDDT) to VREF, as a fraction of the way
 Vramp ramp 0 pwl(0 0 {15n+skew} 0 {45n+skew} 1)
-Bcbs vcbs 0 V = v(vddt) + (v(vref) - v(vddt)) * v(ramp)
-Bcbsl vcbsl 0 V = v(vddtl) + (v(vref) - v(vddtl)) * v(ramp)
+Bcbs vcbs 0 V = v(xdut.vddt) + (v(vref) - v(xdut.vddt)) * v(ramp)
+Bcbsl vcbsl 0 V = v(xlowq.vddt) + (v(vref) - v(xlowq.vddt)) * v(ramp)
 
 * OPERATING POINTS
 * B3..B0 and VTUNE for each window, after the settling time before it:
@@ -35,27 +33,25 @@ Vb2 b2 0 pwl(0 {vdd} {72n+skew} {vdd} {72.1n+skew} 0)
 Vb3 b3 0 pwl(0 {vdd} {72n+skew} {vdd} {72.1n+skew} 0)
 Vtune vtune 0 pwl(0 1.0 {116n+skew} 1.0 {116.1n+skew} 0.2)
 
-* NOMINAL TANK
-Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xind vp vddt vn 0 stated_inductor
-Xbank vp vn vtune b0 b1 b2 b3 vddt 0 cap_bank
+* NOMINAL COPY
+Xdut vddc vdd 0 vref vdd ibias vcbs ictl toff b0 b1 b2 b3 vtune vp vn vco
+Xnoise vp vn tank_noise
 
-* TANK WITH THE INDUCTOR R RAISED BY A THIRD, AT B = 1111 AND VTUNE 1.0
+* COPY WITH THE SPIRAL'S R RAISED BY A THIRD, AT B = 1111 AND VTUNE 1.0
 Vtunel vtunel 0 1.0
-Xlowq vcbsl ibiasl ictll toff vpl vnl 0 vco_core
-Xindl vpl vddtl vnl 0 stated_inductor rscale=1.3333
-Xbankl vpl vnl vtunel vdd vdd vdd vdd vddtl 0 cap_bank
+Xlowq vddcl vdd 0 vref vdd ibiasl vcbsl ictll toff vdd vdd vdd vdd vtunel vpl vnl vco rscale=1.3333
+Xnoisel vpl vnl tank_noise
 
 * a start near the regulated point, so that the operating point needs no gmin stepping
-.nodeset v(vddt)=0.96 v(vddtl)=0.96
+.nodeset v(xdut.vddt)=0.96 v(xlowq.vddt)=0.96
 
 .control
-save vp vn vpl vnl xdut.g1 xdut.g2 xdut.tail xlowq.g1 xlowq.g2 xlowq.tail
-save ictl ictll ibias ibiasl toff vcore#branch vcorel#branch vdd vddt vddtl vtune vtunel b0 b1 b2 b3
-save xbank.xp0 xbank.xn0 xbank.g0 xbank.h0 xbank.xp1 xbank.xn1 xbank.g1 xbank.h1
-save xbank.xp2 xbank.xn2 xbank.g2 xbank.h2 xbank.xp3 xbank.xn3 xbank.g3 xbank.h3 xbank.va xbank.vb
-save xbankl.xp0 xbankl.xn0 xbankl.g0 xbankl.h0 xbankl.xp1 xbankl.xn1 xbankl.g1 xbankl.h1
-save xbankl.xp2 xbankl.xn2 xbankl.g2 xbankl.h2 xbankl.xp3 xbankl.xn3 xbankl.g3 xbankl.h3 xbankl.va xbankl.vb
+save vp vn vpl vnl xdut.xcore_g1 xdut.xcore_g2 xdut.xcore_tail xlowq.xcore_g1 xlowq.xcore_g2 xlowq.xcore_tail
+save ictl ictll ibias ibiasl toff vcore#branch vcorel#branch vdd xdut.vddt xlowq.vddt vtune vtunel b0 b1 b2 b3
+save xdut.xbank_xp0 xdut.xbank_xn0 xdut.xbank_g0 xdut.xbank_h0 xdut.xbank_xp1 xdut.xbank_xn1 xdut.xbank_g1 xdut.xbank_h1
+save xdut.xbank_xp2 xdut.xbank_xn2 xdut.xbank_g2 xdut.xbank_h2 xdut.xbank_xp3 xdut.xbank_xn3 xdut.xbank_g3 xdut.xbank_h3 xdut.xbank_va xdut.xbank_vb
+save xlowq.xbank_xp0 xlowq.xbank_xn0 xlowq.xbank_g0 xlowq.xbank_h0 xlowq.xbank_xp1 xlowq.xbank_xn1 xlowq.xbank_g1 xlowq.xbank_h1
+save xlowq.xbank_xp2 xlowq.xbank_xn2 xlowq.xbank_g2 xlowq.xbank_h2 xlowq.xbank_xp3 xlowq.xbank_xn3 xlowq.xbank_g3 xlowq.xbank_h3 xlowq.xbank_va xlowq.xbank_vb
 * maximum step T/100 at 6 GHz; a probe at T/200 moved the frequencies by less than 0.02 %
 tran 10p 175n 0 1.6p
 let vd = v(vp) - v(vn)
@@ -111,126 +107,126 @@ meas tran i_lowq avg i(vcorel) from=163n to=175n
 
 * DEVICE TERMINAL VOLTAGES
 * core: pair, tail, mirror and the switch that turns the tail off
-let vm = abs(v(vp) - v(xdut.g1))
-let vm = max(vm, abs(v(vp) - v(xdut.tail)))
+let vm = abs(v(vp) - v(xdut.xcore_g1))
+let vm = max(vm, abs(v(vp) - v(xdut.xcore_tail)))
 let vm = max(vm, abs(v(vp)))
-let vm = max(vm, abs(v(xdut.g1) - v(xdut.tail)))
-let vm = max(vm, abs(v(xdut.g1)))
-let vm = max(vm, abs(v(vn) - v(xdut.g2)))
-let vm = max(vm, abs(v(vn) - v(xdut.tail)))
+let vm = max(vm, abs(v(xdut.xcore_g1) - v(xdut.xcore_tail)))
+let vm = max(vm, abs(v(xdut.xcore_g1)))
+let vm = max(vm, abs(v(vn) - v(xdut.xcore_g2)))
+let vm = max(vm, abs(v(vn) - v(xdut.xcore_tail)))
 let vm = max(vm, abs(v(vn)))
-let vm = max(vm, abs(v(xdut.g2) - v(xdut.tail)))
-let vm = max(vm, abs(v(xdut.g2)))
-let vm = max(vm, abs(v(xdut.tail) - v(ictl)))
-let vm = max(vm, abs(v(xdut.tail)))
+let vm = max(vm, abs(v(xdut.xcore_g2) - v(xdut.xcore_tail)))
+let vm = max(vm, abs(v(xdut.xcore_g2)))
+let vm = max(vm, abs(v(xdut.xcore_tail) - v(ictl)))
+let vm = max(vm, abs(v(xdut.xcore_tail)))
 let vm = max(vm, abs(v(ictl) - v(toff)))
 let vm = max(vm, abs(v(ictl)))
 let vm = max(vm, abs(v(ibias)))
-let vm = max(vm, abs(v(vpl) - v(xlowq.g1)))
-let vm = max(vm, abs(v(vpl) - v(xlowq.tail)))
+let vm = max(vm, abs(v(vpl) - v(xlowq.xcore_g1)))
+let vm = max(vm, abs(v(vpl) - v(xlowq.xcore_tail)))
 let vm = max(vm, abs(v(vpl)))
-let vm = max(vm, abs(v(xlowq.g1) - v(xlowq.tail)))
-let vm = max(vm, abs(v(xlowq.g1)))
-let vm = max(vm, abs(v(vnl) - v(xlowq.g2)))
-let vm = max(vm, abs(v(vnl) - v(xlowq.tail)))
+let vm = max(vm, abs(v(xlowq.xcore_g1) - v(xlowq.xcore_tail)))
+let vm = max(vm, abs(v(xlowq.xcore_g1)))
+let vm = max(vm, abs(v(vnl) - v(xlowq.xcore_g2)))
+let vm = max(vm, abs(v(vnl) - v(xlowq.xcore_tail)))
 let vm = max(vm, abs(v(vnl)))
-let vm = max(vm, abs(v(xlowq.g2) - v(xlowq.tail)))
-let vm = max(vm, abs(v(xlowq.g2)))
-let vm = max(vm, abs(v(xlowq.tail) - v(ictll)))
-let vm = max(vm, abs(v(xlowq.tail)))
+let vm = max(vm, abs(v(xlowq.xcore_g2) - v(xlowq.xcore_tail)))
+let vm = max(vm, abs(v(xlowq.xcore_g2)))
+let vm = max(vm, abs(v(xlowq.xcore_tail) - v(ictll)))
+let vm = max(vm, abs(v(xlowq.xcore_tail)))
 let vm = max(vm, abs(v(ictll) - v(toff)))
 let vm = max(vm, abs(v(ictll)))
 let vm = max(vm, abs(v(ibiasl)))
 * bank: switches, bit inverters and varactors
-let vm = max(vm, abs(v(xbank.xp0) - v(xbank.g0)))
-let vm = max(vm, abs(v(xbank.xp0) - v(xbank.xn0)))
-let vm = max(vm, abs(v(xbank.xp0)))
-let vm = max(vm, abs(v(xbank.g0) - v(xbank.xn0)))
-let vm = max(vm, abs(v(xbank.g0)))
-let vm = max(vm, abs(v(xbank.xn0)))
-let vm = max(vm, abs(v(xbank.g0) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h0) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h0)))
-let vm = max(vm, abs(v(b0) - v(vddt)))
+let vm = max(vm, abs(v(xdut.xbank_xp0) - v(xdut.xbank_g0)))
+let vm = max(vm, abs(v(xdut.xbank_xp0) - v(xdut.xbank_xn0)))
+let vm = max(vm, abs(v(xdut.xbank_xp0)))
+let vm = max(vm, abs(v(xdut.xbank_g0) - v(xdut.xbank_xn0)))
+let vm = max(vm, abs(v(xdut.xbank_g0)))
+let vm = max(vm, abs(v(xdut.xbank_xn0)))
+let vm = max(vm, abs(v(xdut.xbank_g0) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h0) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h0)))
+let vm = max(vm, abs(v(b0) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b0)))
-let vm = max(vm, abs(v(xbank.xp1) - v(xbank.g1)))
-let vm = max(vm, abs(v(xbank.xp1) - v(xbank.xn1)))
-let vm = max(vm, abs(v(xbank.xp1)))
-let vm = max(vm, abs(v(xbank.g1) - v(xbank.xn1)))
-let vm = max(vm, abs(v(xbank.g1)))
-let vm = max(vm, abs(v(xbank.xn1)))
-let vm = max(vm, abs(v(xbank.g1) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h1) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h1)))
-let vm = max(vm, abs(v(b1) - v(vddt)))
+let vm = max(vm, abs(v(xdut.xbank_xp1) - v(xdut.xbank_g1)))
+let vm = max(vm, abs(v(xdut.xbank_xp1) - v(xdut.xbank_xn1)))
+let vm = max(vm, abs(v(xdut.xbank_xp1)))
+let vm = max(vm, abs(v(xdut.xbank_g1) - v(xdut.xbank_xn1)))
+let vm = max(vm, abs(v(xdut.xbank_g1)))
+let vm = max(vm, abs(v(xdut.xbank_xn1)))
+let vm = max(vm, abs(v(xdut.xbank_g1) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h1) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h1)))
+let vm = max(vm, abs(v(b1) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b1)))
-let vm = max(vm, abs(v(xbank.xp2) - v(xbank.g2)))
-let vm = max(vm, abs(v(xbank.xp2) - v(xbank.xn2)))
-let vm = max(vm, abs(v(xbank.xp2)))
-let vm = max(vm, abs(v(xbank.g2) - v(xbank.xn2)))
-let vm = max(vm, abs(v(xbank.g2)))
-let vm = max(vm, abs(v(xbank.xn2)))
-let vm = max(vm, abs(v(xbank.g2) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h2) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h2)))
-let vm = max(vm, abs(v(b2) - v(vddt)))
+let vm = max(vm, abs(v(xdut.xbank_xp2) - v(xdut.xbank_g2)))
+let vm = max(vm, abs(v(xdut.xbank_xp2) - v(xdut.xbank_xn2)))
+let vm = max(vm, abs(v(xdut.xbank_xp2)))
+let vm = max(vm, abs(v(xdut.xbank_g2) - v(xdut.xbank_xn2)))
+let vm = max(vm, abs(v(xdut.xbank_g2)))
+let vm = max(vm, abs(v(xdut.xbank_xn2)))
+let vm = max(vm, abs(v(xdut.xbank_g2) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h2) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h2)))
+let vm = max(vm, abs(v(b2) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b2)))
-let vm = max(vm, abs(v(xbank.xp3) - v(xbank.g3)))
-let vm = max(vm, abs(v(xbank.xp3) - v(xbank.xn3)))
-let vm = max(vm, abs(v(xbank.xp3)))
-let vm = max(vm, abs(v(xbank.g3) - v(xbank.xn3)))
-let vm = max(vm, abs(v(xbank.g3)))
-let vm = max(vm, abs(v(xbank.xn3)))
-let vm = max(vm, abs(v(xbank.g3) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h3) - v(vddt)))
-let vm = max(vm, abs(v(xbank.h3)))
-let vm = max(vm, abs(v(b3) - v(vddt)))
+let vm = max(vm, abs(v(xdut.xbank_xp3) - v(xdut.xbank_g3)))
+let vm = max(vm, abs(v(xdut.xbank_xp3) - v(xdut.xbank_xn3)))
+let vm = max(vm, abs(v(xdut.xbank_xp3)))
+let vm = max(vm, abs(v(xdut.xbank_g3) - v(xdut.xbank_xn3)))
+let vm = max(vm, abs(v(xdut.xbank_g3)))
+let vm = max(vm, abs(v(xdut.xbank_xn3)))
+let vm = max(vm, abs(v(xdut.xbank_g3) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h3) - v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_h3)))
+let vm = max(vm, abs(v(b3) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b3)))
-let vm = max(vm, abs(v(vddt)))
-let vm = max(vm, abs(v(xbank.va)))
-let vm = max(vm, abs(v(xbank.vb)))
-let vm = max(vm, abs(v(xbankl.xp0) - v(xbankl.g0)))
-let vm = max(vm, abs(v(xbankl.xp0) - v(xbankl.xn0)))
-let vm = max(vm, abs(v(xbankl.xp0)))
-let vm = max(vm, abs(v(xbankl.g0) - v(xbankl.xn0)))
-let vm = max(vm, abs(v(xbankl.g0)))
-let vm = max(vm, abs(v(xbankl.xn0)))
-let vm = max(vm, abs(v(xbankl.g0) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h0) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h0)))
-let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.g1)))
-let vm = max(vm, abs(v(xbankl.xp1) - v(xbankl.xn1)))
-let vm = max(vm, abs(v(xbankl.xp1)))
-let vm = max(vm, abs(v(xbankl.g1) - v(xbankl.xn1)))
-let vm = max(vm, abs(v(xbankl.g1)))
-let vm = max(vm, abs(v(xbankl.xn1)))
-let vm = max(vm, abs(v(xbankl.g1) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h1) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h1)))
-let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.g2)))
-let vm = max(vm, abs(v(xbankl.xp2) - v(xbankl.xn2)))
-let vm = max(vm, abs(v(xbankl.xp2)))
-let vm = max(vm, abs(v(xbankl.g2) - v(xbankl.xn2)))
-let vm = max(vm, abs(v(xbankl.g2)))
-let vm = max(vm, abs(v(xbankl.xn2)))
-let vm = max(vm, abs(v(xbankl.g2) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h2) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h2)))
-let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.g3)))
-let vm = max(vm, abs(v(xbankl.xp3) - v(xbankl.xn3)))
-let vm = max(vm, abs(v(xbankl.xp3)))
-let vm = max(vm, abs(v(xbankl.g3) - v(xbankl.xn3)))
-let vm = max(vm, abs(v(xbankl.g3)))
-let vm = max(vm, abs(v(xbankl.xn3)))
-let vm = max(vm, abs(v(xbankl.g3) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h3) - v(vddtl)))
-let vm = max(vm, abs(v(xbankl.h3)))
-let vm = max(vm, abs(v(vdd) - v(vddtl)))
-let vm = max(vm, abs(v(vddtl)))
+let vm = max(vm, abs(v(xdut.vddt)))
+let vm = max(vm, abs(v(xdut.xbank_va)))
+let vm = max(vm, abs(v(xdut.xbank_vb)))
+let vm = max(vm, abs(v(xlowq.xbank_xp0) - v(xlowq.xbank_g0)))
+let vm = max(vm, abs(v(xlowq.xbank_xp0) - v(xlowq.xbank_xn0)))
+let vm = max(vm, abs(v(xlowq.xbank_xp0)))
+let vm = max(vm, abs(v(xlowq.xbank_g0) - v(xlowq.xbank_xn0)))
+let vm = max(vm, abs(v(xlowq.xbank_g0)))
+let vm = max(vm, abs(v(xlowq.xbank_xn0)))
+let vm = max(vm, abs(v(xlowq.xbank_g0) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h0) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h0)))
+let vm = max(vm, abs(v(xlowq.xbank_xp1) - v(xlowq.xbank_g1)))
+let vm = max(vm, abs(v(xlowq.xbank_xp1) - v(xlowq.xbank_xn1)))
+let vm = max(vm, abs(v(xlowq.xbank_xp1)))
+let vm = max(vm, abs(v(xlowq.xbank_g1) - v(xlowq.xbank_xn1)))
+let vm = max(vm, abs(v(xlowq.xbank_g1)))
+let vm = max(vm, abs(v(xlowq.xbank_xn1)))
+let vm = max(vm, abs(v(xlowq.xbank_g1) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h1) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h1)))
+let vm = max(vm, abs(v(xlowq.xbank_xp2) - v(xlowq.xbank_g2)))
+let vm = max(vm, abs(v(xlowq.xbank_xp2) - v(xlowq.xbank_xn2)))
+let vm = max(vm, abs(v(xlowq.xbank_xp2)))
+let vm = max(vm, abs(v(xlowq.xbank_g2) - v(xlowq.xbank_xn2)))
+let vm = max(vm, abs(v(xlowq.xbank_g2)))
+let vm = max(vm, abs(v(xlowq.xbank_xn2)))
+let vm = max(vm, abs(v(xlowq.xbank_g2) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h2) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h2)))
+let vm = max(vm, abs(v(xlowq.xbank_xp3) - v(xlowq.xbank_g3)))
+let vm = max(vm, abs(v(xlowq.xbank_xp3) - v(xlowq.xbank_xn3)))
+let vm = max(vm, abs(v(xlowq.xbank_xp3)))
+let vm = max(vm, abs(v(xlowq.xbank_g3) - v(xlowq.xbank_xn3)))
+let vm = max(vm, abs(v(xlowq.xbank_g3)))
+let vm = max(vm, abs(v(xlowq.xbank_xn3)))
+let vm = max(vm, abs(v(xlowq.xbank_g3) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h3) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.xbank_h3)))
+let vm = max(vm, abs(v(vdd) - v(xlowq.vddt)))
+let vm = max(vm, abs(v(xlowq.vddt)))
 * regulators: every terminal lies between VSS and VDD
 let vm = max(vm, abs(v(vdd)))
-let vm = max(vm, abs(v(xbankl.va)))
-let vm = max(vm, abs(v(xbankl.vb)))
+let vm = max(vm, abs(v(xlowq.xbank_va)))
+let vm = max(vm, abs(v(xlowq.xbank_vb)))
 meas tran vm_b1111_vt10 max vm from=60n to=72n
 meas tran vm_b0001_vt10 max vm from=87n to=99n
 meas tran vm_b0000_vt10 max vm from=104n to=116n
@@ -239,10 +235,10 @@ meas tran vm_b0001_vt02 max vm from=163n to=175n
 
 * OFF BITS' SWITCH NODES
 * Only the nodes of a bit that is off in the window are read: an on bit's nodes sit at VSS and swing below it.
-let plate1 = min(v(xbank.xp1), v(xbank.xn1))
-let plate2 = min(v(xbank.xp2), v(xbank.xn2))
-let plate3 = min(v(xbank.xp3), v(xbank.xn3))
-let plate0 = min(v(xbank.xp0), v(xbank.xn0))
+let plate1 = min(v(xdut.xbank_xp1), v(xdut.xbank_xn1))
+let plate2 = min(v(xdut.xbank_xp2), v(xdut.xbank_xn2))
+let plate3 = min(v(xdut.xbank_xp3), v(xdut.xbank_xn3))
+let plate0 = min(v(xdut.xbank_xp0), v(xdut.xbank_xn0))
 let plate123 = min(plate1, min(plate2, plate3))
 let plate0123 = min(plate0, plate123)
 meas tran plate_b0001_vt10 min plate123 from=87n to=99n

@@ -17,8 +17,8 @@ figures of R12 to R16 come from the review's calculations and short runs, which
 are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
-checked with the shortest run that shows it, where the part exists. P1 and
-P2 are this project's own findings. R17 to R21 come from "Review of the tank
+checked with the shortest run that shows it, where the part exists. P1 to
+P3 are this project's own findings. R17 to R21 come from "Review of the tank
 supply", written after the tank supply VDDT was added to the plan, whose
 figures are hand calculations and the runs it names.
 
@@ -171,8 +171,9 @@ Summary
        capacitance twice
      - medium
      - the extracted top netlist adds the inductor line alone
-     - none yet
-     - not built yet (top cell vco)
+     - tests/test_spiral_netlist.py (VP and VN to VSS against the cut-away
+       extraction, the model counted once)
+     - met
    * - Case 1
      - The pair cannot carry the tail current with its gates near VREF
      - high
@@ -222,7 +223,14 @@ Summary
        Q of 30 instead of 10 %
      - the bank's Q in ``kick verify`` at ss_hot; ``spec:swing`` and
        ``spec:startup_margin``
-     - met (Q 30.3 at VTUNE 0.2 V and ss_hot)
+     - met (Q 31.0 at VTUNE 0.2 V and ss_hot, 30.3 before P3)
+   * - P3
+     - The top cell's tank wiring lowers f_high under the row at ss_hot
+     - high
+     - the wiring as an allowance of the sizing tool, and the band placed
+       from 4.70 GHz at tt
+     - ``spec:f_high`` and the other tuning rows on the extracted vco
+     - met
    * - R17
      - The output buffers' first stage brings the pushing back through
        VDDB
@@ -363,11 +371,11 @@ R6 CI time
    Each bench steps its operating points inside one run for each corner, and
    the 16-code characterisation and the band overlap over all codes run
    outside CI. The tuning bench holds the nominal and the low-Q tank in one
-   transient, and the core bench both tanks in one AC run. After the
-   grouping of R12, ``signoff run signoff/vco.toml`` with these two benches
-   took 136 s on 2 cores. The budget is now kept in CPU seconds (R12). No
-   test covers the CI time, which each issue states as the measured wall
-   time of ``make signoff`` with the core count.
+   transient, and the vco_core_loop bench both tanks in one AC run. After
+   the grouping of R12, ``signoff run signoff/vco.toml`` with these two
+   benches took 136 s on 2 cores. The budget is now kept in CPU seconds
+   (R12). No test covers the CI time, which each issue states as the
+   measured wall time of ``make signoff`` with the core count.
 
 R7 Short supply dip after DONE
    VDD dips to 0.5 V for 200 ns after DONE. The 1 µs PORB filter holds the
@@ -390,12 +398,12 @@ R8 Catching the halved pair
    the design was thinner than 2.35. A relation check alone does not catch
    it, because the relation holds at any W.
 
-   The core bench will print ``core.gneg_error_pct``, the pair's negative
-   conductance at the KICK point against the prediction of the sizing tool
-   in ``design/sizes.toml``. The project row gneg_error (at most 15 %) is
-   declared in ``signoff/vco.toml``, and the fault pair_width_halved must
-   fail it (``fails = "spec:gneg_error"``). R15 sets how the figure is
-   measured.
+   The vco_core_loop bench will print ``vco_core_loop.gneg_error_pct``, the
+   pair's negative conductance at the KICK point against the prediction of
+   the sizing tool in ``design/sizes.toml``. The project row gneg_error (at
+   most 15 %) is declared in ``signoff/vco.toml``, and the fault
+   pair_width_halved must fail it (``fails = "spec:gneg_error"``). R15 sets
+   how the figure is measured.
 
    State: met. In the sign-off run on the tree of commit 455aa3e gneg_error
    was 1.08 to 1.14 % at the five corners, and the fault pair_width_halved
@@ -456,15 +464,15 @@ R12 CI time of the benches to come
    Sign-off now simulates our own extracted netlists, in which identical
    parallel kit MOS fingers are one line with m=N (the note "Extracted
    netlists"). ``python3 scripts/bench_grouping.py`` ran the spec group on
-   the vco_core of commit 52e363e (tuning and core benches, five corners,
-   8 cores). It took 2791 CPU seconds on the flat netlist and 223 on the
-   grouped one, 12.5 times less, and every figure agreed within 3.2e-7. The
-   sign-off time on 2 cores after grouping is given under R6.
-   ``tests/test_grouped_netlist.py`` holds the core bench's figures at tt on
-   both netlists to six significant digits and the finger counts to each
-   other. Under mismatch an m=N line draws its length and width offsets
-   once, so the grouped netlist spreads wider. For 16 fingers of 2 µm /
-   0.13 µm, ``tests/test_mismatch_grouping.py`` samples 1.93 % against
+   the vco_core of commit 52e363e (tuning and vco_core_loop benches, five
+   corners, 8 cores). It took 2791 CPU seconds on the flat netlist and 223
+   on the grouped one, 12.5 times less, and every figure agreed within
+   3.2e-7. The sign-off time on 2 cores after grouping is given under R6.
+   ``tests/test_grouped_netlist.py`` holds the vco_core_loop bench's figures
+   at tt on both netlists to six significant digits and the finger counts to
+   each other. Under mismatch an m=N line draws its length and width offsets
+   once, so the grouped netlist spreads wider. For 16 fingers of 2 µm
+   / 0.13 µm, ``tests/test_mismatch_grouping.py`` samples 1.93 % against
    1.49 % for the flat form (300 samples of each at seed 1), and the
    mismatch rows are judged on the wider spread.
 
@@ -515,11 +523,11 @@ R14 Swing budget at the hardest code
    not built yet.
 
 R15 Catching the halved pair
-   The review's core bench on copies of the schematic with W of 48 µm and
-   24 µm gave gneg of 3.40 and 3.30 mS at tt (-3 %) and 2.88 and 2.66 mS at
-   ss_hot (-8 %), because the tail holds the current while k rises from 0.62
-   to 0.77. Both are inside the 15 % of gneg_error before the sizing tool's
-   own error.
+   The review's vco_core_loop bench on copies of the schematic with W of
+   48 µm and 24 µm gave gneg of 3.40 and 3.30 mS at tt (-3 %) and 2.88 and
+   2.66 mS at ss_hot (-8 %), because the tail holds the current while k
+   rises from 0.62 to 0.77. Both are inside the 15 % of gneg_error before
+   the sizing tool's own error.
 
    gneg is measured at the KICK point with the tail node held by a source at
    the sizing tool's predicted voltage, so that the pair's current follows
@@ -538,11 +546,13 @@ R16 Spiral capacitance in the own extraction
    across the tank, which lowers f_high by about 2 % (116 MHz) at B = 0000,
    where the design sits only tens of MHz above 5.512 GHz at ss_hot.
 
-   The extracted top netlist will add the inductor line alone to the
-   extraction of the cell with the spiral cut away. A test that sums the
-   capacitance from VP to VSS and holds it to the cut-away extraction plus
-   the model's 20.7 fF comes with the top cell (``plan:cell:vco``), which is
-   not built yet.
+   The extracted top netlist adds the inductor line alone to the extraction
+   of the cell with the spiral cut away (doc/top_cell.rst, section Own
+   extraction). tests/test_spiral_netlist.py sums the capacitance from VP
+   and from VN to VSS in that netlist and holds it to the cut-away
+   extraction's, with the model's 20.7 fF counted once.
+
+   State: met.
 
 Cases of the second review
 --------------------------
@@ -575,11 +585,11 @@ Case 2: no start-up row names a tuning code
    B = 1111 is well below the middle code's, so a loop gain and a start-up
    time that pass at the middle code can fail at B = 1111. The case holds
    for this core. The extracted pair gives 2.42 mS of negative conductance
-   at ss_hot (core bench on the extracted cell), and the budget's R_p at
-   B = 1111 and ss_hot was about 425 Ω, a loop gain of about 1.0 against the
-   2 that startup_margin asks. At mid band, with the fixed capacitor that
-   stands for the bank, startup_margin is met with 2.91 at ss_hot and the
-   low-Q inductor (the note "Class-C core", section Results).
+   at ss_hot (vco_core_loop bench on the extracted cell), and the budget's
+   R_p at B = 1111 and ss_hot was about 425 Ω, a loop gain of about 1.0
+   against the 2 that startup_margin asks. At mid band, with the fixed
+   capacitor that stands for the bank, startup_margin is met with 2.91 at
+   ss_hot and the low-Q inductor (the note "Class-C core", section Results).
 
    The sizing for the hardest point of R14 took this up. For the re-sized
    core the tool predicts a loop gain of 2.39 at B = 1111 and ss_hot with
@@ -630,14 +640,14 @@ P1 Pushing from the pair's overlap and the off switches
    The regulator ldo holds VDDT within 3.1 mV of its target with a line
    sensitivity of at most 0.036 V/V (the note "Tank supply regulator",
    section Results), and the tank now runs on it in the tuning, pushing and
-   core benches: the centre tap, the bank's supply pin and the KICK level sit
-   on VDDT from the extracted ldo. The sign-off run of 2026-12-24 read 2.3 to
-   4.75 MHz/V at the five corners, worst at ss_hot and B = 0000, with
-   df/dVDDT of 92 to 130 MHz/V, and every tuning row held (the note "Tuning
-   and pushing of vco_core with cap_bank", sections Results and Pushing).
-   The row is met on the core, the bank and the regulator only. R17 shows
-   that the output buffers can bring the pushing back, so the row must be
-   held again when out_buffer and amp_control enter the bench.
+   vco_core_loop benches: the centre tap, the bank's supply pin and the KICK
+   level sit on VDDT from the extracted ldo. The sign-off run of 2026-12-24
+   read 2.3 to 4.75 MHz/V at the five corners, worst at ss_hot and B = 0000,
+   with df/dVDDT of 92 to 130 MHz/V, and every tuning row held (the note
+   "Tuning and pushing of vco_core with cap_bank", sections Results and
+   Pushing). The row is met on the core, the bank and the regulator only.
+   R17 shows that the output buffers can bring the pushing back, so the row
+   must be held again when out_buffer and amp_control enter the bench.
 
 P2 The bank's switches on VDDT
    On VDDT the bit inverters drive the switches' gates to 0.96 V instead of
@@ -648,9 +658,29 @@ P2 The bank's switches on VDDT
    C_D and the varactor at the top. The bank now has 6 fingers in its LSB
    switch (predicted Q 31.6), and the tool's margin above the Q of 30 comes
    down from 10 % to 5 % (``bank.q_margin`` in ``design/targets.toml``). The
-   extracted bank reads Q 30.3 at VTUNE 0.2 V and 33.8 at 1.0 V there (``kick
+   extracted bank read Q 30.3 at VTUNE 0.2 V and 33.8 at 1.0 V there (``kick
    verify``, section Capacitor bank at every code), and the swing and
-   start-up rows hold with it.
+   start-up rows held with it. The bank placed again for P3 reads 31.0 and
+   34.5.
+
+P3 The top cell's tank wiring
+   The leads, straps, trunks and via stacks that join the spiral, the bank
+   and the core in the top cell add 9.2 fF from each of VP and VN to VSS,
+   1.3 to 1.5 fF to VDDT and 0.36 fF between them, about 5.7 fF across the
+   tank, which lowers the frequency by 0.7 % at B = 1111 and 1.1 % at
+   B = 0000 (doc/tuning.rst, section Cost of the top cell's wiring). On the
+   cells f_high sat 55 MHz (1.0 %) above the row's 5.512 GHz at ss_hot, so
+   the drawn wiring alone would bring it to the row.
+
+   ``kick size`` counts the wiring in the fixed capacitance
+   (``layout.top_tank_wiring_f``). With it no LSB switch reached the bank's
+   Q of 31.5 with the band of 4.65 to 5.70 GHz placed at tt, so the band now
+   starts at 4.70 GHz (``bank.f_low_hz``), which ff_cold's f_low can afford
+   (145 MHz of margin before). The 6-finger bank then reaches a predicted
+   Q of 32.4, and the bits, C_D, C_M and the varactor became smaller.
+
+   State: met. The tuning rows are judged on the extracted vco at every
+   corner (doc/tuning.rst, section Results).
 
 Findings of the review of the tank supply
 -----------------------------------------

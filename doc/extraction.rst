@@ -70,8 +70,8 @@ Exactness and speed
 
 ``python3 scripts/bench_grouping.py`` runs the spec group of sign-off once
 on each netlist and compares every figure that each bench printed at every
-corner. On the vco_core of commit 52e363e (tuning and core benches, five
-corners) on a machine with 8 cores:
+corner. On the vco_core of commit 52e363e (tuning and vco_core_loop
+benches, five corners) on a machine with 8 cores:
 
 ==========  ============  ===========  ==========================
 Netlist     CPU time      Wall time    Figures
@@ -81,9 +81,10 @@ grouped     223 s         47 s         within 3.2e-7 of the flat
 ==========  ============  ===========  ==========================
 
 The grouped netlist takes 12.5 times less CPU time. The test
-``tests/test_grouped_netlist.py`` runs the core bench at tt on both netlists
-and holds every printed figure to six significant digits, and checks that
-both netlists hold the same number of fingers of each size.
+``tests/test_grouped_netlist.py`` runs the vco_core_loop bench at tt on
+both netlists and holds every printed figure to six significant digits,
+and checks that both netlists hold the same number of fingers of each
+size.
 
 Mismatch
 --------

@@ -6,8 +6,8 @@ does not follow the supply (design review P1). VDDT feeds the centre tap,
 the bank's bit inverters and the pull-ups of the off switch nodes, and it
 is the high level of KICK. The sizes come from ``kick size`` (module
 ``kick.ldo``), and the cell is proved alone here. The tuning, pushing and
-core benches run the tank on it, one extracted regulator for each oscillator
-copy (the note "Tuning and pushing of vco_core with cap_bank").
+vco_core_loop benches run the tank on it, one extracted regulator for each
+oscillator copy (the note "Tuning and pushing of vco_core with cap_bank").
 
 Circuit
 -------

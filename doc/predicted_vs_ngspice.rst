@@ -18,13 +18,13 @@ Negative conductance                                  20      20    0           
 Tuning range                                          3       3     0              0             0
 Capacitor bank at every code                          96      96    0              0             0
 Tuning bench with the bank                            15      15    0              0             0
-Pushing                                               12      7     5              0             0
+Pushing                                               12      9     3              0             0
 Tank supply regulator                                 45      45    0              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   235     226   9              0             0
+All                                                   235     228   7              0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -104,7 +104,7 @@ vb_0.60  0.657    0.674           0.124               0.130
 Negative conductance
 --------------------
 
-Each corner runs the extracted core at the KICK point (VCBS and the drains at VDDT) in AC, driven differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because the held copy is only as good as that voltage.
+Each corner runs the extracted core at the KICK point (VCBS and the drains at VDDT) in AC, driven differentially, as benches/vco_core_loop.sp does. One copy has its tail at the clamp, the other its tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because the held copy is only as good as that voltage.
 
 Tolerances:
 
@@ -168,108 +168,108 @@ Tolerances:
 ==============================  ======  =========  ========  ==============  ==========  =========  ======
 Figure                          Point   Predicted  Compared  Source          Error       Tolerance  Result
 ==============================  ======  =========  ========  ==============  ==========  =========  ======
-Q at B = 0000, VTUNE low        tt      62.44      65.89     bank_ac_tt      +5.52 %     10 %       pass
-Q at B = 0000, VTUNE high       tt      76.66      79.11     bank_ac_tt      +3.21 %     10 %       pass
-C at B = 0000, VTUNE high (fF)  tt      134.5      137.4     bank_ac_tt      +2.14 %     3 %        pass
-Q at B = 0001, VTUNE low        tt      61.27      62.91     bank_ac_tt      +2.67 %     10 %       pass
-Q at B = 0001, VTUNE high       tt      75.66      76.24     bank_ac_tt      +0.77 %     10 %       pass
-C at B = 0001, VTUNE high (fF)  tt      142.5      145.2     bank_ac_tt      +1.87 %     3 %        pass
-Q at B = 0010, VTUNE low        tt      54.28      55.85     bank_ac_tt      +2.88 %     10 %       pass
-Q at B = 0010, VTUNE high       tt      66.6       67.49     bank_ac_tt      +1.33 %     10 %       pass
-C at B = 0010, VTUNE high (fF)  tt      150.6      153.3     bank_ac_tt      +1.81 %     3 %        pass
-Q at B = 0011, VTUNE low        tt      54.78      55.29     bank_ac_tt      +0.932 %    10 %       pass
-Q at B = 0011, VTUNE high       tt      67.35      67.07     bank_ac_tt      -0.422 %    10 %       pass
-C at B = 0011, VTUNE high (fF)  tt      158.6      161       bank_ac_tt      +1.54 %     3 %        pass
-Q at B = 0100, VTUNE low        tt      45.75      46.93     bank_ac_tt      +2.57 %     10 %       pass
-Q at B = 0100, VTUNE high       tt      55.33      56.14     bank_ac_tt      +1.46 %     10 %       pass
-C at B = 0100, VTUNE high (fF)  tt      166.7      169.4     bank_ac_tt      +1.62 %     3 %        pass
-Q at B = 0101, VTUNE low        tt      46.9       47.36     bank_ac_tt      +0.972 %    10 %       pass
-Q at B = 0101, VTUNE high       tt      56.75      56.75     bank_ac_tt      -0.00197 %  10 %       pass
-C at B = 0101, VTUNE high (fF)  tt      174.7      177.2     bank_ac_tt      +1.42 %     3 %        pass
-Q at B = 0110, VTUNE low        tt      44.56      45.15     bank_ac_tt      +1.32 %     10 %       pass
-Q at B = 0110, VTUNE high       tt      53.55      53.82     bank_ac_tt      +0.509 %    10 %       pass
-C at B = 0110, VTUNE high (fF)  tt      182.8      185.3     bank_ac_tt      +1.35 %     3 %        pass
-Q at B = 0111, VTUNE low        tt      46.01      46.01     bank_ac_tt      -0.00251 %  10 %       pass
-Q at B = 0111, VTUNE high       tt      55.31      54.9      bank_ac_tt      -0.738 %    10 %       pass
-C at B = 0111, VTUNE high (fF)  tt      190.8      193       bank_ac_tt      +1.15 %     3 %        pass
-Q at B = 1000, VTUNE low        tt      38.08      38.83     bank_ac_tt      +1.98 %     10 %       pass
-Q at B = 1000, VTUNE high       tt      44.9       45.51     bank_ac_tt      +1.37 %     10 %       pass
-C at B = 1000, VTUNE high (fF)  tt      198.9      201.6     bank_ac_tt      +1.39 %     3 %        pass
-Q at B = 1001, VTUNE low        tt      39.48      39.81     bank_ac_tt      +0.849 %    10 %       pass
-Q at B = 1001, VTUNE high       tt      46.53      46.67     bank_ac_tt      +0.313 %    10 %       pass
-C at B = 1001, VTUNE high (fF)  tt      206.9      209.5     bank_ac_tt      +1.23 %     3 %        pass
-Q at B = 1010, VTUNE low        tt      38.59      38.99     bank_ac_tt      +1.05 %     10 %       pass
-Q at B = 1010, VTUNE high       tt      45.24      45.52     bank_ac_tt      +0.607 %    10 %       pass
-C at B = 1010, VTUNE high (fF)  tt      215        217.6     bank_ac_tt      +1.21 %     3 %        pass
-Q at B = 1011, VTUNE low        tt      40.1       40.12     bank_ac_tt      +0.0411 %   10 %       pass
-Q at B = 1011, VTUNE high       tt      47.02      46.86     bank_ac_tt      -0.352 %    10 %       pass
-C at B = 1011, VTUNE high (fF)  tt      223        225.3     bank_ac_tt      +1.04 %     3 %        pass
-Q at B = 1100, VTUNE low        tt      37.07      37.46     bank_ac_tt      +1.07 %     10 %       pass
-Q at B = 1100, VTUNE high       tt      43.04      43.36     bank_ac_tt      +0.749 %    10 %       pass
-C at B = 1100, VTUNE high (fF)  tt      231.1      233.6     bank_ac_tt      +1.09 %     3 %        pass
-Q at B = 1101, VTUNE low        tt      38.57      38.62     bank_ac_tt      +0.139 %    10 %       pass
-Q at B = 1101, VTUNE high       tt      44.78      44.72     bank_ac_tt      -0.133 %    10 %       pass
-C at B = 1101, VTUNE high (fF)  tt      239.2      241.5     bank_ac_tt      +0.966 %    3 %        pass
-Q at B = 1110, VTUNE low        tt      38.08      38.22     bank_ac_tt      +0.381 %    10 %       pass
-Q at B = 1110, VTUNE high       tt      44.02      44.09     bank_ac_tt      +0.175 %    10 %       pass
-C at B = 1110, VTUNE high (fF)  tt      247.2      249.5     bank_ac_tt      +0.933 %    3 %        pass
-Q at B = 1111, VTUNE low        tt      39.67      39.48     bank_ac_tt      -0.487 %    10 %       pass
-Q at B = 1111, VTUNE high       tt      45.88      45.57     bank_ac_tt      -0.662 %    10 %       pass
-C at B = 1111, VTUNE high (fF)  tt      255.3      257.3     bank_ac_tt      +0.794 %    3 %        pass
-Q at B = 0000, VTUNE low        ss_hot  69.54      74.45     bank_ac_ss_hot  +7.05 %     10 %       pass
-Q at B = 0000, VTUNE high       ss_hot  81.2       85.31     bank_ac_ss_hot  +5.06 %     10 %       pass
-C at B = 0000, VTUNE high (fF)  ss_hot  139.1      142.2     bank_ac_ss_hot  +2.25 %     3 %        pass
-Q at B = 0001, VTUNE low        ss_hot  60.66      62.63     bank_ac_ss_hot  +3.24 %     10 %       pass
-Q at B = 0001, VTUNE high       ss_hot  71.52      72.77     bank_ac_ss_hot  +1.75 %     10 %       pass
-C at B = 0001, VTUNE high (fF)  ss_hot  148.1      151       bank_ac_ss_hot  +1.95 %     3 %        pass
-Q at B = 0010, VTUNE low        ss_hot  50.56      52.13     bank_ac_ss_hot  +3.1 %      10 %       pass
-Q at B = 0010, VTUNE high       ss_hot  59.45      60.59     bank_ac_ss_hot  +1.91 %     10 %       pass
-C at B = 0010, VTUNE high (fF)  ss_hot  157.1      160.1     bank_ac_ss_hot  +1.88 %     3 %        pass
-Q at B = 0011, VTUNE low        ss_hot  47.85      48.39     bank_ac_ss_hot  +1.15 %     10 %       pass
-Q at B = 0011, VTUNE high       ss_hot  56.31      56.39     bank_ac_ss_hot  +0.141 %    10 %       pass
-C at B = 0011, VTUNE high (fF)  ss_hot  166.2      168.8     bank_ac_ss_hot  +1.59 %     3 %        pass
-Q at B = 0100, VTUNE low        ss_hot  39.96      41        bank_ac_ss_hot  +2.61 %     10 %       pass
-Q at B = 0100, VTUNE high       ss_hot  46.51      47.33     bank_ac_ss_hot  +1.77 %     10 %       pass
-C at B = 0100, VTUNE high (fF)  ss_hot  175.3      178.2     bank_ac_ss_hot  +1.68 %     3 %        pass
-Q at B = 0101, VTUNE low        ss_hot  39.28      39.68     bank_ac_ss_hot  +1.04 %     10 %       pass
-Q at B = 0101, VTUNE high       ss_hot  45.67      45.81     bank_ac_ss_hot  +0.31 %     10 %       pass
-C at B = 0101, VTUNE high (fF)  ss_hot  184.3      187       bank_ac_ss_hot  +1.46 %     3 %        pass
-Q at B = 0110, VTUNE low        ss_hot  36.81      37.28     bank_ac_ss_hot  +1.28 %     10 %       pass
-Q at B = 0110, VTUNE high       ss_hot  42.57      42.85     bank_ac_ss_hot  +0.658 %    10 %       pass
-C at B = 0110, VTUNE high (fF)  ss_hot  193.4      196.1     bank_ac_ss_hot  +1.39 %     3 %        pass
-Q at B = 0111, VTUNE low        ss_hot  36.77      36.8      bank_ac_ss_hot  +0.0995 %   10 %       pass
-Q at B = 0111, VTUNE high       ss_hot  42.45      42.26     bank_ac_ss_hot  -0.45 %     10 %       pass
-C at B = 0111, VTUNE high (fF)  ss_hot  202.5      204.8     bank_ac_ss_hot  +1.18 %     3 %        pass
-Q at B = 1000, VTUNE low        ss_hot  31.61      32.22     bank_ac_ss_hot  +1.91 %     10 %       pass
-Q at B = 1000, VTUNE high       ss_hot  36.05      36.57     bank_ac_ss_hot  +1.44 %     10 %       pass
-C at B = 1000, VTUNE high (fF)  ss_hot  211.5      214.5     bank_ac_ss_hot  +1.43 %     3 %        pass
-Q at B = 1001, VTUNE low        ss_hot  31.94      32.21     bank_ac_ss_hot  +0.846 %    10 %       pass
-Q at B = 1001, VTUNE high       ss_hot  36.37      36.53     bank_ac_ss_hot  +0.441 %    10 %       pass
-C at B = 1001, VTUNE high (fF)  ss_hot  220.6      223.3     bank_ac_ss_hot  +1.26 %     3 %        pass
-Q at B = 1010, VTUNE low        ss_hot  31.05      31.34     bank_ac_ss_hot  +0.941 %    10 %       pass
-Q at B = 1010, VTUNE high       ss_hot  35.2       35.41     bank_ac_ss_hot  +0.597 %    10 %       pass
-C at B = 1010, VTUNE high (fF)  ss_hot  229.6      232.5     bank_ac_ss_hot  +1.24 %     3 %        pass
-Q at B = 1011, VTUNE low        ss_hot  31.54      31.56     bank_ac_ss_hot  +0.0642 %   10 %       pass
-Q at B = 1011, VTUNE high       ss_hot  35.7       35.61     bank_ac_ss_hot  -0.241 %    10 %       pass
-C at B = 1011, VTUNE high (fF)  ss_hot  238.7      241.2     bank_ac_ss_hot  +1.06 %     3 %        pass
-Q at B = 1100, VTUNE low        ss_hot  29.62      29.89     bank_ac_ss_hot  +0.936 %    10 %       pass
-Q at B = 1100, VTUNE high       ss_hot  33.3       33.53     bank_ac_ss_hot  +0.681 %    10 %       pass
-C at B = 1100, VTUNE high (fF)  ss_hot  247.8      250.6     bank_ac_ss_hot  +1.12 %     3 %        pass
-Q at B = 1101, VTUNE low        ss_hot  30.2       30.23     bank_ac_ss_hot  +0.108 %    10 %       pass
-Q at B = 1101, VTUNE high       ss_hot  33.91      33.87     bank_ac_ss_hot  -0.115 %    10 %       pass
-C at B = 1101, VTUNE high (fF)  ss_hot  256.9      259.4     bank_ac_ss_hot  +0.986 %    3 %        pass
-Q at B = 1110, VTUNE low        ss_hot  29.74      29.82     bank_ac_ss_hot  +0.27 %     10 %       pass
-Q at B = 1110, VTUNE high       ss_hot  33.28      33.31     bank_ac_ss_hot  +0.089 %    10 %       pass
-C at B = 1110, VTUNE high (fF)  ss_hot  265.9      268.5     bank_ac_ss_hot  +0.952 %    3 %        pass
-Q at B = 1111, VTUNE low        ss_hot  30.39      30.25     bank_ac_ss_hot  -0.459 %    10 %       pass
-Q at B = 1111, VTUNE high       ss_hot  33.98      33.77     bank_ac_ss_hot  -0.615 %    10 %       pass
-C at B = 1111, VTUNE high (fF)  ss_hot  275        277.2     bank_ac_ss_hot  +0.808 %    3 %        pass
+Q at B = 0000, VTUNE low        tt      61.22      64.47     bank_ac_tt      +5.31 %     10 %       pass
+Q at B = 0000, VTUNE high       tt      75.19      77.57     bank_ac_tt      +3.16 %     10 %       pass
+C at B = 0000, VTUNE high (fF)  tt      127.3      130       bank_ac_tt      +2.11 %     3 %        pass
+Q at B = 0001, VTUNE low        tt      60.9       62.42     bank_ac_tt      +2.49 %     10 %       pass
+Q at B = 0001, VTUNE high       tt      75.08      75.59     bank_ac_tt      +0.685 %    10 %       pass
+C at B = 0001, VTUNE high (fF)  tt      134.9      137.4     bank_ac_tt      +1.84 %     3 %        pass
+Q at B = 0010, VTUNE low        tt      54.43      55.91     bank_ac_tt      +2.73 %     10 %       pass
+Q at B = 0010, VTUNE high       tt      66.57      67.41     bank_ac_tt      +1.25 %     10 %       pass
+C at B = 0010, VTUNE high (fF)  tt      142.5      145       bank_ac_tt      +1.78 %     3 %        pass
+Q at B = 0011, VTUNE low        tt      55.37      55.77     bank_ac_tt      +0.734 %    10 %       pass
+Q at B = 0011, VTUNE high       tt      67.82      67.43     bank_ac_tt      -0.58 %     10 %       pass
+C at B = 0011, VTUNE high (fF)  tt      150        152.3     bank_ac_tt      +1.52 %     3 %        pass
+Q at B = 0100, VTUNE low        tt      46.26      47.38     bank_ac_tt      +2.43 %     10 %       pass
+Q at B = 0100, VTUNE high       tt      55.69      56.46     bank_ac_tt      +1.37 %     10 %       pass
+C at B = 0100, VTUNE high (fF)  tt      157.7      160.2     bank_ac_tt      +1.6 %      3 %        pass
+Q at B = 0101, VTUNE low        tt      47.66      48.05     bank_ac_tt      +0.801 %    10 %       pass
+Q at B = 0101, VTUNE high       tt      57.4       57.32     bank_ac_tt      -0.149 %    10 %       pass
+C at B = 0101, VTUNE high (fF)  tt      165.2      167.6     bank_ac_tt      +1.4 %      3 %        pass
+Q at B = 0110, VTUNE low        tt      45.38      45.91     bank_ac_tt      +1.17 %     10 %       pass
+Q at B = 0110, VTUNE high       tt      54.26      54.46     bank_ac_tt      +0.373 %    10 %       pass
+C at B = 0110, VTUNE high (fF)  tt      172.8      175.1     bank_ac_tt      +1.35 %     3 %        pass
+Q at B = 0111, VTUNE low        tt      47.04      46.95     bank_ac_tt      -0.206 %    10 %       pass
+Q at B = 0111, VTUNE high       tt      56.27      55.75     bank_ac_tt      -0.937 %    10 %       pass
+C at B = 0111, VTUNE high (fF)  tt      180.4      182.4     bank_ac_tt      +1.14 %     3 %        pass
+Q at B = 1000, VTUNE low        tt      38.77      39.49     bank_ac_tt      +1.88 %     10 %       pass
+Q at B = 1000, VTUNE high       tt      45.48      46.06     bank_ac_tt      +1.28 %     10 %       pass
+C at B = 1000, VTUNE high (fF)  tt      187.9      190.5     bank_ac_tt      +1.38 %     3 %        pass
+Q at B = 1001, VTUNE low        tt      40.3       40.59     bank_ac_tt      +0.716 %    10 %       pass
+Q at B = 1001, VTUNE high       tt      47.27      47.35     bank_ac_tt      +0.184 %    10 %       pass
+C at B = 1001, VTUNE high (fF)  tt      195.4      197.8     bank_ac_tt      +1.22 %     3 %        pass
+Q at B = 1010, VTUNE low        tt      39.41      39.78     bank_ac_tt      +0.935 %    10 %       pass
+Q at B = 1010, VTUNE high       tt      45.99      46.21     bank_ac_tt      +0.491 %    10 %       pass
+C at B = 1010, VTUNE high (fF)  tt      203        205.4     bank_ac_tt      +1.2 %      3 %        pass
+Q at B = 1011, VTUNE low        tt      41.06      41.01     bank_ac_tt      -0.114 %    10 %       pass
+Q at B = 1011, VTUNE high       tt      47.92      47.67     bank_ac_tt      -0.517 %    10 %       pass
+C at B = 1011, VTUNE high (fF)  tt      210.6      212.8     bank_ac_tt      +1.03 %     3 %        pass
+Q at B = 1100, VTUNE low        tt      37.86      38.22     bank_ac_tt      +0.955 %    10 %       pass
+Q at B = 1100, VTUNE high       tt      43.75      44.03     bank_ac_tt      +0.633 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  tt      218.2      220.6     bank_ac_tt      +1.09 %     3 %        pass
+Q at B = 1101, VTUNE low        tt      39.47      39.47     bank_ac_tt      -0.0028 %   10 %       pass
+Q at B = 1101, VTUNE high       tt      45.62      45.49     bank_ac_tt      -0.288 %    10 %       pass
+C at B = 1101, VTUNE high (fF)  tt      225.8      228       bank_ac_tt      +0.967 %    3 %        pass
+Q at B = 1110, VTUNE low        tt      38.97      39.07     bank_ac_tt      +0.252 %    10 %       pass
+Q at B = 1110, VTUNE high       tt      44.85      44.87     bank_ac_tt      +0.0309 %   10 %       pass
+C at B = 1110, VTUNE high (fF)  tt      233.3      235.5     bank_ac_tt      +0.937 %    3 %        pass
+Q at B = 1111, VTUNE low        tt      40.68      40.42     bank_ac_tt      -0.651 %    10 %       pass
+Q at B = 1111, VTUNE high       tt      46.84      46.45     bank_ac_tt      -0.849 %    10 %       pass
+C at B = 1111, VTUNE high (fF)  tt      240.9      242.8     bank_ac_tt      +0.799 %    3 %        pass
+Q at B = 0000, VTUNE low        ss_hot  68.11      72.81     bank_ac_ss_hot  +6.89 %     10 %       pass
+Q at B = 0000, VTUNE high       ss_hot  79.62      83.61     bank_ac_ss_hot  +5.02 %     10 %       pass
+C at B = 0000, VTUNE high (fF)  ss_hot  131.8      134.7     bank_ac_ss_hot  +2.21 %     3 %        pass
+Q at B = 0001, VTUNE low        ss_hot  60.59      62.48     bank_ac_ss_hot  +3.12 %     10 %       pass
+Q at B = 0001, VTUNE high       ss_hot  71.27      72.47     bank_ac_ss_hot  +1.68 %     10 %       pass
+C at B = 0001, VTUNE high (fF)  ss_hot  140.3      143       bank_ac_ss_hot  +1.91 %     3 %        pass
+Q at B = 0010, VTUNE low        ss_hot  51.01      52.54     bank_ac_ss_hot  +3 %        10 %       pass
+Q at B = 0010, VTUNE high       ss_hot  59.74      60.85     bank_ac_ss_hot  +1.85 %     10 %       pass
+C at B = 0010, VTUNE high (fF)  ss_hot  148.8      151.5     bank_ac_ss_hot  +1.85 %     3 %        pass
+Q at B = 0011, VTUNE low        ss_hot  48.67      49.15     bank_ac_ss_hot  +0.986 %    10 %       pass
+Q at B = 0011, VTUNE high       ss_hot  57         57        bank_ac_ss_hot  +0.00181 %  10 %       pass
+C at B = 0011, VTUNE high (fF)  ss_hot  157.3      159.8     bank_ac_ss_hot  +1.57 %     3 %        pass
+Q at B = 0100, VTUNE low        ss_hot  40.63      41.65     bank_ac_ss_hot  +2.52 %     10 %       pass
+Q at B = 0100, VTUNE high       ss_hot  47.05      47.85     bank_ac_ss_hot  +1.7 %      10 %       pass
+C at B = 0100, VTUNE high (fF)  ss_hot  165.9      168.6     bank_ac_ss_hot  +1.66 %     3 %        pass
+Q at B = 0101, VTUNE low        ss_hot  40.12      40.48     bank_ac_ss_hot  +0.898 %    10 %       pass
+Q at B = 0101, VTUNE high       ss_hot  46.4       46.48     bank_ac_ss_hot  +0.185 %    10 %       pass
+C at B = 0101, VTUNE high (fF)  ss_hot  174.4      176.9     bank_ac_ss_hot  +1.44 %     3 %        pass
+Q at B = 0110, VTUNE low        ss_hot  37.66      38.1      bank_ac_ss_hot  +1.15 %     10 %       pass
+Q at B = 0110, VTUNE high       ss_hot  43.31      43.55     bank_ac_ss_hot  +0.54 %     10 %       pass
+C at B = 0110, VTUNE high (fF)  ss_hot  182.9      185.5     bank_ac_ss_hot  +1.38 %     3 %        pass
+Q at B = 0111, VTUNE low        ss_hot  37.73      37.7      bank_ac_ss_hot  -0.0754 %   10 %       pass
+Q at B = 0111, VTUNE high       ss_hot  43.32      43.05     bank_ac_ss_hot  -0.621 %    10 %       pass
+C at B = 0111, VTUNE high (fF)  ss_hot  191.5      193.7     bank_ac_ss_hot  +1.17 %     3 %        pass
+Q at B = 1000, VTUNE low        ss_hot  32.32      32.91     bank_ac_ss_hot  +1.83 %     10 %       pass
+Q at B = 1000, VTUNE high       ss_hot  36.66      37.17     bank_ac_ss_hot  +1.38 %     10 %       pass
+C at B = 1000, VTUNE high (fF)  ss_hot  199.9      202.7     bank_ac_ss_hot  +1.41 %     3 %        pass
+Q at B = 1001, VTUNE low        ss_hot  32.73      32.97     bank_ac_ss_hot  +0.74 %     10 %       pass
+Q at B = 1001, VTUNE high       ss_hot  37.06      37.19     bank_ac_ss_hot  +0.336 %    10 %       pass
+C at B = 1001, VTUNE high (fF)  ss_hot  208.5      211.1     bank_ac_ss_hot  +1.25 %     3 %        pass
+Q at B = 1010, VTUNE low        ss_hot  31.82      32.09     bank_ac_ss_hot  +0.847 %    10 %       pass
+Q at B = 1010, VTUNE high       ss_hot  35.89      36.07     bank_ac_ss_hot  +0.501 %    10 %       pass
+C at B = 1010, VTUNE high (fF)  ss_hot  217        219.6     bank_ac_ss_hot  +1.23 %     3 %        pass
+Q at B = 1011, VTUNE low        ss_hot  32.37      32.35     bank_ac_ss_hot  -0.0666 %   10 %       pass
+Q at B = 1011, VTUNE high       ss_hot  36.46      36.32     bank_ac_ss_hot  -0.377 %    10 %       pass
+C at B = 1011, VTUNE high (fF)  ss_hot  225.5      227.9     bank_ac_ss_hot  +1.05 %     3 %        pass
+Q at B = 1100, VTUNE low        ss_hot  30.33      30.59     bank_ac_ss_hot  +0.844 %    10 %       pass
+Q at B = 1100, VTUNE high       ss_hot  33.94      34.14     bank_ac_ss_hot  +0.585 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  ss_hot  234.1      236.7     bank_ac_ss_hot  +1.12 %     3 %        pass
+Q at B = 1101, VTUNE low        ss_hot  30.97      30.96     bank_ac_ss_hot  -0.0135 %   10 %       pass
+Q at B = 1101, VTUNE high       ss_hot  34.61      34.53     bank_ac_ss_hot  -0.244 %    10 %       pass
+C at B = 1101, VTUNE high (fF)  ss_hot  242.6      245       bank_ac_ss_hot  +0.982 %    3 %        pass
+Q at B = 1110, VTUNE low        ss_hot  30.5       30.54     bank_ac_ss_hot  +0.157 %    10 %       pass
+Q at B = 1110, VTUNE high       ss_hot  33.97      33.96     bank_ac_ss_hot  -0.0322 %   10 %       pass
+C at B = 1110, VTUNE high (fF)  ss_hot  251.2      253.5     bank_ac_ss_hot  +0.951 %    3 %        pass
+Q at B = 1111, VTUNE low        ss_hot  31.2       31.01     bank_ac_ss_hot  -0.601 %    10 %       pass
+Q at B = 1111, VTUNE high       ss_hot  34.73      34.46     bank_ac_ss_hot  -0.77 %     10 %       pass
+C at B = 1111, VTUNE high (fF)  ss_hot  259.7      261.8     bank_ac_ss_hot  +0.809 %    3 %        pass
 ==============================  ======  =========  ========  ==============  ==========  =========  ======
 
 Tuning bench with the bank
 --------------------------
 
-The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted core and bank with the stated inductor, and its f_low, f_high and band_overlap rows are read from build/signoff/vco/spec/values.csv. They are compared with the sizes file's [predicted_bank] tables, which take the varactor's describing-function capacitance at the differential swing of the bank's targets (2 V).
+The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted top cell vco (core, bank, regulator and the drawn spiral), and its f_low, f_high and band_overlap rows are read from build/signoff/vco/spec/values.csv. They are compared with the sizes file's [predicted_bank] tables, which take the varactor's describing-function capacitance at the differential swing of the bank's targets (2 V) and the top cell's tank wiring of the targets (5.65 fF across the tank).
 
 Tolerances:
 
@@ -279,21 +279,21 @@ Tolerances:
 ================  =======  =========  ========  ======================  ============  ====================  ======
 Figure            Point    Predicted  Compared  Source                  Error         Tolerance             Result
 ================  =======  =========  ========  ======================  ============  ====================  ======
-f_low (GHz)       tt       4.649      4.621     sign-off, tuning bench  -0.618 %      2 %                   pass
-f_high (GHz)      tt       5.7        5.634     sign-off, tuning bench  -1.16 %       2 %                   pass
-band overlap (%)  tt       42.88      39.58     sign-off, tuning bench  -3.3 points   10 percentage points  pass
-f_low (GHz)       ss_hot   4.538      4.512     sign-off, tuning bench  -0.584 %      2 %                   pass
-f_high (GHz)      ss_hot   5.645      5.567     sign-off, tuning bench  -1.37 %       2 %                   pass
-band overlap (%)  ss_hot   33.71      32.61     sign-off, tuning bench  -1.1 points   10 percentage points  pass
-f_low (GHz)       ff_cold  4.774      4.743     sign-off, tuning bench  -0.646 %      2 %                   pass
-f_high (GHz)      ff_cold  5.756      5.709     sign-off, tuning bench  -0.821 %      2 %                   pass
-band overlap (%)  ff_cold  48.69      44.55     sign-off, tuning bench  -4.13 points  10 percentage points  pass
-f_low (GHz)       sf       4.655      4.627     sign-off, tuning bench  -0.617 %      2 %                   pass
-f_high (GHz)      sf       5.711      5.641     sign-off, tuning bench  -1.22 %       2 %                   pass
-band overlap (%)  sf       43.71      40.99     sign-off, tuning bench  -2.73 points  10 percentage points  pass
-f_low (GHz)       fs       4.643      4.615     sign-off, tuning bench  -0.617 %      2 %                   pass
-f_high (GHz)      fs       5.689      5.626     sign-off, tuning bench  -1.09 %       2 %                   pass
-band overlap (%)  fs       41.99      38.23     sign-off, tuning bench  -3.76 points  10 percentage points  pass
+f_low (GHz)       tt       4.7        4.67      sign-off, tuning bench  -0.637 %      2 %                   pass
+f_high (GHz)      tt       5.7        5.638     sign-off, tuning bench  -1.09 %       2 %                   pass
+band overlap (%)  tt       40.19      36.44     sign-off, tuning bench  -3.75 points  10 percentage points  pass
+f_low (GHz)       ss_hot   4.59       4.563     sign-off, tuning bench  -0.596 %      2 %                   pass
+f_high (GHz)      ss_hot   5.646      5.573     sign-off, tuning bench  -1.29 %       2 %                   pass
+band overlap (%)  ss_hot   30.52      28.82     sign-off, tuning bench  -1.7 points   10 percentage points  pass
+f_low (GHz)       ff_cold  4.822      4.791     sign-off, tuning bench  -0.653 %      2 %                   pass
+f_high (GHz)      ff_cold  5.754      5.712     sign-off, tuning bench  -0.739 %      2 %                   pass
+band overlap (%)  ff_cold  46.31      41.71     sign-off, tuning bench  -4.6 points   10 percentage points  pass
+f_low (GHz)       sf       4.706      4.676     sign-off, tuning bench  -0.637 %      2 %                   pass
+f_high (GHz)      sf       5.71       5.644     sign-off, tuning bench  -1.14 %       2 %                   pass
+band overlap (%)  sf       41.07      37.89     sign-off, tuning bench  -3.19 points  10 percentage points  pass
+f_low (GHz)       fs       4.694      4.664     sign-off, tuning bench  -0.635 %      2 %                   pass
+f_high (GHz)      fs       5.689      5.631     sign-off, tuning bench  -1.01 %       2 %                   pass
+band overlap (%)  fs       39.25      34.9      sign-off, tuning bench  -4.35 points  10 percentage points  pass
 ================  =======  =========  ========  ======================  ============  ====================  ======
 
 Pushing
@@ -301,7 +301,7 @@ Pushing
 
 The tank sits on VDDT, so the tool predicts df/dVDDT from the capacitances that VDDT biases: the off switch nodes (through the bank's supply pin) and the pair's drains (C_db, and C_gd counted (1 + k)² because it moves k as well, through the centre tap), each as a central difference over 0.12 V either side of VDDT. An AC run of the extracted core, bank and spiral at tt with VDDT held by a source and stepped to 0.8425, 0.9625, 1.0825 V, the core's tail node held at its predicted class-C voltage and VCBS at VREF, finds the small-signal resonance at each VDDT. Its largest slope between neighbouring steps is compared with df/dVDDT at B = 0000 and at the middle code.
 
-The pushing that the tool predicts is the larger df/dVDDT times the regulator's line sensitivity from kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the oscillator, each on VDDT from its own extracted regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's process and temperature) is compared with it, read from build/signoff/vco/spec/values.csv, and the bench's own df/dVDDT (the frequency over the whole span against the copies' VDDT in the same windows) with the larger df/dVDDT, read from the bench's log beside it.
+The pushing that the tool predicts is the larger df/dVDDT times the regulator's line sensitivity from kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the extracted vco, each on VDDT from its own regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's process and temperature) is compared with it, read from build/signoff/vco/spec/values.csv, and the bench's own df/dVDDT (the frequency over the whole span against the copies' VDDT in the same windows) with the larger df/dVDDT, read from the bench's log beside it.
 
 Tolerances:
 
@@ -311,18 +311,18 @@ Tolerances:
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
 Figure                                      Point    Predicted  Compared  Source                   Error    Tolerance  Result
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
-df/dVDDT at B = 0000, small-signal (MHz/V)  tt       107.6      98.51     pushing_ac_tt            -8.48 %  25 %       pass
-df/dVDDT at B = 1000, small-signal (MHz/V)  tt       62.24      56.09     pushing_ac_tt            -9.88 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        tt       2.073      2.688     sign-off, pushing bench  +29.7 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       tt       107.6      104.8     sign-off, pushing bench  -2.64 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        ss_hot   2.865      4.747     sign-off, pushing bench  +65.7 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       ss_hot   102.2      130       sign-off, pushing bench  +27.2 %  25 %       miss, listed
-df/dVDD of the pushing bench (MHz/V)        ff_cold  1.629      2.491     sign-off, pushing bench  +53 %    25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       ff_cold  116        129.2     sign-off, pushing bench  +11.4 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        sf       2.016      2.322     sign-off, pushing bench  +15.2 %  25 %       pass
-df/dVDDT of the pushing bench (MHz/V)       sf       105.6      94.1      sign-off, pushing bench  -10.9 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        fs       2.139      3.006     sign-off, pushing bench  +40.5 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       fs       109.8      112.1     sign-off, pushing bench  +2.16 %  25 %       pass
+df/dVDDT at B = 0000, small-signal (MHz/V)  tt       107.1      101.3     pushing_ac_tt            -5.38 %  25 %       pass
+df/dVDDT at B = 1000, small-signal (MHz/V)  tt       63.22      58.81     pushing_ac_tt            -6.97 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        tt       2.062      2.535     sign-off, pushing bench  +22.9 %  25 %       pass
+df/dVDDT of the pushing bench (MHz/V)       tt       107.1      98.81     sign-off, pushing bench  -7.74 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        ss_hot   2.852      4.458     sign-off, pushing bench  +56.3 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ss_hot   101.7      122.1     sign-off, pushing bench  +20.1 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        ff_cold  1.62       2.453     sign-off, pushing bench  +51.4 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ff_cold  115.3      127.2     sign-off, pushing bench  +10.3 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        sf       2.005      2.288     sign-off, pushing bench  +14.1 %  25 %       pass
+df/dVDDT of the pushing bench (MHz/V)       sf       105.1      92.69     sign-off, pushing bench  -11.8 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        fs       2.13       2.793     sign-off, pushing bench  +31.2 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       fs       109.3      104.2     sign-off, pushing bench  -4.65 %  25 %       pass
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
 
 Tank supply regulator
@@ -415,7 +415,7 @@ Start-up at the hardest point
 
 The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 301.4 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
 
-An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
+An AC run as in benches/vco_core_loop.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
 
 Tolerances:
 
@@ -440,7 +440,7 @@ pair current (mA)            ss_hot  1.913      1.927     hardest_tran_ss_hot  +
 Class-C swing, current and stress on the stated tank
 ----------------------------------------------------
 
-The tuning bench (benches/tuning.sp) runs at tt and ss_hot on the extracted core with VREF 0.55 V from the sizes file, with setseed and reset added before its transient and a measurement of the nominal copy's gate-drain voltages added to it. Its swing (the smaller of the nominal and the low-Q copy) and core current (the larger) are compared with swing_stated_v and i_core_stated_ma, which Core.classc gives for the same two tanks.
+The stated tuning deck (src/kick/decks/stated_tuning.sp) runs at tt and ss_hot on the extracted core with VREF 0.55 V from the sizes file, with setseed and reset added before its transient and a measurement of the nominal copy's gate-drain voltages added to it. Its swing (the smaller of the nominal and the low-Q copy) and core current (the larger) are compared with swing_stated_v and i_core_stated_ma, which Core.classc gives for the same two tanks.
 
 The sizes file's stress figure assumes the regulated 0.95 V, which no bench reaches until amp_control exists, so it is not compared. We compare device_stress_v instead at the amplitude that the bench's nominal copy reaches, with the tool's k. Its gate-drain figure is compared with the largest drain less gate voltage of that copy, and its drain-bulk figure with the copy's highest drain voltage.
 
@@ -496,33 +496,21 @@ Misses
 
    Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
 
-``pushing/bench/tt``
-
-   Predicted 2.073 MHz/V, compared 2.688 MHz/V (sign-off, pushing bench), error +29.7 % against 25 %.
-
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
-
 ``pushing/bench/ss_hot``
 
-   Predicted 2.865 MHz/V, compared 4.747 MHz/V (sign-off, pushing bench), error +65.7 % against 25 %.
+   Predicted 2.852 MHz/V, compared 4.458 MHz/V (sign-off, pushing bench), error +56.3 % against 25 %.
 
    The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
-
-``pushing/bench_vddt/ss_hot``
-
-   Predicted 102.2 MHz/V, compared 130 MHz/V (sign-off, pushing bench), error +27.2 % against 25 %.
-
-   At ss_hot the bench's df/dVDDT from its window at 70 ns reads 27 % above the prediction, while the AC run with VDDT stepped by a source agrees with the prediction at tt within 10 %. The copies still settle at different rates there: make study-pushing (run of 2026-12-24) read 146 MHz/V at ss_hot from 60 to 80 ns and 103 to 114 MHz/V from 80 to 300 ns, within 12 % of the prediction.
 
 ``pushing/bench/ff_cold``
 
-   Predicted 1.629 MHz/V, compared 2.491 MHz/V (sign-off, pushing bench), error +53 % against 25 %.
+   Predicted 1.62 MHz/V, compared 2.453 MHz/V (sign-off, pushing bench), error +51.4 % against 25 %.
 
    The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench/fs``
 
-   Predicted 2.139 MHz/V, compared 3.006 MHz/V (sign-off, pushing bench), error +40.5 % against 25 %.
+   Predicted 2.13 MHz/V, compared 2.793 MHz/V (sign-off, pushing bench), error +31.2 % against 25 %.
 
    The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
@@ -546,28 +534,28 @@ The decks are in src/kick/decks. The tuning and pushing benches are not run agai
 ====================  =======================  =======  ==================================================  =====  ======
 Run                   Deck                     Corner   Analysis                                            CPU s  Result
 ====================  =======================  =======  ==================================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    64.3   done
-hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.2    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    36.7   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    33.5   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                                    27.8   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     3.1    done
-bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.0    done
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    52.8   done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    29.6   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    29.9   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    24.9   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     3.2    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.4    done
 pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.5    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.2    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.3    done
 gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.2    done
-gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.3    done
-gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.3    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
 gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
 cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
 cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
-ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  12.5   done
-ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  13.0   done
-ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  11.4   done
-ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  9.9    done
-ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  8.2    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  10.5   done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  9.0    done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  10.0   done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  9.0    done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  8.1    done
 inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
 table_tt              table_point.sp           tt       operating point                                     0.2    done
-All                                                                                                         225.8
+All                                                                                                         192.8
 ====================  =======================  =======  ==================================================  =====  ======
 

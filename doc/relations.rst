@@ -196,9 +196,9 @@ The currents through C_c, C_gd and the gate capacitances are reactive and
 add to the tank capacitance, because k is real when R_B is left out.
 
 The core note's operating point (g_m 12.2 mS, g_ds 0.71 mS, k 0.53) gives
-2.88 mS, and the extracted core gave 2.87 mS in the core bench
-(doc/vco_core.rst). A nodal analysis of the pair with every capacitance
-of ``coupling_factor`` in place, in ``tests/test_relations.py``, gives the
+2.88 mS, and the extracted core gave 2.87 mS in the vco_core_loop bench
+(doc/vco_core.rst). A nodal analysis of the pair with every capacitance of
+``coupling_factor`` in place, in ``tests/test_relations.py``, gives the
 same real part to 1e-9.
 
 Amplitude and class-C bound
@@ -345,7 +345,7 @@ Relation                                               ngspice run
 spiral L, R, C, Q                                      AC of models/inductor3.lib (tests/cases/inductor3_ac.sp), run now
 capacitor-array Q, parallel branches                   AC admittance of cap_bank at each code, Q = Im(Y)/Re(Y)
 resonance, tuning range and step                       tuning bench, f_low and f_high and the frequency of each code
-negative conductance, coupling factor, loop gain       core bench at the KICK point (``gneg_ms``, ``k_coupling``,
+negative conductance, coupling factor, loop gain       vco_core_loop bench at the KICK point (``gneg_ms``, ``k_coupling``,
                                                        ``loop_gain``, and ``gneg_held_ms`` with the tail node held)
 amplitude bound, saturation margin                     transient amplitude while V_B is swept, and the amplitude at
                                                        which the pair leaves saturation

@@ -127,8 +127,9 @@ bank capacitance       301 fF differential
 =====================  ==========
 
 This point has no bench yet: the bank comes with the next cell, and the
-core bench moves to B = 1111 then. ``kick verify`` runs the hardest point
-with a capacitor and a series resistor standing for the bank.
+vco_core_loop bench moves to B = 1111 then. ``kick verify`` runs the
+hardest point with a capacitor and a series resistor standing for the
+bank.
 
 On the stated tank, the predictions of the sizes file of commit 455aa3e
 against the sign-off run on that tree (extracted, grouped netlist), with the
@@ -156,10 +157,13 @@ amplitude check of ``kick verify`` missed by up to 22 %.
 The capacitor bank
 ------------------
 
-``kick size`` then sizes cap_bank (doc/cap_bank.rst) for a band of 4.65 to
+``kick size`` then sizes cap_bank (doc/cap_bank.rst) for a band of 4.70 to
 5.70 GHz at tt (targets ``[bank]``). ff_cold lies about 3 % higher and
-ss_hot about 1.5 % lower, which leaves about 2 % to the 4.888 and 5.512 GHz
-edges of the specification at those corners. The switch and the varactor come from
+ss_hot about 1.5 % lower, which leaves about 2 % to the 4.888 GHz and
+1 % to the 5.512 GHz edge of the specification at those corners. The fixed
+capacitance across the tank holds the pair, the spiral and the top cell's
+own VP and VN wiring (``layout.top_tank_wiring_f``, 5.65 fF, from the
+extracted vco; doc/tuning.rst, section Cost of the top cell's wiring). The switch and the varactor come from
 ``src/kick/decks/bank_devices.sp``, an AC run at each corner of a 10 µm
 switch (on resistance with its gate at VDDT, both nodes together off at
 VSS gate and at VDDT and 0.12 V either side) and of the varactor's gate capacitance from
@@ -181,7 +185,7 @@ The tool works from the differential admittance of the whole bank
 For each switch of 1, 2, ... fingers at the LSB (twice as many at each bit
 up), it solves the LSB step, the varactor fingers (1.6 LSB steps of fine
 range at the top code, at a differential swing of 2.0 V) and C_D (B = 0000 at
-VTUNE 0.2 V on 5.70 GHz) so that B = 1111 at VTUNE 1.0 V lands on 4.65 GHz.
+VTUNE 0.2 V on 5.70 GHz) so that B = 1111 at VTUNE 1.0 V lands on 4.70 GHz.
 It takes the first switch whose bank holds Q 31.5 (30 and 5 %) at B = 1111
 at ss_hot, at both ends of VTUNE, at the bank's own frequency. ``kick size``
 printed on the tree of this note:
@@ -189,21 +193,23 @@ printed on the tree of this note:
 =============  ===================  =========
 LSB fingers    Q at B = 1111        C_on/C_off
 =============  ===================  =========
-1              9.4                  5.91
-2              16.2                 4.56
-3              21.3                 3.86
-4              25.4                 3.43
-5              28.8                 3.12
-6              31.6                 2.90
+1              9.7                  5.67
+2              16.7                 4.39
+3              21.9                 3.73
+4              26.1                 3.32
+5              29.5                 3.02
+6              32.4                 2.82
 =============  ===================  =========
 
 With the switches' gates at VDDT instead of the supply the Q of every
 switch falls, by a fifth at 5 fingers (35.7 on the shared supply), and
 7 fingers no longer place the band, so the margin above the Q of 30 is 5 %
-(design review P2). The chosen bank has switches of 6, 12, 24 and
-48 fingers of 2 µm, bit capacitors of 4.0, 5.61, 7.91 and 11.17 µm, C_D of
-two 2.9 µm cap_cmim and a varactor of 10 fingers (L 0.5 µm) behind
-12.87 µm C_M. Its C_on/C_off of 2.90 lies below the architecture's 5.6. The 5.6 of the budget was the
+(design review P2). With the top cell's wiring counted the band of 4.65 to
+5.70 GHz left 6 fingers at Q 30.8, so the band starts at 4.70 GHz (design
+review P3). The chosen bank has switches of 6, 12, 24 and
+48 fingers of 2 µm, bit capacitors of 3.91, 5.48, 7.73 and 10.91 µm, C_D of
+two 2.78 µm cap_cmim and a varactor of 9 fingers (L 0.5 µm) behind
+12.2 µm C_M. Its C_on/C_off of 2.82 lies below the architecture's 5.6. The 5.6 of the budget was the
 ratio that leaves room in the band for the off bits, and the tool places
 the band with the off bits, C_D and the varactor as they are, so the ratio
 is a result here and Q is the requirement. The sizes file's
@@ -225,8 +231,8 @@ series with their bit capacitors. The line sensitivity is kick.ldo's at the
 steady current between 1.08 and 1.20 V, the larger step, which is the
 pushing row's lower step. The tool refuses a pushing row whose lowest
 supply is not the regulator's ``vdd_min_v``. At tt it predicts
-df/dVDDT of 107.6 MHz/V at B = 0000 (65.4 of it from the drains) and a
-pushing of 2.07 MHz/V, in ``[predicted_bank.<corner>]``.
+df/dVDDT of 107.1 MHz/V at B = 0000 (65.8 of it from the drains) and a
+pushing of 2.06 MHz/V, in ``[predicted_bank.<corner>]``.
 
 Speed
 -----

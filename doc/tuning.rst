@@ -1,18 +1,20 @@
-Tuning and pushing of vco_core with cap_bank
-============================================
+Tuning and pushing of the top cell
+==================================
 
-The tuning rows are judged on the extracted vco_core with the extracted
-cap_bank (doc/cap_bank.rst) and the stated inductor model
-(``models/stated_tank.lib``, subcircuit ``stated_inductor``: the spiral of
-``models/inductor3.lib`` and the trrandom start-up current, with no fixed
-capacitor). The tank sits on VDDT, the regulated tank supply, which the
-extracted ldo makes from VDD in every bench (the note "Tank supply
-regulator"). VDDT feeds the centre tap, the bank's supply pin (its bit
-inverters and the pull-ups of the off switches' nodes) and the KICK level of
-the VCBS ramp. Each oscillator copy has its own regulator, and its core
-current is the current of that regulator's VDD pin. The other supply pins
-are tied to the one supply. The drawn spiral and its wiring come with the
-top cell.
+The tuning rows are judged on the extracted top cell vco (doc/top_cell.rst):
+vco_core, cap_bank (doc/cap_bank.rst) and ldo with the drawn inductor3
+spiral and the wiring between them, extracted by our own steps, with the
+spiral's model from ``models/inductor3.lib``. Each bench places the
+start-up current (``tank_noise`` of ``models/stated_tank.lib``) across the
+copy's VP and VN. The tank sits on VDDT, the regulated tank supply, which
+the copy's own ldo makes from VDD (the note "Tank supply regulator"). VDDT
+feeds the centre tap and the bank's supply pin (its bit inverters and the
+pull-ups of the off switches' nodes) inside vco, and the benches take it as
+the KICK level of the VCBS ramp. The core current is the current of the
+copy's VDD pin, which is the regulator's. The other supply pins are tied to
+the one supply. The loop gain is judged on the cells with the stated
+inductor (the vco_core_loop bench below), because it needs the pair's
+admittance with the tank outside the pair.
 
 Benches
 -------
@@ -37,9 +39,9 @@ b0001_vt02    0001       0.2 V       163 to 175 ns
 f_low is the first point and f_high the fourth. band_overlap is the overlap
 of the fine-tuning ranges of B = 0000 and B = 0001 over the wider of the two,
 the top of the band, where the step between codes is largest ("Design review
-of the plan", R10). A second copy with the inductor R raised by a third sits
-at B = 1111 and VTUNE 1.0 V throughout, the hardest point for the swing
-(R14), and is read in the last window. swing_min_v, i_core_ma and v_device_v
+of the plan", R10). A second copy with the spiral's R raised by a third
+(``vco rscale=1.3333``) sits at B = 1111 and VTUNE 1.0 V throughout, the
+hardest point for the swing (R14), and is read in the last window. swing_min_v, i_core_ma and v_device_v
 take the worst of every window of both copies, and v_plate_min_v the lowest
 switch node of any bit while it is off. i_core_ma is the regulator's VDD pin
 current, so it holds the divider's 0.1 mA and the bank's supply current
@@ -47,8 +49,8 @@ besides the core's. Every edge of the sources sits 5 ps off the 10 ps steps
 of the tank's noise source, because an edge within rounding of a noise step
 stopped the transient with a timestep of 1e-24 s in a test of the bench.
 
-``benches/pushing.sp`` runs three copies of the oscillator in one transient
-of 114 ns, each on VDDT from its own regulator, on supplies of {vdd} - 0.12,
+``benches/pushing.sp`` runs three copies of the extracted vco in one
+transient of 114 ns, each on VDDT from its own regulator, on supplies of {vdd} - 0.12,
 {vdd} and {vdd} + 0.12 V, at VTUNE 0.6 V. The locked row runs it at
 vdd = 1.2 V at every corner's process and temperature. A supply stepped in
 time would ring each regulator into the next window, and an alter of the
@@ -82,43 +84,44 @@ stand-in whose capacitance, or whose share of VDDT, follows that pin, and a
 bench that holds any supply pin on a fixed source reads less than the
 stand-ins' known pushing and fails.
 
-The core bench (``benches/core.sp``) loads the pair with the stated
-inductor and cap_bank at B = 1111 and VTUNE 1.0 V, nominal and low-Q, so
-startup_margin is judged at the lowest frequency with the bank's loss (the
-second review of the plan, case 2). The pair's gates and drains sit at
-VDDT from a regulator, which is the KICK point on the regulated tank, and
-the copy with its tail node held has a regulator of its own.
+The vco_core_loop bench (``benches/vco_core_loop.sp``) loads the pair with
+the stated inductor and cap_bank at B = 1111 and VTUNE 1.0 V, nominal and
+low-Q, so startup_margin is judged at the lowest frequency with the bank's
+loss (the second review of the plan, case 2). The pair's gates and drains
+sit at VDDT from a regulator, which is the KICK point on the regulated
+tank, and the copy with its tail node held has a regulator of its own.
 
 Results
 -------
 
 The sign-off run of 2026-12-24 on the tree committed with this note
-(``signoff run signoff/vco.toml``, extracted and grouped netlists, 6 cores)
-gave:
+(``signoff run signoff/vco.toml``, the extracted vco and the grouped
+netlists of the cells, 6 cores) gave:
 
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 Corner     f_low    f_high    range  band         swing_min   i_core       plate_min     v_device
            (GHz)    (GHz)     (%)    overlap (%)  (V)         (mA)         (V)           (V)
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
-tt         4.621    5.634     19.8   39.6         1.66        2.32         0.270         2.01
-ss_hot     4.512    5.567     20.9   32.6         1.21        2.09         0.235         1.92
-ff_cold    4.743    5.709     18.5   44.6         1.82        2.44         0.322         2.05
-sf         4.627    5.641     19.8   41.0         1.66        2.26         0.267         2.02
-fs         4.615    5.626     19.8   38.2         1.65        2.38         0.274         2.00
+tt         4.670    5.638     18.8   36.4         1.67        2.31         0.286         2.01
+ss_hot     4.563    5.573     19.9   28.8         1.26        2.11         0.251         1.91
+ff_cold    4.791    5.712     17.5   41.7         1.83        2.42         0.336         2.04
+sf         4.676    5.644     18.8   37.9         1.67        2.25         0.283         2.02
+fs         4.664    5.631     18.8   34.9         1.66        2.37         0.290         1.99
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 
-Every tuning row holds at every corner: the band covers 4.888 to
-5.512 GHz with the least margin at ss_hot for f_high (55 MHz) and at
-ff_cold for f_low (145 MHz), and the smallest swing is that of the low-Q
-copy at ss_hot and B = 1111 (1.21 V against 0.8 V, design review R14).
-device_stress is a stretch row and is missed, because the amplitude is not
-regulated until amp_control exists. On VDDT its largest figure came down
-from 2.96 V to 2.05 V (ff_cold). startup_margin at B = 1111 with the
-bank's loss was 2.58 at ss_hot (4.32 at tt, 6.65 at ff_cold, 4.32 at sf,
-4.40 at fs), and gneg_error 0.06 to 3.04 %. Against the sign-off run of
-2026-12-23, with the tank on the shared supply and the bank's LSB switch of
-5 fingers (doc/cap_bank.rst), the swing fell by 8 to 24 % with the drains'
-lower bias, and f_high moved by -37 to +9 MHz.
+Every tuning row holds at every corner on the laid-out oscillator: the band
+covers 4.888 to 5.512 GHz with the least margin at ss_hot for f_high
+(61 MHz) and at ff_cold for f_low (97 MHz), and the smallest swing is that
+of the low-Q copy at ss_hot and B = 1111 (1.26 V against 0.8 V, design
+review R14). device_stress is a stretch row and is missed (2.04 V at
+ff_cold), because the amplitude is not regulated until amp_control exists.
+startup_margin at B = 1111 with the bank's loss was 2.68 at ss_hot (4.49 at
+tt, 6.91 at ff_cold, 4.49 at sf, 4.57 at fs), and gneg_error 0.06 to
+3.05 %. Against the run before the top cell (the cells with the stated
+inductor and the bank of 4.65 to 5.70 GHz), f_high moved by +3 to +6 MHz and
+f_low by +48 to +51 MHz. The band was placed again with the wiring counted
+(design review P3), so at the top the wiring's 1 % is taken back, and at
+the bottom the band now starts 1 % higher.
 
 Pushing
 -------
@@ -129,16 +132,16 @@ The pushing row is met at every corner (same sign-off run):
 Corner     B = 0000,    B = 0000,    B = 1000,    B = 1000,    mhz_per_v   df/dVDDT   df/dVDDT   line,
            low          high         low          high                     B = 0000   B = 1000   low step
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
-tt         2.69         1.79         2.36         1.57         2.69        104.8      91.8       0.0257
-ss_hot     4.75         2.98         1.53         0.96         4.75        130.0      42.0       0.0365
-ff_cold    2.49         1.70         2.10         1.43         2.49        129.2      108.9      0.0193
-sf         2.26         1.54         2.32         1.58         2.32        91.7       94.1       0.0247
-fs         2.93         1.91         3.01         1.96         3.01        109.1      112.1      0.0268
+tt         2.54         1.69         2.42         1.61         2.54        98.8       94.4       0.0257
+ss_hot     4.46         2.80         1.57         0.98         4.46        122.1      42.9       0.0365
+ff_cold    2.45         1.67         1.77         1.20         2.45        127.2      91.5       0.0193
+sf         2.29         1.55         2.06         1.40         2.29        92.7       83.5       0.0247
+fs         2.79         1.82         2.73         1.78         2.79        104.2      101.9      0.0268
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
 
 Slopes and df/dVDDT are in MHz/V, the line in V/V. Low is the step from
 1.08 to 1.20 V and high from 1.20 to 1.32 V, and the frequency rises with
-the supply in every case. The largest figure, 4.75 MHz/V at ss_hot, is under
+the supply in every case. The largest figure, 4.46 MHz/V at ss_hot, is under
 a tenth of the row's 50 MHz/V, against 82.8 to 133.9 MHz/V with the tank on
 the shared supply (sign-off run of 2026-12-23). The lower step is the larger
 one, because the copy at 1.08 V runs its pass device near dropout, where the
@@ -147,15 +150,15 @@ certain one: its window follows the code step by 20 ns, and its copies still
 settle at different rates there.
 
 ``kick size`` predicts df/dVDDT from the capacitances that VDDT biases
-(107.6 MHz/V at B = 0000 at tt: 65.4 from the pair's drains and the rest
+(107.1 MHz/V at B = 0000 at tt: 65.8 from the pair's drains and the rest
 from the off switches' nodes) and the pushing as that times the regulator's
-line from kick.ldo, 2.07 MHz/V at tt and 1.63 to 2.86 MHz/V over the
-corners. ``kick verify`` holds df/dVDDT within 10 % of an AC run with VDDT
-stepped by a source and within 12 % of the bench at four corners. The
-bench's pushing lies 15 to 66 % above the prediction, because the ldo bench
-reads the line 23 to 28 % above the tool's and the pushing bench takes its
-line at the KICK current (doc/predicted_vs_ngspice.rst, section Pushing, with
-the misses listed).
+line from kick.ldo, 2.06 MHz/V at tt and 1.62 to 2.85 MHz/V over the
+corners. ``kick verify`` holds df/dVDDT within 7 % of an AC run with VDDT
+stepped by a source at tt and within -12 to +20 % of the bench at every
+corner. The bench's pushing lies 14 to 56 % above the prediction, because
+the ldo bench reads the line above the tool's and the pushing bench takes
+its line at the KICK current (doc/predicted_vs_ngspice.rst, section
+Pushing, with the misses at ss_hot, ff_cold and fs listed).
 
 ``make study-pushing`` (``scripts/study_pushing.py``, outside CI) runs the
 bench's three copies at B = 0000 for 300 ns at tt, ss_hot and ff_cold and
@@ -186,6 +189,62 @@ buffers are not built yet, and design review R17 shows that a first buffer
 stage on an unregulated supply can add 40 to 150 MHz/V through its input
 capacitance, so the row must be judged again with out_buffer and its loads
 in this bench.
+
+Cost of the top cell's wiring
+-----------------------------
+
+``make study-wiring`` (``scripts/study_wiring.py``, outside CI) runs the
+cells with the stated inductor (vco_core, cap_bank and ldo as the benches
+held them before the top cell) and the extracted vco side by side at tt,
+fed as the tuning bench feeds its nominal copy. A transient reads the
+frequency, the swing and the VDD pin current at three points, and an AC run
+at the KICK point and B = 1111 drives each copy with a differential current
+between VP and VN, once with its tail on and once off, and takes the loop
+gain as (Re Y_off - Re Y_on) / Re Y_off at the resonance. Its run of
+2026-12-24 on the tree of this note (273 CPU s) gave:
+
+==============  =========  =========  =============================
+Figure          cells      vco        vco less cells
+==============  =========  =========  =============================
+f, 1111, 1.0    4.7043     4.6700     -34 MHz (-0.73 %)
+f, 0000, 1.0    5.5753     5.5188     -56 MHz (-1.01 %)
+f, 0000, 0.2    5.6980     5.6377     -60 MHz (-1.06 %)
+swing, 1111     1.755      1.750      -5 mV (-0.3 %)
+swing, 0000     1.893      1.888      -5 mV (-0.3 %)
+current, 1111   2.120      2.124      +4 µA
+f_res (AC)      4.6966     4.6630     -34 MHz (-0.72 %)
+R_p (AC)        1356       1345       -11 Ω (-0.8 %)
+loop gain       5.541      5.498      -0.043 (-0.8 %)
+==============  =========  =========  =============================
+
+Frequencies in GHz, swing in V (differential peak), current in mA. The
+cells' loop gain by this method lies 2.2 % under the vco_core_loop bench's
+nominal figure (5.663), which drives the pair with voltages.
+
+The frequency falls by the capacitance of the top cell's own VP and VN
+wiring. The extraction of vco less those of vco_core and cap_bank gives
+9.2 fF from each side to VSS, 1.3 to 1.5 fF to VDDT, 0.36 fF between VP
+and VN and 0.36 fF to the other side's gate, about 5.7 fF across the tank.
+That shifts a tank of 269 fF (B = 0000, VTUNE 0.2 V) by 1.05 % and one of
+395 fF (B = 1111) by 0.72 %, as the run shows. Extractions of the wiring
+alone, with the cells taken away, place it:
+
+- the leads below the spiral and the TopMetal1 straps onto the bank's
+  spines, about 2.9 fF to VSS and 1.2 fF to the VDDT bar that crosses them;
+- the TopMetal2 trunks below the bank's spines, the jogs above the core and
+  the via stacks down to its pins, about 6.3 fF to VSS. Over the spines the
+  trunks add nothing, because the spine under them is the same net.
+
+The spiral's own capacitance to the substrate is the model's in both
+copies, so it is not part of the difference, and the PCell's leads inside
+its marker are in neither (doc/top_cell.rst). R_p and the loop gain fall
+by 0.8 % with the frequency, and the swing by 0.3 %, because in class-C the
+swing follows the gate bias more than R_p. ``kick size`` now counts the
+wiring as ``layout.top_tank_wiring_f`` (5.65 fF) in the fixed capacitance,
+and the band target at tt moved from 4.65 to 4.70 GHz at B = 1111, because
+with the wiring no LSB switch reached the bank's Q of 31.5 with the band of
+4.65 to 5.70 GHz placed (6 fingers gave 30.8). With the band narrowed by
+1 % the bank of 6 fingers reaches a predicted 32.4.
 
 Coverage of the band
 --------------------
@@ -226,12 +285,11 @@ of 2026-12-23) the smallest overlap was 27.6 %.
 Cost of the benches
 -------------------
 
-The regulator roughly doubles the cost of a copy: one copy of the core,
-the bank and the ldo costs about 1.1 CPU s for each simulated nanosecond at
-the 1.6 ps step, against about 0.78 for the core and the bank at 0.8 ps
-before. Single runs of the decks on this machine on 2026-12-24 cost about
-380 CPU s a corner for the tuning bench (two copies, 175 ns, ss_hot),
-350 to 380 CPU s for the pushing bench (three copies, 114 ns, reltol 1e-4,
-all five corners) and about 3 CPU s for the core bench, so the spec group
-with the ldo bench comes to about 3800 CPU s of its 5000. In the sign-off
-run above the spec group took 804 s of wall time on 6 cores.
+A copy of the extracted vco costs about as much as the cells it replaced:
+the top cell's wiring adds nodes but no devices. Single runs of the decks
+on this machine on 2026-12-24 (``signoff sim`` at ss_hot) cost 328 CPU s
+for the tuning bench (two copies, 175 ns) and 335 CPU s for the pushing
+bench (three copies, 114 ns, reltol 1e-4), against about 380 and 350 to 380
+on the cells before, and the vco_core_loop bench costs about 3 CPU s. The
+spec group with the ldo bench comes to about 3400 CPU s of its 5000. In the
+sign-off run above the spec group took 760 s of wall time on 6 cores.

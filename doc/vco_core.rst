@@ -115,28 +115,28 @@ point gives 2.79 mA at tt. The tail gate carries 0.81 pF, so R_F gives a
 filter of 8 ns, which also sets the tail turn-on time after TOFF falls.
 
 Pair and coupling. At the KICK point each transistor carries 1.39 mA with
-g_m = 12.2 mS (g_m/I_D = 8.8 V⁻¹) at tt. The gate sees C_gs of about
-17 fF and the gate-drain overlap to its own drain, which swings in
-antiphase to the coupled node. A first draft with C_c = 30 fF, sized
-from C_gs alone, gave a coupling factor k of only 0.12 in the core bench,
-because the overlap takes back much of the coupled signal. With
-C_c = 97 fF the schematic gave k = 0.49 at tt, but the extracted cell
-gave only 0.39, and a loop gain of 1.99 at ss_hot with the low-Q
-inductor, under the row's 2. The layout adds about 6 fF from each gate to
-VSS, 11 fF to TAIL and 5.5 fF between the two gates, which count twice
-because the gates swing in antiphase. We therefore took C_c = 152 fF
-(10 µm x 10 µm). A pair of 64 µm with the same C_c gave a lower loop gain
-on the schematic (3.2 against 3.4 at ss_hot with the low-Q inductor),
-because its larger C_gs lowers k more than its g_m/I_D rises. In class-C
-the gate spends most of the cycle below threshold, where C_gs is smaller,
-so k is larger there than at the KICK point.
+g_m = 12.2 mS (g_m/I_D = 8.8 V⁻¹) at tt. The gate sees C_gs of about 17 fF
+and the gate-drain overlap to its own drain, which swings in antiphase to
+the coupled node. A first draft with C_c = 30 fF, sized from C_gs alone,
+gave a coupling factor k of only 0.12 in the vco_core_loop bench, because
+the overlap takes back much of the coupled signal. With C_c = 97 fF the
+schematic gave k = 0.49 at tt, but the extracted cell gave only 0.39, and
+a loop gain of 1.99 at ss_hot with the low-Q inductor, under the row's 2.
+The layout adds about 6 fF from each gate to VSS, 11 fF to TAIL and 5.5 fF
+between the two gates, which count twice because the gates swing in
+antiphase. We therefore took C_c = 152 fF (10 µm x 10 µm). A pair of 64 µm
+with the same C_c gave a lower loop gain on the schematic (3.2 against 3.4
+at ss_hot with the low-Q inductor), because its larger C_gs lowers k more
+than its g_m/I_D rises. In class-C the gate spends most of the cycle below
+threshold, where C_gs is smaller, so k is larger there than at the KICK
+point.
 
-Loop gain. The differential negative conductance of the pair is
-g_m k / 2 less half the drain conductance. With g_m = 12.2 mS and
-g_ds = 0.71 mS from the operating point at tt, and k = 0.53 as the
-extracted core shows it, this is 2.87 mS, and the extracted core gives
-2.87 mS (core bench, ``signoff sim signoff/vco.toml core``). The model tank
-has R_p of 2.2 kΩ at its resonance, so the loop gain at tt is 6.3, and 4.7
+Loop gain. The differential negative conductance of the pair is g_m k / 2
+less half the drain conductance. With g_m = 12.2 mS and g_ds = 0.71 mS
+from the operating point at tt, and k = 0.53 as the extracted core shows
+it, this is 2.87 mS, and the extracted core gives 2.87 mS (vco_core_loop
+bench, ``signoff sim signoff/vco.toml vco_core_loop``). The model tank has
+R_p of 2.2 kΩ at its resonance, so the loop gain at tt is 6.3, and 4.7
 with the low-Q inductor. The figures of the whole run are in the results
 below.
 
@@ -262,20 +262,20 @@ f_low_ghz, f_high_ghz  frequency over 100 cycles, timed at rising crossings of 0
 range_pct              0, until the capacitor bank exists
 =====================  ==============================================================
 
-``benches/core.sp`` (bench ``core``) biases the pair in KICK (VCBS at VDD,
-tail on), drives VP and VN differentially around VDD and reads the pair's
-differential admittance. The tanks are driven alone in the same way. At the
-frequency where the susceptances of pair and tank cancel, it prints the
-loop gain, the pair's negative conductance over the tank's conductance,
-as ``loop_gain`` (the smaller of the two tanks), with ``gneg_ms``,
-``k_coupling`` and ``f_res_ghz``. A third copy of the core has its tail node
-held by a source at the KICK voltage that ``kick size`` predicts for the
-corner, so that its current follows the pair's width ("Design review of the
-plan", R15). Its negative conductance is printed as ``gneg_held_ms`` and
-compared with the prediction as ``gneg_error_pct``. The predictions come
-from ``design/sizes.toml``, so ``benches/core.py`` writes the deck for each
-corner (a command bench of the sign-off configuration) from
-``benches/core.sp``.
+``benches/vco_core_loop.sp`` (bench ``vco_core_loop``) biases the pair in
+KICK (VCBS at VDD, tail on), drives VP and VN differentially around VDD
+and reads the pair's differential admittance. The tanks are driven alone
+in the same way. At the frequency where the susceptances of pair and tank
+cancel, it prints the loop gain, the pair's negative conductance over the
+tank's conductance, as ``loop_gain`` (the smaller of the two tanks), with
+``gneg_ms``, ``k_coupling`` and ``f_res_ghz``. A third copy of the core
+has its tail node held by a source at the KICK voltage that ``kick size``
+predicts for the corner, so that its current follows the pair's width
+("Design review of the plan", R15). Its negative conductance is printed as
+``gneg_held_ms`` and compared with the prediction as ``gneg_error_pct``.
+The predictions come from ``design/sizes.toml``, so
+``benches/vco_core_loop.py`` writes the deck for each corner (a command
+bench of the sign-off configuration) from ``benches/vco_core_loop.sp``.
 
 ``tests/test_benches.py`` runs both decks with stand-in cores made of ideal
 elements and holds each figure to a hand calculation, including the choice

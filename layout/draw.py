@@ -7,10 +7,10 @@ LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14,
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49,
     "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-    "MIM": 36, "NWell": 31, "prBoundary": 189,
+    "MIM": 36, "NWell": 31, "prBoundary": 189, "TopVia2": 133, "TopMetal2": 134, "IND": 27,
 }
 DRAWING, PIN, TEXT = 0, 2, 25
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 GRID = 0.005
 
 # CUTS
@@ -22,6 +22,7 @@ CUTS = {
     "Metal3": ("Via3", 0.19, 0.22, 0.29, 0.05),
     "Metal4": ("Via4", 0.19, 0.22, 0.29, 0.05),
     "Metal5": ("TopVia1", 0.42, 0.42, 0.42, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 1.06, 0.5),
 }
 CONTACT = ("Cont", 0.16, 0.18, 0.20, 0.07)
 ENCLOSURE = 0.05       # metal beyond a via, as in CUTS
@@ -75,6 +76,9 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
+    def shifted(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
     def mirrored(self, axis):
         return Box(2 * axis - self.x2, self.y1, 2 * axis - self.x1, self.y2)
 
@@ -127,14 +131,45 @@ class Device:
 
 
 class Canvas:
-    def __init__(self, name, technology="sg13g2", library="SG13_dev"):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = technology
+    def __init__(self, name, technology="sg13g2", library="SG13_dev", layout=None):
+        if layout is None:
+            layout = pya.Layout()
+            layout.dbu = 0.001
+            layout.technology_name = technology
+        self.layout = layout
         self.cell = self.layout.create_cell(name)
         self.library = library
         if pya.Library.library_by_name(library) is None:
             raise RuntimeError(f"the PCell library {library} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+    def child(self, name):
+        """A canvas for another cell of the same layout, to be placed in this one."""
+        return Canvas(name, library=self.library, layout=self.layout)
+
+    def insert(self, child, x, y):
+        """Places a child canvas's cell with its origin at (x, y)."""
+        trans = pya.DCplxTrans(1.0, 0, False, x, y)
+        self.cell.insert(pya.DCellInstArray(child.cell.cell_index(), trans))
+        return Device(self, child.cell, trans)
+
+    def pins(self):
+        """The cell's own labelled pins as {name: (metal, Box)}: each label with the pin shape under it."""
+        found = {}
+        for metal in METALS:
+            text = self.layout.find_layer(LAYERS[metal], TEXT)
+            pin = self.layout.find_layer(LAYERS[metal], PIN)
+            if text is None or pin is None:
+                continue
+            boxes = [Box.of(shape.dbbox()) for shape in self.cell.shapes(pin).each()]
+            for shape in self.cell.shapes(text).each():
+                if not shape.is_text():
+                    continue
+                x, y = shape.dtext.x, shape.dtext.y
+                under = [box for box in boxes if box.x1 <= x <= box.x2 and box.y1 <= y <= box.y2]
+                if len(under) != 1 or shape.text_string in found:
+                    raise RuntimeError(f"{self.cell.name}: label {shape.text_string} on {metal} has {len(under)} pin shapes under it")
+                found[shape.text_string] = (metal, under[0])
+        return found
 
     # SHAPES
     def layer(self, name, purpose=DRAWING):
@@ -248,6 +283,20 @@ class Canvas:
             if cell.cell_index() != self.cell.cell_index():
                 self.layout.delete_cell(cell.cell_index())
         self.layout.write(path)
+
+
+# ENTRY POINT
+def write_cell(name, draw, path):
+    """A layout of one cell, drawn by draw(canvas), with its boundary, written to path."""
+    canvas = Canvas(name)
+    draw(canvas)
+    canvas.boundary()
+    canvas.write(path)
+
+
+def default_path(script_globals, name):
+    """The GDS that klayout's -rd out=... names, or the build's own."""
+    return script_globals.get("out", f"build/gds/{name}.gds")
 
 
 # SUBSTRATE RING

@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import CUTS, ENCLOSURE, GATE_BAR, GATE_GAP, STRAP_WIDTH, STRIP_MARGIN, STRIP_WIDTH, Box, Canvas, Device, snap, tap_ring, um  # noqa: E402
+from draw import CUTS, ENCLOSURE, GATE_BAR, GATE_GAP, STRAP_WIDTH, STRIP_MARGIN, STRIP_WIDTH, Box, Device, default_path, snap, tap_ring, um, write_cell  # noqa: E402
 
 # SIZES
 # Every instance's size comes from design/sizes.toml, looked up by instance name.
@@ -612,11 +612,8 @@ def draw(canvas):
 
 
 def main(path):
-    canvas = Canvas(CELL)
-    draw(canvas)
-    canvas.boundary()
-    canvas.write(path)
+    write_cell(CELL, draw, path)
 
 
 if __name__ == "__main__":
-    main(globals().get("out", f"build/gds/{CELL}.gds"))
+    main(default_path(globals(), CELL))

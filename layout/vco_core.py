@@ -4,7 +4,7 @@ import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import ENCLOSURE, GATE_BAR, GATE_GAP, GATE_OVERHANG, STRAP_WIDTH, Box, Canvas, um  # noqa: E402
+from draw import ENCLOSURE, GATE_BAR, GATE_GAP, GATE_OVERHANG, STRAP_WIDTH, Box, default_path, um, write_cell  # noqa: E402
 
 # SIZES
 # Device sizes come from design/sizes.toml, which kick size writes.
@@ -386,7 +386,14 @@ def crossover(canvas, centre, near_band, far_band, jog, near, far):
     canvas.rect("Metal3", Box(centre - jog, far_band.y1, far[1], far_band.y2))
 
 
-canvas = Canvas(CELL)
-Core(canvas).draw()
-canvas.boundary()
-canvas.write(globals().get("out", f"build/gds/{CELL}.gds"))
+def draw(canvas):
+    """Draws vco_core into the canvas's cell."""
+    Core(canvas).draw()
+
+
+def main(path):
+    write_cell(CELL, draw, path)
+
+
+if __name__ == "__main__":
+    main(default_path(globals(), CELL))

@@ -10,23 +10,23 @@ from kick.errors import KickError
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "study" / "core_b0000"
 INCLUDES = [ROOT / "models" / "inductor3.lib", ROOT / "models" / "stated_tank.lib",
-            ROOT / "build" / "extracted-grouped" / "vco_core.spice", ROOT / "build" / "extracted-grouped" / "cap_bank.spice"]
+            *[ROOT / "build" / "extracted-grouped" / f"{cell}.spice" for cell in ("vco_core", "cap_bank", "ldo")]]
 
-# The core bench's deck with the bank at its highest frequency (B = 0000, VTUNE 0.2 V) in place of B = 1111
+# The vco_core_loop bench's deck with the bank at its highest frequency (B = 0000, VTUNE 0.2 V) in place of B = 1111
 CHANGES = (("Vtune vtune 0 1.0", "Vtune vtune 0 0.2"),
-           ("Xbank vpt vnt vtune vdd vdd vdd vdd vdda 0 cap_bank", "Xbank vpt vnt vtune 0 0 0 0 vdda 0 cap_bank"),
-           ("Xbankl vpl vnl vtune vdd vdd vdd vdd vdda 0 cap_bank", "Xbankl vpl vnl vtune 0 0 0 0 vdda 0 cap_bank"))
+           ("Xbank vpt vnt vtune vdd vdd vdd vdd vddt 0 cap_bank", "Xbank vpt vnt vtune 0 0 0 0 vddt 0 cap_bank"),
+           ("Xbankl vpl vnl vtune vdd vdd vdd vdd vddt 0 cap_bank", "Xbankl vpl vnl vtune 0 0 0 0 vddt 0 cap_bank"))
 
 
-def core_bench():
-    spec = importlib.util.spec_from_file_location("core_bench", ROOT / "benches" / "core.py")
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("vco_core_loop", ROOT / "benches" / "vco_core_loop.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
 def main():
-    bench = core_bench()
+    bench = loop_bench()
     corners, _ = load_spec()
     print("corner   loop_gain  nominal  low-Q  f_res (GHz)")
     for name, corner in corners.items():
@@ -34,10 +34,11 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(simulate.corner_header(corner))
-        deck = bench.compose(f"* core bench at {name}, B = 0000", [header, *INCLUDES], bench.held_params(bench.SIZES, name))
+        deck = bench.compose(f"* vco_core_loop bench at {name}, B = 0000", [header, *INCLUDES],
+                             bench.held_params(bench.SIZES, name))
         for old, new in CHANGES:
             if deck.count(old) != 1:
-                raise KickError(bench.DECK, old, "not found once in the core bench")
+                raise KickError(bench.DECK, old, "not found once in the vco_core_loop bench")
             deck = deck.replace(old, new)
         path = folder / "core_b0000.sp"
         path.write_text(deck)

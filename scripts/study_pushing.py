@@ -17,7 +17,7 @@ from kick.project import project_root
 
 ROOT = project_root()
 BENCH = ROOT / "benches" / "pushing.sp"
-NETLISTS = [ROOT / "build" / "extracted-grouped" / f"{cell}.spice" for cell in ("vco_core", "cap_bank", "ldo")]
+NETLISTS = [ROOT / "build" / "extracted-grouped" / "vco.spice"]
 MODELS = [ROOT / "models" / "inductor3.lib", ROOT / "models" / "stated_tank.lib"]
 OUT = ROOT / "build" / "study" / "pushing"
 TABLE = "pushing_settling.csv"
@@ -34,7 +34,7 @@ STEP_V = 0.12                                   # the bench's vstep
 RAW = "pushing.raw"
 COPIES = ("low", "nom", "high")
 TANKS = dict(low=("vpl", "vnl"), nom=("vpn", "vnn"), high=("vph", "vnh"))
-VDDT = dict(low="vddtl", nom="vddtn", high="vddth")
+VDDT = dict(low="xlow.xvco.vddt", nom="xnom.xvco.vddt", high="xhigh.xvco.vddt")
 SAVED = [node for copy in COPIES for node in TANKS[copy]] + [VDDT[copy] for copy in COPIES]
 
 CONTROL = f""".control

@@ -11,7 +11,7 @@ MODEL = ROOT / "models" / "inductor3.lib"
 STATED = ROOT / "models" / "stated_tank.lib"
 TUNING = ROOT / "benches" / "tuning.sp"
 PUSHING = ROOT / "benches" / "pushing.sp"
-CORE = ROOT / "benches" / "core.sp"
+LOOP = ROOT / "benches" / "vco_core_loop.sp"
 STUDY = ROOT / "benches" / "study_vref.sp"
 CASES = ROOT / "tests" / "cases"
 INDUCTOR_DECK = CASES / "inductor3_ac.sp"
@@ -148,6 +148,53 @@ def point_capacitance(tank, point, cpair=0.0, **bank):
     return tank.capacitance(bank_capacitance(match.group(1), vtune, **bank) + cpair)
 
 
+# VCO STAND-IN
+# The benches place the extracted vco, which is flat. The stand-in places the cells' stand-ins as the
+# schematic does, each cell's parameters passed through with its prefix, and the spiral with the stated
+# geometry, so a bench's flat probe xdut.xcore_g1 is read as xdut.xcore.g1 here.
+VCO_PORTS = "VDD VDDA VSS VREF PON IBIAS VCBS ICTL TOFF B0 B1 B2 B3 VTUNE VP VN".split()
+VCO_CELLS = {                                   # instance: (nets, cell, parameter prefix)
+    "xcore": ("VCBS IBIAS ICTL TOFF VP VN VSS", "vco_core", "core"),
+    "xbank": ("VP VN VTUNE B0 B1 B2 B3 VDDT VSS", "cap_bank", "bank"),
+    "xldo": ("VDD VDDA VREF PON VDDT VDDT VSS", "ldo", "ldo"),
+}
+FLAT_PROBE = re.compile(rf"\.({'|'.join(VCO_CELLS)})_")
+
+
+def standin_params(text, cell):
+    """(name, default) of each parameter on a stand-in's .subckt line and its continuation lines."""
+    found = re.search(rf"^\.subckt {cell} .*$(?:\n\+.*$)*", text, re.MULTILINE)
+    return re.findall(r"(\w+)=(\S+)", found.group(0)) if found else []
+
+
+def vco_standin(standins):
+    """The vco of the given cell stand-ins (text by cell) and the stated spiral."""
+    _, geometry = stated_tank(STATED.read_text())
+    params, lines = ["rscale=1"], []
+    for instance, (nets, cell, prefix) in VCO_CELLS.items():
+        own = standin_params(standins.get(cell, ""), cell)
+        params += [f"{prefix}_{name}={value}" for name, value in own]
+        lines.append(" ".join([instance, nets, cell, *[f"{name}={{{prefix}_{name}}}" for name, _ in own]]))
+    spiral = " ".join(f"{name}={value}" for name, value in geometry.items())
+    lines.append(f"XL1 VP VDDT VN VSS inductor3 {spiral} rscale={{rscale}}")
+    continued = ["+ " + " ".join(params[i:i + 8]) for i in range(0, len(params), 8)]
+    return "\n".join([f".subckt vco {' '.join(VCO_PORTS)}", *continued, *lines, ".ends vco"])
+
+
+def prefixed(prefix, values):
+    return {f"{prefix}_{name}": value for name, value in (values or {}).items()}
+
+
+def placed_cells(text):
+    """(name, nets, cell) of each subcircuit instance of a deck."""
+    found = []
+    for line in text.splitlines():
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if words and words[0][0] in "Xx":
+            found.append((words[0], words[1:-1], words[-1]))
+    return found
+
+
 # DECKS
 def ldo_standin():
     """The regulator stand-in with the settings of LDO as its defaults."""
@@ -167,7 +214,7 @@ def divider_a():
     return VDDT / (spice_value(line.group(1)) + spice_value(line.group(2))) + VDDT / spice_value(bank.group(1))
 
 
-def deck(bench, standin, bank=True, ldo=True):
+def deck(bench, standin, bank=True, ldo=True, vco=True):
     header = [
         f"{bench.stem} bench with stand-in {standin or 'missing'}",
         f".param vdd={VDD} ibias_scale=1.0",
@@ -176,13 +223,20 @@ def deck(bench, standin, bank=True, ldo=True):
         f".include {MODEL}",
         f".include {STATED}",
     ]
+    standins = {}
     if standin is not None:
-        header.append((CASES / f"vco_core_standin_{standin}.sp").read_text())
+        standins["vco_core"] = (CASES / f"vco_core_standin_{standin}.sp").read_text()
     if bank:
-        header.append(BANK_STANDIN.read_text())
+        standins["cap_bank"] = BANK_STANDIN.read_text()
     if ldo:
-        header.append(ldo_standin())
-    return "\n".join(header) + "\n" + bench.read_text()
+        standins["ldo"] = ldo_standin()
+    header += standins.values()
+
+    text = bench.read_text()
+    if vco and any(cell == "vco" for _, _, cell in placed_cells(text)):
+        header.append(vco_standin(standins))
+        text = FLAT_PROBE.sub(r".\1.", text)
+    return "\n".join(header) + "\n" + text
 
 
 def set_params(text, instance, **values):
@@ -204,15 +258,14 @@ def swap_rscale(text, nominal, lowq):
 
 
 def tuning_deck(standin="osc", nominal=None, lowq=None, bank=None, bankl=None):
+    """The tuning bench with the core's and the bank's stand-in parameters of each copy."""
     text = deck(TUNING, standin)
-    text = set_params(text, "Xdut", **(nominal or {}))
-    text = set_params(text, "Xlowq", **(lowq or {}))
-    text = set_params(text, "Xbank", **(bank or {}))
-    return set_params(text, "Xbankl", **((bank if bankl is None else bankl) or {}))
+    text = set_params(text, "Xdut", **prefixed("core", nominal), **prefixed("bank", bank))
+    return set_params(text, "Xlowq", **prefixed("core", lowq), **prefixed("bank", bank if bankl is None else bankl))
 
 
-def core_deck(vtail_hold=0.5, gneg_predicted_ms=2.0, bank=None, **params):
-    text = set_params(deck(CORE, "ac"), "Xdut", **params)
+def loop_deck(vtail_hold=0.5, gneg_predicted_ms=2.0, bank=None, **params):
+    text = set_params(deck(LOOP, "ac"), "Xdut", **params)
     for instance in ("Xbank", "Xbankl"):
         text = set_params(text, instance, **(bank or {}))
     title, body = text.split("\n", 1)
@@ -250,8 +303,8 @@ def tuning(ngspice, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def core(ngspice, tmp_path_factory):
-    return ngspice(core_deck(rneg=R_NEGATIVE, kc=K_GATE), tmp_path_factory.mktemp("core"))
+def loop(ngspice, tmp_path_factory):
+    return ngspice(loop_deck(rneg=R_NEGATIVE, kc=K_GATE), tmp_path_factory.mktemp("vco_core_loop"))
 
 
 # ONE HOME FOR THE STATED TANK
@@ -290,22 +343,64 @@ def test_stated_inductor_is_the_stated_tank_without_its_capacitor():
     assert {name: value for name, value in tank_params.items() if name != "cfix"} == inductor_params
 
 
+def test_tank_noise_is_the_librarys_only_noise_source():
+    text = STATED.read_text()
+    bodies = dict(re.findall(r"^\.subckt (\w+) .*?$(.*?)^\.ends \1\s*$", text, re.MULTILINE | re.DOTALL))
+    assert [name for name, body in bodies.items() if "trrandom" in body] == ["tank_noise"]
+    for name in ("stated_tank", "stated_inductor"):
+        assert re.search(r"^X\S* VP VN tank_noise\b", bodies[name], re.MULTILINE), f"{name} places no tank_noise"
+
+
+# bench: cells that it must place, cells that it must not place beside them
+VCO_BENCH = ({"vco", "tank_noise", "reference_current"},
+             {"vco_core", "cap_bank", "ldo", "inductor3", "stated_inductor", "stated_tank"})
 BENCH_CELLS = {
-    "tuning": (TUNING, "stated_inductor", True),
-    "pushing": (PUSHING, "stated_inductor", True),
-    "core": (CORE, "stated_inductor", True),
-    "study_vref": (STUDY, "stated_tank", False),
+    "tuning": (TUNING, *VCO_BENCH),
+    "pushing": (PUSHING, *VCO_BENCH),
+    "vco_core_loop": (LOOP, {"vco_core", "cap_bank", "ldo", "stated_inductor", "reference_current"},
+                      {"vco", "tank_noise", "stated_tank"}),
+    "study_vref": (STUDY, {"vco_core", "stated_tank", "reference_current"},
+                   {"vco", "cap_bank", "stated_inductor", "tank_noise"}),
 }
 
 
 @pytest.mark.parametrize("name", list(BENCH_CELLS))
 def test_bench_places_stated_tank(name):
-    bench, tank_cell, with_bank = BENCH_CELLS[name]
+    bench, must, never = BENCH_CELLS[name]
     text = bench.read_text()
     assert tank_copies(text) == []
-    assert re.search(rf"^X\S* .* {tank_cell}\b", text, re.MULTILINE)
-    assert bool(re.search(r"^X\S* .* cap_bank\b", text, re.MULTILINE)) == with_bank
-    assert re.search(r"^Xibias\S* .* reference_current\b", text, re.MULTILINE)
+    cells = {cell for _, _, cell in placed_cells(text)}
+    assert must <= cells, f"{bench.name} places no {sorted(must - cells)}"
+    assert not cells & never, f"{bench.name} places {sorted(cells & never)}"
+
+
+def noise_across_copies(text):
+    """The VP and VN nets of each vco copy of a deck and of each tank_noise, in order."""
+    copies, noises = [], []
+    for _, nets, cell in placed_cells(text):
+        if cell == "vco":
+            copies.append((nets[VCO_PORTS.index("VP")], nets[VCO_PORTS.index("VN")]))
+        elif cell == "tank_noise":
+            noises.append(tuple(nets))
+    return sorted(copies), sorted(noises)
+
+
+@pytest.mark.parametrize("bench", [TUNING, PUSHING], ids=["tuning", "pushing"])
+def test_each_vco_copy_has_its_tank_noise(bench):
+    copies, noises = noise_across_copies(bench.read_text())
+    assert copies and copies == noises
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xnoisel vpl vnl tank_noise\n", ""),
+    ("Xnoisel vpl vnl tank_noise", "Xnoisel vpl vn tank_noise"),
+], ids=["missing", "across_other_nets"])
+def test_a_copy_without_its_tank_noise_fails(old, new):
+    text = TUNING.read_text()
+    garbled = text.replace(old, new, 1)
+    assert garbled != text
+    copies, noises = noise_across_copies(garbled)
+    assert copies != noises
 
 
 @pytest.mark.parametrize("copy", [
@@ -423,7 +518,7 @@ def test_swing_min_takes_lowq_tank(tuning, tank):
 
 
 def test_swing_min_follows_swapped_tanks(ngspice, tmp_path, tank):
-    text = swap_rscale(tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR)), "Xind", "Xindl")
+    text = swap_rscale(tuning_deck(nominal=dict(i0=I_PAIR), lowq=dict(i0=I_PAIR)), "Xdut", "Xlowq")
     values = ngspice(text, tmp_path)
 
     nominal, lowq = hand_swings(tank)
@@ -491,12 +586,12 @@ def test_device_voltage_tail_control(ngspice, tmp_path, tank, instance):
 
 
 # A bank node at 3.5 V stands above every drain peak and every other bank node.
-@pytest.mark.parametrize("bank_instance", ["Xbank", "Xbankl"])
+@pytest.mark.parametrize("copy", list(RSCALE))
 @pytest.mark.parametrize("node", ["g3", "va", "h"])
-def test_device_voltage_bank_nodes(ngspice, tmp_path, tank, bank_instance, node):
+def test_device_voltage_bank_nodes(ngspice, tmp_path, tank, copy, node):
     assert drain_peak(tank, "Xdut") < 3.0
     levels = {node: 3.5, "von": 0}
-    chosen = {"bank": levels} if bank_instance == "Xbank" else {"bankl": levels}
+    chosen = {"bank": levels} if copy == "Xdut" else {"bankl": levels}
     value = device_voltage(ngspice, tmp_path, "Xdut", **chosen)
     assert value == pytest.approx(3.5, rel=1e-6)
 
@@ -535,22 +630,22 @@ def test_figures_read_only_their_window(ngspice, tmp_path, tank, larger):
     assert values["v_device_v"] == pytest.approx(max(peaks), rel=HAND)
 
 
-# CORE LOOP GAIN
+# LOOP GAIN
 def hand_loop_gains(tank, cpair=0.0):
     capacitance = point_capacitance(tank, "b1111_vt10", cpair)
     nominal = parallel_resistance(tank, capacitance) / R_NEGATIVE
     return nominal, parallel_resistance(tank, capacitance, LOWQ) / R_NEGATIVE
 
 
-def test_loop_gain_takes_lowq_tank(core, tank):
+def test_loop_gain_takes_lowq_tank(loop, tank):
     nominal, lowq = hand_loop_gains(tank)
-    assert core["loop_gain_nominal"] == pytest.approx(nominal, rel=HAND)
-    assert core["loop_gain_lowq"] == pytest.approx(lowq, rel=HAND)
-    assert core["loop_gain"] == pytest.approx(lowq, rel=HAND)
+    assert loop["loop_gain_nominal"] == pytest.approx(nominal, rel=HAND)
+    assert loop["loop_gain_lowq"] == pytest.approx(lowq, rel=HAND)
+    assert loop["loop_gain"] == pytest.approx(lowq, rel=HAND)
 
 
 def test_loop_gain_follows_swapped_tanks(ngspice, tmp_path, tank):
-    values = ngspice(swap_rscale(core_deck(rneg=R_NEGATIVE, kc=K_GATE), "Xtank", "Xtankl"), tmp_path)
+    values = ngspice(swap_rscale(loop_deck(rneg=R_NEGATIVE, kc=K_GATE), "Xtank", "Xtankl"), tmp_path)
 
     nominal, lowq = hand_loop_gains(tank)
     assert values["loop_gain_nominal"] == pytest.approx(lowq, rel=HAND)
@@ -561,27 +656,27 @@ def test_loop_gain_follows_swapped_tanks(ngspice, tmp_path, tank):
 def test_loop_gain_sees_the_bank_at_its_lowest_code(ngspice, tmp_path, tank):
     # every bit's capacitor, and the varactor with VTUNE high, count
     bank = dict(c3=120e-15, cvar=50e-15)
-    values = ngspice(core_deck(bank=bank, rneg=R_NEGATIVE, kc=K_GATE), tmp_path)
+    values = ngspice(loop_deck(bank=bank, rneg=R_NEGATIVE, kc=K_GATE), tmp_path)
     capacitance = point_capacitance(tank, "b1111_vt10", **bank)
     assert values["f_res_ghz"] == pytest.approx(resonance_ghz(tank, capacitance), rel=FREQUENCY)
     assert values["loop_gain"] == pytest.approx(parallel_resistance(tank, capacitance, LOWQ) / R_NEGATIVE, rel=HAND)
 
 
-def test_negative_conductance(core):
-    assert core["gneg_ms"] == pytest.approx(1e3 / R_NEGATIVE, rel=HAND)
+def test_negative_conductance(loop):
+    assert loop["gneg_ms"] == pytest.approx(1e3 / R_NEGATIVE, rel=HAND)
 
 
-def test_gate_coupling(core):
-    assert core["k_coupling"] == pytest.approx(K_GATE, rel=HAND)
+def test_gate_coupling(loop):
+    assert loop["k_coupling"] == pytest.approx(K_GATE, rel=HAND)
 
 
-def test_core_resonance(core, tank):
+def test_core_resonance(loop, tank):
     hand = resonance_ghz(tank, point_capacitance(tank, "b1111_vt10"))
-    assert core["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
+    assert loop["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
 
 
 def test_core_resonance_includes_pair_capacitance(ngspice, tmp_path, tank):
-    values = ngspice(core_deck(rneg=R_NEGATIVE, kc=K_GATE, cpair=60e-15), tmp_path)
+    values = ngspice(loop_deck(rneg=R_NEGATIVE, kc=K_GATE, cpair=60e-15), tmp_path)
     hand = resonance_ghz(tank, point_capacitance(tank, "b1111_vt10", 60e-15))
     assert values["f_res_ghz"] == pytest.approx(hand, rel=FREQUENCY)
     assert values["loop_gain"] == pytest.approx(hand_loop_gains(tank, 60e-15)[1], rel=HAND)
@@ -596,7 +691,7 @@ def held_gneg_ms(vtail):
 
 
 def held_deck(vtail, predicted):
-    text = core_deck(vtail_hold=vtail, gneg_predicted_ms=predicted, rneg=R_NEGATIVE, kc=K_GATE)
+    text = loop_deck(vtail_hold=vtail, gneg_predicted_ms=predicted, rneg=R_NEGATIVE, kc=K_GATE)
     return set_params(text, "Xhold", rneg=R_NEGATIVE, kc=K_GATE, gslope=SLOPE)
 
 
@@ -631,8 +726,8 @@ def test_gneg_error_just_past_the_row(ngspice, tmp_path):
     assert values["gneg_error_pct"] < limit
 
 
-def test_core_without_prediction_fails(ngspice, tmp_path):
-    text = core_deck().replace(" gneg_predicted_ms=2.0", "", 1)
+def test_loop_without_prediction_fails(ngspice, tmp_path):
+    text = loop_deck().replace(" gneg_predicted_ms=2.0", "", 1)
     with pytest.raises(RuntimeError):
         ngspice(text, tmp_path)
 
@@ -650,7 +745,7 @@ STANDIN_SLOPE_TOLERANCE = 0.02
 
 def pushing_deck(circuit=None, standin="osc", bench=PUSHING):
     """The pushing bench, with the text between its circuit markers replaced where a circuit is given."""
-    text = deck(bench, standin if circuit is None else None, bank=circuit is None)
+    text = deck(bench, standin if circuit is None else None, bank=circuit is None, vco=circuit is None)
     if circuit is None:
         return text
     if text.count(CIRCUIT_START) != 1 or text.count(CIRCUIT_END) != 1:
@@ -809,28 +904,37 @@ def test_every_window_holds_50_cycles(tank, point):
     assert 50.5 * period < stop - start
 
 
-@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
+BENCHES = dict(tuning=TUNING, pushing=PUSHING, vco_core_loop=LOOP)
+
+
+@pytest.mark.parametrize("bench", [TUNING, PUSHING], ids=["tuning", "pushing"])
+def test_missing_vco_fails(ngspice, tmp_path, bench):
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        ngspice(deck(bench, "osc", vco=False), tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(BENCHES.values()), ids=list(BENCHES))
 def test_missing_core_fails(ngspice, tmp_path, bench):
     with pytest.raises(RuntimeError, match="unknown subckt"):
         ngspice(deck(bench, None), tmp_path)
 
 
-@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
+@pytest.mark.parametrize("bench", list(BENCHES.values()), ids=list(BENCHES))
 def test_missing_bank_fails(ngspice, tmp_path, bench):
-    standin = "ac" if bench == CORE else "osc"
+    standin = "ac" if bench == LOOP else "osc"
     with pytest.raises(RuntimeError, match="unknown subckt"):
         ngspice(deck(bench, standin, bank=False), tmp_path)
 
 
-@pytest.mark.parametrize("bench", [TUNING, PUSHING, CORE], ids=["tuning", "pushing", "core"])
+@pytest.mark.parametrize("bench", list(BENCHES.values()), ids=list(BENCHES))
 def test_missing_regulator_fails(ngspice, tmp_path, bench):
-    standin = "ac" if bench == CORE else "osc"
+    standin = "ac" if bench == LOOP else "osc"
     with pytest.raises(RuntimeError, match="unknown subckt"):
         ngspice(deck(bench, standin, ldo=False), tmp_path)
 
 
 def test_core_with_pin_left_out_fails(ngspice, tmp_path):
-    text = core_deck()
+    text = loop_deck()
     garbled = text.replace(".subckt vco_core VCBS IBIAS", ".subckt vco_core IBIAS", 1)
     assert garbled != text
     with pytest.raises(RuntimeError, match="Too many parameters"):
@@ -848,13 +952,13 @@ def test_bank_with_pin_left_out_fails(ngspice, tmp_path):
 def test_core_without_resonance_in_sweep_fails(ngspice, tmp_path, tank):
     assert resonance_ghz(tank, point_capacitance(tank, "b1111_vt10", 1e-12)) < 3
     with pytest.raises(RuntimeError, match="f_res"):
-        ngspice(core_deck(rneg=R_NEGATIVE, cpair=1e-12), tmp_path)
+        ngspice(loop_deck(rneg=R_NEGATIVE, cpair=1e-12), tmp_path)
 
 
 # JUST PAST EACH LIMIT
 def loop_gain_case(tank, target):
     rneg = parallel_resistance(tank, point_capacitance(tank, "b1111_vt10"), LOWQ) / target
-    return core_deck(rneg=rneg, kc=K_GATE), target
+    return loop_deck(rneg=rneg, kc=K_GATE), target
 
 
 def swing_case(tank, target):
@@ -901,7 +1005,7 @@ def overlap_case(tank, target):
 
 
 LIMIT_CASES = {
-    "startup_margin": ("core.loop_gain", loop_gain_case, HAND),
+    "startup_margin": ("vco_core_loop.loop_gain", loop_gain_case, HAND),
     "swing": ("tuning.swing_min_v", swing_case, HAND),
     "core_current": ("tuning.i_core_ma", current_case, HAND),
     "f_low": ("tuning.f_low_ghz", band_edge_case("b1111_vt10"), FREQUENCY),
@@ -933,42 +1037,39 @@ def test_just_past_limit(ngspice, tmp_path, tank, row, factor):
 
 
 # EVERY SUPPLY PIN ON THE STEPPED SUPPLY
-# A supply pin of the block is a VDD pin of a cell or the inductor's centre tap; a regulator's output
-# is not one, because the pins that it feeds are judged. Each supply pin is given a slope in a stand-in
-# here: the bank's off-switch junctions on its VDDA and the pair's overlap on the drains' common level,
-# the centre tap's, as capacitance; the regulator's VDD and VDDA pins as their share of VDDT.
-SUPPLY_PIN = re.compile(r"^(VDD\w*|TAP)$")
+# A supply pin of the block is a VDD pin of a cell or the spiral's centre tap (LC of inductor3); a
+# regulator's output is not one, because the pins that it feeds are judged. The pins are looked up in
+# the cells that vco places in its schematic. Each supply pin is given a slope in a stand-in here: the
+# bank's off-switch junctions on its VDDA and the pair's overlap on the drains' common level, the centre
+# tap's, as capacitance; the regulator's VDD and VDDA pins as their share of VDDT.
+SUPPLY_PIN = re.compile(r"^(VDD\w*|TAP|LC)$")
 OUTPUT_PINS = {("ldo", "VDDT")}
-CAPACITANCE_SLOPES = {                          # (cell, pin): (stand-in instance, parameter, F/V)
-    ("cap_bank", "VDDA"): ("Xbank", "kvdda", 6e-15),
-    ("stated_inductor", "TAP"): ("Xdut", "kcm", 10e-15),
+COMPOSED = {"vco"}                              # cells whose own instances are looked into
+CAPACITANCE_SLOPES = {                          # (cell, pin): (vco instance, stand-in parameter, F/V)
+    ("cap_bank", "VDDA"): ("Xvco", "bank_kvdda", 6e-15),
+    ("inductor3", "LC"): ("Xvco", "core_kcm", 10e-15),
 }
-LINE_SLOPES = {                                 # (cell, pin): (stand-in instance, parameter, V/V of VDDT)
-    ("ldo", "VDD"): ("Xldo", "kline", 0.4),
-    ("ldo", "VDDA"): ("Xldo", "kvdda", 0.4),
+LINE_SLOPES = {                                 # (cell, pin): (vco instance, stand-in parameter, V/V of VDDT)
+    ("ldo", "VDD"): ("Xvco", "ldo_kline", 0.4),
+    ("ldo", "VDDA"): ("Xvco", "ldo_kvdda", 0.4),
 }
 SUPPLY_SLOPES = CAPACITANCE_SLOPES | LINE_SLOPES
 # the nets on which hand_pushing takes each pin: the copy's stepped supply or its regulator's VDDT
-PIN_NETS = {("cap_bank", "VDDA"): "VDDT", ("stated_inductor", "TAP"): "VDDT", ("ldo", "VDD"): "VDD",
+PIN_NETS = {("cap_bank", "VDDA"): "VDDT", ("inductor3", "LC"): "VDDT", ("ldo", "VDD"): "VDD",
             ("ldo", "VDDA"): "VDD"}
-PORT_SOURCES = [ROOT / "build" / "netlist" / "{cell}.spice", STATED]
+SCHEMATIC = ROOT / "build" / "netlist" / "{cell}.spice"
+PORT_SOURCES = [SCHEMATIC, STATED, MODEL]
 
 
 def circuit_instances(text):
     """(name, nets, cell) of each subcircuit instance between the bench's circuit markers."""
     if text.count(CIRCUIT_START) != 1 or text.count(CIRCUIT_END) != 1:
         raise ValueError("the pushing bench marks its circuit other than once")
-    section = text.split(CIRCUIT_START)[1].split(CIRCUIT_END)[0]
-    found = []
-    for line in section.splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if words and words[0][0] in "Xx":
-            found.append((words[0], words[1:-1], words[-1]))
-    return found
+    return placed_cells(text.split(CIRCUIT_START)[1].split(CIRCUIT_END)[0])
 
 
 def cell_ports(cell):
-    """Port names of a cell from its netlist, or of a model from the stated tank's library."""
+    """Port names of a cell from its netlist, or of a model from the stated tank's or the spiral's library."""
     for source in PORT_SOURCES:
         path = Path(str(source).format(cell=cell))
         if not path.is_file():
@@ -980,20 +1081,42 @@ def cell_ports(cell):
     raise FileNotFoundError(f"no .subckt {cell} in {', '.join(str(source) for source in PORT_SOURCES)}")
 
 
+def cell_instances(cell):
+    """(name, nets, cell) of each subcircuit instance of a cell in its schematic netlist."""
+    path = Path(str(SCHEMATIC).format(cell=cell))
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make netlists")
+    body = re.search(rf"^\.subckt {cell} .*?$(.*?)^\.ends", path.read_text(), re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError(f"{path} holds no .subckt {cell}")
+    return placed_cells(body.group(1))
+
+
 def supply_pins(text):
-    """(cell, pin, instance, net) of every supply pin that the bench's circuit places."""
+    """(cell, pin, instance, net) of every supply pin that the bench's circuit places, inside vco too.
+
+    A net inside vco keeps its own name unless it is one of vco's ports."""
     pins = []
-    for name, nets, cell in circuit_instances(text):
+    pending = circuit_instances(text)
+    while pending:
+        name, nets, cell = pending.pop(0)
         ports = cell_ports(cell)
         if len(ports) != len(nets):
             raise ValueError(f"{name} gives {len(nets)} nets to the {len(ports)} ports of {cell}")
+        if cell in COMPOSED:
+            outside = dict(zip(ports, nets))
+            pending += [(child, [outside.get(net, net) for net in child_nets], child_cell)
+                        for child, child_nets, child_cell in cell_instances(cell)]
+            continue
         pins += [(cell, port, name, net) for port, net in zip(ports, nets)
                  if SUPPLY_PIN.match(port) and (cell, port) not in OUTPUT_PINS]
     return pins
 
 
 def hold_pin(text, instance, cell, pin):
-    """The bench with one instance's supply pin moved from its net to a source held at {vdd}."""
+    """The deck with one instance's supply pin moved from its net to a source held at {vdd}.
+
+    An instance inside vco is the vco stand-in's, so the pin is held in every copy."""
     pattern = re.compile(rf"^({re.escape(instance)} .*)$", re.MULTILINE)
     line = pattern.search(text).group(1)
     words = line.split()
@@ -1047,6 +1170,11 @@ def test_a_cell_without_its_netlist_fails():
         cell_ports("nokit_cell")
 
 
+def test_a_cell_without_its_schematic_fails():
+    with pytest.raises(FileNotFoundError, match="nokit_cell"):
+        cell_instances("nokit_cell")
+
+
 def test_pushing_sees_every_supply_pin(ngspice, tmp_path, tank):
     frequencies, slopes, true = hand_pushing(tank)
     values = ngspice(sloped_deck(), tmp_path)
@@ -1082,3 +1210,31 @@ def test_a_pin_held_off_the_stepped_supply_reads_less(ngspice, tmp_path, tank, k
     assert values["mhz_per_v"] == pytest.approx(max(abs(slope) for slope in held.values()), rel=0.05,
                                                 abs=NOISE_FLOOR / 10)
     assert values["mhz_per_v"] < 0.9 * max(abs(slope) for slope in full.values())
+
+
+# VCO STAND-IN AGAINST THE CELL
+EXTRACTED_VCO = ROOT / "build" / "extracted-grouped" / "vco.spice"
+
+
+def test_vco_standin_places_what_the_schematic_places():
+    assert cell_ports("vco") == VCO_PORTS
+    assert sorted(placed_cells(vco_standin({}))) == sorted(cell_instances("vco"))
+
+
+def test_vco_standin_has_the_ports_and_spiral_of_the_extracted_vco():
+    text = EXTRACTED_VCO.read_text()
+    header = re.search(r"^\.subckt vco (.*)$", text, re.MULTILINE)
+    assert header, f"{EXTRACTED_VCO} holds no .subckt vco"
+    assert [word for word in header.group(1).split() if "=" not in word] == VCO_PORTS
+    assert "rscale=1" in header.group(1).split()
+
+    spirals = [line for line in text.splitlines() if re.match(r"^X\S*\s.*\binductor3\b", line)]
+    assert len(spirals) == 1, f"{EXTRACTED_VCO} places {len(spirals)} inductor3 instances"
+    (standin,) = [line for line in vco_standin({}).splitlines() if " inductor3 " in line]
+    (_, nets, _), (_, standin_nets, _) = placed_cells(spirals[0])[0], placed_cells(standin)[0]
+    assert [net.upper() for net in nets] == standin_nets
+    drawn = dict(re.findall(r"(\w+)=(\S+)", spirals[0]))
+    _, stated = stated_tank(STATED.read_text())
+    assert {name: spice_value(drawn[name]) for name in stated} == pytest.approx(
+        {name: spice_value(value) for name, value in stated.items()}, rel=1e-9)
+    assert drawn["rscale"] == "{rscale}"

@@ -13,7 +13,7 @@ from kick.errors import KickError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "design"
 sys.path.insert(0, str(ROOT / "benches"))
-import core as core_bench  # noqa: E402
+import vco_core_loop  # noqa: E402
 
 
 # SPECIFICATION COPIES
@@ -199,10 +199,10 @@ def test_sizes_with_negative_width_fail(tmp_path):
         schematic.expected(path)
 
 
-# CORE BENCH PREDICTIONS
+# VCO_CORE_LOOP BENCH PREDICTIONS
 def test_held_params_from_sizes():
     sizes = tomllib.loads(design.SIZES.read_text())
-    params = core_bench.held_params(design.SIZES, "ss_hot")
+    params = vco_core_loop.held_params(design.SIZES, "ss_hot")
     assert params == {"vtail_hold": sizes["predicted"]["ss_hot"]["vtail_kick_v"],
                       "gneg_predicted_ms": sizes["predicted"]["ss_hot"]["gneg_kick_ms"]}
 
@@ -218,16 +218,16 @@ def test_held_params_bad_input(tmp_path, old, new, match):
     if old is not None:
         path.write_text(design.SIZES.read_text().replace(old, new))
     with pytest.raises(KickError, match=match):
-        core_bench.held_params(path, "ss_hot")
+        vco_core_loop.held_params(path, "ss_hot")
 
 
 def test_compose_puts_title_includes_and_params_first(tmp_path):
-    text = core_bench.compose("* title", ["/a/header.spice", "/b/cells.spice"], {"vtail_hold": 0.41, "gneg_predicted_ms": 3.2})
+    text = vco_core_loop.compose("* title", ["/a/header.spice", "/b/cells.spice"], {"vtail_hold": 0.41, "gneg_predicted_ms": 3.2})
     lines = text.splitlines()
     assert lines[:4] == ["* title", ".include /a/header.spice", ".include /b/cells.spice",
                          ".param vtail_hold=0.41 gneg_predicted_ms=3.2"]
     assert "Vhold xhold.tail 0 {vtail_hold}" in lines
-    assert not any(line.startswith("* core bench:") for line in lines)
+    assert not any(line.startswith("* vco_core_loop bench:") for line in lines)
 
 
 def test_targets_hold_the_stated_cfix():

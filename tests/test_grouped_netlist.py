@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from core import held_params  # noqa: E402
+from vco_core_loop import held_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "vco.toml"
-CORE = ROOT / "benches" / "core.sp"
+CORE = ROOT / "benches" / "vco_core_loop.sp"
 SIZES = ROOT / "design" / "sizes.toml"
 FLAT = ROOT / "build" / "extracted-flat"
 GROUPED = ROOT / "build" / "extracted-grouped"
@@ -20,6 +20,8 @@ CELLS = tomllib.loads(CONFIG.read_text())["library"]["cells"]
 
 SIGNIFICANT = 1e-6                              # six significant digits
 KIT_MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$")
+# scripts/spiral_netlist.py adds the spiral's line to these and rscale to their .subckt line
+SPIRAL_CELLS = {"vco"}
 
 
 def netlist(folder, cell):
@@ -52,6 +54,8 @@ def test_grouped_netlist_holds_every_finger(cell):
 def test_grouped_netlist_keeps_every_other_line(cell):
     grouped = netlist(GROUPED, cell).read_text().splitlines()
     kept = [line for line in netlist(FLAT, cell).read_text().splitlines()[1:] if not KIT_MOS.match(line)]
+    if cell in SPIRAL_CELLS:
+        kept = [line + " rscale=1" if line.startswith(f".subckt {cell} ") else line for line in kept]
     assert kept and all(line in grouped for line in kept)
 
 

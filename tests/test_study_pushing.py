@@ -23,11 +23,11 @@ def study():
 @pytest.fixture
 def netlists(tmp_path):
     paths = []
-    for name in ("vco_core", "cap_bank", "ldo", "inductor3", "stated_tank"):
+    for name in ("vco", "inductor3", "stated_tank"):
         path = tmp_path / f"{name}.spice"
         path.write_text("* empty\n")
         paths.append(path)
-    return paths[:3], paths[3:]
+    return paths[:1], paths[1:]
 
 
 def waves(study, frequencies_ghz, vddt_v, start_ns=40.0, end_ns=60.0, amplitude_v=1.0, vddt0_v=None):
@@ -56,7 +56,7 @@ def test_deck_holds_b3_and_runs_long(study, netlists):
     text = study.deck(TT, netlists=cells, models=models)
     assert "Vb3 b3 0 0" in text and "pwl(0 0 {82n+skew}" not in text
     assert text.count(".control") == 1 and "tran 10p 300n 0 1.6p" in text and "tran 10p 114n" not in text
-    assert f"write {study.RAW} vpl vnl vpn vnn vph vnh vddtl vddtn vddth" in text
+    assert f"write {study.RAW} vpl vnl vpn vnn vph vnh xlow.xvco.vddt xnom.xvco.vddt xhigh.xvco.vddt" in text
     assert "meas tran" not in text
     for path in cells + models:
         assert text.count(f".include {path}") == 1

@@ -87,7 +87,7 @@ TARGET_FIELDS = [
     "pair.l_um", "pair.finger_um", "pair.parts", "pair.widths_um", "pair.k_min", "pair.k_max",
     "coupling.sides_um",
     "layout.gate_vss_f_per_um", "layout.gate_tail_f_per_um", "layout.gate_gate_f_per_um", "layout.drain_ground_f_per_um",
-    "layout.drain_drain_f_per_um",
+    "layout.drain_drain_f_per_um", "layout.top_tank_wiring_f",
     "bias.vref_v", "bias.resistor_w_um", "bias.resistor_l_um", "bias.sheet_ohm",
     "tail.clamp_a", "tail.ibias_a", "tail.l_um", "tail.finger_um", "tail.mirror_fingers", "tail.capacitor_side_um",
     "tail.filter_l_um", "tail.switch_w_um", "tail.switch_l_um",
@@ -102,7 +102,7 @@ TARGET_FIELDS = [
 # fields that may be zero
 MAY_BE_ZERO = {"hardest.margin", "bank.q_margin", *bank_model.WIRING_FIELDS.values(),
                "layout.gate_vss_f_per_um", "layout.gate_tail_f_per_um", "layout.gate_gate_f_per_um",
-               "layout.drain_ground_f_per_um", "layout.drain_drain_f_per_um"}
+               "layout.drain_ground_f_per_um", "layout.drain_drain_f_per_um", "layout.top_tank_wiring_f"}
 
 
 def load_targets(path=None, corners=None):
@@ -252,8 +252,9 @@ class Core:
         return dict(f_hz=f, r_p_ohm=r_p, c_diff_f=c_total, c_bank_f=c_bank)
 
     def fixed_capacitance_diff_f(self, kick):
-        """Everything across the tank but the bank: the pair, C_c, the wiring and the spiral."""
-        return self.pair_capacitance_diff_f(kick) + tank.spiral_capacitance_f(*self.spiral()) / 8
+        """Everything across the tank but the bank: the pair, C_c, the wiring, the top cell's tank wiring and the spiral."""
+        return (self.pair_capacitance_diff_f(kick) + self.t["layout.top_tank_wiring_f"]
+                + tank.spiral_capacitance_f(*self.spiral()) / 8)
 
     def drain_slope_f_per_v(self, vref, k, v_tail):
         """d C / d VDD of the differential capacitance from the pair's drains at the class-C tail node.
@@ -585,7 +586,7 @@ def render(sizes, tank_sizes, candidate, predicted, bounds, targets, command, ba
     for name, values in predicted["corners"].items():
         table(f"predicted.{name}", values, "the KICK point, and class-C on the stated tank of the benches")
     for name, values in (bank_predicted or {}).items():
-        table(f"predicted_bank.{name}", values, "vco_core with cap_bank and the stated inductor")
+        table(f"predicted_bank.{name}", values, "the band on vco, the loop gain on vco_core with cap_bank and the stated inductor")
     for name, values in (ldo_sizes or {}).items():
         table(f"ldo.{name}", values)
     if ldo_summary:

@@ -6,7 +6,7 @@ from kick.errors import KickError
 from kick.project import project_file, project_root
 from kick.spec import read_toml
 
-CELLS = ("vco_core", "cap_bank", "ldo")
+CELLS = ("vco_core", "cap_bank", "ldo", "vco")
 
 INSTANCE = re.compile(r"^(C \{[^}]*\}[^{]*\{)([^}]*)(\}.*)$")
 ATTRIBUTE = re.compile(r"(\w+)=(\S+)")
@@ -15,7 +15,11 @@ SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # How each group of design/sizes.toml is written on its instances, by the group's model
 MOS = {"w": ("w_um", "u"), "l": ("l_um", "u"), "ng": ("fingers", "")}
 PASSIVE = {"w": ("w_um", "e-6"), "l": ("l_um", "e-6")}
-ATTRIBUTES = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "cap_cmim": PASSIVE, "rppd": PASSIVE}
+SPIRAL = {"w": ("width_um", "e-6"), "s": ("spacing_um", "e-6"), "d": ("inner_diameter_um", "e-6"), "nr_r": ("turns", "")}
+ATTRIBUTES = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "cap_cmim": PASSIVE, "rppd": PASSIVE, "inductor3": SPIRAL}
+
+# Groups of a cell that design/sizes.toml keeps in a table of their own
+OWN_TABLES = {"vco": {"tank": dict(instances="L1", model="inductor3")}}
 
 
 def __getattr__(name):
@@ -49,24 +53,31 @@ def expected(sizes_path=None, cell="vco_core"):
     sizes_path = project_file(FILES["SIZES"], sizes_path)
     sizes = read_toml(sizes_path)
     groups = sizes.get(cell)
+    if cell in OWN_TABLES:
+        groups = {}
+        for table, extra in OWN_TABLES[cell].items():
+            if not isinstance(sizes.get(table), dict):
+                raise KickError(sizes_path, table, "missing")
+            groups[table] = sizes[table] | extra
     if not isinstance(groups, dict):
         raise KickError(sizes_path, cell, "missing")
     wanted = {}
     for group, values in groups.items():
         if not isinstance(values, dict) or "model" not in values:
             continue
+        field = group if cell in OWN_TABLES else f"{cell}.{group}"
         attributes = ATTRIBUTES.get(values["model"])
         if attributes is None:
-            raise KickError(sizes_path, f"{cell}.{group}.model", f"no schematic form for {values['model']!r}")
+            raise KickError(sizes_path, f"{field}.model", f"no schematic form for {values['model']!r}")
         instances = values.get("instances")
         if not isinstance(instances, str) or not instances.split():
-            raise KickError(sizes_path, f"{cell}.{group}.instances", "missing")
+            raise KickError(sizes_path, f"{field}.instances", "missing")
         for name in instances.split():
             wanted[name] = {}
             for attribute, (key, unit) in attributes.items():
                 value = values.get(key)
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                    raise KickError(sizes_path, f"{cell}.{group}.{key}", f"not a positive number: {value!r}")
+                    raise KickError(sizes_path, f"{field}.{key}", f"not a positive number: {value!r}")
                 wanted[name][attribute] = written(value, unit)
     return wanted
 

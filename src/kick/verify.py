@@ -1458,9 +1458,9 @@ def sections_of(ctx, results, folder, signoff=None):
             triode_note(amplitude)]),
         dict(title="Negative conductance", checks=gneg_checks(ctx, results), text=[
             "Each corner runs the extracted core at the KICK point (VCBS and the drains at VDDT) in AC, driven "
-            "differentially, as benches/core.sp does. One copy has its tail at the clamp, the other its tail node "
-            "held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the held copy at "
-            "the resonance of the free copy with the stated tank, and compared with Core.kick() and "
+            "differentially, as benches/vco_core_loop.sp does. One copy has its tail at the clamp, the other its "
+            "tail node held by a source at Core.kick()'s tail voltage. g_neg, k and -1/g_neg are taken from the "
+            "held copy at the resonance of the free copy with the stated tank, and compared with Core.kick() and "
             "negative_resistance_ohm. The free copy's DC tail voltage is compared with the predicted one, because "
             "the held copy is only as good as that voltage."]),
         dict(title="Tuning range", checks=tuning_checks(ctx, results), text=[
@@ -1479,11 +1479,12 @@ def sections_of(ctx, results, folder, signoff=None):
             "with the bank's capacitance from the same model. The model's switch and varactor come from "
             "src/kick/decks/bank_devices.sp at the corner."]),
         dict(title="Tuning bench with the bank", checks=bank_tuning_checks(ctx, signoff), text=[
-            "The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted core "
-            "and bank with the stated inductor, and its f_low, f_high and band_overlap rows are read from "
+            "The tuning bench (benches/tuning.sp) runs in the sign-off run at every corner on the extracted top "
+            "cell vco (core, bank, regulator and the drawn spiral), and its f_low, f_high and band_overlap rows are read from "
             f"{relative(signoff.path)}. They are compared with the sizes file's [predicted_bank] tables, which "
             "take the varactor's describing-function capacitance at the differential swing of the bank's targets "
-            f"({ctx.targets['bank.varactor_swing_v']:g} V)."]),
+            f"({ctx.targets['bank.varactor_swing_v']:g} V) and the top cell's tank wiring of the targets "
+            f"({ctx.targets['layout.top_tank_wiring_f'] * 1e15:g} fF across the tank)."]),
         dict(title="Pushing", checks=pushing_checks(ctx, results, signoff), text=[
             "The tank sits on VDDT, so the tool predicts df/dVDDT from the capacitances that VDDT biases: the off "
             "switch nodes (through the bank's supply pin) and the pair's drains (C_db, and C_gd counted (1 + k)² "
@@ -1494,8 +1495,8 @@ def sections_of(ctx, results, folder, signoff=None):
             "class-C voltage and VCBS at VREF, finds the small-signal resonance at each VDDT. Its largest slope "
             "between neighbouring steps is compared with df/dVDDT at B = 0000 and at the middle code.",
             "The pushing that the tool predicts is the larger df/dVDDT times the regulator's line sensitivity from "
-            "kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the oscillator, "
-            "each on VDDT from its own extracted regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's "
+            "kick.ldo. The pushing row of the sign-off run (benches/pushing.sp, three copies of the extracted vco, "
+            "each on VDDT from its own regulator, on supplies of 1.08, 1.2 and 1.32 V at each corner's "
             f"process and temperature) is compared with it, read from {relative(signoff.path)}, and the bench's own "
             "df/dVDDT (the frequency over the whole span against the copies' VDDT in the same windows) with the "
             "larger df/dVDDT, read from the bench's log beside it."]),
@@ -1522,8 +1523,8 @@ def sections_of(ctx, results, folder, signoff=None):
             f"resistor for a Q of {ctx.targets['hardest.bank_q']:g}, and a "
             f"{ctx.targets['hardest.load_ohm'] / 1e3:g} kΩ differential load. The predictions are those of the "
             "sizes file's [hardest] table.",
-            "An AC run as in benches/core.sp gives the loop gain, the tank's R_p and the resonance. A transient "
-            f"starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from "
+            "An AC run as in benches/vco_core_loop.sp gives the loop gain, the tank's R_p and the resonance. A "
+            f"transient starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from "
             f"{RAMP_START_NS:g} ns over {RAMP_NS:g} ns as the tuning bench does, and runs to {HARDEST_STOP_NS:g} ns. "
             "τ is fitted to the half-cycle peaks of the differential voltage between "
             f"{GROWTH_LEVELS_V[0] * 1e3:g} mV and {GROWTH_LEVELS_V[1] * 1e3:g} mV during KICK. The settled swing "
@@ -1531,7 +1532,7 @@ def sections_of(ctx, results, folder, signoff=None):
             f"its peak moved less than {100 * SETTLED:g} % from the {HARDEST_WINDOW_NS:g} ns before, or when it "
             f"has fallen below {DEAD_V * 1e3:g} mV (no oscillation)."]),
         dict(title="Class-C swing, current and stress on the stated tank", checks=stated_checks(ctx, results), text=[
-            f"The tuning bench (benches/tuning.sp) runs at {' and '.join(TUNING_CORNERS)} on the extracted core "
+            f"The stated tuning deck (src/kick/decks/stated_tuning.sp) runs at {' and '.join(TUNING_CORNERS)} on the extracted core "
             f"with VREF {ctx.candidate.vref_v:g} V from the sizes file, with setseed and reset added before its "
             "transient and a measurement of the nominal copy's gate-drain voltages added to it. Its swing (the "
             "smaller of the nominal and the low-Q copy) and core current (the larger) are compared with "

@@ -1,5 +1,8 @@
 * IDEAL TANK AT 5.2 GHZ
-* Two uncoupled halves from the supply, so that the supply moves only the common mode.
+* Placed as Xvco, so that the bench reads its VDDT as xvco.vddt. Two uncoupled halves from the supply,
+* so that the supply moves only the common mode.
+Xvco VDD VP VN ideal_tank
+.subckt ideal_tank VDD VP VN
 Lp vdd vp 1.45n
 Ln vdd vn 1.45n
 * 100 kOhm from each side to ground holds the common mode, which nothing else loads
@@ -17,3 +20,4 @@ Inoise vp vn dc 0 trrandom(2 10p 0 0.64u 0)
 Rsupply vdd 0 10k
 * the ideal tank's own supply is its VDDT
 Vvddt vdd vddt 0
+.ends ideal_tank

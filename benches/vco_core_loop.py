@@ -8,7 +8,7 @@ from kick.errors import KickError
 from kick.simulate import run
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "core.sp"
+DECK = ROOT / "benches" / "vco_core_loop.sp"
 SIZES = ROOT / "design" / "sizes.toml"
 
 
@@ -34,7 +34,7 @@ def held_params(sizes_path, corner):
 
 
 def compose(title, includes, params, deck_path=DECK):
-    """The core deck behind a title, include lines and the held-tail parameters."""
+    """The vco_core_loop deck behind a title, include lines and the held-tail parameters."""
     body = Path(deck_path).read_text().split("\n", 1)[1]
     lines = [title, *[f".include {path}" for path in includes]]
     lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
@@ -47,15 +47,15 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     except KeyError as missing:
-        print(f"core: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        print(f"vco_core_loop: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
         return 1
     try:
         params = held_params(SIZES, corner)
-        deck = folder / "core.sp"
-        deck.write_text(compose(f"* core bench at {corner}", includes, params))
+        deck = folder / "vco_core_loop.sp"
+        deck.write_text(compose(f"* vco_core_loop bench at {corner}", includes, params))
         print(run(deck, folder))
     except KickError as error:
-        print(f"core: {error}", file=sys.stderr)
+        print(f"vco_core_loop: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,4 +1,4 @@
-* core bench: small-signal loop gain of vco_core with VCBS and the drains at VDDT from the ldo (KICK)
+* vco_core_loop bench: small-signal loop gain of vco_core with VCBS and the drains at VDDT from the ldo (KICK)
 .param vref=0.55
 
 * SUPPLIES AND BIAS

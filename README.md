@@ -9,12 +9,12 @@ The Python package `kick` in `src/kick` is the project's sizing tool. It turns t
 | `kick lut` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at every corner into gm/ID tables in `build/lut` (`doc/tables.rst`) |
 | `kick plot` | the gm/ID charts of the tables as PNG files in `build/plots` |
 | `kick size` | sizes of vco_core for the hardest point, of cap_bank for the band and of the tank supply regulator ldo (`src/kick/ldo.py`), from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
-| `kick apply` | the sizes into the xschem schematics of vco_core, cap_bank and ldo (`--check` only lists differences) |
+| `kick apply` | the sizes into the xschem schematics of vco_core, cap_bank, ldo and the top cell vco (its spiral) (`--check` only lists differences) |
 | `kick verify` | each relation against an ngspice run, the regulator's predictions against the ldo bench, and the tuning and pushing predictions against the rows of the last sign-off run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
 
 Each command works on the project of the current directory, which is the nearest folder at or above it that holds both `pyproject.toml` and `signoff/vco.toml`, and the paths above are taken from that folder. Called outside a project, or where one of those two files does not parse, a command stops before it reads or writes anything else.
 
-`design/sizes.toml` is the one place of the sizes: the layout generator reads it, and a test fails when the schematic differs from it. `python3 scripts/bench_sizing.py` compares the tables' search for the pair width with an ngspice-in-the-loop search (outside CI).
+`design/sizes.toml` is the one place of the sizes: the layout generators read it, and a test fails when a schematic differs from it. `python3 scripts/bench_sizing.py` compares the tables' search for the pair width with an ngspice-in-the-loop search (outside CI).
 
 ## Commands
 
@@ -25,7 +25,7 @@ On a fresh machine, from the project root:
 | `make all` | the main job: setup, tables, sizing, netlists, layout, extracted netlists, sign-off and the checks against ngspice |
 | `make check` | setup, tables, the tests, sign-off and the checks against ngspice (the test command that CI runs) |
 
-`make extracted` writes the netlists that sign-off simulates. `signoff extract` on `signoff/extract.toml` gives Magic's flat extraction of each cell in `build/extracted-flat`, and `scripts/group_extracted.py` groups its identical parallel kit MOS fingers into one line with m=N in `build/extracted-grouped`, which `signoff/vco.toml` names as each cell's `extracted` netlist. `python3 scripts/bench_grouping.py` runs the spec group on both and prints the ratio of their CPU times (outside CI). `doc/extraction.rst` describes the grouping and what it means under mismatch.
+`make extracted` writes the netlists that sign-off simulates. `signoff extract` on `signoff/extract.toml` gives Magic's flat extraction of each cell in `build/extracted-flat`, and `scripts/group_extracted.py` groups its identical parallel kit MOS fingers into one line with m=N in `build/extracted-grouped`, which `signoff/vco.toml` names as each cell's `extracted` netlist. The top cell vco holds the inductor3 spiral, which Magic cannot extract: `scripts/spiral_netlist.py` cuts the spiral from a copy, which is extracted on `signoff/extract_cut.toml` and grouped, and then adds the schematic's inductor line with the drawn geometry (`doc/top_cell.rst`). `python3 scripts/bench_grouping.py` runs the spec group on both and prints the ratio of their CPU times (outside CI). `doc/extraction.rst` describes the grouping and what it means under mismatch.
 
 `make setup` installs the Debian and Python packages that the project uses where they are missing. The flow needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and xschem, KLayout, Magic, Netgen and ngspice on the PATH.
 
