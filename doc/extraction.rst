@@ -24,7 +24,13 @@ build/extracted-grouped/CELL.spice the same with the fingers grouped, written by
                                    ``scripts/group_extracted.py``
 =================================  ==============================================
 
-``signoff/extract.toml`` has the same library as ``signoff/vco.toml`` but no
+The top cell vco holds the kit's inductor3 spiral, which Magic cannot
+extract. Its flat netlist is the extraction of a copy with the spiral cut
+away (``signoff/extract_cut.toml``), and its grouped netlist has the
+schematic's inductor line added with the drawn geometry
+(doc/top_cell.rst, section Own extraction).
+
+``signoff/extract.toml`` lists the cells of ``signoff/vco.toml`` but vco, and has no
 ``extracted`` key, because ``signoff extract`` on a configuration that names
 our netlist checks and copies that netlist instead of extracting. Only
 Magic's flat output is grouped. The script refuses a file whose first line

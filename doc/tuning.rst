@@ -252,13 +252,16 @@ Coverage of the band
 ``make study-tuning`` (``scripts/study_tuning.py``, outside CI) runs every
 code at both ends of VTUNE on the extracted vco_core, cap_bank and ldo with
 the stated inductor at tt, ss_hot and ff_cold, the tank on VDDT as in the
-tuning bench. Each code has a transient of its own, which starts from the
-tuning bench's KICK ramp, holds VTUNE at 0.2 V and then at 1.0 V, and counts
-100 cycles in a 25 ns window after each setting has settled. An earlier form
-that stepped all 16 codes in one transient stopped with "timestep too small"
-at a code step, so every code starts afresh. The figure below is from the
-run of 2026-12-24 on the tree of this note, 48 transients three at a time,
-and ``doc/tuning_coverage.png`` is written by the script.
+tuning bench. It holds the cells, not the top cell, so its frequencies lie
+about 1 % above the vco's (section Cost of the top cell's wiring), while
+the steps and overlaps between codes are the bank's own. Each code has a
+transient of its own, which starts from the tuning bench's KICK ramp, holds
+VTUNE at 0.2 V and then at 1.0 V, and counts 100 cycles in a 25 ns window
+after each setting has settled. An earlier form that stepped all 16 codes
+in one transient stopped with "timestep too small" at a code step, so every
+code starts afresh. The figure below is from the run of 2026-12-24 on the
+bank placed from 4.70 GHz (design review P3), 48 transients three at a
+time, and ``doc/tuning_coverage.png`` is written by the script.
 
 .. image:: tuning_coverage.png
 
@@ -266,21 +269,21 @@ and ``doc/tuning_coverage.png`` is written by the script.
 Corner    f_min     f_max     Smallest     Between     Band             CPU s
           (GHz)     (GHz)     overlap (%)  codes       4.888 to 5.512
 ========  ========  ========  ===========  ==========  ===============  ========
-tt        4.620     5.635     37.1         0011/0100   covered          2997
-ss_hot    4.511     5.570     30.8         0011/0100   covered          2886
-ff_cold   4.742     5.710     41.6         0011/0100   covered          2954
+tt        4.703     5.699     33.7         0011/0100   covered          3250
+ss_hot    4.594     5.633     27.0         0011/0100   covered          3009
+ff_cold   4.827     5.775     38.5         0011/0100   covered          2840
 ========  ========  ========  ===========  ==========  ===============  ========
 
 The codes fall in frequency in monotonic steps of 0.9 to 1.5 % at every
-corner, and the fine range of each code is 1.8 to 2.4 % of its frequency,
-so every pair of neighbouring codes overlaps and the union of the fine
-ranges holds the band without a gap at all three corners. The smallest
-overlap lies in the middle of the band, between B = 0011 and B = 0100, not
-between B = 0000 and B = 0001 where the band_overlap row takes it, and it
-still exceeds that row's 20 %. The smallest differential peak of the 96
-points is 1.47 V at ss_hot. The study costs about 8800 CPU seconds, which is
-why it stays outside CI. On the shared supply with the 5-finger bank (run
-of 2026-12-23) the smallest overlap was 27.6 %.
+corner, and the fine range of each code is 1.6 to 2.2 % of its frequency,
+so every pair of neighbouring codes overlaps, and the union of the fine ranges holds the band without a
+gap at all three corners. The smallest overlap lies in the middle of the
+band, between B = 0011 and B = 0100, not between B = 0000 and B = 0001
+where the band_overlap row takes it, and it still exceeds that row's 20 %.
+The smallest differential peak of the 96 points is 1.50 V at ss_hot. The
+study costs about 9100 CPU seconds, which is why it stays outside CI. With
+the bank placed from 4.65 GHz (run of the same day before P3) the smallest
+overlap was 30.8 %, because the varactor now has 9 fingers instead of 10.
 
 Cost of the benches
 -------------------
