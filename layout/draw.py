@@ -300,17 +300,19 @@ def default_path(script_globals, name):
 
 
 # SUBSTRATE RING
-def tap_ring(canvas, width, height, bar=1.0, corner=0.3, margin=0.03):
-    """A ptap1 ring on the cell's edge with one Metal1 ring over it; returns the box inside the ring."""
+def tap_ring(canvas, width, height, bar=1.0, corner=0.3, margin=0.03, origin=(0.0, 0.0)):
+    """A ptap1 ring on the edge of a box, the cell's or one placed at origin, with one Metal1 ring over it;
+    returns the box inside the ring."""
     inner = margin + bar
     span, side = width - 2 * margin, height - 2 * (inner + corner)
+    x0, y0 = origin
     for x, y, w, l in [(margin, margin, span, bar), (margin, height - inner, span, bar),
                        (margin, inner + corner, bar, side), (width - inner, inner + corner, bar, side)]:
-        canvas.device("ptap1", x, y, w=um(w), l=um(l))
+        canvas.device("ptap1", x0 + x, y0 + y, w=um(w), l=um(l))
         box = Box(x, y, x + w, y + l)
         if w < l:
             # The side bars' pSD and Metal1 run the full height: no pSD notch, and one Metal1 ring.
             box = Box(x, margin, x + w, height - margin)
-            canvas.rect("pSD", box.grown(margin))
-        canvas.rect("Metal1", box)
-    return Box(inner, inner, width - inner, height - inner)
+            canvas.rect("pSD", box.grown(margin).shifted(x0, y0))
+        canvas.rect("Metal1", box.shifted(x0, y0))
+    return Box(inner, inner, width - inner, height - inner).shifted(x0, y0)

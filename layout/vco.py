@@ -9,7 +9,7 @@ import pya  # noqa: E402
 import cap_bank  # noqa: E402
 import ldo  # noqa: E402
 import vco_core  # noqa: E402
-from draw import DRAWING, LAYERS, PIN, Box, default_path, snap, um, write_cell  # noqa: E402
+from draw import DRAWING, LAYERS, PIN, Box, default_path, snap, tap_ring, um, write_cell  # noqa: E402
 
 # SIZES
 SIZES_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "design", "sizes.toml")
@@ -23,7 +23,6 @@ SPIRAL = dict(w=um(TANK["width_um"]), s=um(TANK["spacing_um"]), d=um(TANK["inner
 # GUARD RING AROUND THE SPIRAL
 GUARD_GAP = 1.0            # IND marker to the ptap ring
 GUARD_WIDTH = 1.0
-GUARD_CORNER = 0.3         # Activ gap where the ring's bars meet
 PSD_MARGIN = 0.03
 TM2_SPACE = 2.0            # TM2.b
 
@@ -79,6 +78,8 @@ class Top:
         self.bank_origin = (snap(axis - bank_size.width / 2), snap(base - BANK_DROP - bank_size.height))
         self.core_origin = (snap(axis - core_size.width / 2), snap(self.bank_origin[1] - CHANNEL - core_size.height))
         self.ldo_origin = (snap(axis + bank_size.width / 2 + LDO_GAP), snap(base - LDO_DROP - ldo_size.height))
+        self.bank_top = self.bank_origin[1] + bank_size.height
+        self.core_top = self.core_origin[1] + core_size.height
         self.placed = {"bank": canvas.insert(self.bank, *self.bank_origin), "core": canvas.insert(self.core, *self.core_origin),
                        "ldo": canvas.insert(self.regulator, *self.ldo_origin)}
         self.pins = {}
@@ -114,19 +115,10 @@ class Top:
 
     # GUARD RING
     def guard_ring(self, marker):
-        """A ptap ring around the spiral's marker, with Metal1 over it."""
-        canvas = self.canvas
-        outer = marker.grown(GUARD_GAP + GUARD_WIDTH)
-        bars = [Box(outer.x1, outer.y1, outer.x2, outer.y1 + GUARD_WIDTH), Box(outer.x1, outer.y2 - GUARD_WIDTH, outer.x2, outer.y2),
-                Box(outer.x1, outer.y1 + GUARD_WIDTH + GUARD_CORNER, outer.x1 + GUARD_WIDTH, outer.y2 - GUARD_WIDTH - GUARD_CORNER),
-                Box(outer.x2 - GUARD_WIDTH, outer.y1 + GUARD_WIDTH + GUARD_CORNER, outer.x2, outer.y2 - GUARD_WIDTH - GUARD_CORNER)]
-        for bar in bars:
-            canvas.device("ptap1", bar.x1, bar.y1, w=um(bar.width), l=um(bar.height))
-            canvas.rect("Metal1", bar)
-        for side in (outer.x1, outer.x2 - GUARD_WIDTH):
-            canvas.rect("pSD", Box(side, outer.y1, side + GUARD_WIDTH, outer.y2).grown(PSD_MARGIN))
-            canvas.rect("Metal1", Box(side, outer.y1, side + GUARD_WIDTH, outer.y2))
-        self.guard = bars[0]
+        """A ptap ring around the spiral's marker, with Metal1 over it; keeps its lower bar."""
+        edge = marker.grown(GUARD_GAP + GUARD_WIDTH + PSD_MARGIN)
+        inner = tap_ring(self.canvas, edge.width, edge.height, GUARD_WIDTH, margin=PSD_MARGIN, origin=(edge.x1, edge.y1))
+        self.guard = Box(inner.x1 - GUARD_WIDTH, inner.y1 - GUARD_WIDTH, inner.x2 + GUARD_WIDTH, inner.y1)
 
     # TANK
     def tank(self):
@@ -136,11 +128,10 @@ class Top:
         at the bank's upper edge and the TopMetal2 runs over the spine, which is the same net."""
         canvas, base, axis = self.canvas, self.base, self.axis
         leads = sorted((box.shifted(axis, base) for box in self.spiral.shapes("TopMetal1", PIN)), key=lambda box: box.x1)
-        bank_top = self.bank_origin[1] + Box.of(self.bank.cell.dbbox()).height
-        core_top = self.core_origin[1] + Box.of(self.core.cell.dbbox()).height
+        bank_top, core_top = self.bank_top, self.core_top
         self.straps = {}
         for net, lead in zip(("VP", "VN"), leads):
-            metal, spine = self.pins["bank"][net]
+            spine = self.pins["bank"][net][1]
             pin = self.pins["core"][net][1]
             # TopMetal1 from the lead's end to the strap, and the strap onto the spine's upper end
             canvas.rect("TopMetal1", Box(lead.x1, bank_top + STRAP, lead.x2, lead.y1 + 1.0))
@@ -191,18 +182,16 @@ class Top:
     def ground(self):
         """The guard ring to the bank's and the regulator's rings, and the bank's VSS pin to the core's ring."""
         canvas, axis = self.canvas, self.axis
-        bank_top = self.bank_origin[1] + Box.of(self.bank.cell.dbbox()).height
         ldo_box = Box.of(self.regulator.cell.dbbox()).shifted(*self.ldo_origin)
         for x in (axis - VSS_LINK_X - VSS_LINK, axis + VSS_LINK_X):
-            canvas.rect("Metal1", Box(x, bank_top - 1.0, x + VSS_LINK, self.guard.y2))
+            canvas.rect("Metal1", Box(x, self.bank_top - 1.0, x + VSS_LINK, self.guard.y2))
         x = snap((ldo_box.x1 + self.guard.x2) / 2)
         canvas.rect("Metal1", Box(x, ldo_box.y2 - 1.0, x + VSS_LINK, self.guard.y2))
 
         pin = self.pins["bank"]["VSS"][1]
-        core_top = self.core_origin[1] + Box.of(self.core.cell.dbbox()).height
-        canvas.rect("Metal2", Box(pin.x1, core_top, pin.x2, pin.y2))
-        pad = Box(pin.x1, core_top + 0.1, pin.x2, core_top + 1.0)
-        canvas.rect("Metal1", Box(pin.x1, core_top - 1.0, pin.x2, pad.y2))
+        canvas.rect("Metal2", Box(pin.x1, self.core_top, pin.x2, pin.y2))
+        pad = Box(pin.x1, self.core_top + 0.1, pin.x2, self.core_top + 1.0)
+        canvas.rect("Metal1", Box(pin.x1, self.core_top - 1.0, pin.x2, pad.y2))
         canvas.cuts("Metal1", pad)
 
     # PORTS

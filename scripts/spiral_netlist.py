@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from group_extracted import write_atomic  # noqa: E402
+from group_extracted import spice_number, write_atomic  # noqa: E402
 
 SPIRAL_CELL = "inductor3"
 SPIRAL_MARK = "inductor3 line added by scripts/spiral_netlist.py"
@@ -192,11 +192,10 @@ def add_spiral(grouped, layout_path, schematic, target, cell):
 
 
 def number(text, path, name):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", text, re.IGNORECASE)
-    if not match:
+    value = spice_number(text)
+    if value is None:
         raise SpiralError(f"{path}: {name}={text} is not a number")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match.group(2).lower()]
-    return float(match.group(1)) * scale
+    return value
 
 
 def close(first, second):

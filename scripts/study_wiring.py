@@ -273,11 +273,16 @@ def run_deck(kind, corner, vref, folder, includes=INCLUDES, header=None):
     listing = folder / f"wiring_{kind}.out"
     listing.unlink(missing_ok=True)
 
+    cpu = timed_run(path, folder)
+    return figures(read_printed(listing, names), str(listing)), cpu
+
+
+def timed_run(path, folder):
+    """Runs a deck in its folder; returns the CPU seconds of its ngspice."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate.run(path, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    return figures(read_printed(listing, names), str(listing)), cpu
+    return after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
 def loop_bench():
@@ -297,10 +302,7 @@ def run_loop_bench(corner, folder):
     path = folder / "vco_core_loop.sp"
     path.write_text(bench.compose(f"* vco_core_loop bench at {corner.name}, for the wiring study",
                                   [header, *MODELS, *CELLS], bench.held_params(SIZES, corner.name)))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate.run(path, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    cpu = timed_run(path, folder)
     return read_printed(folder / "vco_core_loop.out", ("loop_gain", "loop_gain_nominal", "loop_gain_lowq")), cpu
 
 
