@@ -18,7 +18,7 @@ are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
 checked with the shortest run that shows it, where the part exists. P1 to
-P3 are this project's own findings. R17 to R21 come from "Review of the tank
+P4 are this project's own findings. R17 to R21 come from "Review of the tank
 supply", written after the tank supply VDDT was added to the plan, whose
 figures are hand calculations and the runs it names.
 
@@ -231,6 +231,13 @@ Summary
        from 4.70 GHz at tt
      - ``spec:f_high`` and the other tuning rows on the extracted vco
      - met
+   * - P4
+     - No note named the load on VP and VN
+     - medium
+     - "Top cell vco", section Ports, and "Tuning and pushing of the top
+       cell", section Results, name them unloaded
+     - ``spec:f_high``, unloaded
+     - met unloaded; 20 fF a side fails f_high at ss_hot
    * - R17
      - The output buffers' first stage brings the pushing back through
        VDDB

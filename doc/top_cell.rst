@@ -68,8 +68,9 @@ ICTL       vco_core     left open, the tail at its clamp (amp_control)
 TOFF       vco_core     held low (startup_logic)
 B0 to B3   cap_bank     the code
 VTUNE      cap_bank     fine tuning
-VP, VN     straps       the tank, probed and given the start-up noise
-                        until out_buffer gives OUTP and OUTN
+VP, VN     straps       the tank, unloaded in the benches. A load here
+                        lowers the band, and a buffer's input takes its
+                        top at ss_hot below 5.512 GHz.
 =========  ===========  ==============================================
 
 VDDT is an internal net. The benches read it as ``x<copy>.vddt`` for the

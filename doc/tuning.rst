@@ -109,9 +109,10 @@ sf         4.676    5.644     18.8   37.9         1.67        2.25         0.283
 fs         4.664    5.631     18.8   34.9         1.66        2.37         0.290         1.99
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 
-Every tuning row holds at every corner on the laid-out oscillator: the band
-covers 4.888 to 5.512 GHz with the least margin at ss_hot for f_high
-(61 MHz) and at ff_cold for f_low (97 MHz), and the smallest swing is that
+Every tuning row holds at every corner on the laid-out oscillator with VP
+and VN unloaded. The band has no allowance for a load on them. It covers
+4.888 to 5.512 GHz with the least margin at ss_hot for f_high (61 MHz) and
+at ff_cold for f_low (97 MHz), and the smallest swing is that
 of the low-Q copy at ss_hot and B = 1111 (1.26 V against 0.8 V, design
 review R14). device_stress is a stretch row and is missed (2.04 V at
 ff_cold), because the amplitude is not regulated until amp_control exists.
