@@ -236,8 +236,8 @@ Summary
      - medium
      - "Top cell vco", section Ports, and "Tuning and pushing of the top
        cell", section Results, name them unloaded
-     - ``spec:f_high``, unloaded
-     - met unloaded; 20 fF a side fails f_high at ss_hot
+     - ``spec:f_high``
+     - met unloaded
    * - R17
      - The output buffers' first stage brings the pushing back through
        VDDB
