@@ -44,6 +44,24 @@ check and fills the box of its 45° edge, which lies between two parts of
 the same winding. The gap between the turns then ends square at their
 2.1 µm spacing.
 
+At an odd number of turns the PCell draws the top crossing of its
+outermost turn as it does for the inner ones, toward a further turn that
+it never draws. The TopMetal1 end of that crossing then carries a 4 × 4
+TopVia2 array with no TopMetal2 over it (TV2.d). ``layout/vco.py`` covers
+each TopVia2 array that the PCell's own TopMetal2 leaves bare with a
+TopMetal2 pad 0.5 µm beyond the vias. The pad leads nowhere, as that end
+of the crossing did before. The kit's DRC deck measures TV2.d as an
+enclosure and so finds nothing where no metal lies over a via at all.
+``scripts/cut_landing.py`` therefore checks that every cut of a cell lies
+wholly inside the layers under and over it, and the tests run it on the
+four cells.
+
+The same fault leaves the outermost turn open. Both of its halves join LC
+at the spiral's lower edge and end at the top, one on that crossing and
+the other on its TopMetal2 twin, so the turn carries no current between
+LA, LC and LB and the winding that conducts is the inner two turns. This
+is listed under Known issues in the README.
+
 The kit's LVS deck joins an inductor's lead to its pin only on TopMetal1.
 LC is a TopMetal2 lead, so it gets TopMetal1 under its end, with TopVia2 to
 the VDDT bar.
@@ -84,7 +102,7 @@ Magic cannot extract the spiral, so the top cell is extracted in steps
 
 #. ``cut`` copies build/gds/vco.gds without the inductor3 instance and
    without the top-level TopMetal1, TopVia2 and TopMetal2 inside its
-   marker (the notch fills) into build/cut/vco.gds.
+   marker (the notch fills and the pad) into build/cut/vco.gds.
 #. ``schematic`` copies the schematic netlist without its inductor3 line.
 #. ``signoff extract`` (signoff/extract_cut.toml) extracts the cut copy
    flat into build/extracted-flat/vco.spice, and its match names the nets
@@ -110,14 +128,17 @@ LVS of the spiral
 -----------------
 
 signoff judges the top cell's LVS with the kit's KLayout deck, because the
-cell holds the inductor. That deck measures our 3-turn spiral as w
-5.911 µm, s 2.097 µm and d 162.59 µm where the PCell draws 8, 2.1 and
-150 µm: its width check takes the narrower 45° underpass for the winding's
-width, and d follows from w. The same PCell at 2 turns, alone in a cell,
+cell holds the inductor. That deck reads our 3-turn spiral (w 8 µm, s
+2.1 µm, d 150 µm) as 4 turns with w 5.911 µm, s 2.097 µm and d
+146.57 µm. Its width check takes the narrower 45° underpass for the
+winding's width, it counts a turn for each separate piece of TopMetal2 in
+the marker (the pad over the bare TopVia2 array is one), and d follows
+from w and that count. The same PCell at 2 turns, alone in a cell,
 matched its schematic line, and at 3 turns it did not (before the notch
-fill the deck read s as 0). Every other device and net of vco matched.
-The item therefore stays open in signoff/pending as a fault of the tool,
-and these stand in for it:
+fill the deck read s as 0, and before the pad it read 3 turns and d
+162.59 µm). Every other device and net of vco matched. The item stays
+open in signoff/pending as a fault of the tool, and these stand in for
+it:
 
 - the match of the cut-away copy in ``signoff extract``, which covers
   every device and net but the spiral;
@@ -125,6 +146,11 @@ and these stand in for it:
   to the schematic's line, checks that each of LA, LB and LC is touched by
   top-cell metal outside the marker, and that VP, VN and VDDT are nets of
   the cut-away extraction.
+
+Neither these nor a match of the deck's parameters would show that the
+outermost turn carries no current. tests/test_spiral_netlist.py cuts each
+side of each turn in turn and lists the two cuts of the outermost turn,
+which part no pin from another, as misses.
 
 Build
 -----

@@ -348,3 +348,69 @@ def test_cut_copy_extraction_names_the_spiral_nets():
     nodes = {token.lower() for line in built("extracted-flat/vco.spice").read_text().splitlines()
              if line[:1].isalpha() for token in line.split()[1:]}
     assert {"vp", "vn", "vddt"} <= nodes
+
+
+# CURRENT IN EVERY TURN
+def spiral_joins(layout, top, instance, cell, cut=None):
+    """Which of LA, LC and LB the drawn spiral joins, as a set of pairs, with TopMetal2 cut away in the box cut.
+
+    The metal is the top cell's TopMetal1, TopVia2 and TopMetal2 inside the marker, so the notch fills and
+    the landing pad count, and the leads outside the marker do not."""
+    marker = marker_of(layout, instance, cell)
+
+    def inside(layer, merged=True):
+        found = db.Region(top.begin_shapes_rec(layout.find_layer(*layer))) & marker
+        return found.merged() if merged else found
+
+    lower, upper = inside(TM1), inside(TM2)
+    if cut is not None:
+        upper = (upper - db.Region(cut)).merged()
+    pieces = [db.Region(polygon) for polygon in list(lower.each()) + list(upper.each())]
+    parent = list(range(len(pieces)))
+
+    def root(i):
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    for via in inside(TV2, merged=False).each():
+        touched = [i for i, piece in enumerate(pieces) if not piece.interacting(db.Region(via)).is_empty()]
+        for i in touched[1:]:
+            parent[root(i)] = root(touched[0])
+
+    nets = {}
+    for name, box in pins(layout, instance, cell).items():
+        point = db.Box(box.center().x, box.top - 100, box.center().x + 1, box.top - 99)
+        nets[name] = {root(i) for i, piece in enumerate(pieces) if not piece.interacting(db.Region(point)).is_empty()}
+        assert len(nets[name]) == 1, (name, nets[name])
+    return {(a, b) for a, b in (("LA", "LC"), ("LB", "LC"), ("LA", "LB")) if nets[a] == nets[b]}
+
+
+TURNS = tomllib.loads(SIZES.read_text())["tank"]["turns"]
+OPEN_TURN = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="at an odd number of turns inductor3 draws the outermost turn's top crossing toward a turn that it never "
+           "draws, so both halves of that turn hang open from LC and carry no current (README, Known issues)")
+
+
+@pytest.mark.parametrize("turn", [pytest.param(n, marks=OPEN_TURN if n == TURNS and TURNS % 2 else [])
+                                  for n in range(1, TURNS + 1)])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_every_turn_of_the_built_spiral_carries_current(turn, side):
+    """Cutting one side of a turn at mid-height must part LC from LA or from LB."""
+    layout, top = read(built("gds/vco.gds"))
+    ((instance, cell),) = spirals(layout, top)
+    assert spiral_joins(layout, top, instance, cell) == {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
+
+    tank = tomllib.loads(SIZES.read_text())["tank"]
+    width, pitch = tank["width_um"], tank["width_um"] + tank["spacing_um"]
+    inner = tank["inner_diameter_um"] / 2 + (turn - 1) * pitch
+    marker = marker_of(layout, instance, cell).bbox()
+    middle, axis = marker.center().y * layout.dbu, instance.dcplx_trans.disp.x
+    x1, x2 = sorted((axis + side * (inner - 0.5), axis + side * (inner + width + 0.5)))
+    cut = db.DBox(x1, middle - 3, x2, middle + 3).to_itype(layout.dbu)
+    # The cut must take the turn's whole width and nothing of its neighbours; else the case judges nothing.
+    upper = db.Region(top.begin_shapes_rec(layout.find_layer(*TM2))).merged() & db.Region(cut)
+    if upper.area() * layout.dbu ** 2 != pytest.approx(width * 6, rel=1e-3) or upper.count() != 1:
+        raise ValueError(f"the cut {cut} holds {upper.area() * layout.dbu ** 2} um2 of TopMetal2 in {upper.count()} pieces")
+    assert spiral_joins(layout, top, instance, cell, cut) != {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
