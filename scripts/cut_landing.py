@@ -13,7 +13,7 @@ from spiral_netlist import SpiralError, read_layout  # noqa: E402
 
 # CUTS AND THEIR LAYERS
 # A cut must lie wholly inside one layer of each group. The kit's KLayout deck measures
-# TV2.d and its like as an enclosure, which finds nothing where no metal lies over the cut.
+# TV2.d as an enclosure, which finds nothing where no TopMetal2 lies over the via.
 LANDINGS = {CONTACT[0]: (("Activ", "GatPoly"), ("Metal1",))}
 for lower, (cut, *_) in CUTS.items():
     LANDINGS[cut] = ((lower,), (METALS[METALS.index(lower) + 1],))

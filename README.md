@@ -35,7 +35,7 @@ The project needs the `signoff` tool. `make signoff` runs `signoff run signoff/v
 
 The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked specification.
 
-The kit's KLayout DRC deck, which sign-off runs, measures a via's enclosure and so finds nothing where no metal lies over a via at all. `python3 scripts/cut_landing.py GDS...` checks that every cut lies wholly inside the layers under and over it, and the tests run it on the four cells.
+The kit's KLayout DRC deck, which sign-off runs, measures TV2.d as an enclosure and so finds nothing where no TopMetal2 lies over a TopVia2 at all. `python3 scripts/cut_landing.py GDS...` checks that every cut lies wholly inside the layers under and over it, and the tests run it on the four cells.
 
 ## Known issues
 
