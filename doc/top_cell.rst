@@ -128,9 +128,9 @@ LVS of the spiral
 -----------------
 
 signoff judges the top cell's LVS with the kit's KLayout deck, because the
-cell holds the inductor. That deck reads our 3-turn spiral (w 8 µm, s
-2.1 µm, d 150 µm) as 4 turns with w 5.911 µm, s 2.097 µm and d
-146.57 µm. Its width check takes the narrower 45° underpass for the
+cell holds the inductor. In the lvs report of ``signoff run`` that deck
+reads our 3-turn spiral (w 8 µm, s 2.1 µm, d 150 µm) as 4 turns with w
+5.911 µm, s 2.097 µm and d 146.57 µm. Its width check takes the narrower 45° underpass for the
 winding's width, it counts a turn for each separate piece of TopMetal2 in
 the marker (the pad over the bare TopVia2 array is one), and d follows
 from w and that count. The same PCell at 2 turns, alone in a cell,
