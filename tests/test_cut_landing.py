@@ -16,6 +16,7 @@ REPORT_ORIGIN = (135.26, 226.52)
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from cut_landing import LandingError, misses  # noqa: E402
+from spiral_netlist import one_spiral  # noqa: E402
 
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
@@ -67,8 +68,7 @@ def test_spiral_alone_leaves_the_reported_vias_bare(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    [instance] = [i for i in top.each_inst() if layout.cell(i.cell_index).name.split("$")[0] == "inductor3"]
-    spiral = layout.cell(instance.cell_index)
+    instance, spiral = one_spiral(path, layout, top)
     marker = db.Region(spiral.begin_shapes_rec(layout.find_layer(*IND))).transformed(instance.cplx_trans)
     shapes = top.shapes(layout.find_layer(*TM2))
     for shape in list(shapes.each()):

@@ -386,7 +386,8 @@ def spiral_joins(layout, top, instance, cell, cut=None):
     return {(a, b) for a, b in (("LA", "LC"), ("LB", "LC"), ("LA", "LB")) if nets[a] == nets[b]}
 
 
-TURNS = tomllib.loads(SIZES.read_text())["tank"]["turns"]
+TANK = tomllib.loads(SIZES.read_text())["tank"]
+TURNS = TANK["turns"]
 OPEN_TURN = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="at an odd number of turns inductor3 draws the outermost turn's top crossing toward a turn that it never "
@@ -402,9 +403,8 @@ def test_every_turn_of_the_built_spiral_carries_current(turn, side):
     ((instance, cell),) = spirals(layout, top)
     assert spiral_joins(layout, top, instance, cell) == {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
 
-    tank = tomllib.loads(SIZES.read_text())["tank"]
-    width, pitch = tank["width_um"], tank["width_um"] + tank["spacing_um"]
-    inner = tank["inner_diameter_um"] / 2 + (turn - 1) * pitch
+    width, pitch = TANK["width_um"], TANK["width_um"] + TANK["spacing_um"]
+    inner = TANK["inner_diameter_um"] / 2 + (turn - 1) * pitch
     marker = marker_of(layout, instance, cell).bbox()
     middle, axis = marker.center().y * layout.dbu, instance.dcplx_trans.disp.x
     x1, x2 = sorted((axis + side * (inner - 0.5), axis + side * (inner + width + 0.5)))

@@ -39,7 +39,7 @@ The kit's KLayout DRC deck, which sign-off runs, measures TV2.d as an enclosure 
 
 ## Known issues
 
-- The tank spiral conducts in its inner two turns only. At an odd number of turns the kit's inductor3 PCell draws the top crossing of the outermost turn toward a further turn that it never draws, so both halves of the outermost turn hang open from LC ("Top cell vco", section Floor plan). The model and every sign-off bench take the 3-turn spiral of about 2.9 nH, while the inner two turns come to about 1.4 nH by the modified Wheeler expression ("Design review of the plan", R1). By hand, not simulated, the drawn tank would resonate about 45 % higher, near 7.5 GHz at the middle of the band, so the tuning rows hold for the modelled spiral and not for the drawn one. tests/test_spiral_netlist.py lists the two cuts of the outermost turn, which part no pin from another, as misses.
+- The tank spiral conducts in its inner two turns only. At an odd number of turns the kit's inductor3 PCell draws the top crossing of the outermost turn toward a further turn that it never draws, so both halves of the outermost turn hang open from LC ("Top cell vco", section Floor plan). The model and every sign-off bench take the 3-turn spiral of about 2.9 nH, while the inner two turns come to about 1.4 nH by the modified Wheeler expression ("Design review of the plan", R1). Scaled as 1/√L (a calculation, not a simulation), the drawn tank would resonate about 45 % higher, near 7.5 GHz at the middle of the band, so the tuning rows hold for the modelled spiral and not for the drawn one. tests/test_spiral_netlist.py lists the two cuts of the outermost turn, which part no pin from another, as misses.
 
 ## Layout of the repository
 
