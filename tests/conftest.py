@@ -61,3 +61,32 @@ def run_ngspice(deck_text, folder, timeout=300):
 @pytest.fixture(scope="session")
 def ngspice():
     return run_ngspice
+
+
+# BARE KIT SPIRAL
+BARE_SPIRAL = Path(__file__).resolve().parent / "cases" / "spiral" / "bare_inductor3.py"
+
+
+def draw_bare_spiral(folder, turns, width_um, spacing_um, diameter_um):
+    """A GDS whose top cell "bare" holds one kit inductor3 PCell at the origin, drawn by KLayout."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("klayout") is None:
+        raise FileNotFoundError("klayout is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    out = folder / f"bare_{turns}.gds"
+    # The kit's PCell library writes a fixed file name in the temporary folder, so each run has its own.
+    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
+    arguments = dict(turns=turns, width=width_um, spacing=spacing_um, diameter=diameter_um, out=out)
+    command = ["klayout", "-zz", "-r", str(BARE_SPIRAL)]
+    for name, value in arguments.items():
+        command += ["-rd", f"{name}={value}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
+        raise RuntimeError(f"klayout drew no spiral in {folder}:\n{result.stdout}{result.stderr}")
+    return out
+
+
+@pytest.fixture(scope="session")
+def bare_spiral():
+    return draw_bare_spiral

@@ -388,23 +388,13 @@ def spiral_joins(layout, top, instance, cell, cut=None):
 
 TANK = tomllib.loads(SIZES.read_text())["tank"]
 TURNS = TANK["turns"]
-OPEN_TURN = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="at an odd number of turns inductor3 draws the outermost turn's top crossing toward a turn that it never "
-           "draws, so both halves of that turn hang open from LC and carry no current (README, Known issues)")
+JOINED = {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
 
 
-@pytest.mark.parametrize("turn", [pytest.param(n, marks=OPEN_TURN if n == TURNS and TURNS % 2 else [])
-                                  for n in range(1, TURNS + 1)])
-@pytest.mark.parametrize("side", [-1, 1])
-def test_every_turn_of_the_built_spiral_carries_current(turn, side):
-    """Cutting one side of a turn at mid-height must part LC from LA or from LB."""
-    layout, top = read(built("gds/vco.gds"))
-    ((instance, cell),) = spirals(layout, top)
-    assert spiral_joins(layout, top, instance, cell) == {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
-
-    width, pitch = TANK["width_um"], TANK["width_um"] + TANK["spacing_um"]
-    inner = TANK["inner_diameter_um"] / 2 + (turn - 1) * pitch
+def turn_cut(layout, top, instance, cell, geometry, turn, side):
+    """A box 6 um high across one side (-1 left, 1 right) of a turn at the marker's mid-height."""
+    width, pitch = geometry["width_um"], geometry["width_um"] + geometry["spacing_um"]
+    inner = geometry["inner_diameter_um"] / 2 + (turn - 1) * pitch
     marker = marker_of(layout, instance, cell).bbox()
     middle, axis = marker.center().y * layout.dbu, instance.dcplx_trans.disp.x
     x1, x2 = sorted((axis + side * (inner - 0.5), axis + side * (inner + width + 0.5)))
@@ -413,4 +403,39 @@ def test_every_turn_of_the_built_spiral_carries_current(turn, side):
     upper = db.Region(top.begin_shapes_rec(layout.find_layer(*TM2))).merged() & db.Region(cut)
     if upper.area() * layout.dbu ** 2 != pytest.approx(width * 6, rel=1e-3) or upper.count() != 1:
         raise ValueError(f"the cut {cut} holds {upper.area() * layout.dbu ** 2} um2 of TopMetal2 in {upper.count()} pieces")
-    assert spiral_joins(layout, top, instance, cell, cut) != {("LA", "LC"), ("LB", "LC"), ("LA", "LB")}
+    return cut
+
+
+def parted_turns(path, geometry, turns):
+    """(turn, side) of every cut that parts LC from LA or from LB."""
+    layout, top = read(path)
+    ((instance, cell),) = spirals(layout, top)
+    assert spiral_joins(layout, top, instance, cell) == JOINED
+    return {(turn, side) for turn in range(1, turns + 1) for side in (-1, 1)
+            if spiral_joins(layout, top, instance, cell, turn_cut(layout, top, instance, cell, geometry, turn, side))
+            != JOINED}
+
+
+@pytest.mark.parametrize("turn", range(1, TURNS + 1))
+@pytest.mark.parametrize("side", [-1, 1])
+def test_every_turn_of_the_built_spiral_carries_current(turn, side):
+    """Cutting one side of a turn at mid-height must part LC from LA or from LB."""
+    layout, top = read(built("gds/vco.gds"))
+    ((instance, cell),) = spirals(layout, top)
+    assert spiral_joins(layout, top, instance, cell) == JOINED
+    cut = turn_cut(layout, top, instance, cell, TANK, turn, side)
+    assert spiral_joins(layout, top, instance, cell, cut) != JOINED
+
+
+def test_cuts_find_the_open_outermost_turn_of_three(bare_spiral, tmp_path):
+    """The kit PCell at 3 turns alone: both sides of the inner two turns carry current, the outermost turn's do not."""
+    geometry = dict(width_um=8.0, spacing_um=2.1, inner_diameter_um=150.0)
+    path = bare_spiral(tmp_path, 3, *geometry.values())
+    assert parted_turns(path, geometry, 3) == {(turn, side) for turn in (1, 2) for side in (-1, 1)}
+
+
+def test_every_turn_of_four_carries_current(bare_spiral, tmp_path):
+    """The kit PCell at 4 turns alone, the even count that kick size may also choose."""
+    geometry = dict(width_um=5.0, spacing_um=2.1, inner_diameter_um=90.0)
+    path = bare_spiral(tmp_path, 4, *geometry.values())
+    assert parted_turns(path, geometry, 4) == {(turn, side) for turn in range(1, 5) for side in (-1, 1)}
