@@ -65,9 +65,9 @@ Design choices
   than the 10 % that the bank had on the shared supply (design review P2).
   The top cell's wiring adds 5.65 fF across the tank, and with it the band
   is placed from 4.70 GHz rather than 4.65 GHz at tt (design review P3), so
-  that the 6-finger bank reaches a predicted Q of 32.4 (bits of 3.91, 5.48,
-  7.73 and 10.91 µm, C_D of 2.78 µm, a varactor of 9 fingers behind C_M of
-  12.2 µm). The bank's C_on/C_off of 2.82 lies below the 5.6 of the architecture's
+  that the 6-finger bank reaches a predicted Q of 31.7 with the drawn 2-turn
+  spiral (bits of 3.97, 5.57, 7.85 and 11.08 µm, C_D of 2.97 µm, a varactor
+  of 9 fingers behind C_M of 12.2 µm). The bank's C_on/C_off of 2.87 lies below the 5.6 of the architecture's
   budget. The band still fits, because C_D and the varactor take up what the
   off bits do not.
 - The bias resistors of the switch nodes (19.8 kΩ) and of the varactor gates
@@ -82,7 +82,7 @@ Layout
 ------
 
 ``layout/cap_bank.py`` draws the cell with the kit's PCells (114.0 µm by
-74.6 µm). ``draw(canvas)`` draws it and returns its size and port boxes, so
+75.0 µm). ``draw(canvas)`` draws it and returns its size and port boxes, so
 that the top cell can call it, and the script lines sit behind the
 module's entry point. The two sides mirror each other about a vertical
 centre line: the C_D pair at the top, then C_M, the varactor and its
@@ -113,7 +113,6 @@ Results
 ``kick verify`` compares Q and C at every code, at both ends of VTUNE, at tt
 and ss_hot with the AC admittance of the extracted cell
 (doc/predicted_vs_ngspice.rst, section Capacitor bank at every code). At
-ss_hot and B = 1111 the extracted bank on VDDT has Q 31.0 at VTUNE 0.2 V and
-34.5 at 1.0 V, each at its own frequency near 4.6 GHz, so it meets the 30 of
-design review R14 with little to spare (design review P2). The bank before
-the band was placed from 4.70 GHz read 30.3 and 33.8.
+ss_hot and B = 1111 the extracted bank on VDDT has Q 30.5 at VTUNE 0.2 V and
+33.7 at 1.0 V, each at its own frequency near 4.6 GHz, so it meets the 30 of
+design review R14 with little to spare (design review P2).

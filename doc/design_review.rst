@@ -18,7 +18,7 @@ are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
 checked with the shortest run that shows it, where the part exists. P1 to
-P4 are this project's own findings. R17 to R21 come from "Review of the tank
+P5 are this project's own findings. R17 to R21 come from "Review of the tank
 supply", written after the tank supply VDDT was added to the plan, whose
 figures are hand calculations and the runs it names.
 
@@ -55,8 +55,8 @@ Summary
    * - R1
      - The stated 2-turn spiral is 1.4 nH, not 3 nH
      - high
-     - 3 turns at the same width and diameter (2.9 nH), the drawn L held to
-       the budget's L by the sizing tool
+     - a 2-turn spiral of 288.09 µm inner diameter (2.8 nH), its diameter
+       solved for the budget's L by the sizing tool
      - ``tests/test_inductor_model.py``, and ``tests/test_relations.py``
        for the second method
      - met
@@ -223,7 +223,7 @@ Summary
        Q of 30 instead of 10 %
      - the bank's Q in ``kick verify`` at ss_hot; ``spec:swing`` and
        ``spec:startup_margin``
-     - met (Q 31.0 at VTUNE 0.2 V and ss_hot, 30.3 before P3)
+     - met (Q 30.5 at VTUNE 0.2 V and ss_hot)
    * - P3
      - The top cell's tank wiring lowers f_high under the row at ss_hot
      - high
@@ -238,6 +238,14 @@ Summary
        cell", section Results, name them unloaded
      - ``spec:f_high``
      - met unloaded
+   * - P5
+     - At 3 turns inductor3 leaves its outermost turn open, so the spiral
+       conducted about 1.4 nH
+     - high
+     - 2 turns, and even counts only in ``kick size``
+     - ``test_every_turn_of_the_built_spiral_carries_current``,
+       ``lvs:vco``
+     - met
    * - R17
      - The output buffers' first stage brings the pushing back through
        VDDB
@@ -284,23 +292,16 @@ R1 Spiral inductance
    2.1 µm spacing and 150 µm inner diameter (octagon). R_p scales with L, so
    the swing at ss_hot would fall to about 0.4 V.
 
-   The spiral has 3 turns at the same width and diameter. The model in
-   ``models/inductor3.lib`` gives 2.903 nH for 3 turns and 1.375 nH for 2
-   turns (deck ``tests/cases/inductor3_ac.sp``, run by
-   ``tests/test_inductor_model.py``). ``test_three_turn_inductance`` and
-   ``test_two_turn_inductance`` hold them to 2.9 nH and 1.38 nH within 10 %,
-   and ``test_two_turns_miss_the_tank_band`` shows that 2 turns fall outside
-   the 2.9 nH band. The filament calculation of
-   ``scripts/inductor_coupling.py`` gives 2.67 nH, 8 % below the modified
-   Wheeler figure.
-
-   The sizing tool's tank relations give 2.904 nH from the modified Wheeler
-   expression and 2.886 nH from the current-sheet expression for the drawn
-   3 turns, and ``tests/test_relations.py`` holds the two methods and the
-   segment summation of ``scripts/inductor_coupling.py`` within 10 % of each
-   other. ``kick size`` stops when the drawn geometry's L leaves 10 % of the
-   budget's 2.9 nH (``test_bad_target_fails[spiral]`` in
-   ``tests/test_design.py``).
+   The spiral has 2 turns of 10 µm width at 288.09 µm inner diameter, which
+   ``kick size`` solves for the budget's 2.8 nH ("Sizing of vco_core",
+   section The spiral). The model in ``models/inductor3.lib`` gives 2.800 nH
+   for it (deck ``tests/cases/inductor3_ac.sp``, run by
+   ``tests/test_inductor_model.py``), and ``test_drawn_inductance`` holds it
+   to 2.8 nH within 10 %. The filament calculation of
+   ``scripts/inductor_coupling.py`` gives 2.678 nH, 4.4 % below the
+   modified Wheeler figure, and the current-sheet expression 2.895 nH, 3.4 %
+   above. ``tests/test_relations.py`` holds the three methods within 10 % of
+   each other.
 
 R2 Swing at the worst operating point
    At ss_hot and B = 1111 (4.4 GHz, cap_cmim +10 %), with the inductor R up
@@ -309,7 +310,7 @@ R2 Swing at the worst operating point
 
    The fix raised the inductor Q to at least 15 in the model and the tail
    clamp to 2.7 mA nominal (2.43 mA at ss_hot), which gave 0.83 V by the
-   same calculation. The model has Q of 22.1 at 5.2 GHz and 27 °C
+   same calculation. The model has Q of 22.6 at 5.2 GHz and 27 °C
    (``test_quality_factor``), and the core's mirror ratio of 54 sets the
    clamp from 50 µA. R14 showed that the pair does not take the clamp in
    class-C, so the swing budget at this point is now that of R14.
@@ -547,9 +548,10 @@ R15 Catching the halved pair
    the full pair.
 
 R16 Spiral capacitance in the own extraction
-   The inductor model already holds 20.7 fF from each of LA and LB to the
-   substrate (the note "Tank inductor model", section Values). Adding the
-   spiral's capacitance again in the extracted netlist puts 10.4 fF more
+   The inductor model already holds the spiral's capacitance from each of
+   LA and LB to the substrate (32.6 fF for the drawn spiral, the note "Tank
+   inductor model", section Values). For the 3-turn spiral of the review
+   (20.7 fF), adding it again in the extracted netlist put 10.4 fF more
    across the tank, which lowers f_high by about 2 % (116 MHz) at B = 0000,
    where the design sits only tens of MHz above 5.512 GHz at ss_hot.
 
@@ -557,7 +559,7 @@ R16 Spiral capacitance in the own extraction
    of the cell with the spiral cut away (doc/top_cell.rst, section Own
    extraction). tests/test_spiral_netlist.py sums the capacitance from VP
    and from VN to VSS in that netlist and holds it to the cut-away
-   extraction's, with the model's 20.7 fF counted once.
+   extraction's, with the model's capacitance counted once.
 
    State: met.
 
@@ -667,8 +669,9 @@ P2 The bank's switches on VDDT
    down from 10 % to 5 % (``bank.q_margin`` in ``design/targets.toml``). The
    extracted bank read Q 30.3 at VTUNE 0.2 V and 33.8 at 1.0 V there (``kick
    verify``, section Capacitor bank at every code), and the swing and
-   start-up rows held with it. The bank placed again for P3 reads 31.0 and
-   34.5.
+   start-up rows held with it. The bank placed again for P3 read 31.0 and
+   34.5, and the bank placed again for the 2-turn spiral (P5) reads 30.5
+   and 33.7.
 
 P3 The top cell's tank wiring
    The leads, straps, trunks and via stacks that join the spiral, the bank

@@ -2,8 +2,10 @@ Tank inductor model
 ===================
 
 The tank inductor is the kit's inductor3 spiral on TopMetal2, drawn as a
-3-turn octagon with 8 µm width, 2.1 µm spacing and 150 µm inner diameter.
-Its centre tap LC sits on VDD and its fourth pin B is the substrate (VSS).
+2-turn octagon with 10 µm width, 2.1 µm spacing and 288.09 µm inner
+diameter, which ``kick size`` chooses ("Sizing of vco_core", section The
+spiral). Its centre tap LC sits on VDDT and its fourth pin B is the
+substrate (VSS).
 In simulation it is replaced by the lumped subcircuit ``inductor3`` in
 ``models/inductor3.lib``, which takes the same pins and parameters as the
 kit's xschem symbol, so a schematic netlists unchanged against it.
@@ -28,7 +30,7 @@ is 2 L_half (1 + k).
 
 The instance line is the one that xschem writes for the kit symbol::
 
-    XL1 VP VDD VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 m=1
+    XL1 VP VDDT VN VSS inductor3 w=10e-6 s=2.1e-6 d=288.09e-6 nr_r=2 m=1
 
 The optional parameter ``rscale`` (default 1) multiplies both series
 resistors. Every swing and start-up figure is run once more with
@@ -38,8 +40,9 @@ leaves out.
 Note that ngspice passes ``m`` of an X line to every element inside the
 subcircuit. It divides L and R by it and multiplies C, but builds the
 mutual inductance of the K element from the undivided L. Only ``m=1``
-therefore gives a valid inductor. With ``m=2`` the 3-turn spiral
-reads 2.01 nH instead of the 1.45 nH of two spirals in parallel. We never
+therefore gives a valid inductor. With ``m=2`` a 3-turn spiral of 8 µm
+width and 150 µm diameter read 2.01 nH instead of the 1.45 nH of two
+spirals in parallel. We never
 set ``m`` on our own subcircuits, and the model does not use it.
 
 Geometry
@@ -66,14 +69,16 @@ K1 = 2.25, K2 = 3.55)::
     L_diff  = K1 µ0 n² d_avg / (1 + K2 fill)
     L_half  = L_diff / (2 (1 + k))
 
-The coupling k = 0.63 comes from a filament calculation (Neumann integral)
-of the two interleaved half windings of the octagon, with four filaments
-across the width and the crossings and leads left out
-(``python3 scripts/inductor_coupling.py``). It gives 0.634 at 2 turns and
-0.639 at 3 turns. The same calculation gave 0.78 at 4 turns, so the model
-holds k only for 2 and 3 turns. Its total inductance (1.26 nH and 2.67 nH)
-lies 8 % below the modified Wheeler figure, which makes it a second method
-for the inductance of the drawn spiral.
+The coupling k = 0.67 comes from a filament calculation (Neumann integral)
+of the two interleaved half windings of the drawn octagon, with four
+filaments across the width and the crossings and leads left out
+(``python3 scripts/inductor_coupling.py --turns 2 --width 10e-6 --inner
+288.09e-6``), which gives 0.672. k follows the geometry (0.634 at 2 turns
+of 8 µm and 150 µm, 0.78 at 4 turns), so the model's value holds for the
+drawn spiral only. The differential inductance does not depend on k. The
+calculation's total inductance of 2.678 nH lies 4.4 % below the modified
+Wheeler figure, which makes it a second method for the inductance of the
+drawn spiral.
 
 Resistance is taken over the centre line of the octagon turns. An octagon
 of flat-to-flat width D has a perimeter of 8 (√2 - 1) D, and the centre
@@ -87,7 +92,7 @@ line of turn i (counted from 0 inside) has D = d + w + 2 i (w + s)::
 The skin factor assumes current on both broad faces of the strip, because
 TopMetal2 has no plane near it. A single-face factor (t / δ over
 1 - exp(-t/δ), as for a strip over a ground plane) would be 2.61 instead
-of 1.71 and would bring Q at 5.2 GHz to about 14.4 (the deck's 22.1
+of 1.71 and would bring Q at 5.2 GHz to about 14.7 (the deck's 22.6
 times 1.71/2.61, not simulated), under the 15 that the tank needs. The
 factor is fixed at 5.2 GHz and 27 °C, so R does not change with frequency
 and only the resistor's tc1 (3800 ppm/K, tnom 27 °C) moves it with temperature. The
@@ -124,43 +129,44 @@ architecture. We did not find it in the kit's text files.
 Values
 ------
 
-The two geometries give the values below. For 3 turns, d_out is 206.4 µm,
-d_avg 178.2 µm, the fill ratio 0.158, the centre line 1771.5 µm and the
-metal area 14172 µm².
+The drawn spiral gives the values below. d_out is 332.29 µm, d_avg
+310.19 µm, the fill ratio 0.0712, the centre line 2055.8 µm and the metal
+area 20558 µm².
 
-=============================  ==============  ===========
-Quantity                       3 turns         2 turns
-=============================  ==============  ===========
-L_diff at 100 MHz              2.903 nH        1.375 nH
-L_half                         0.891 nH        0.422 nH
-k                              0.63            0.63
-Skin depth, skin factor        1.27 µm, 1.71   1.27 µm, 1.71
-R (LA to LB) at 27 °C          4.15 Ω          2.61 Ω
-R (LA to LB) at 125 °C         5.70 Ω          3.59 Ω
-R at 27 °C with rscale 4/3     5.54 Ω          3.48 Ω
-C per end (C_end)              20.7 fF         15.9 fF
-Q at 5.2 GHz, 27 °C            22.1            17.0
-Q at 5.2 GHz, 125 °C           16.1            12.4
-Q at 5.2 GHz, 27 °C, rscale    16.6            12.7
-=============================  ==============  ===========
+=============================  ==============
+Quantity                       Drawn spiral
+=============================  ==============
+L_diff at 100 MHz              2.800 nH
+L_half                         0.838 nH
+k                              0.67
+Skin depth, skin factor        1.27 µm, 1.71
+R (LA to LB) at 27 °C          3.86 Ω
+R (LA to LB) at 125 °C         5.29 Ω
+R at 27 °C with rscale 4/3     5.14 Ω
+C per end (C_end)              32.6 fF
+Q at 5.2 GHz, 27 °C            22.6
+Q at 5.2 GHz, 125 °C           16.4
+Q at 5.2 GHz, 27 °C, rscale    16.9
+=============================  ==============
 
-Each half carries half of the R figures. For the 3-turn spiral, C_total
-is 82.6 fF, of which 45.8 fF is area and 36.8 fF is fringe.
+Each half carries half of the R figures. C_total is 130.6 fF, of which
+66.5 fF is area and 64.1 fF is fringe.
 
 The numbers in the table come from the deck ``tests/cases/inductor3_ac.sp``,
-run by ``tests/test_inductor_model.py`` with ``nr_r`` set to 3 and 2. The
-deck drives 1 A AC between LA and LB with LC and B at ground (LC is the AC
-ground of the tank). L_diff is Im(Z)/ω and R is Re(Z) at 100 MHz, and Q is
-Im(Z)/Re(Z) at 5.2 GHz, all with the shunt capacitors in place. k is read
-back as L_diff / (2 L_half) - 1, so it shows that the K element acts.
+run by ``tests/test_inductor_model.py`` at the geometry of
+design/sizes.toml [tank]. The deck drives 1 A AC between LA and LB with LC
+and B at ground (LC is the AC ground of the tank). L_diff is Im(Z)/ω and R
+is Re(Z) at 100 MHz, and Q is Im(Z)/Re(Z) at 5.2 GHz, all with the shunt
+capacitors in place. k is read back as L_diff / (2 L_half) - 1, so it shows
+that the K element acts.
 
 Checks
 ------
 
-The tests hold L_diff to 2.9 nH within 10 % for 3 turns and to 1.38 nH
-within 10 % for 2 turns, and show that the 2-turn spiral falls outside the
-2.9 nH band. They hold Q at 5.2 GHz and 27 °C to at least 15, R at 27 °C
-to the hand figure from the geometry, R at 125 °C to
+The tests hold L_diff of the drawn spiral to the budget's 2.8 nH within
+10 %, k to 0.67, and show that 4 turns at the same width and diameter give
+more than three times the budget. They hold Q at 5.2 GHz and 27 °C to at
+least 15, R at 27 °C to the hand figure from the geometry, R at 125 °C to
 (1 + 0.0038 × 98) R(27 °C) and R with ``rscale=4/3`` to 4/3 R(27 °C),
 each within 1 %. A missing model file, a line that ngspice cannot parse
 and a deck that prints nothing must each fail the run.

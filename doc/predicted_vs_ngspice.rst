@@ -1,4 +1,4 @@
-.. Written by ``kick verify`` (src/kick/verify.py). Run it again rather than editing this file.
+.. Written by ``kick verify --out build/verify/predicted_vs_ngspice.rst`` (src/kick/verify.py). Run it again rather than editing this file.
 
 Predicted against ngspice
 =========================
@@ -18,13 +18,13 @@ Negative conductance                                  20      20    0           
 Tuning range                                          3       3     0              0             0
 Capacitor bank at every code                          96      96    0              0             0
 Tuning bench with the bank                            15      15    0              0             0
-Pushing                                               12      9     3              0             0
+Pushing                                               12      8     4              0             0
 Tank supply regulator                                 45      45    0              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   235     228   7              0             0
+All                                                   235     227   8              0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -72,22 +72,22 @@ Tolerances:
 =================================  =======  =========  ========  ============  =========  =========  ======
 Figure                             Point    Predicted  Compared  Source        Error      Tolerance  Result
 =================================  =======  =========  ========  ============  =========  =========  ======
-differential swing (V)             vb_0.90  1.487      1.517     amplitude_tt  +2 %       15 %       pass
-pair current (mA)                  vb_0.90  2.486      2.472     amplitude_tt  -0.551 %   10 %       pass
-saturation margin at the peak (V)  vb_0.90  -0.7122    -0.737    amplitude_tt  -0.0249 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.90  0.3282     0.3173    amplitude_tt  -3.34 %    10 %       pass
-differential swing (V)             vb_0.80  1.613      1.647     amplitude_tt  +2.08 %    15 %       pass
-pair current (mA)                  vb_0.80  2.393      2.36      amplitude_tt  -1.36 %    10 %       pass
-saturation margin at the peak (V)  vb_0.80  -0.7256    -0.7487   amplitude_tt  -0.0231 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.80  0.385      0.3755    amplitude_tt  -2.45 %    10 %       pass
-differential swing (V)             vb_0.70  1.728      1.771     amplitude_tt  +2.5 %     15 %       pass
-pair current (mA)                  vb_0.70  2.273      2.24      amplitude_tt  -1.47 %    10 %       pass
-saturation margin at the peak (V)  vb_0.70  -0.7343    -0.7552   amplitude_tt  -0.0209 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.70  0.4419     0.434     amplitude_tt  -1.77 %    10 %       pass
-differential swing (V)             vb_0.60  1.817      1.872     amplitude_tt  +3 %       15 %       pass
-pair current (mA)                  vb_0.60  2.067      2.043     amplitude_tt  -1.15 %    10 %       pass
-saturation margin at the peak (V)  vb_0.60  -0.7231    -0.7444   amplitude_tt  -0.0213 V  0.05 V     pass
-amplitude bound per side (V)       vb_0.60  0.4992     0.4913    amplitude_tt  -1.59 %    10 %       pass
+differential swing (V)             vb_0.90  1.49       1.515     amplitude_tt  +1.7 %     15 %       pass
+pair current (mA)                  vb_0.90  2.485      2.486     amplitude_tt  +0.0604 %  10 %       pass
+saturation margin at the peak (V)  vb_0.90  -0.7107    -0.7387   amplitude_tt  -0.028 V   0.05 V     pass
+amplitude bound per side (V)       vb_0.90  0.3282     0.3153    amplitude_tt  -3.93 %    10 %       pass
+differential swing (V)             vb_0.80  1.616      1.647     amplitude_tt  +1.93 %    15 %       pass
+pair current (mA)                  vb_0.80  2.391      2.367     amplitude_tt  -1 %       10 %       pass
+saturation margin at the peak (V)  vb_0.80  -0.726     -0.7525   amplitude_tt  -0.0264 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.80  0.3849     0.3735    amplitude_tt  -2.95 %    10 %       pass
+differential swing (V)             vb_0.70  1.731      1.771     amplitude_tt  +2.3 %     15 %       pass
+pair current (mA)                  vb_0.70  2.27       2.233     amplitude_tt  -1.67 %    10 %       pass
+saturation margin at the peak (V)  vb_0.70  -0.7342    -0.7605   amplitude_tt  -0.0262 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.70  0.4418     0.4309    amplitude_tt  -2.47 %    10 %       pass
+differential swing (V)             vb_0.60  1.82       1.871     amplitude_tt  +2.77 %    15 %       pass
+pair current (mA)                  vb_0.60  2.061      2.049     amplitude_tt  -0.569 %   10 %       pass
+saturation margin at the peak (V)  vb_0.60  -0.7223    -0.7511   amplitude_tt  -0.0288 V  0.05 V     pass
+amplitude bound per side (V)       vb_0.60  0.4992     0.4868    amplitude_tt  -2.47 %    10 %       pass
 =================================  =======  =========  ========  ============  =========  =========  ======
 
 The gate coupling and the tail node of the same steps are shown without a verdict. The predicted k is that of the KICK point, which the relations use, while the simulated k is the gate swing over the opposite drain's swing in class-C.
@@ -95,10 +95,10 @@ The gate coupling and the tail node of the same steps are shown without a verdic
 =======  =======  ==============  ==================  ==================
 Point    k, KICK  k, class-C run  Tail predicted (V)  Tail simulated (V)
 =======  =======  ==============  ==================  ==================
-vb_0.90  0.657    0.670           0.290               0.299
-vb_0.80  0.657    0.672           0.229               0.239
-vb_0.70  0.657    0.673           0.172               0.180
-vb_0.60  0.657    0.674           0.124               0.130
+vb_0.90  0.657    0.670           0.289               0.299
+vb_0.80  0.657    0.672           0.228               0.238
+vb_0.70  0.657    0.673           0.171               0.180
+vb_0.60  0.657    0.674           0.123               0.131
 =======  =======  ==============  ==================  ==================
 
 Negative conductance
@@ -119,21 +119,21 @@ g_neg (mS)             tt       4.092      4.047     gneg_tt       -1.12 %      
 k                      tt       0.6572     0.6539    gneg_tt       -0.5 %       10 %       pass
 -1/g_neg (Ω)           tt       -244.4     -247.1    gneg_tt       -1.13 %      15 %       pass
 tail node at KICK (V)  tt       0.3511     0.3506    gneg_tt       -0.000517 V  0.02 V     pass
-g_neg (mS)             ss_hot   3.506      3.465     gneg_ss_hot   -1.15 %      15 %       pass
+g_neg (mS)             ss_hot   3.506      3.465     gneg_ss_hot   -1.16 %      15 %       pass
 k                      ss_hot   0.6879     0.6847    gneg_ss_hot   -0.455 %     10 %       pass
 -1/g_neg (Ω)           ss_hot   -285.2     -288.6    gneg_ss_hot   -1.17 %      15 %       pass
 tail node at KICK (V)  ss_hot   0.3548     0.3542    gneg_ss_hot   -0.000595 V  0.02 V     pass
-g_neg (mS)             ff_cold  4.518      4.468     gneg_ff_cold  -1.11 %      15 %       pass
+g_neg (mS)             ff_cold  4.518      4.468     gneg_ff_cold  -1.12 %      15 %       pass
 k                      ff_cold  0.6216     0.6182    gneg_ff_cold  -0.546 %     10 %       pass
 -1/g_neg (Ω)           ff_cold  -221.3     -223.8    gneg_ff_cold  -1.13 %      15 %       pass
 tail node at KICK (V)  ff_cold  0.361      0.3605    gneg_ff_cold  -0.000454 V  0.02 V     pass
 g_neg (mS)             sf       4.115      4.069     gneg_sf       -1.11 %      15 %       pass
 k                      sf       0.6591     0.6558    gneg_sf       -0.501 %     10 %       pass
--1/g_neg (Ω)           sf       -243       -245.8    gneg_sf       -1.12 %      15 %       pass
+-1/g_neg (Ω)           sf       -243       -245.8    gneg_sf       -1.13 %      15 %       pass
 tail node at KICK (V)  sf       0.3286     0.3281    gneg_sf       -0.00053 V   0.02 V     pass
-g_neg (mS)             fs       4.145      4.099     gneg_fs       -1.11 %      15 %       pass
+g_neg (mS)             fs       4.145      4.099     gneg_fs       -1.12 %      15 %       pass
 k                      fs       0.655      0.6517    gneg_fs       -0.499 %     10 %       pass
--1/g_neg (Ω)           fs       -241.2     -244      gneg_fs       -1.12 %      15 %       pass
+-1/g_neg (Ω)           fs       -241.2     -244      gneg_fs       -1.13 %      15 %       pass
 tail node at KICK (V)  fs       0.3741     0.3736    gneg_fs       -0.000492 V  0.02 V     pass
 =====================  =======  =========  ========  ============  ===========  =========  ======
 
@@ -151,8 +151,8 @@ Tolerances:
 Figure            Point   Predicted  Compared  Source                           Error           Tolerance               Result
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
 tuning range (%)  paper   13.08      13.1      the reference paper, Section IV  +0.0249 points  0.05 percentage points  pass
-frequency (GHz)   tt      5.166      5.162     stated_tuning_tt                 -0.0737 %       2 %                     pass
-frequency (GHz)   ss_hot  5.163      5.151     stated_tuning_ss_hot             -0.236 %        2 %                     pass
+frequency (GHz)   tt      5.213      5.205     stated_tuning_tt                 -0.153 %        2 %                     pass
+frequency (GHz)   ss_hot  5.21       5.198     stated_tuning_ss_hot             -0.24 %         2 %                     pass
 ================  ======  =========  ========  ===============================  ==============  ======================  ======
 
 Capacitor bank at every code
@@ -165,106 +165,106 @@ Tolerances:
 - 10 % on every Q. The bank's share of R_p is Q/(ωC), and the hardest swing keeps about 12 % of R_p in hand (640 Ω against the 570 Ω that 0.8 V needs, "Class-C VCO with automatic start-up on SG13G2", section Budgets), so Q must be known to 10 %.
 - 3 % on the bank's capacitance. A code of the bank is 3 to 4 % of its capacitance at the top of the band, so the prediction must hold to less than a code.
 
-==============================  ======  =========  ========  ==============  ==========  =========  ======
-Figure                          Point   Predicted  Compared  Source          Error       Tolerance  Result
-==============================  ======  =========  ========  ==============  ==========  =========  ======
-Q at B = 0000, VTUNE low        tt      61.22      64.47     bank_ac_tt      +5.31 %     10 %       pass
-Q at B = 0000, VTUNE high       tt      75.19      77.57     bank_ac_tt      +3.16 %     10 %       pass
-C at B = 0000, VTUNE high (fF)  tt      127.3      130       bank_ac_tt      +2.11 %     3 %        pass
-Q at B = 0001, VTUNE low        tt      60.9       62.42     bank_ac_tt      +2.49 %     10 %       pass
-Q at B = 0001, VTUNE high       tt      75.08      75.59     bank_ac_tt      +0.685 %    10 %       pass
-C at B = 0001, VTUNE high (fF)  tt      134.9      137.4     bank_ac_tt      +1.84 %     3 %        pass
-Q at B = 0010, VTUNE low        tt      54.43      55.91     bank_ac_tt      +2.73 %     10 %       pass
-Q at B = 0010, VTUNE high       tt      66.57      67.41     bank_ac_tt      +1.25 %     10 %       pass
-C at B = 0010, VTUNE high (fF)  tt      142.5      145       bank_ac_tt      +1.78 %     3 %        pass
-Q at B = 0011, VTUNE low        tt      55.37      55.77     bank_ac_tt      +0.734 %    10 %       pass
-Q at B = 0011, VTUNE high       tt      67.82      67.43     bank_ac_tt      -0.58 %     10 %       pass
-C at B = 0011, VTUNE high (fF)  tt      150        152.3     bank_ac_tt      +1.52 %     3 %        pass
-Q at B = 0100, VTUNE low        tt      46.26      47.38     bank_ac_tt      +2.43 %     10 %       pass
-Q at B = 0100, VTUNE high       tt      55.69      56.46     bank_ac_tt      +1.37 %     10 %       pass
-C at B = 0100, VTUNE high (fF)  tt      157.7      160.2     bank_ac_tt      +1.6 %      3 %        pass
-Q at B = 0101, VTUNE low        tt      47.66      48.05     bank_ac_tt      +0.801 %    10 %       pass
-Q at B = 0101, VTUNE high       tt      57.4       57.32     bank_ac_tt      -0.149 %    10 %       pass
-C at B = 0101, VTUNE high (fF)  tt      165.2      167.6     bank_ac_tt      +1.4 %      3 %        pass
-Q at B = 0110, VTUNE low        tt      45.38      45.91     bank_ac_tt      +1.17 %     10 %       pass
-Q at B = 0110, VTUNE high       tt      54.26      54.46     bank_ac_tt      +0.373 %    10 %       pass
-C at B = 0110, VTUNE high (fF)  tt      172.8      175.1     bank_ac_tt      +1.35 %     3 %        pass
-Q at B = 0111, VTUNE low        tt      47.04      46.95     bank_ac_tt      -0.206 %    10 %       pass
-Q at B = 0111, VTUNE high       tt      56.27      55.75     bank_ac_tt      -0.937 %    10 %       pass
-C at B = 0111, VTUNE high (fF)  tt      180.4      182.4     bank_ac_tt      +1.14 %     3 %        pass
-Q at B = 1000, VTUNE low        tt      38.77      39.49     bank_ac_tt      +1.88 %     10 %       pass
-Q at B = 1000, VTUNE high       tt      45.48      46.06     bank_ac_tt      +1.28 %     10 %       pass
-C at B = 1000, VTUNE high (fF)  tt      187.9      190.5     bank_ac_tt      +1.38 %     3 %        pass
-Q at B = 1001, VTUNE low        tt      40.3       40.59     bank_ac_tt      +0.716 %    10 %       pass
-Q at B = 1001, VTUNE high       tt      47.27      47.35     bank_ac_tt      +0.184 %    10 %       pass
-C at B = 1001, VTUNE high (fF)  tt      195.4      197.8     bank_ac_tt      +1.22 %     3 %        pass
-Q at B = 1010, VTUNE low        tt      39.41      39.78     bank_ac_tt      +0.935 %    10 %       pass
-Q at B = 1010, VTUNE high       tt      45.99      46.21     bank_ac_tt      +0.491 %    10 %       pass
-C at B = 1010, VTUNE high (fF)  tt      203        205.4     bank_ac_tt      +1.2 %      3 %        pass
-Q at B = 1011, VTUNE low        tt      41.06      41.01     bank_ac_tt      -0.114 %    10 %       pass
-Q at B = 1011, VTUNE high       tt      47.92      47.67     bank_ac_tt      -0.517 %    10 %       pass
-C at B = 1011, VTUNE high (fF)  tt      210.6      212.8     bank_ac_tt      +1.03 %     3 %        pass
-Q at B = 1100, VTUNE low        tt      37.86      38.22     bank_ac_tt      +0.955 %    10 %       pass
-Q at B = 1100, VTUNE high       tt      43.75      44.03     bank_ac_tt      +0.633 %    10 %       pass
-C at B = 1100, VTUNE high (fF)  tt      218.2      220.6     bank_ac_tt      +1.09 %     3 %        pass
-Q at B = 1101, VTUNE low        tt      39.47      39.47     bank_ac_tt      -0.0028 %   10 %       pass
-Q at B = 1101, VTUNE high       tt      45.62      45.49     bank_ac_tt      -0.288 %    10 %       pass
-C at B = 1101, VTUNE high (fF)  tt      225.8      228       bank_ac_tt      +0.967 %    3 %        pass
-Q at B = 1110, VTUNE low        tt      38.97      39.07     bank_ac_tt      +0.252 %    10 %       pass
-Q at B = 1110, VTUNE high       tt      44.85      44.87     bank_ac_tt      +0.0309 %   10 %       pass
-C at B = 1110, VTUNE high (fF)  tt      233.3      235.5     bank_ac_tt      +0.937 %    3 %        pass
-Q at B = 1111, VTUNE low        tt      40.68      40.42     bank_ac_tt      -0.651 %    10 %       pass
-Q at B = 1111, VTUNE high       tt      46.84      46.45     bank_ac_tt      -0.849 %    10 %       pass
-C at B = 1111, VTUNE high (fF)  tt      240.9      242.8     bank_ac_tt      +0.799 %    3 %        pass
-Q at B = 0000, VTUNE low        ss_hot  68.11      72.81     bank_ac_ss_hot  +6.89 %     10 %       pass
-Q at B = 0000, VTUNE high       ss_hot  79.62      83.61     bank_ac_ss_hot  +5.02 %     10 %       pass
-C at B = 0000, VTUNE high (fF)  ss_hot  131.8      134.7     bank_ac_ss_hot  +2.21 %     3 %        pass
-Q at B = 0001, VTUNE low        ss_hot  60.59      62.48     bank_ac_ss_hot  +3.12 %     10 %       pass
-Q at B = 0001, VTUNE high       ss_hot  71.27      72.47     bank_ac_ss_hot  +1.68 %     10 %       pass
-C at B = 0001, VTUNE high (fF)  ss_hot  140.3      143       bank_ac_ss_hot  +1.91 %     3 %        pass
-Q at B = 0010, VTUNE low        ss_hot  51.01      52.54     bank_ac_ss_hot  +3 %        10 %       pass
-Q at B = 0010, VTUNE high       ss_hot  59.74      60.85     bank_ac_ss_hot  +1.85 %     10 %       pass
-C at B = 0010, VTUNE high (fF)  ss_hot  148.8      151.5     bank_ac_ss_hot  +1.85 %     3 %        pass
-Q at B = 0011, VTUNE low        ss_hot  48.67      49.15     bank_ac_ss_hot  +0.986 %    10 %       pass
-Q at B = 0011, VTUNE high       ss_hot  57         57        bank_ac_ss_hot  +0.00181 %  10 %       pass
-C at B = 0011, VTUNE high (fF)  ss_hot  157.3      159.8     bank_ac_ss_hot  +1.57 %     3 %        pass
-Q at B = 0100, VTUNE low        ss_hot  40.63      41.65     bank_ac_ss_hot  +2.52 %     10 %       pass
-Q at B = 0100, VTUNE high       ss_hot  47.05      47.85     bank_ac_ss_hot  +1.7 %      10 %       pass
-C at B = 0100, VTUNE high (fF)  ss_hot  165.9      168.6     bank_ac_ss_hot  +1.66 %     3 %        pass
-Q at B = 0101, VTUNE low        ss_hot  40.12      40.48     bank_ac_ss_hot  +0.898 %    10 %       pass
-Q at B = 0101, VTUNE high       ss_hot  46.4       46.48     bank_ac_ss_hot  +0.185 %    10 %       pass
-C at B = 0101, VTUNE high (fF)  ss_hot  174.4      176.9     bank_ac_ss_hot  +1.44 %     3 %        pass
-Q at B = 0110, VTUNE low        ss_hot  37.66      38.1      bank_ac_ss_hot  +1.15 %     10 %       pass
-Q at B = 0110, VTUNE high       ss_hot  43.31      43.55     bank_ac_ss_hot  +0.54 %     10 %       pass
-C at B = 0110, VTUNE high (fF)  ss_hot  182.9      185.5     bank_ac_ss_hot  +1.38 %     3 %        pass
-Q at B = 0111, VTUNE low        ss_hot  37.73      37.7      bank_ac_ss_hot  -0.0754 %   10 %       pass
-Q at B = 0111, VTUNE high       ss_hot  43.32      43.05     bank_ac_ss_hot  -0.621 %    10 %       pass
-C at B = 0111, VTUNE high (fF)  ss_hot  191.5      193.7     bank_ac_ss_hot  +1.17 %     3 %        pass
-Q at B = 1000, VTUNE low        ss_hot  32.32      32.91     bank_ac_ss_hot  +1.83 %     10 %       pass
-Q at B = 1000, VTUNE high       ss_hot  36.66      37.17     bank_ac_ss_hot  +1.38 %     10 %       pass
-C at B = 1000, VTUNE high (fF)  ss_hot  199.9      202.7     bank_ac_ss_hot  +1.41 %     3 %        pass
-Q at B = 1001, VTUNE low        ss_hot  32.73      32.97     bank_ac_ss_hot  +0.74 %     10 %       pass
-Q at B = 1001, VTUNE high       ss_hot  37.06      37.19     bank_ac_ss_hot  +0.336 %    10 %       pass
-C at B = 1001, VTUNE high (fF)  ss_hot  208.5      211.1     bank_ac_ss_hot  +1.25 %     3 %        pass
-Q at B = 1010, VTUNE low        ss_hot  31.82      32.09     bank_ac_ss_hot  +0.847 %    10 %       pass
-Q at B = 1010, VTUNE high       ss_hot  35.89      36.07     bank_ac_ss_hot  +0.501 %    10 %       pass
-C at B = 1010, VTUNE high (fF)  ss_hot  217        219.6     bank_ac_ss_hot  +1.23 %     3 %        pass
-Q at B = 1011, VTUNE low        ss_hot  32.37      32.35     bank_ac_ss_hot  -0.0666 %   10 %       pass
-Q at B = 1011, VTUNE high       ss_hot  36.46      36.32     bank_ac_ss_hot  -0.377 %    10 %       pass
-C at B = 1011, VTUNE high (fF)  ss_hot  225.5      227.9     bank_ac_ss_hot  +1.05 %     3 %        pass
-Q at B = 1100, VTUNE low        ss_hot  30.33      30.59     bank_ac_ss_hot  +0.844 %    10 %       pass
-Q at B = 1100, VTUNE high       ss_hot  33.94      34.14     bank_ac_ss_hot  +0.585 %    10 %       pass
-C at B = 1100, VTUNE high (fF)  ss_hot  234.1      236.7     bank_ac_ss_hot  +1.12 %     3 %        pass
-Q at B = 1101, VTUNE low        ss_hot  30.97      30.96     bank_ac_ss_hot  -0.0135 %   10 %       pass
-Q at B = 1101, VTUNE high       ss_hot  34.61      34.53     bank_ac_ss_hot  -0.244 %    10 %       pass
-C at B = 1101, VTUNE high (fF)  ss_hot  242.6      245       bank_ac_ss_hot  +0.982 %    3 %        pass
-Q at B = 1110, VTUNE low        ss_hot  30.5       30.54     bank_ac_ss_hot  +0.157 %    10 %       pass
-Q at B = 1110, VTUNE high       ss_hot  33.97      33.96     bank_ac_ss_hot  -0.0322 %   10 %       pass
-C at B = 1110, VTUNE high (fF)  ss_hot  251.2      253.5     bank_ac_ss_hot  +0.951 %    3 %        pass
-Q at B = 1111, VTUNE low        ss_hot  31.2       31.01     bank_ac_ss_hot  -0.601 %    10 %       pass
-Q at B = 1111, VTUNE high       ss_hot  34.73      34.46     bank_ac_ss_hot  -0.77 %     10 %       pass
-C at B = 1111, VTUNE high (fF)  ss_hot  259.7      261.8     bank_ac_ss_hot  +0.809 %    3 %        pass
-==============================  ======  =========  ========  ==============  ==========  =========  ======
+==============================  ======  =========  ========  ==============  =========  =========  ======
+Figure                          Point   Predicted  Compared  Source          Error      Tolerance  Result
+==============================  ======  =========  ========  ==============  =========  =========  ======
+Q at B = 0000, VTUNE low        tt      62.53      65.85     bank_ac_tt      +5.32 %    10 %       pass
+Q at B = 0000, VTUNE high       tt      76.36      78.82     bank_ac_tt      +3.21 %    10 %       pass
+C at B = 0000, VTUNE high (fF)  tt      131.3      134.1     bank_ac_tt      +2.16 %    3 %        pass
+Q at B = 0001, VTUNE low        tt      61.67      63.21     bank_ac_tt      +2.49 %    10 %       pass
+Q at B = 0001, VTUNE high       tt      75.59      76.14     bank_ac_tt      +0.722 %   10 %       pass
+C at B = 0001, VTUNE high (fF)  tt      139.1      141.8     bank_ac_tt      +1.88 %    3 %        pass
+Q at B = 0010, VTUNE low        tt      54.76      56.24     bank_ac_tt      +2.71 %    10 %       pass
+Q at B = 0010, VTUNE high       tt      66.59      67.44     bank_ac_tt      +1.27 %    10 %       pass
+C at B = 0010, VTUNE high (fF)  tt      147        149.7     bank_ac_tt      +1.82 %    3 %        pass
+Q at B = 0011, VTUNE low        tt      55.39      55.81     bank_ac_tt      +0.756 %   10 %       pass
+Q at B = 0011, VTUNE high       tt      67.44      67.09     bank_ac_tt      -0.524 %   10 %       pass
+C at B = 0011, VTUNE high (fF)  tt      154.9      157.3     bank_ac_tt      +1.55 %    3 %        pass
+Q at B = 0100, VTUNE low        tt      46.26      47.38     bank_ac_tt      +2.42 %    10 %       pass
+Q at B = 0100, VTUNE high       tt      55.39      56.16     bank_ac_tt      +1.39 %    10 %       pass
+C at B = 0100, VTUNE high (fF)  tt      162.8      165.5     bank_ac_tt      +1.64 %    3 %        pass
+Q at B = 0101, VTUNE low        tt      47.48      47.87     bank_ac_tt      +0.816 %   10 %       pass
+Q at B = 0101, VTUNE high       tt      56.85      56.79     bank_ac_tt      -0.109 %   10 %       pass
+C at B = 0101, VTUNE high (fF)  tt      170.7      173.2     bank_ac_tt      +1.43 %    3 %        pass
+Q at B = 0110, VTUNE low        tt      45.11      45.64     bank_ac_tt      +1.18 %    10 %       pass
+Q at B = 0110, VTUNE high       tt      53.63      53.84     bank_ac_tt      +0.4 %     10 %       pass
+C at B = 0110, VTUNE high (fF)  tt      178.6      181.1     bank_ac_tt      +1.37 %    3 %        pass
+Q at B = 0111, VTUNE low        tt      46.61      46.53     bank_ac_tt      -0.162 %   10 %       pass
+Q at B = 0111, VTUNE high       tt      55.42      54.93     bank_ac_tt      -0.873 %   10 %       pass
+C at B = 0111, VTUNE high (fF)  tt      186.5      188.7     bank_ac_tt      +1.17 %    3 %        pass
+Q at B = 1000, VTUNE low        tt      38.53      39.25     bank_ac_tt      +1.87 %    10 %       pass
+Q at B = 1000, VTUNE high       tt      44.97      45.55     bank_ac_tt      +1.29 %    10 %       pass
+C at B = 1000, VTUNE high (fF)  tt      194.3      197       bank_ac_tt      +1.39 %    3 %        pass
+Q at B = 1001, VTUNE low        tt      39.95      40.25     bank_ac_tt      +0.73 %    10 %       pass
+Q at B = 1001, VTUNE high       tt      46.61      46.71     bank_ac_tt      +0.211 %   10 %       pass
+C at B = 1001, VTUNE high (fF)  tt      202.2      204.7     bank_ac_tt      +1.23 %    3 %        pass
+Q at B = 1010, VTUNE low        tt      39.03      39.4      bank_ac_tt      +0.937 %   10 %       pass
+Q at B = 1010, VTUNE high       tt      45.31      45.54     bank_ac_tt      +0.503 %   10 %       pass
+C at B = 1010, VTUNE high (fF)  tt      210.1      212.6     bank_ac_tt      +1.21 %    3 %        pass
+Q at B = 1011, VTUNE low        tt      40.57      40.54     bank_ac_tt      -0.0812 %  10 %       pass
+Q at B = 1011, VTUNE high       tt      47.09      46.87     bank_ac_tt      -0.474 %   10 %       pass
+C at B = 1011, VTUNE high (fF)  tt      218        220.3     bank_ac_tt      +1.04 %    3 %        pass
+Q at B = 1100, VTUNE low        tt      37.46      37.82     bank_ac_tt      +0.956 %   10 %       pass
+Q at B = 1100, VTUNE high       tt      43.08      43.36     bank_ac_tt      +0.64 %    10 %       pass
+C at B = 1100, VTUNE high (fF)  tt      225.9      228.4     bank_ac_tt      +1.1 %     3 %        pass
+Q at B = 1101, VTUNE low        tt      38.98      38.98     bank_ac_tt      +0.0236 %  10 %       pass
+Q at B = 1101, VTUNE high       tt      44.82      44.7      bank_ac_tt      -0.257 %   10 %       pass
+C at B = 1101, VTUNE high (fF)  tt      233.8      236.1     bank_ac_tt      +0.973 %   3 %        pass
+Q at B = 1110, VTUNE low        tt      38.46      38.56     bank_ac_tt      +0.269 %   10 %       pass
+Q at B = 1110, VTUNE high       tt      44.04      44.06     bank_ac_tt      +0.0499 %  10 %       pass
+C at B = 1110, VTUNE high (fF)  tt      241.7      244       bank_ac_tt      +0.94 %    3 %        pass
+Q at B = 1111, VTUNE low        tt      40.06      39.82     bank_ac_tt      -0.605 %   10 %       pass
+Q at B = 1111, VTUNE high       tt      45.89      45.52     bank_ac_tt      -0.8 %     10 %       pass
+C at B = 1111, VTUNE high (fF)  tt      249.6      251.6     bank_ac_tt      +0.801 %   3 %        pass
+Q at B = 0000, VTUNE low        ss_hot  69.64      74.44     bank_ac_ss_hot  +6.9 %     10 %       pass
+Q at B = 0000, VTUNE high       ss_hot  81.02      85.12     bank_ac_ss_hot  +5.06 %    10 %       pass
+C at B = 0000, VTUNE high (fF)  ss_hot  136        139.1     bank_ac_ss_hot  +2.26 %    3 %        pass
+Q at B = 0001, VTUNE low        ss_hot  61.16      63.05     bank_ac_ss_hot  +3.1 %     10 %       pass
+Q at B = 0001, VTUNE high       ss_hot  71.6       72.82     bank_ac_ss_hot  +1.7 %     10 %       pass
+C at B = 0001, VTUNE high (fF)  ss_hot  144.9      147.7     bank_ac_ss_hot  +1.96 %    3 %        pass
+Q at B = 0010, VTUNE low        ss_hot  51.08      52.59     bank_ac_ss_hot  +2.97 %    10 %       pass
+Q at B = 0010, VTUNE high       ss_hot  59.54      60.64     bank_ac_ss_hot  +1.85 %    10 %       pass
+C at B = 0010, VTUNE high (fF)  ss_hot  153.8      156.7     bank_ac_ss_hot  +1.89 %    3 %        pass
+Q at B = 0011, VTUNE low        ss_hot  48.44      48.93     bank_ac_ss_hot  +0.998 %   10 %       pass
+Q at B = 0011, VTUNE high       ss_hot  56.46      56.48     bank_ac_ss_hot  +0.0405 %  10 %       pass
+C at B = 0011, VTUNE high (fF)  ss_hot  162.6      165.2     bank_ac_ss_hot  +1.6 %     3 %        pass
+Q at B = 0100, VTUNE low        ss_hot  40.45      41.46     bank_ac_ss_hot  +2.49 %    10 %       pass
+Q at B = 0100, VTUNE high       ss_hot  46.62      47.42     bank_ac_ss_hot  +1.7 %     10 %       pass
+C at B = 0100, VTUNE high (fF)  ss_hot  171.5      174.4     bank_ac_ss_hot  +1.68 %    3 %        pass
+Q at B = 0101, VTUNE low        ss_hot  39.79      40.15     bank_ac_ss_hot  +0.905 %   10 %       pass
+Q at B = 0101, VTUNE high       ss_hot  45.8       45.9      bank_ac_ss_hot  +0.21 %    10 %       pass
+C at B = 0101, VTUNE high (fF)  ss_hot  180.4      183       bank_ac_ss_hot  +1.47 %    3 %        pass
+Q at B = 0110, VTUNE low        ss_hot  37.28      37.7      bank_ac_ss_hot  +1.15 %    10 %       pass
+Q at B = 0110, VTUNE high       ss_hot  42.67      42.91     bank_ac_ss_hot  +0.556 %   10 %       pass
+C at B = 0110, VTUNE high (fF)  ss_hot  189.3      191.9     bank_ac_ss_hot  +1.4 %     3 %        pass
+Q at B = 0111, VTUNE low        ss_hot  37.23      37.22     bank_ac_ss_hot  -0.0374 %  10 %       pass
+Q at B = 0111, VTUNE high       ss_hot  42.55      42.31     bank_ac_ss_hot  -0.569 %   10 %       pass
+C at B = 0111, VTUNE high (fF)  ss_hot  198.2      200.5     bank_ac_ss_hot  +1.18 %    3 %        pass
+Q at B = 1000, VTUNE low        ss_hot  32         32.58     bank_ac_ss_hot  +1.82 %    10 %       pass
+Q at B = 1000, VTUNE high       ss_hot  36.14      36.64     bank_ac_ss_hot  +1.37 %    10 %       pass
+C at B = 1000, VTUNE high (fF)  ss_hot  206.9      209.9     bank_ac_ss_hot  +1.43 %    3 %        pass
+Q at B = 1001, VTUNE low        ss_hot  32.33      32.57     bank_ac_ss_hot  +0.749 %   10 %       pass
+Q at B = 1001, VTUNE high       ss_hot  36.46      36.59     bank_ac_ss_hot  +0.355 %   10 %       pass
+C at B = 1001, VTUNE high (fF)  ss_hot  215.8      218.5     bank_ac_ss_hot  +1.26 %    3 %        pass
+Q at B = 1010, VTUNE low        ss_hot  31.4       31.66     bank_ac_ss_hot  +0.846 %   10 %       pass
+Q at B = 1010, VTUNE high       ss_hot  35.27      35.45     bank_ac_ss_hot  +0.508 %   10 %       pass
+C at B = 1010, VTUNE high (fF)  ss_hot  224.7      227.5     bank_ac_ss_hot  +1.24 %    3 %        pass
+Q at B = 1011, VTUNE low        ss_hot  31.88      31.87     bank_ac_ss_hot  -0.0383 %  10 %       pass
+Q at B = 1011, VTUNE high       ss_hot  35.76      35.64     bank_ac_ss_hot  -0.342 %   10 %       pass
+C at B = 1011, VTUNE high (fF)  ss_hot  233.6      236.1     bank_ac_ss_hot  +1.06 %    3 %        pass
+Q at B = 1100, VTUNE low        ss_hot  29.92      30.17     bank_ac_ss_hot  +0.844 %   10 %       pass
+Q at B = 1100, VTUNE high       ss_hot  33.35      33.55     bank_ac_ss_hot  +0.589 %   10 %       pass
+C at B = 1100, VTUNE high (fF)  ss_hot  242.5      245.2     bank_ac_ss_hot  +1.12 %    3 %        pass
+Q at B = 1101, VTUNE low        ss_hot  30.49      30.49     bank_ac_ss_hot  +0.0101 %  10 %       pass
+Q at B = 1101, VTUNE high       ss_hot  33.95      33.87     bank_ac_ss_hot  -0.217 %   10 %       pass
+C at B = 1101, VTUNE high (fF)  ss_hot  251.4      253.9     bank_ac_ss_hot  +0.986 %   3 %        pass
+Q at B = 1110, VTUNE low        ss_hot  30.01      30.06     bank_ac_ss_hot  +0.174 %   10 %       pass
+Q at B = 1110, VTUNE high       ss_hot  33.3       33.3      bank_ac_ss_hot  -0.0138 %  10 %       pass
+C at B = 1110, VTUNE high (fF)  ss_hot  260.3      262.8     bank_ac_ss_hot  +0.953 %   3 %        pass
+Q at B = 1111, VTUNE low        ss_hot  30.66      30.49     bank_ac_ss_hot  -0.559 %   10 %       pass
+Q at B = 1111, VTUNE high       ss_hot  33.99      33.74     bank_ac_ss_hot  -0.726 %   10 %       pass
+C at B = 1111, VTUNE high (fF)  ss_hot  269.2      271.4     bank_ac_ss_hot  +0.809 %   3 %        pass
+==============================  ======  =========  ========  ==============  =========  =========  ======
 
 Tuning bench with the bank
 --------------------------
@@ -276,25 +276,25 @@ Tolerances:
 - 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
 - 10 percentage points on the band overlap. The overlap is a difference of two fine-tuning ranges, so 10 percentage points is about 2 % of the fine range at each end.
 
-================  =======  =========  ========  ======================  ============  ====================  ======
-Figure            Point    Predicted  Compared  Source                  Error         Tolerance             Result
-================  =======  =========  ========  ======================  ============  ====================  ======
-f_low (GHz)       tt       4.7        4.67      sign-off, tuning bench  -0.637 %      2 %                   pass
-f_high (GHz)      tt       5.7        5.638     sign-off, tuning bench  -1.09 %       2 %                   pass
-band overlap (%)  tt       40.19      36.44     sign-off, tuning bench  -3.75 points  10 percentage points  pass
-f_low (GHz)       ss_hot   4.59       4.563     sign-off, tuning bench  -0.596 %      2 %                   pass
-f_high (GHz)      ss_hot   5.646      5.573     sign-off, tuning bench  -1.29 %       2 %                   pass
-band overlap (%)  ss_hot   30.52      28.82     sign-off, tuning bench  -1.7 points   10 percentage points  pass
-f_low (GHz)       ff_cold  4.822      4.791     sign-off, tuning bench  -0.653 %      2 %                   pass
-f_high (GHz)      ff_cold  5.754      5.712     sign-off, tuning bench  -0.739 %      2 %                   pass
-band overlap (%)  ff_cold  46.31      41.71     sign-off, tuning bench  -4.6 points   10 percentage points  pass
-f_low (GHz)       sf       4.706      4.676     sign-off, tuning bench  -0.637 %      2 %                   pass
-f_high (GHz)      sf       5.71       5.644     sign-off, tuning bench  -1.14 %       2 %                   pass
-band overlap (%)  sf       41.07      37.89     sign-off, tuning bench  -3.19 points  10 percentage points  pass
-f_low (GHz)       fs       4.694      4.664     sign-off, tuning bench  -0.635 %      2 %                   pass
-f_high (GHz)      fs       5.689      5.631     sign-off, tuning bench  -1.01 %       2 %                   pass
-band overlap (%)  fs       39.25      34.9      sign-off, tuning bench  -4.35 points  10 percentage points  pass
-================  =======  =========  ========  ======================  ============  ====================  ======
+================  =======  =========  ========  ======================  =============  ====================  ======
+Figure            Point    Predicted  Compared  Source                  Error          Tolerance             Result
+================  =======  =========  ========  ======================  =============  ====================  ======
+f_low (GHz)       tt       4.7        4.669     sign-off, tuning bench  -0.641 %       2 %                   pass
+f_high (GHz)      tt       5.7        5.622     sign-off, tuning bench  -1.37 %        2 %                   pass
+band overlap (%)  tt       37.8       36.92     sign-off, tuning bench  -0.878 points  10 percentage points  pass
+f_low (GHz)       ss_hot   4.589      4.563     sign-off, tuning bench  -0.576 %       2 %                   pass
+f_high (GHz)      ss_hot   5.645      5.567     sign-off, tuning bench  -1.38 %        2 %                   pass
+band overlap (%)  ss_hot   27.78      28.44     sign-off, tuning bench  +0.657 points  10 percentage points  pass
+f_low (GHz)       ff_cold  4.823      4.784     sign-off, tuning bench  -0.807 %       2 %                   pass
+f_high (GHz)      ff_cold  5.756      5.681     sign-off, tuning bench  -1.3 %         2 %                   pass
+band overlap (%)  ff_cold  44.12      42.88     sign-off, tuning bench  -1.24 points   10 percentage points  pass
+f_low (GHz)       sf       4.705      4.676     sign-off, tuning bench  -0.624 %       2 %                   pass
+f_high (GHz)      sf       5.71       5.631     sign-off, tuning bench  -1.39 %        2 %                   pass
+band overlap (%)  sf       38.72      38.16     sign-off, tuning bench  -0.559 points  10 percentage points  pass
+f_low (GHz)       fs       4.694      4.663     sign-off, tuning bench  -0.659 %       2 %                   pass
+f_high (GHz)      fs       5.689      5.612     sign-off, tuning bench  -1.36 %        2 %                   pass
+band overlap (%)  fs       36.81      35.56     sign-off, tuning bench  -1.25 points   10 percentage points  pass
+================  =======  =========  ========  ======================  =============  ====================  ======
 
 Pushing
 -------
@@ -311,18 +311,18 @@ Tolerances:
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
 Figure                                      Point    Predicted  Compared  Source                   Error    Tolerance  Result
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
-df/dVDDT at B = 0000, small-signal (MHz/V)  tt       107.1      101.3     pushing_ac_tt            -5.38 %  25 %       pass
-df/dVDDT at B = 1000, small-signal (MHz/V)  tt       63.22      58.81     pushing_ac_tt            -6.97 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        tt       2.062      2.535     sign-off, pushing bench  +22.9 %  25 %       pass
-df/dVDDT of the pushing bench (MHz/V)       tt       107.1      98.81     sign-off, pushing bench  -7.74 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        ss_hot   2.852      4.458     sign-off, pushing bench  +56.3 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       ss_hot   101.7      122.1     sign-off, pushing bench  +20.1 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        ff_cold  1.62       2.453     sign-off, pushing bench  +51.4 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       ff_cold  115.3      127.2     sign-off, pushing bench  +10.3 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        sf       2.005      2.288     sign-off, pushing bench  +14.1 %  25 %       pass
-df/dVDDT of the pushing bench (MHz/V)       sf       105.1      92.69     sign-off, pushing bench  -11.8 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        fs       2.13       2.793     sign-off, pushing bench  +31.2 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       fs       109.3      104.2     sign-off, pushing bench  -4.65 %  25 %       pass
+df/dVDDT at B = 0000, small-signal (MHz/V)  tt       104.3      98.4      pushing_ac_tt            -5.7 %   25 %       pass
+df/dVDDT at B = 1000, small-signal (MHz/V)  tt       61.3       56.63     pushing_ac_tt            -7.61 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        tt       2.009      2.766     sign-off, pushing bench  +37.7 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       tt       104.3      107.8     sign-off, pushing bench  +3.33 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        ss_hot   2.776      4.669     sign-off, pushing bench  +68.1 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ss_hot   99.03      127.9     sign-off, pushing bench  +29.1 %  25 %       miss, listed
+df/dVDD of the pushing bench (MHz/V)        ff_cold  1.579      1.793     sign-off, pushing bench  +13.5 %  25 %       pass
+df/dVDDT of the pushing bench (MHz/V)       ff_cold  112.5      92.96     sign-off, pushing bench  -17.3 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        sf       1.953      2.392     sign-off, pushing bench  +22.5 %  25 %       pass
+df/dVDDT of the pushing bench (MHz/V)       sf       102.4      96.92     sign-off, pushing bench  -5.31 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        fs       2.075      3.428     sign-off, pushing bench  +65.2 %  25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       fs       106.5      127.9     sign-off, pushing bench  +20.1 %  25 %       pass
 ==========================================  =======  =========  ========  =======================  =======  =========  ============
 
 Tank supply regulator
@@ -405,15 +405,15 @@ Tolerances:
 ==========================  =============  =========  ========  ========================  ==========  =========  ======
 Figure                      Point          Predicted  Compared  Source                    Error       Tolerance  Result
 ==========================  =============  =========  ========  ========================  ==========  =========  ======
-L by modified Wheeler (nH)  current_sheet  2.903      2.886     current-sheet expression  -0.591 %    10 %       pass
-L by modified Wheeler (nH)  ngspice        2.903      2.903     inductor                  -0.00495 %  1 %        pass
-L by current sheet (nH)     ngspice        2.886      2.903     inductor                  +0.59 %     10 %       pass
+L by modified Wheeler (nH)  current_sheet  2.8        2.895     current-sheet expression  +3.41 %     10 %       pass
+L by modified Wheeler (nH)  ngspice        2.8        2.8       inductor                  -0.00688 %  1 %        pass
+L by current sheet (nH)     ngspice        2.895      2.8       inductor                  -3.31 %     10 %       pass
 ==========================  =============  =========  ========  ========================  ==========  =========  ======
 
 Start-up at the hardest point
 -----------------------------
 
-The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 301.4 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
+The extracted core runs at ss_hot on the drawn spiral with its R raised by 1.3333, a capacitor of 312 fF (the tool's bank capacitance for 4.4 GHz with the pair) behind a series resistor for a Q of 30, and a 20 kΩ differential load. The predictions are those of the sizes file's [hardest] table.
 
 An AC run as in benches/vco_core_loop.sp gives the loop gain, the tank's R_p and the resonance. A transient starts from the trrandom noise of the tank with VCBS at VDDT, ramps VCBS to VREF from 40 ns over 30 ns as the tuning bench does, and runs to 300 ns. τ is fitted to the half-cycle peaks of the differential voltage between 2 mV and 50 mV during KICK. The settled swing and pair current come from the last 30 ns, and the swing counts as settled when its peak moved less than 2 % from the 30 ns before, or when it has fallen below 10 mV (no oscillation).
 
@@ -422,19 +422,19 @@ Tolerances:
 - 15 % on the loop gain. The tank's R_p comes from exact relations, so the loop gain carries the error of g_neg and takes the 15 % of gneg_error.
 - 5 % on the tank's R_p. R_p comes from exact relations of the model's elements, and 5 % leaves room for the resonance lying off 4.4 GHz (the inductor's R_p goes with f²).
 - 2 % on the frequency. A code of the bank moves the frequency by 1.24 % at the bottom of the band ("Class-C VCO with automatic start-up on SG13G2", section Tuning), so the prediction must hold to about one and a half codes.
-- 26.2 % on τ. τ = 2 R_p C/(G - 1), so the loop gain's 15 % becomes 15 % × G/(G - 1), which is 26.2 % at the predicted G of 2.34.
+- 26.3 % on τ. τ = 2 R_p C/(G - 1), so the loop gain's 15 % becomes 15 % × G/(G - 1), which is 26.3 % at the predicted G of 2.33.
 - 15 % on the class-C swing. amp_control's target keeps 15 % above the swing row (0.95 V against 0.8 V), and a prediction outside that cannot choose VREF.
 - 10 % on the class-C current. The clamp leaves 10 % to the core current row.
 
 ===========================  ======  =========  ========  ===================  ========  =========  ======
 Figure                       Point   Predicted  Compared  Source               Error     Tolerance  Result
 ===========================  ======  =========  ========  ===================  ========  =========  ======
-loop gain                    ss_hot  2.342      2.308     hardest_ac_ss_hot    -1.44 %   15 %       pass
-tank R_p (Ω)                 ss_hot  668        662.4     hardest_ac_ss_hot    -0.83 %   5 %        pass
-frequency (GHz)              ss_hot  4.4        4.368     hardest_ac_ss_hot    -0.717 %  2 %        pass
-growth time constant τ (ns)  ss_hot  0.4487     0.456     hardest_tran_ss_hot  +1.63 %   26.2 %     pass
-differential swing (V)       ss_hot  1.063      1.036     hardest_tran_ss_hot  -2.51 %   15 %       pass
-pair current (mA)            ss_hot  1.913      1.927     hardest_tran_ss_hot  +0.734 %  10 %       pass
+loop gain                    ss_hot  2.328      2.296     hardest_ac_ss_hot    -1.37 %   15 %       pass
+tank R_p (Ω)                 ss_hot  664.2      659.1     hardest_ac_ss_hot    -0.764 %  5 %        pass
+frequency (GHz)              ss_hot  4.4        4.37      hardest_ac_ss_hot    -0.673 %  2 %        pass
+growth time constant τ (ns)  ss_hot  0.4672     0.4748    hardest_tran_ss_hot  +1.61 %   26.3 %     pass
+differential swing (V)       ss_hot  1.051      1.027     hardest_tran_ss_hot  -2.26 %   15 %       pass
+pair current (mA)            ss_hot  1.905      1.919     hardest_tran_ss_hot  +0.726 %  10 %       pass
 ===========================  ======  =========  ========  ===================  ========  =========  ======
 
 Class-C swing, current and stress on the stated tank
@@ -450,18 +450,18 @@ Tolerances:
 - 10 % on the class-C current. The clamp leaves 10 % to the core current row.
 - 3 % on the stress figures. The stress figures are read against the kit's 1.6 V, where 3 % is 48 mV.
 
-======================  ======  =========  ========  ====================  =========  =========  ============
-Figure                  Point   Predicted  Compared  Source                Error      Tolerance  Result
-======================  ======  =========  ========  ====================  =========  =========  ============
-differential swing (V)  tt      1.79       1.84      stated_tuning_tt      +2.77 %    15 %       pass
-core current (mA)       tt      2.035      1.983     stated_tuning_tt      -2.54 %    10 %       pass
-gate-drain voltage (V)  tt      1.997      2.025     stated_tuning_tt      +1.44 %    3 %        pass
-drain-bulk voltage (V)  tt      1.918      2.035     stated_tuning_tt      +6.1 %     3 %        miss, listed
-differential swing (V)  ss_hot  1.62       1.619     stated_tuning_ss_hot  -0.0504 %  15 %       pass
-core current (mA)       ss_hot  1.934      1.909     stated_tuning_ss_hot  -1.3 %     10 %       pass
-gate-drain voltage (V)  ss_hot  1.895      1.913     stated_tuning_ss_hot  +0.94 %    3 %        pass
-drain-bulk voltage (V)  ss_hot  1.841      1.923     stated_tuning_ss_hot  +4.48 %    3 %        miss, listed
-======================  ======  =========  ========  ====================  =========  =========  ============
+======================  ======  =========  ========  ====================  ========  =========  ============
+Figure                  Point   Predicted  Compared  Source                Error     Tolerance  Result
+======================  ======  =========  ========  ====================  ========  =========  ============
+differential swing (V)  tt      1.795      1.841     stated_tuning_tt      +2.56 %   15 %       pass
+core current (mA)       tt      2.027      1.979     stated_tuning_tt      -2.35 %   10 %       pass
+gate-drain voltage (V)  tt      1.996      2.025     stated_tuning_tt      +1.43 %   3 %        pass
+drain-bulk voltage (V)  tt      1.918      2.032     stated_tuning_tt      +5.94 %   3 %        miss, listed
+differential swing (V)  ss_hot  1.629      1.625     stated_tuning_ss_hot  -0.225 %  15 %       pass
+core current (mA)       ss_hot  1.926      1.899     stated_tuning_ss_hot  -1.38 %   10 %       pass
+gate-drain voltage (V)  ss_hot  1.895      1.911     stated_tuning_ss_hot  +0.85 %   3 %        pass
+drain-bulk voltage (V)  ss_hot  1.841      1.918     stated_tuning_ss_hot  +4.16 %   3 %        miss, listed
+======================  ======  =========  ========  ====================  ========  =========  ============
 
 Tables
 ------
@@ -496,33 +496,39 @@ Misses
 
    Eq. 1 of the reference paper (Section III-B) adds the branches' losses ω R C as for elements in series. For bits in parallel each branch's loss counts only with its share of the capacitance, so Eq. 1 gives about half the Q of these two bits. The weighted form holds the run within its tolerance, and the bank's Q is predicted with it or with parallel_branches_q.
 
+``pushing/bench/tt``
+
+   Predicted 2.009 MHz/V, compared 2.766 MHz/V (sign-off, pushing bench), error +37.7 % against 25 %.
+
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+
 ``pushing/bench/ss_hot``
 
-   Predicted 2.852 MHz/V, compared 4.458 MHz/V (sign-off, pushing bench), error +56.3 % against 25 %.
+   Predicted 2.776 MHz/V, compared 4.669 MHz/V (sign-off, pushing bench), error +68.1 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
-``pushing/bench/ff_cold``
+``pushing/bench_vddt/ss_hot``
 
-   Predicted 1.62 MHz/V, compared 2.453 MHz/V (sign-off, pushing bench), error +51.4 % against 25 %.
+   Predicted 99.03 MHz/V, compared 127.9 MHz/V (sign-off, pushing bench), error +29.1 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The bench reads df/dVDDT in its windows at 70 to 82 ns and 102 to 114 ns, before the copies' VDDT have settled (the note "Tuning and pushing of the top cell", section Pushing). make study-pushing, run with the former 3-turn spiral, read the settled df/dVDDT at ss_hot as 103 to 114 MHz/V against 130 in the bench's window, so the window reads high there. The study has not been run again for the 2-turn spiral, whose window figure is 127.9 MHz/V.
 
 ``pushing/bench/fs``
 
-   Predicted 2.13 MHz/V, compared 2.793 MHz/V (sign-off, pushing bench), error +31.2 % against 25 %.
+   Predicted 2.075 MHz/V, compared 3.428 MHz/V (sign-off, pushing bench), error +65.2 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows agrees within 12 % except at ss_hot. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``stated_tank/stress_drain_bulk/tt``
 
-   Predicted 1.918 V, compared 2.035 V (stated_tuning_tt), error +6.1 % against 3 %.
+   Predicted 1.918 V, compared 2.032 V (stated_tuning_tt), error +5.94 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
 ``stated_tank/stress_drain_bulk/ss_hot``
 
-   Predicted 1.841 V, compared 1.923 V (stated_tuning_ss_hot), error +4.48 % against 3 %.
+   Predicted 1.841 V, compared 1.918 V (stated_tuning_ss_hot), error +4.16 % against 3 %.
 
    device_stress_v puts the drain's peak at VDD + A with A half the differential peak, which assumes a symmetric swing. On the stated tank the pair runs beyond its class-C bound, the drain's fall stops near the tail node and its rise is larger, so the drain peaks above VDD + A. The gate-drain figure stays within its tolerance. At the regulated 0.95 V the pair stays below its bound, where the symmetric swing is assumed, but no bench runs there until amp_control exists.
 
@@ -534,28 +540,28 @@ The decks are in src/kick/decks. The tuning and pushing benches are not run agai
 ====================  =======================  =======  ==================================================  =====  ======
 Run                   Deck                     Corner   Analysis                                            CPU s  Result
 ====================  =======================  =======  ==================================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    52.8   done
-hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    29.6   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    29.9   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                                    24.9   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     3.2    done
-bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     2.4    done
-pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.5    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.3    done
-gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.2    done
-gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
-gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
-gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
-cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
-cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
-ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  10.5   done
-ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  9.0    done
-ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  10.0   done
-ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  9.0    done
-ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  8.1    done
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    121.0  done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.4    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    54.5   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    58.4   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    47.5   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     4.1    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     4.1    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         2.8    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.4    done
+gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.4    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.5    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.4    done
+gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.4    done
+cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.4    done
+cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.3    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  14.6   done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  15.6   done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  18.0   done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  19.6   done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  15.5   done
 inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
-table_tt              table_point.sp           tt       operating point                                     0.2    done
-All                                                                                                         192.8
+table_tt              table_point.sp           tt       operating point                                     0.3    done
+All                                                                                                         379.2
 ====================  =======================  =======  ==================================================  =====  ======
 

@@ -70,30 +70,35 @@ octagon. The resistance uses TopMetal2 at 11 mΩ/sq and 3 µm, tc1
 evaluated at 5.2 GHz and 27 °C, exactly as the model file does, so R does
 not follow the operating frequency. rscale is 1, or 4/3 for the low-Q run.
 
-For the drawn spiral (3 turns, 8 µm, 2.1 µm, 150 µm) the relations give:
+For the drawn spiral (2 turns, 10 µm, 2.1 µm, 288.09 µm) the relations give:
 
-=========================================  ============  ============
-Figure                                     3 turns       2 turns
-=========================================  ============  ============
-L, modified Wheeler                        2.904 nH      1.375 nH
-L, current sheet                           2.886 nH      1.383 nH
-L, segment summation (scripts/...)         2.674 nH      1.262 nH
-R at 27 °C                                 4.154 Ω
-R at 125 °C, rscale 4/3                    7.60 Ω
-Q (series) at 5.2 GHz, 27 °C               22.8
+=========================================  ============
+Figure                                     Drawn spiral
+=========================================  ============
+L, modified Wheeler                        2.800 nH
+L, current sheet                           2.895 nH
+L, segment summation (scripts/...)         2.678 nH
+R at 27 °C                                 3.857 Ω
+R at 125 °C, rscale 4/3                    7.06 Ω
+Q (series) at 5.2 GHz, 27 °C               23.7
 R_p at 5.2 GHz, 27 °C                      2.17 kΩ
-R_p at 4.4 GHz, 125 °C, rscale 4/3         855 Ω
-C_total to the substrate                   82.6 fF
-=========================================  ============  ============
+R_p at 4.4 GHz, 125 °C, rscale 4/3         856 Ω
+C_total to the substrate                   130.6 fF
+=========================================  ============
 
-The current-sheet figure lies 0.6 % below the Wheeler figure at 3 turns
-and 0.6 % above it at 2 turns. The segment summation of
-``scripts/inductor_coupling.py`` (filaments, crossings and leads left out)
-lies 7.9 % and 8.2 % below. All three agree within the 10 % that the
-architecture asks for. The series Q leaves out the shunt capacitance
-(C_total/8 across LA and LB), which lowers the Q of an AC run of the model
-at 5.2 GHz by about 3 % (22.1). R_p is not changed by that lossless
-capacitance, which simply adds to the tank capacitance.
+The current-sheet figure lies 3.4 % above the Wheeler figure, and the
+segment summation of ``scripts/inductor_coupling.py`` (filaments,
+crossings and leads left out) 4.4 % below. All three agree within the
+10 % that the architecture asks for. The series Q leaves out the shunt
+capacitance (C_total/8 across LA and LB), which lowers the Q of an AC run
+of the model at 5.2 GHz by about ω²LC, 5 % (22.6). R_p is not changed by
+that lossless capacitance, which simply adds to the tank capacitance.
+
+``inductor3_min_inner_diameter_m`` is the least inner diameter that the
+kit's PCell draws at a width and spacing (its own ``inductor_minD``), and
+``spiral_inner_diameter_for_inductance_m`` solves the inner diameter for an
+inductance on the PCell's 0.01 µm grid, refusing one that lies below what
+the least diameter gives.
 
 Capacitor array
 ~~~~~~~~~~~~~~~

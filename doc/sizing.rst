@@ -33,15 +33,50 @@ present targets the second pass keeps 0.9625 V (the divider of 3 and 4
 units on VREF 0.55 V). The regulator itself is sized and predicted at each
 corner's own VDD.
 
+The spiral
+----------
+
+The tank inductor is the kit's inductor3 PCell. It carries LC on the lower
+edge of its outermost turn and draws each turn's top crossing toward a next
+turn, so the winding conducts in every turn only at an even number of
+turns. At 3 turns the outermost turn hangs open from LC, which the cases
+of ``tests/test_spiral_netlist.py`` show on the PCell alone. The tool
+therefore takes even turn counts only and refuses an odd one.
+
+For each candidate of the targets (2 and 4 turns, widths of 6, 8, 10 and
+12 µm, the PCell's least spacing of 2.1 µm), the tool solves the inner
+diameter for the budget's 2.8 nH by the modified Wheeler expression, on the
+PCell's 0.01 µm grid and no smaller than the least diameter that the PCell
+draws at that width. Of the candidates within the floor plan's outer
+diameter of 340 µm, it draws the one of the highest Q at 5.2 GHz and
+27 °C:
+
+=============  ===========  ===========  =====  ================
+Turns, width   d (µm)       d_out (µm)   Q      C_total / 8 (fF)
+=============  ===========  ===========  =====  ================
+2, 6 µm        276.17       304.37       15.2   12.2
+2, 8 µm        282.41       318.61       19.6   14.2
+2, 10 µm       288.09       332.29       23.7   16.3
+2, 12 µm       293.29       345.49       27.6   18.5
+=============  ===========  ===========  =====  ================
+
+At 4 turns the least diameter of every candidate width already gives more
+than 2.8 nH (3.15 nH at 6 µm and 97.82 µm), and 12 µm at 2 turns lies
+outside the floor plan, so the drawn spiral has 2 turns of 10 µm at
+288.09 µm. C_total / 8 is the spiral's capacitance across the tank. At a
+budget of 2.9 nH the same choice left the bank no switch that places the
+band with Q 31.5 at B = 1111 (section The capacitor bank), so the budget
+is 2.8 nH.
+
 The hardest point
 -----------------
 
 Start-up and swing are hardest at ss_hot at B = 1111 (4.4 GHz), with the
 inductor R raised by a third ("Design review of the plan", R14, and the
 second review's cases 1 and 2). There the tool takes R_p as the drawn
-spiral (3 turns, 8 µm, 2.1 µm, 150 µm, at 125 °C and rscale 4/3), a bank of
-Q 30 holding the capacitance that brings the tank to 4.4 GHz, and a 20 kΩ
-differential allowance for the buffers. This gives R_p = 668 Ω. Both rows
+spiral (2 turns, 10 µm, 2.1 µm, 288.09 µm, at 125 °C and rscale 4/3), a
+bank of Q 30 holding the capacitance that brings the tank to 4.4 GHz, and a
+20 kΩ differential allowance for the buffers. This gives R_p = 664 Ω. Both rows
 must hold there with 15 % margin:
 
 - loop gain g_neg R_p at the KICK point (VCBS and the drains at VDDT, tail at its clamp) of
@@ -96,16 +131,16 @@ loop gain and k of each candidate at ss_hot):
 ==========  ======  ======  ======  ======  ======  ======  ======
 Pair, C_c   10 µm   11 µm   12 µm   13 µm   14 µm   15 µm   16 µm
 ==========  ======  ======  ======  ======  ======  ======  ======
-48 µm       1.55    1.71    1.85    k 0.71  k 0.74  k 0.77  k 0.79
-64 µm       1.45    1.65    1.82    1.97    2.10    k 0.71  k 0.74
-80 µm       1.31    1.54    1.74    1.92    2.08    2.22    2.34
+48 µm       1.54    1.70    1.84    k 0.71  k 0.74  k 0.77  k 0.79
+64 µm       1.44    1.64    1.81    1.96    2.09    k 0.71  k 0.74
+80 µm       1.31    1.53    1.73    1.91    2.07    2.21    2.33
 ==========  ======  ======  ======  ======  ======  ======  ======
 
 Entries marked with k lie outside the target range. The pair of 80 µm with
 C_c of 16 µm (k 0.69) is the first to reach 2.3, and VREF 0.55 V already
-gives 1.06 V of swing at the hardest point. On the shared supply (commit
-455aa3e) the same pair reached 2.39 and 1.11 V, so VDDT takes about 2 % off
-the loop gain and 4 % off the swing there. The old core (48 µm, 10 µm)
+gives 1.05 V of swing at the hardest point. With the former 3-turn spiral
+of 2.9 nH the same pair reached 2.34 and 1.06 V on VDDT, and 2.39 and
+1.11 V on the shared supply (commit 455aa3e). The old core (48 µm, 10 µm)
 gives a loop gain of 1.59 there and no class-C oscillation at VREF 0.60 V
 in the tool's model.
 
@@ -117,13 +152,13 @@ At the hardest point (``design/sizes.toml``, table ``hardest``):
 =====================  ==========
 Figure                 Predicted
 =====================  ==========
-R_p                    668 Ω
-loop gain (KICK)       2.34
-class-C swing          1.06 V
-pair current           1.91 mA
-tail node, class-C     0.16 V
-growth time constant   0.45 ns
-bank capacitance       301 fF differential
+R_p                    664 Ω
+loop gain (KICK)       2.33
+class-C swing          1.05 V
+pair current           1.90 mA
+tail node, class-C     0.15 V
+growth time constant   0.47 ns
+bank capacitance       312 fF differential
 =====================  ==========
 
 This point has no bench yet: the bank comes with the next cell, and the
@@ -193,12 +228,12 @@ printed on the tree of this note:
 =============  ===================  =========
 LSB fingers    Q at B = 1111        C_on/C_off
 =============  ===================  =========
-1              9.7                  5.67
-2              16.7                 4.39
-3              21.9                 3.73
-4              26.1                 3.32
-5              29.5                 3.02
-6              32.4                 2.82
+1              9.6                  5.77
+2              16.3                 4.51
+3              21.5                 3.82
+4              25.5                 3.40
+5              28.9                 3.10
+6              31.7                 2.87
 =============  ===================  =========
 
 With the switches' gates at VDDT instead of the supply the Q of every
@@ -207,9 +242,9 @@ switch falls, by a fifth at 5 fingers (35.7 on the shared supply), and
 (design review P2). With the top cell's wiring counted the band of 4.65 to
 5.70 GHz left 6 fingers at Q 30.8, so the band starts at 4.70 GHz (design
 review P3). The chosen bank has switches of 6, 12, 24 and
-48 fingers of 2 µm, bit capacitors of 3.91, 5.48, 7.73 and 10.91 µm, C_D of
-two 2.78 µm cap_cmim and a varactor of 9 fingers (L 0.5 µm) behind
-12.2 µm C_M. Its C_on/C_off of 2.82 lies below the architecture's 5.6. The 5.6 of the budget was the
+48 fingers of 2 µm, bit capacitors of 3.97, 5.57, 7.85 and 11.08 µm, C_D of
+two 2.97 µm cap_cmim and a varactor of 9 fingers (L 0.5 µm) behind
+12.2 µm C_M. Its C_on/C_off of 2.87 lies below the architecture's 5.6. The 5.6 of the budget was the
 ratio that leaves room in the band for the off bits, and the tool places
 the band with the off bits, C_D and the varactor as they are, so the ratio
 is a result here and Q is the requirement. The sizes file's
@@ -231,8 +266,8 @@ series with their bit capacitors. The line sensitivity is kick.ldo's at the
 steady current between 1.08 and 1.20 V, the larger step, which is the
 pushing row's lower step. The tool refuses a pushing row whose lowest
 supply is not the regulator's ``vdd_min_v``. At tt it predicts
-df/dVDDT of 107.1 MHz/V at B = 0000 (65.8 of it from the drains) and a
-pushing of 2.06 MHz/V, in ``[predicted_bank.<corner>]``.
+df/dVDDT of 104.3 MHz/V at B = 0000 (63.6 of it from the drains) and a
+pushing of 2.01 MHz/V, in ``[predicted_bank.<corner>]``.
 
 Speed
 -----

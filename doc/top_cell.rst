@@ -3,9 +3,9 @@ Top cell vco
 
 The top cell ``vco`` places vco_core, cap_bank and ldo whole with the
 kit's inductor3 spiral (``layout/vco.py``, ``xschem/vco.sch``). The spiral
-is the PCell at the geometry of design/sizes.toml [tank]: 3 turns of
-TopMetal2, 8 µm wide, 2.1 µm apart, 150 µm inner diameter (about 2.9 nH,
-doc/inductor.rst). Its centre tap LC sits on VDDT, the regulator's output,
+is the PCell at the geometry of design/sizes.toml [tank]: 2 turns of
+TopMetal2, 10 µm wide, 2.1 µm apart, 288.09 µm inner diameter (2.8 nH,
+"Tank inductor model"). Its centre tap LC sits on VDDT, the regulator's output,
 and its substrate pin on VSS. The other cells of the plan (out_buffer,
 amp_control, the start-up cells and the supervisor) will join it, so the
 nets that they will drive are ports for now.
@@ -13,12 +13,13 @@ nets that they will drive are ports for now.
 Floor plan
 ----------
 
-The spiral sits at the top. Its leads leave its lower edge, LA and LB on
-TopMetal1 44 µm apart and LC on TopMetal2 between them. The bank hangs
-under the spiral on the same axis, and the core under the bank, so that
-VP and VN are mirror images of each other on the axis. The regulator
-stands to the right, under the spiral's edge, and its VDDT pin faces the
-bank.
+The spiral sits at the top, and the cell measures 442 µm × 621 µm. The
+spiral's leads leave its lower edge, LA and LB on TopMetal1 24.2 µm apart
+(centre to centre) and LC on TopMetal2 between them. The bank hangs under
+the spiral on the same axis, and the core under the bank, so that VP and
+VN are mirror images of each other on the axis. The regulator stands to
+the right under the spiral and reaches past its edge, and its VDDT pin
+faces the bank.
 
 - LA and LB run down 8 µm and turn outward on a TopMetal1 strap onto the
   bank's VP and VN spines, which are TopMetal1 columns at the bank's
@@ -37,30 +38,25 @@ bank.
   tie it to the rings of the bank and the regulator, and the bank's VSS
   pin is tied to the core's ring.
 
-The kit's PCell leaves an acute TopMetal2 notch at the underpass of every
-turn beyond the second (TM2.b, found by the kit's DRC deck on the PCell
-alone at 3 turns). ``layout/vco.py`` finds each notch with KLayout's notch
-check and fills the box of its 45° edge, which lies between two parts of
-the same winding. The gap between the turns then ends square at their
-2.1 µm spacing.
+The spiral has an even number of turns, because the PCell carries LC on
+the lower edge of its outermost turn and draws each turn's top crossing
+toward a next turn. At an odd count the outermost turn's crossing leads
+toward a turn that is never drawn, so that turn hangs open from LC and
+its crossing leaves a TopVia2 array with no TopMetal2 over it (TV2.d).
+``kick size`` refuses an odd count ("Sizing of vco_core", section The
+spiral), and section LVS of the spiral below names the cases that show
+every turn conducting.
 
-At an odd number of turns the PCell draws the top crossing of its
-outermost turn as it does for the inner ones, toward a further turn that
-it never draws. The TopMetal1 end of that crossing then carries a 4 × 4
-TopVia2 array with no TopMetal2 over it (TV2.d). ``layout/vco.py`` covers
-each TopVia2 array that the PCell's own TopMetal2 leaves bare with a
-TopMetal2 pad 0.5 µm beyond the vias. The pad leads nowhere, as that end
-of the crossing did before. The kit's DRC deck measures TV2.d as an
-enclosure and so finds nothing where no metal lies over a via at all.
-``scripts/cut_landing.py`` therefore checks that every cut of a cell lies
-wholly inside the layers under and over it, and the tests run it on the
-four cells.
+From three turns on, the PCell also leaves an acute TopMetal2 notch at
+the underpass of every turn beyond the second (TM2.b). ``layout/vco.py``
+finds each notch with KLayout's notch check and fills the box of its 45°
+edge, which lies between two parts of the same winding. The drawn 2-turn
+spiral has none.
 
-The same fault leaves the outermost turn open. Both of its halves join LC
-at the spiral's lower edge and end at the top, one on that crossing and
-the other on its TopMetal2 twin, so the turn carries no current between
-LA, LC and LB and the winding that conducts is the inner two turns. This
-is listed under Known issues in the README.
+The kit's DRC deck measures TV2.d as an enclosure and so finds nothing
+where no metal lies over a via at all. ``scripts/cut_landing.py`` therefore
+checks that every cut of a cell lies wholly inside the layers under and
+over it, and the tests run it on the four cells.
 
 The kit's LVS deck joins an inductor's lead to its pin only on TopMetal1.
 LC is a TopMetal2 lead, so it gets TopMetal1 under its end, with TopVia2 to
@@ -102,7 +98,7 @@ Magic cannot extract the spiral, so the top cell is extracted in steps
 
 #. ``cut`` copies build/gds/vco.gds without the inductor3 instance and
    without the top-level TopMetal1, TopVia2 and TopMetal2 inside its
-   marker (the notch fills and the pad) into build/cut/vco.gds.
+   marker (the notch fills, where there are any) into build/cut/vco.gds.
 #. ``schematic`` copies the schematic netlist without its inductor3 line.
 #. ``signoff extract`` (signoff/extract_cut.toml) extracts the cut copy
    flat into build/extracted-flat/vco.spice, and its match names the nets
@@ -116,7 +112,7 @@ Magic cannot extract the spiral, so the top cell is extracted in steps
    ``.subckt`` line. A bench places a copy with the spiral's R raised by a
    third as ``vco rscale=1.3333``.
 
-The model holds the spiral's capacitance to the substrate (20.7 fF at LA
+The model holds the spiral's capacitance to the substrate (32.6 fF at LA
 and at LB), so nothing more is added ("Design review of the plan", R16).
 tests/test_spiral_netlist.py holds the capacitance from VP and from VN to
 VSS in the final netlist to the cut-away extraction's, with the model
@@ -128,29 +124,18 @@ LVS of the spiral
 -----------------
 
 signoff judges the top cell's LVS with the kit's KLayout deck, because the
-cell holds the inductor. In the lvs report of ``signoff run`` that deck
-reads our 3-turn spiral (w 8 µm, s 2.1 µm, d 150 µm) as 4 turns with w
-5.911 µm, s 2.097 µm and d 146.57 µm. Its width check takes the narrower 45° underpass for the
-winding's width, it counts a turn for each separate piece of TopMetal2 in
-the marker (the pad over the bare TopVia2 array is one), and d follows
-from w and that count. The same PCell at 2 turns, alone in a cell,
-matched its schematic line, and at 3 turns it did not (before the notch
-fill the deck read s as 0, and before the pad it read 3 turns and d
-162.59 µm). Every other device and net of vco matched. The item stays
-open in signoff/pending as a fault of the tool, and these stand in for
-it:
+cell holds the inductor. In the sign-off run of 2026-12-25 on this tree
+(``signoff run signoff/vco.toml``, 2 cores) that deck read the drawn spiral
+as 2 turns with w 10 µm, s 2.097 µm and d 288.116 µm, within its 5 %
+tolerance of the schematic line (w 10 µm, s 2.1 µm, d 288.09 µm), and
+vco matched its schematic with every device and net.
 
-- the match of the cut-away copy in ``signoff extract``, which covers
-  every device and net but the spiral;
-- tests/test_spiral_netlist.py, which holds the spiral's label geometry
-  to the schematic's line, checks that each of LA, LB and LC is touched by
-  top-cell metal outside the marker, and that VP, VN and VDDT are nets of
-  the cut-away extraction.
-
-Neither these nor a match of the deck's parameters would show that the
-outermost turn carries no current. tests/test_spiral_netlist.py cuts each
-side of each turn in turn and lists the two cuts of the outermost turn,
-which part no pin from another, as misses.
+A match of the deck's parameters does not show that every turn carries
+current. tests/test_spiral_netlist.py therefore cuts each side of each
+turn of the built spiral at mid-height, and every cut parts LC from LA or
+from LB. The same cases on the PCell alone find the outermost turn of a
+3-turn spiral open (both of its cuts leave LA, LC and LB joined) and every
+turn of a 4-turn spiral conducting.
 
 Build
 -----

@@ -94,35 +94,32 @@ tank, and the copy with its tail node held has a regulator of its own.
 Results
 -------
 
-The sign-off run of 2026-12-24 on the tree committed with this note
-(``signoff run signoff/vco.toml``, the extracted vco and the grouped
-netlists of the cells, 6 cores) gave:
+The sign-off run of 2026-12-25 on the tree committed with this note
+(``signoff run signoff/vco.toml``, the extracted vco with the drawn 2-turn
+spiral and the grouped netlists of the cells, 2 cores) gave:
 
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 Corner     f_low    f_high    range  band         swing_min   i_core       plate_min     v_device
            (GHz)    (GHz)     (%)    overlap (%)  (V)         (mA)         (V)           (V)
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
-tt         4.670    5.638     18.8   36.4         1.67        2.31         0.286         2.01
-ss_hot     4.563    5.573     19.9   28.8         1.26        2.11         0.251         1.91
-ff_cold    4.791    5.712     17.5   41.7         1.83        2.42         0.336         2.04
-sf         4.676    5.644     18.8   37.9         1.67        2.25         0.283         2.02
-fs         4.664    5.631     18.8   34.9         1.66        2.37         0.290         1.99
+tt         4.669    5.622     18.5   36.9         1.68        2.31         0.273         2.00
+ss_hot     4.563    5.567     19.8   28.4         1.25        2.11         0.241         1.92
+ff_cold    4.784    5.681     17.1   42.9         1.84        2.43         0.319         2.03
+sf         4.676    5.631     18.5   38.2         1.68        2.25         0.270         2.02
+fs         4.663    5.612     18.5   35.6         1.67        2.37         0.275         1.99
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 
-Every tuning row holds at every corner on the laid-out oscillator with VP
-and VN unloaded. The band has no allowance for a load on them. It covers
-4.888 to 5.512 GHz with the least margin at ss_hot for f_high (61 MHz) and
-at ff_cold for f_low (97 MHz), and the smallest swing is that
-of the low-Q copy at ss_hot and B = 1111 (1.26 V against 0.8 V, design
-review R14). device_stress is a stretch row and is missed (2.04 V at
-ff_cold), because the amplitude is not regulated until amp_control exists.
-startup_margin at B = 1111 with the bank's loss was 2.68 at ss_hot (4.49 at
-tt, 6.91 at ff_cold, 4.49 at sf, 4.57 at fs), and gneg_error 0.06 to
-3.05 %. Against the run before the top cell (the cells with the stated
-inductor and the bank of 4.65 to 5.70 GHz), f_high moved by +3 to +6 MHz and
-f_low by +48 to +51 MHz. The band was placed again with the wiring counted
-(design review P3), so at the top the wiring's 1 % is taken back, and at
-the bottom the band now starts 1 % higher.
+Every tuning row holds at every corner on the laid-out oscillator, whose
+drawn spiral conducts in both of its turns, with VP and VN unloaded. The
+band has no allowance for a load on them. It covers 4.888 to 5.512 GHz
+with the least margin at ss_hot for f_high (55 MHz) and at ff_cold for
+f_low (104 MHz), and the smallest swing is that of the low-Q copy at
+ss_hot and B = 1111 (1.25 V against 0.8 V, design review R14).
+device_stress is a stretch row and is missed (2.03 V at ff_cold), because
+the amplitude is not regulated until amp_control exists.
+startup_margin at B = 1111 with the bank's loss was 2.66 at ss_hot (4.46 at
+tt, 6.85 at ff_cold, 4.45 at sf, 4.54 at fs), and gneg_error 0.06 to
+3.05 %.
 
 Pushing
 -------
@@ -133,16 +130,16 @@ The pushing row is met at every corner (same sign-off run):
 Corner     B = 0000,    B = 0000,    B = 1000,    B = 1000,    mhz_per_v   df/dVDDT   df/dVDDT   line,
            low          high         low          high                     B = 0000   B = 1000   low step
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
-tt         2.54         1.69         2.42         1.61         2.54        98.8       94.4       0.0257
-ss_hot     4.46         2.80         1.57         0.98         4.46        122.1      42.9       0.0365
-ff_cold    2.45         1.67         1.77         1.20         2.45        127.2      91.5       0.0193
-sf         2.29         1.55         2.06         1.40         2.29        92.7       83.5       0.0247
-fs         2.79         1.82         2.73         1.78         2.79        104.2      101.9      0.0268
+tt         1.64         1.09         2.77         1.84         2.77        64.1       107.8      0.0257
+ss_hot     4.67         2.93         1.25         0.79         4.67        127.9      34.3       0.0365
+ff_cold    1.56         1.07         1.79         1.22         1.79        81.1       93.0       0.0193
+sf         1.70         1.15         2.39         1.63         2.39        68.9       96.9       0.0247
+fs         2.39         1.55         3.43         2.23         3.43        89.1       127.9      0.0268
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
 
 Slopes and df/dVDDT are in MHz/V, the line in V/V. Low is the step from
 1.08 to 1.20 V and high from 1.20 to 1.32 V, and the frequency rises with
-the supply in every case. The largest figure, 4.46 MHz/V at ss_hot, is under
+the supply in every case. The largest figure, 4.67 MHz/V at ss_hot, is under
 a tenth of the row's 50 MHz/V, against 82.8 to 133.9 MHz/V with the tank on
 the shared supply (sign-off run of 2026-12-23). The lower step is the larger
 one, because the copy at 1.08 V runs its pass device near dropout, where the
@@ -151,9 +148,9 @@ certain one: its window follows the code step by 20 ns, and its copies still
 settle at different rates there.
 
 ``kick size`` predicts df/dVDDT from the capacitances that VDDT biases
-(107.1 MHz/V at B = 0000 at tt: 65.8 from the pair's drains and the rest
+(104.3 MHz/V at B = 0000 at tt: 63.6 from the pair's drains and the rest
 from the off switches' nodes) and the pushing as that times the regulator's
-line from kick.ldo, 2.06 MHz/V at tt and 1.62 to 2.85 MHz/V over the
+line from kick.ldo, 2.01 MHz/V at tt and 1.58 to 2.78 MHz/V over the
 corners. ``kick verify`` holds df/dVDDT within 7 % of an AC run with VDDT
 stepped by a source at tt and within -12 to +20 % of the bench at every
 corner. The bench's pushing lies 14 to 56 % above the prediction, because
@@ -164,7 +161,8 @@ Pushing, with the misses at ss_hot, ff_cold and fs listed).
 ``make study-pushing`` (``scripts/study_pushing.py``, outside CI) runs the
 bench's three copies at B = 0000 for 300 ns at tt, ss_hot and ff_cold and
 reads the direct slopes between the copies' frequencies in windows of
-20 ns. Its run of 2026-12-24 (about 1000 CPU s a corner) gave:
+20 ns. Its run of 2026-12-24 (about 1000 CPU s a corner), with the former
+3-turn spiral and not run again since, gave:
 
 =========  =================  =================  ================  ===============
 Corner     direct, low step   direct, high step  df/dVDDT          bench's figure
@@ -202,7 +200,8 @@ frequency, the swing and the VDD pin current at three points, and an AC run
 at the KICK point and B = 1111 drives each copy with a differential current
 between VP and VN, once with its tail on and once off, and takes the loop
 gain as (Re Y_off - Re Y_on) / Re Y_off at the resonance. Its run of
-2026-12-24 on the tree of this note (273 CPU s) gave:
+2026-12-24 with the former 3-turn spiral (273 CPU s, not run again
+since) gave:
 
 ==============  =========  =========  =============================
 Figure          cells      vco        vco less cells
@@ -227,8 +226,11 @@ wiring. The extraction of vco less those of vco_core and cap_bank gives
 9.2 fF from each side to VSS, 1.3 to 1.5 fF to VDDT, 0.36 fF between VP
 and VN and 0.36 fF to the other side's gate, about 5.7 fF across the tank.
 That shifts a tank of 269 fF (B = 0000, VTUNE 0.2 V) by 1.05 % and one of
-395 fF (B = 1111) by 0.72 %, as the run shows. Extractions of the wiring
-alone, with the cells taken away, place it:
+395 fF (B = 1111) by 0.72 %, as the run shows. With the 2-turn spiral the
+flat extractions of this tree give 9.7 fF from each side to VSS and
+0.36 fF between VP and VN, and ``kick size`` still counts 5.65 fF across
+the tank. Extractions of the wiring alone, with the cells taken away, place
+it:
 
 - the leads below the spiral and the TopMetal1 straps onto the bank's
   spines, about 2.9 fF to VSS and 1.2 fF to the VDDT bar that crosses them;
@@ -261,8 +263,9 @@ VTUNE at 0.2 V and then at 1.0 V, and counts 100 cycles in a 25 ns window
 after each setting has settled. An earlier form that stepped all 16 codes
 in one transient stopped with "timestep too small" at a code step, so every
 code starts afresh. The figure below is from the run of 2026-12-24 on the
-bank placed from 4.70 GHz (design review P3), 48 transients three at a
-time, and ``doc/tuning_coverage.png`` is written by the script.
+bank placed from 4.70 GHz (design review P3) with the former 3-turn
+spiral, 48 transients three at a time, and ``doc/tuning_coverage.png`` is
+written by the script. It was not run again for the 2-turn spiral.
 
 .. image:: tuning_coverage.png
 
@@ -295,5 +298,9 @@ on this machine on 2026-12-24 (``signoff sim`` at ss_hot) cost 328 CPU s
 for the tuning bench (two copies, 175 ns) and 335 CPU s for the pushing
 bench (three copies, 114 ns, reltol 1e-4), against about 380 and 350 to 380
 on the cells before, and the vco_core_loop bench costs about 3 CPU s. The
-spec group with the ldo bench comes to about 3400 CPU s of its 5000. In the
-sign-off run above the spec group took 760 s of wall time on 6 cores.
+spec group with the ldo bench comes to about 3400 CPU s of its 5000. The
+2-turn spiral leaves that cost as it was: on 2026-12-25, on a machine
+about twice as slow, the tuning deck at ss_hot cost 676 CPU s alone, and
+run side by side at k 0.63 it cost 859 CPU s with the 2-turn spiral and
+882 CPU s with the 3-turn spiral's line in its place. In the sign-off run above the spec
+group took 3912 s of wall time on 2 cores, alongside the lvs group.

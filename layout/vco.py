@@ -9,7 +9,7 @@ import pya  # noqa: E402
 import cap_bank  # noqa: E402
 import ldo  # noqa: E402
 import vco_core  # noqa: E402
-from draw import CUTS, DRAWING, LAYERS, PIN, Box, default_path, snap, tap_ring, um, write_cell  # noqa: E402
+from draw import DRAWING, LAYERS, PIN, Box, default_path, snap, tap_ring, um, write_cell  # noqa: E402
 
 # SIZES
 SIZES_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "design", "sizes.toml")
@@ -75,7 +75,6 @@ class Top:
         axis, base = self.axis, self.base
         canvas.place(self.spiral, axis, base)
         self.notches()
-        self.landing()
         self.bank_origin = (snap(axis - bank_size.width / 2), snap(base - BANK_DROP - bank_size.height))
         self.core_origin = (snap(axis - core_size.width / 2), snap(self.bank_origin[1] - CHANNEL - core_size.height))
         self.ldo_origin = (snap(axis + bank_size.width / 2 + LDO_GAP), snap(base - LDO_DROP - ldo_size.height))
@@ -113,23 +112,6 @@ class Top:
                 for edge in whole:
                     box = Box.of(edge.bbox().to_dtype(canvas.layout.dbu)).shifted(self.axis, self.base)
                     canvas.rect("TopMetal2", box)
-
-    # SPIRAL LANDING
-    def landing(self):
-        """Puts TopMetal2 over each TopVia2 array of the PCell that its own TopMetal2 leaves uncovered.
-
-        At an odd number of turns, inductor3 draws the top crossing of its outermost turn as it does for
-        the inner ones, toward a further turn that it never draws. The TopMetal1 end of that crossing then
-        carries a TopVia2 array under no TopMetal2 (TV2.d), which the pad covers with the via's enclosure.
-        The pad joins nothing else, because that end leads nowhere."""
-        canvas, layout = self.canvas, self.canvas.layout
-        _, _, space, _, enclosure = CUTS["TopMetal1"]
-        cuts = pya.Region(self.spiral.cell.begin_shapes_rec(layout.find_layer(LAYERS["TopVia2"], DRAWING)))
-        metal = pya.Region(self.spiral.cell.begin_shapes_rec(layout.find_layer(LAYERS["TopMetal2"], DRAWING))).merged()
-        half = um_dbu(space / 2) + 1
-        for array in cuts.not_inside(metal).sized(half).merged().each():
-            box = array.bbox().enlarged(-half, -half).to_dtype(layout.dbu)
-            canvas.rect("TopMetal2", Box.of(box).grown(enclosure).shifted(self.axis, self.base))
 
     # GUARD RING
     def guard_ring(self, marker):

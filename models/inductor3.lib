@@ -23,9 +23,11 @@
 * INDUCTANCE
 * Modified Wheeler expression for an octagon (Mohan et al., K1 2.25, K2 3.55).
 * k between the interleaved half windings comes from a filament calculation of
-* the octagon (0.634 at 2 turns, 0.639 at 3). It is not valid at 4 turns (0.78).
+* the drawn octagon (0.672 at 2 turns, w 10 um, d 288.09 um). It follows the
+* geometry (0.634 at 2 turns, w 8 um, d 150 um, and 0.78 at 4 turns), so the
+* value holds for the drawn spiral only. The differential L does not depend on it.
 .param ldiff = {2.25*mu0*nr_r*nr_r*davg/(1 + 3.55*fill)}
-.param kcoup = 0.63
+.param kcoup = 0.67
 .param lhalf = {ldiff/(2*(1 + kcoup))}
 
 * RESISTANCE

@@ -3,7 +3,7 @@
 * the trrandom current alone, sized to 4kT/R_p over the bandwidth of its step
 * (1/(2 tstep_noise)). Its DC value is 0, so the AC bench places it too.
 .subckt stated_tank VP TAP VN VSS rscale=1 cfix=178f rp_tank=1.4k tstep_noise=10p
-Xspiral VP TAP VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}
+Xspiral VP TAP VN VSS inductor3 w=10u s=2.1u d=288.09u nr_r=2 rscale={rscale}
 Cbank VP VN {cfix}
 Xnoise VP VN tank_noise rp_tank={rp_tank} tstep_noise={tstep_noise}
 .ends stated_tank
@@ -26,6 +26,6 @@ Iref SUPPLY OUT {nominal*ibias_scale}
 * The stated tank without its fixed capacitor, for benches that place the
 * capacitor bank.
 .subckt stated_inductor VP TAP VN VSS rscale=1 rp_tank=1.4k tstep_noise=10p
-Xspiral VP TAP VN VSS inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}
+Xspiral VP TAP VN VSS inductor3 w=10u s=2.1u d=288.09u nr_r=2 rscale={rscale}
 Xnoise VP VN tank_noise rp_tank={rp_tank} tstep_noise={tstep_noise}
 .ends stated_inductor

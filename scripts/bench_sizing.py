@@ -39,7 +39,7 @@ Vn vn vdd dc 0 ac 0.5 180
 Xdut vp vn vdd tail 0 pair
 Vpt vpt vdd dc 0 ac 0.5
 Vnt vnt vdd dc 0 ac 0.5 180
-Xspiral vpt vdd vnt 0 inductor3 w=8u s=2.1u d=150u nr_r=3 rscale={rscale}
+Xspiral vpt vdd vnt 0 inductor3 w=10u s=2.1u d=288.09u nr_r=2 rscale={rscale}
 Cbank vpt nb {c_bank}
 Rbank nb vnt {r_bank}
 Rload vpt vnt {r_load}

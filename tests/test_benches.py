@@ -311,14 +311,16 @@ def loop(ngspice, tmp_path_factory):
 def test_stated_tank_reads_cfix_and_geometry():
     cfix, geometry = stated_tank(STATED.read_text())
     assert cfix == pytest.approx(178e-15, rel=1e-9, abs=0)
-    assert geometry == {"w": "8u", "s": "2.1u", "d": "150u", "nr_r": "3"}
+    drawn = tomllib.loads(SIZES.read_text())["tank"]
+    assert geometry == {"w": f"{drawn['width_um']:g}u", "s": f"{drawn['spacing_um']:g}u",
+                        "d": f"{drawn['inner_diameter_um']:g}u", "nr_r": str(drawn["turns"])}
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("cfix=178f ", "", "sets no cfix"),
     ("cfix=178f", "cfix=178q", "cannot read '178q'"),
     ("inductor3 ", "inductor4 ", "places 0 inductor3"),
-    (" d=150u", "", r"gives no \['d'\]"),
+    (" d=288.09u", "", r"gives no \['d'\]"),
     (".ends stated_tank", "", "no subckt stated_tank"),
 ], ids=["no_cfix", "garbled_cfix", "no_spiral", "no_diameter", "no_ends"])
 def test_stated_tank_garbled_fails(old, new, message):
@@ -404,7 +406,7 @@ def test_a_copy_without_its_tank_noise_fails(old, new):
 
 
 @pytest.mark.parametrize("copy", [
-    "Xspare vp tap vn 0 inductor3 w=8u s=2.1u d=150u nr_r=3",
+    "Xspare vp tap vn 0 inductor3 w=10u s=2.1u d=288.09u nr_r=2",
     "Cspare vp vn {cfix}",
     "Ispare vp vn dc 0 trrandom(2 10p 0 0.77u 0)",
     "Ispare vdd ibias {50u*ibias_scale}",

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "cut_landing.py"
 BUILD = ROOT / "build" / "gds"
+SIZES = ROOT / "design" / "sizes.toml"
 CELLS = ("vco_core", "cap_bank", "ldo", "vco")
 # The report on commit 1ba9b60, where the spiral's origin was (135.26, 226.52).
 REPORT = ROOT / "tests" / "fixtures" / "tv2d_miss.txt"
@@ -16,7 +18,6 @@ REPORT_ORIGIN = (135.26, 226.52)
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from cut_landing import LandingError, misses  # noqa: E402
-from spiral_netlist import one_spiral  # noqa: E402
 
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
@@ -58,34 +59,26 @@ def test_built_cell_has_every_cut_inside_its_layers(cell):
     assert found == []
 
 
-def test_spiral_alone_leaves_the_reported_vias_bare(tmp_path):
-    """The built top cell without its own TopMetal2 inside the spiral's marker shows the kit PCell's bare
-    TopVia2 array: 4 x 4 vias, as the PCell's round((w + 0.06) / 1.96 - 0.5) gives at w = 8 um, at the
-    positions of the report once both are taken from the spiral's origin."""
-    path = BUILD / "vco.gds"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run make layout")
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    instance, spiral = one_spiral(path, layout, top)
-    marker = db.Region(spiral.begin_shapes_rec(layout.find_layer(*IND))).transformed(instance.cplx_trans)
-    shapes = top.shapes(layout.find_layer(*TM2))
-    for shape in list(shapes.each()):
-        if not db.Region(shape.polygon).inside(marker).is_empty():
-            shapes.erase(shape)
-    copy = tmp_path / "vco.gds"
-    layout.write(str(copy))
-
-    _, _, found = misses(copy)
+def test_three_turn_spiral_alone_leaves_the_reported_vias_bare(bare_spiral, tmp_path):
+    """The kit PCell at 3 turns (w 8, s 2.1, d 150 um, the spiral of the report) alone in a cell leaves its
+    outermost crossing's TopVia2 array bare: 4 x 4 vias, as the PCell's round((w + 0.06) / 1.96 - 0.5) gives
+    at w = 8 um, at the positions of the report once both are taken from the spiral's origin."""
+    _, _, found = misses(bare_spiral(tmp_path, 3, 8.0, 2.1, 150.0))
     assert [(cut, layers, len(centres)) for cut, layers, centres in found] == [("TopVia2", "TopMetal2", 16)]
-    origin = instance.dcplx_trans.disp
-    ours = [(round(x - origin.x, 3), round(y - origin.y, 3)) for x, y in found[0][2]]
+    ours = [(round(x, 3), round(y, 3)) for x, y in found[0][2]]
     line = REPORT.read_text()
     assert "16 of 'The whole via must lie inside TM2'" in line
     theirs = [(round(float(x) - REPORT_ORIGIN[0], 3), round(float(y) - REPORT_ORIGIN[1], 3))
               for x, y in re.findall(r"\(([-\d.]+), ([-\d.]+)\)", line)]
     assert len(theirs) == 3 and ours[:3] == theirs
+
+
+def test_drawn_spiral_alone_has_every_cut_inside_its_layers(bare_spiral, tmp_path):
+    tank = tomllib.loads(SIZES.read_text())["tank"]
+    path = bare_spiral(tmp_path, tank["turns"], tank["width_um"], tank["spacing_um"], tank["inner_diameter_um"])
+    name, total, found = misses(path)
+    assert name == "bare" and total > 0
+    assert found == []
 
 
 # CASES

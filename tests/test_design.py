@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kick import design, schematic
+from kick import design, schematic, tank
 from kick.errors import KickError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,9 +87,12 @@ def test_missing_swing_row_fails(tmp_path, spec_copy):
     ('corner = "ss_hot"', 'corner = "nokit_hot"', r"hardest\.corner: unknown corner 'nokit_hot'"),
     ("widths_um = [48, 64, 80, 96]", "widths_um = [48, 62]", r"pair\.widths_um: 62 um is no whole number"),
     ("widths_um = [48, 64, 80, 96]", "widths_um = []", r"pair\.widths_um: empty list"),
-    ("l_budget_h = 2.9e-9", "l_budget_h = 4.0e-9", r"tank: the drawn spiral gives 2\.9"),
+    ("turns = [2, 4]", "turns = [2, 3]", r"tank\.turns: 3: inductor3 leaves its outermost turn open"),
+    ("turns = [2, 4]", "turns = [2.5]", r"tank\.turns: 2\.5 is not a whole number"),
+    ("outer_max_um = 340.0", "outer_max_um = 300.0", r"tank: no candidate of \[2\.0, 4\.0\] turns"),
     ('vref_v = [0.55, 0.6, 0.65, 0.7, 0.75]', 'vref_v = ["low"]', r"bias\.vref_v\[0\]: not a number"),
-], ids=["nan", "negative", "zero", "k_range", "corner", "fingers", "empty", "spiral", "text"])
+], ids=["nan", "negative", "zero", "k_range", "corner", "fingers", "empty", "odd_turns", "half_turns", "no_spiral",
+        "text"])
 def test_bad_target_fails(tmp_path, old, new, match):
     size_fails(tmp_path, match, targets=targets_copy(tmp_path, old, new))
 
@@ -132,6 +135,48 @@ def test_tail_width_from_clamp_and_mirror():
     targets = design.load_targets()
     # 2.7 mA from 50 uA is 54 fingers of 5 um
     assert design.tail_width_um(targets) == pytest.approx(270.0)
+
+
+# SPIRAL
+def spiral_targets(widths, outer_max_um, turns=(2, 4)):
+    return {"tank.turns": list(turns), "tank.widths_um": list(widths), "tank.spacing_um": 2.1,
+            "tank.outer_max_um": outer_max_um, "tank.l_budget_h": 2.8e-9}
+
+
+def outer_um(turns, width_um):
+    inner = tank.spiral_inner_diameter_for_inductance_m(turns, width_um * 1e-6, 2.1e-6, 2.8e-9)
+    return tank.spiral_outer_diameter_m(turns, width_um * 1e-6, 2.1e-6, inner) * 1e6
+
+
+@pytest.mark.parametrize("widths", [[8.0, 10.0], [10.0, 8.0]])
+def test_spiral_of_the_highest_q_is_drawn(widths):
+    chosen = design.size_spiral(spiral_targets(widths, 340.0), "targets.toml")
+    assert (chosen["tank.turns"], chosen["tank.width_um"]) == (2, 10.0)
+    inner = chosen["tank.inner_diameter_um"] * 1e-6
+    assert tank.spiral_inductance_wheeler_h(2, 10e-6, 2.1e-6, inner) == pytest.approx(2.8e-9, rel=1e-4)
+    q10 = tank.spiral_q(2, 10e-6, 2.1e-6, inner, 5.2e9)
+    inner8 = tank.spiral_inner_diameter_for_inductance_m(2, 8e-6, 2.1e-6, 2.8e-9)
+    assert q10 > tank.spiral_q(2, 8e-6, 2.1e-6, inner8, 5.2e9)
+
+
+def test_spiral_just_past_the_outer_diameter_is_not_drawn():
+    edge = outer_um(2, 10.0)
+    assert design.size_spiral(spiral_targets([8.0, 10.0], edge), "t")["tank.width_um"] == 10.0
+    assert design.size_spiral(spiral_targets([8.0, 10.0], edge - 0.01), "t")["tank.width_um"] == 8.0
+
+
+def test_spiral_width_below_the_pcell_diameter_is_passed_over():
+    # at 4 turns, 8 um gives more than 2.8 nH at the PCell's least diameter; 5 um reaches it
+    chosen = design.size_spiral(spiral_targets([8.0, 5.0], 340.0, turns=[4]), "t")
+    assert (chosen["tank.turns"], chosen["tank.width_um"]) == (4, 5.0)
+
+
+def test_drawn_spiral_is_the_sized_one():
+    sizes = tomllib.loads(design.SIZES.read_text())["tank"]
+    chosen = design.size_spiral(design.load_targets(), "targets.toml")
+    assert (sizes["turns"], sizes["width_um"], sizes["inner_diameter_um"]) == (
+        chosen["tank.turns"], chosen["tank.width_um"], chosen["tank.inner_diameter_um"])
+    assert sizes["turns"] % 2 == 0
 
 
 # SIZES FILE

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
@@ -21,7 +22,10 @@ MODEL = ROOT / "models" / "inductor3.lib"
 SEGMENTS = ROOT / "scripts" / "inductor_coupling.py"
 MODULES = {"tank": tank, "classc": classc}
 
-DRAWN = dict(width_m=8e-6, spacing_m=2.1e-6, inner_diameter_m=150e-6)
+SPIRAL = read_toml(ROOT / "design" / "sizes.toml")["tank"]
+TURNS = SPIRAL["turns"]
+DRAWN = dict(width_m=SPIRAL["width_um"] * 1e-6, spacing_m=SPIRAL["spacing_um"] * 1e-6,
+             inner_diameter_m=SPIRAL["inner_diameter_um"] * 1e-6)
 ROW = ("f0_hz", "pn_dbc_hz", "offset_hz", "power_w", "tuning_pct", "area_mm2",
        "fom_dbc_hz", "fom_t_dbc_hz", "fom_a_dbc_hz", "tolerance_db")
 BAND = ("l_h", "f_low_hz", "f_high_hz", "c_side_low_f", "c_side_high_f", "c_side_centre_f",
@@ -169,14 +173,17 @@ def test_case_file_garbled_row():
 
 # ARGUMENT CHECKS
 VALID = {
-    "spiral_outer_diameter_m": dict(turns=3, **DRAWN),
-    "spiral_length_m": dict(turns=3, **DRAWN),
-    "spiral_inductance_wheeler_h": dict(turns=3, **DRAWN),
-    "spiral_inductance_current_sheet_h": dict(turns=3, **DRAWN),
-    "spiral_resistance_ohm": dict(turns=3, **DRAWN, temp_c=27.0, rscale=1.0, skin_hz=5.2e9),
-    "spiral_capacitance_f": dict(turns=3, **DRAWN),
-    "spiral_q": dict(turns=3, **DRAWN, f_hz=5.2e9, temp_c=27.0, rscale=1.0),
-    "spiral_parallel_resistance_ohm": dict(turns=3, **DRAWN, f_hz=5.2e9, temp_c=27.0, rscale=1.0),
+    "spiral_outer_diameter_m": dict(turns=TURNS, **DRAWN),
+    "spiral_length_m": dict(turns=TURNS, **DRAWN),
+    "spiral_inductance_wheeler_h": dict(turns=TURNS, **DRAWN),
+    "spiral_inductance_current_sheet_h": dict(turns=TURNS, **DRAWN),
+    "spiral_resistance_ohm": dict(turns=TURNS, **DRAWN, temp_c=27.0, rscale=1.0, skin_hz=5.2e9),
+    "spiral_capacitance_f": dict(turns=TURNS, **DRAWN),
+    "spiral_q": dict(turns=TURNS, **DRAWN, f_hz=5.2e9, temp_c=27.0, rscale=1.0),
+    "spiral_parallel_resistance_ohm": dict(turns=TURNS, **DRAWN, f_hz=5.2e9, temp_c=27.0, rscale=1.0),
+    "inductor3_min_inner_diameter_m": dict(turns=TURNS, width_m=DRAWN["width_m"], spacing_m=DRAWN["spacing_m"]),
+    "spiral_inner_diameter_for_inductance_m": dict(turns=TURNS, width_m=DRAWN["width_m"],
+                                                   spacing_m=DRAWN["spacing_m"], l_h=2.8e-9),
     "series_to_parallel_ohm": dict(omega_rad_s=1e10, l_h=1e-9, r_series_ohm=1.0),
     "capacitor_array_q": dict(omega_rad_s=1e10, r_s_var_ohm=10.0, c_var_f=1e-13, r_s_sc_ohm=5.0,
                               c_sc_f=2e-13, weighted=False),
@@ -423,42 +430,69 @@ def test_tuning_step_against_every_code(bits):
 
 
 # SPIRAL INDUCTANCE, SECOND METHODS
-@pytest.mark.parametrize("turns", [2, 3])
-def test_wheeler_against_current_sheet(turns):
-    wheeler = tank.spiral_inductance_wheeler_h(turns, **DRAWN)
-    sheet = tank.spiral_inductance_current_sheet_h(turns, **DRAWN)
+def test_wheeler_against_current_sheet():
+    wheeler = tank.spiral_inductance_wheeler_h(TURNS, **DRAWN)
+    sheet = tank.spiral_inductance_current_sheet_h(TURNS, **DRAWN)
     assert abs(wheeler / sheet - 1) <= 0.10
-
-
-def test_two_turns_miss_the_drawn_inductance():
-    assert tank.spiral_inductance_wheeler_h(2, **DRAWN) < 0.5 * 2.9e-9
 
 
 @pytest.fixture(scope="module")
 def segment_summation():
-    """L_diff from scripts/inductor_coupling.py (filament segments), one thread."""
+    """L_diff of the drawn spiral from scripts/inductor_coupling.py (filament segments), one thread."""
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-    result = subprocess.run([sys.executable, str(SEGMENTS), "--turns", "2", "3"], env=env,
-                            capture_output=True, text=True, timeout=600)
+    command = [sys.executable, str(SEGMENTS), "--turns", str(TURNS), "--width", str(DRAWN["width_m"]),
+               "--space", str(DRAWN["spacing_m"]), "--inner", str(DRAWN["inner_diameter_m"])]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     found = {int(turns): float(value) * 1e-9 for turns, value in
              re.findall(r"^turns = (\d+): .* L_diff ([0-9.]+) nH$", result.stdout, re.MULTILINE)}
-    assert set(found) == {2, 3}, result.stdout
-    return found
+    assert set(found) == {TURNS}, result.stdout
+    return found[TURNS]
 
 
-@pytest.mark.parametrize("turns", [2, 3])
-def test_wheeler_against_segment_summation(segment_summation, turns):
-    wheeler = tank.spiral_inductance_wheeler_h(turns, **DRAWN)
-    assert abs(wheeler / segment_summation[turns] - 1) <= 0.10
+def test_wheeler_against_segment_summation(segment_summation):
+    wheeler = tank.spiral_inductance_wheeler_h(TURNS, **DRAWN)
+    assert abs(wheeler / segment_summation - 1) <= 0.10
+
+
+# KIT PCELL DIAMETER
+def test_pcell_least_diameter_against_the_pcell(bare_spiral, tmp_path):
+    """The PCell widens a diameter below its least to that least: asked for 20 um, it spans as much TopMetal2 as at the
+    least, and 0.1 um above the least it spans more."""
+    least = tank.inductor3_min_inner_diameter_m(4, 6e-6, 2.1e-6) * 1e6
+
+    def span(diameter, name):
+        layout = db.Layout()
+        layout.read(str(bare_spiral(tmp_path / name, 4, 6.0, 2.1, diameter)))
+        return db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(134, 0))).bbox().width()
+
+    assert span(20.0, "small") == span(least, "least") < span(least + 0.1, "above")
+
+
+def test_diameter_for_inductance_lands_within_a_grid_step():
+    inner = tank.spiral_inner_diameter_for_inductance_m(2, 10e-6, 2.1e-6, 2.8e-9)
+    assert round(inner * 1e8) == approx(inner * 1e8, abs=1e-6)          # on the 0.01 um grid
+    step = tank.spiral_inductance_wheeler_h(2, 10e-6, 2.1e-6, inner + 0.01e-6) - tank.spiral_inductance_wheeler_h(
+        2, 10e-6, 2.1e-6, inner)
+    assert abs(tank.spiral_inductance_wheeler_h(2, 10e-6, 2.1e-6, inner) - 2.8e-9) <= step / 2
+
+
+def test_diameter_for_inductance_below_the_least_diameter_fails():
+    least = tank.inductor3_min_inner_diameter_m(4, 8e-6, 2.1e-6)
+    below = 0.99 * tank.spiral_inductance_wheeler_h(4, 8e-6, 2.1e-6, least)
+    with pytest.raises(KickError, match="PCell's least diameter"):
+        tank.spiral_inner_diameter_for_inductance_m(4, 8e-6, 2.1e-6, below)
+    at = tank.spiral_inductance_wheeler_h(4, 8e-6, 2.1e-6, least)
+    assert least <= tank.spiral_inner_diameter_for_inductance_m(4, 8e-6, 2.1e-6, at) <= least + 0.01e-6
 
 
 # SPIRAL AGAINST THE MODEL FILE IN NGSPICE
-@pytest.fixture(scope="module", params=[3, 2])
-def model_run(request, ngspice, tmp_path_factory):
-    turns = request.param
-    deck = INDUCTOR_DECK.read_text().replace("@MODEL@", str(MODEL)).replace("@TURNS@", str(turns))
-    return turns, ngspice(deck, tmp_path_factory.mktemp(f"relations_inductor_{turns}"))
+@pytest.fixture(scope="module")
+def model_run(ngspice, tmp_path_factory):
+    deck = (INDUCTOR_DECK.read_text().replace("@MODEL@", str(MODEL)).replace("@TURNS@", str(TURNS))
+            .replace("@WIDTH@", f"{SPIRAL['width_um']:g}u").replace("@SPACING@", f"{SPIRAL['spacing_um']:g}u")
+            .replace("@DIAMETER@", f"{SPIRAL['inner_diameter_um']:g}u"))
+    return TURNS, ngspice(deck, tmp_path_factory.mktemp("relations_inductor"))
 
 
 def model_q(turns, f_hz, temp_c=27.0, rscale=1.0):
@@ -493,17 +527,21 @@ def test_model_q(model_run):
     assert model_q(turns, 5.2e9) == approx(printed["q"], rel=2e-3)
     assert model_q(turns, 5.2e9, temp_c=125.0) == approx(printed["q_125"], rel=2e-3)
     assert model_q(turns, 5.2e9, rscale=4 / 3) == approx(printed["q_scaled"], rel=2e-3)
-    # the series figure leaves out the shunt capacitance, 3 % at 3 turns
+    # the series figure leaves out the shunt capacitance C_total / 8 across LA and LB, which lowers Q by
+    # about omega^2 L C
     series = tank.spiral_q(turns, **DRAWN, f_hz=5.2e9)
-    assert printed["q"] < series < 1.05 * printed["q"]
+    omega = 2 * math.pi * 5.2e9
+    lowered = omega ** 2 * tank.spiral_inductance_wheeler_h(turns, **DRAWN) * tank.spiral_capacitance_f(turns, **DRAWN) / 8
+    assert printed["q"] == approx(series * (1 - lowered), rel=0.01)
+    assert printed["q"] < series
 
 
 def test_spiral_parallel_resistance_is_series_loss():
     omega = 2 * math.pi * 4.4e9
-    inductance = tank.spiral_inductance_wheeler_h(3, **DRAWN)
-    resistance = tank.spiral_resistance_ohm(3, **DRAWN, temp_c=125.0, rscale=4 / 3)
+    inductance = tank.spiral_inductance_wheeler_h(TURNS, **DRAWN)
+    resistance = tank.spiral_resistance_ohm(TURNS, **DRAWN, temp_c=125.0, rscale=4 / 3)
     admittance = 1 / (resistance + 1j * omega * inductance)
-    value = tank.spiral_parallel_resistance_ohm(3, **DRAWN, f_hz=4.4e9, temp_c=125.0, rscale=4 / 3)
+    value = tank.spiral_parallel_resistance_ohm(TURNS, **DRAWN, f_hz=4.4e9, temp_c=125.0, rscale=4 / 3)
     assert value == approx(1 / admittance.real, rel=1e-12)
     assert value == approx((omega * inductance) ** 2 / resistance, rel=0.01)
 

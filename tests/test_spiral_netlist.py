@@ -22,7 +22,7 @@ TM1_PIN, TM2_PIN = (126, 2), (134, 2)
 METAL = (TM1, TV2, TM2)
 WORDS = {"width": "w", "space": "s", "diameter": "d", "turns": "nr_r"}
 PORTS = ("LA", "LC", "LB", "B")                 # models/inductor3.lib
-HAND_END_F = 20.7e-15                           # a quarter of 45.8 fF over the metal and 36.8 fF along its edges
+HAND_END_F = 32.64e-15                          # a quarter of 66.46 fF over the metal and 64.09 fF along its edges
 
 
 def label(**values):

@@ -8,12 +8,12 @@ N 0 -30 0 -70 {lab=VP}
 C {lab_pin.sym} 0 -70 1 0 {name=l1 sig_type=std_logic lab=VP}
 N 0 30 0 70 {lab=XP0}
 C {lab_pin.sym} 0 70 3 0 {name=l2 sig_type=std_logic lab=XP0}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CB0P model=cap_cmim w=3.91e-6 l=3.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CB0P model=cap_cmim w=3.97e-6 l=3.97e-6 m=1 spiceprefix=X}
 N 200 -30 200 -70 {lab=VN}
 C {lab_pin.sym} 200 -70 1 0 {name=l3 sig_type=std_logic lab=VN}
 N 200 30 200 70 {lab=XN0}
 C {lab_pin.sym} 200 70 3 0 {name=l4 sig_type=std_logic lab=XN0}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CB0N model=cap_cmim w=3.91e-6 l=3.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CB0N model=cap_cmim w=3.97e-6 l=3.97e-6 m=1 spiceprefix=X}
 N 400 -30 400 -70 {lab=XP0}
 C {lab_pin.sym} 400 -70 1 0 {name=l5 sig_type=std_logic lab=XP0}
 N 360 0 320 0 {lab=G0}
@@ -73,12 +73,12 @@ N 0 370 0 330 {lab=VP}
 C {lab_pin.sym} 0 330 1 0 {name=l29 sig_type=std_logic lab=VP}
 N 0 430 0 470 {lab=XP1}
 C {lab_pin.sym} 0 470 3 0 {name=l30 sig_type=std_logic lab=XP1}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CB1P model=cap_cmim w=5.48e-6 l=5.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CB1P model=cap_cmim w=5.57e-6 l=5.57e-6 m=1 spiceprefix=X}
 N 200 370 200 330 {lab=VN}
 C {lab_pin.sym} 200 330 1 0 {name=l31 sig_type=std_logic lab=VN}
 N 200 430 200 470 {lab=XN1}
 C {lab_pin.sym} 200 470 3 0 {name=l32 sig_type=std_logic lab=XN1}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CB1N model=cap_cmim w=5.48e-6 l=5.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CB1N model=cap_cmim w=5.57e-6 l=5.57e-6 m=1 spiceprefix=X}
 N 400 370 400 330 {lab=XP1}
 C {lab_pin.sym} 400 330 1 0 {name=l33 sig_type=std_logic lab=XP1}
 N 360 400 320 400 {lab=G1}
@@ -138,12 +138,12 @@ N 0 770 0 730 {lab=VP}
 C {lab_pin.sym} 0 730 1 0 {name=l57 sig_type=std_logic lab=VP}
 N 0 830 0 870 {lab=XP2}
 C {lab_pin.sym} 0 870 3 0 {name=l58 sig_type=std_logic lab=XP2}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CB2P model=cap_cmim w=7.73e-6 l=7.73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CB2P model=cap_cmim w=7.85e-6 l=7.85e-6 m=1 spiceprefix=X}
 N 200 770 200 730 {lab=VN}
 C {lab_pin.sym} 200 730 1 0 {name=l59 sig_type=std_logic lab=VN}
 N 200 830 200 870 {lab=XN2}
 C {lab_pin.sym} 200 870 3 0 {name=l60 sig_type=std_logic lab=XN2}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB2N model=cap_cmim w=7.73e-6 l=7.73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB2N model=cap_cmim w=7.85e-6 l=7.85e-6 m=1 spiceprefix=X}
 N 400 770 400 730 {lab=XP2}
 C {lab_pin.sym} 400 730 1 0 {name=l61 sig_type=std_logic lab=XP2}
 N 360 800 320 800 {lab=G2}
@@ -203,12 +203,12 @@ N 0 1170 0 1130 {lab=VP}
 C {lab_pin.sym} 0 1130 1 0 {name=l85 sig_type=std_logic lab=VP}
 N 0 1230 0 1270 {lab=XP3}
 C {lab_pin.sym} 0 1270 3 0 {name=l86 sig_type=std_logic lab=XP3}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB3P model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB3P model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
 N 200 1170 200 1130 {lab=VN}
 C {lab_pin.sym} 200 1130 1 0 {name=l87 sig_type=std_logic lab=VN}
 N 200 1230 200 1270 {lab=XN3}
 C {lab_pin.sym} 200 1270 3 0 {name=l88 sig_type=std_logic lab=XN3}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CB3N model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CB3N model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
 N 400 1170 400 1130 {lab=XP3}
 C {lab_pin.sym} 400 1130 1 0 {name=l89 sig_type=std_logic lab=XP3}
 N 360 1200 320 1200 {lab=G3}
@@ -268,12 +268,12 @@ N 0 1570 0 1530 {lab=VP}
 C {lab_pin.sym} 0 1530 1 0 {name=l113 sig_type=std_logic lab=VP}
 N 0 1630 0 1670 {lab=VN}
 C {lab_pin.sym} 0 1670 3 0 {name=l114 sig_type=std_logic lab=VN}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CD1 model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CD1 model=cap_cmim w=2.97e-6 l=2.97e-6 m=1 spiceprefix=X}
 N 200 1570 200 1530 {lab=VN}
 C {lab_pin.sym} 200 1530 1 0 {name=l115 sig_type=std_logic lab=VN}
 N 200 1630 200 1670 {lab=VP}
 C {lab_pin.sym} 200 1670 3 0 {name=l116 sig_type=std_logic lab=VP}
-C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CD2 model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CD2 model=cap_cmim w=2.97e-6 l=2.97e-6 m=1 spiceprefix=X}
 N 400 1570 400 1530 {lab=VP}
 C {lab_pin.sym} 400 1530 1 0 {name=l117 sig_type=std_logic lab=VP}
 N 400 1630 400 1670 {lab=VA}

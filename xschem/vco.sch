@@ -30,7 +30,7 @@ C {lab_pin.sym} 1060 40 0 0 {name=l20 sig_type=std_logic lab=PON}
 C {lab_pin.sym} 1340 -80 0 0 {name=l21 sig_type=std_logic lab=VDDT}
 C {lab_pin.sym} 1340 -40 0 0 {name=l22 sig_type=std_logic lab=VDDT}
 C {lab_pin.sym} 1340 80 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/inductor3.sym} 1700 0 0 0 {name=L1 model=inductor3 w=8e-6 s=2.1e-6 d=150e-6 nr_r=3 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor3.sym} 1700 0 0 0 {name=L1 model=inductor3 w=10e-6 s=2.1e-6 d=288.09e-6 nr_r=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l24 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1660 0 0 0 {name=l25 sig_type=std_logic lab=VDDT}
 C {lab_pin.sym} 1700 30 0 0 {name=l26 sig_type=std_logic lab=VN}

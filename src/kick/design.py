@@ -83,7 +83,7 @@ def _field(data, path, dotted, positive=True, allow_zero=False):
 TARGET_FIELDS = [
     "hardest.corner", "hardest.f_hz", "hardest.rscale", "hardest.bank_q", "hardest.load_ohm", "hardest.margin",
     "regulated.amplitude_v",
-    "tank.turns", "tank.width_um", "tank.spacing_um", "tank.inner_diameter_um", "tank.l_budget_h", "tank.stated_cfix_f",
+    "tank.turns", "tank.widths_um", "tank.spacing_um", "tank.outer_max_um", "tank.l_budget_h", "tank.stated_cfix_f",
     "pair.l_um", "pair.finger_um", "pair.parts", "pair.widths_um", "pair.k_min", "pair.k_max",
     "coupling.sides_um",
     "layout.gate_vss_f_per_um", "layout.gate_tail_f_per_um", "layout.gate_gate_f_per_um", "layout.drain_ground_f_per_um",
@@ -121,14 +121,56 @@ def load_targets(path=None, corners=None):
 
     if not targets["pair.k_min"] < targets["pair.k_max"] <= 1:
         raise KickError(path, "pair.k_max", "must lie above pair.k_min and at most 1")
-    for dotted in ("pair.parts", "tail.mirror_fingers", "tank.turns"):
+    for dotted in ("pair.parts", "tail.mirror_fingers"):
         if targets[dotted] != int(targets[dotted]):
             raise KickError(path, dotted, "must be a whole number")
     for width in targets["pair.widths_um"]:
         fingers = width / targets["pair.finger_um"] / targets["pair.parts"]
         if abs(fingers - round(fingers)) > 1e-9:
             raise KickError(path, "pair.widths_um", f"{width:g} um is no whole number of fingers in each part")
+
+    # The spiral is sized here, so that every reader of the targets takes the drawn geometry.
+    targets.update(size_spiral(targets, path))
     return targets
+
+
+Q_HZ, Q_C = 5.2e9, 27.0                         # where the spiral's Q is compared
+
+
+def size_spiral(targets, path):
+    """The drawn spiral: of the candidate turns and widths at the budget's L, the highest Q within the outer diameter.
+
+    inductor3 carries LC on the lower edge of its outermost turn and draws each turn's top crossing
+    toward a next turn, so only an even number of turns conducts in every turn.
+    """
+    turns = targets["tank.turns"] if isinstance(targets["tank.turns"], list) else [targets["tank.turns"]]
+    widths = targets["tank.widths_um"] if isinstance(targets["tank.widths_um"], list) else [targets["tank.widths_um"]]
+    for count in turns:
+        if count != int(count):
+            raise KickError(path, "tank.turns", f"{count:g} is not a whole number")
+        if count % 2:
+            raise KickError(path, "tank.turns", f"{count:g}: inductor3 leaves its outermost turn open at an odd "
+                            "number of turns")
+    spacing, budget, outer_max = targets["tank.spacing_um"] * 1e-6, targets["tank.l_budget_h"], targets["tank.outer_max_um"]
+    best = None
+    for count in turns:
+        for width in widths:
+            least = tank.inductor3_min_inner_diameter_m(int(count), width * 1e-6, spacing)
+            if tank.spiral_inductance_wheeler_h(int(count), width * 1e-6, spacing, least) > budget:
+                continue                        # the PCell's least diameter already gives more
+            inner = tank.spiral_inner_diameter_for_inductance_m(int(count), width * 1e-6, spacing, budget)
+            geometry = (int(count), width * 1e-6, spacing, inner)
+            outer = tank.spiral_outer_diameter_m(*geometry) * 1e6
+            if outer > outer_max:
+                continue
+            q = tank.spiral_q(*geometry, Q_HZ, Q_C)
+            if best is None or (q, -outer) > (best[0], -best[1]):
+                best = (q, outer, geometry)
+    if best is None:
+        raise KickError(path, "tank", f"no candidate of {turns} turns and {widths} um reaches "
+                        f"{budget * 1e9:.4g} nH within {outer_max:g} um")
+    count, width, _, inner = best[2]
+    return {"tank.turns": count, "tank.width_um": round(width * 1e6, 6), "tank.inner_diameter_um": round(inner * 1e6, 6)}
 
 
 # DEVICES
@@ -539,14 +581,9 @@ def tank_of(targets):
     geometry = (int(t["tank.turns"]), t["tank.width_um"] * 1e-6, t["tank.spacing_um"] * 1e-6, t["tank.inner_diameter_um"] * 1e-6)
     wheeler = tank.spiral_inductance_wheeler_h(*geometry)
     sheet = tank.spiral_inductance_current_sheet_h(*geometry)
-    budget = t["tank.l_budget_h"]
-    if abs(wheeler / budget - 1) > 0.1:
-        raise KickError(project_file(FILES["TARGETS"]), "tank",
-                        f"the drawn spiral gives {wheeler * 1e9:.3f} nH, not within 10 % of the "
-                        f"budget's {budget * 1e9:.3f} nH")
     return dict(turns=int(t["tank.turns"]), width_um=t["tank.width_um"], spacing_um=t["tank.spacing_um"],
                 inner_diameter_um=t["tank.inner_diameter_um"], l_wheeler_h=wheeler, l_current_sheet_h=sheet,
-                q_5g2_27c=tank.spiral_q(*geometry, 5.2e9, 27.0))
+                q_5g2_27c=tank.spiral_q(*geometry, Q_HZ, Q_C))
 
 
 def toml_value(value):

@@ -198,6 +198,55 @@ def spiral_inductance_current_sheet_h(turns, width_m, spacing_m, inner_diameter_
     return MU0 * turns ** 2 * average * SHEET_C1 / 2 * shape
 
 
+# KIT PCELL
+# inductor_minD of the kit's PCell utilities (sg13g2_pycell_lib/ihp/utility_functions.py), in µm on
+# its 0.005 µm grid; inductor3 draws w and d on a 0.01 µm grid and silently widens a smaller d to this.
+PCELL_GRID_UM = 0.005
+PCELL_EPSILON = 0.001
+PCELL_DRAW_GRID_UM = 0.01
+
+
+def _grid_fix(value_um):
+    return math.floor(value_um / PCELL_GRID_UM + PCELL_EPSILON) * PCELL_GRID_UM
+
+
+@relation(turns=COUNT, width_m=POSITIVE, spacing_m=NONNEGATIVE)
+def inductor3_min_inner_diameter_m(turns, width_m, spacing_m):
+    """Least inner diameter in metres that the kit's inductor3 PCell draws at this width and spacing."""
+    w, s, root2 = width_m * 1e6, spacing_m * 1e6, math.sqrt(2)
+    if turns == 1:
+        least = _grid_fix((s + 2 * w) * (1 + root2) / 2 + 2 * PCELL_GRID_UM) * 2
+    elif turns == 2:
+        least = _grid_fix((_grid_fix(w / root2 + s / 2) + _grid_fix(s * 0.4143) + 0.02 + w) * 2 * (1 + root2) + 0.01)
+    else:
+        least = _grid_fix(((_grid_fix(w / root2 + s / 2) + _grid_fix(s * 0.4143)) * 2 + 2 * s + 4 * w) * (1 + root2))
+    return round(least, 3) * 1e-6
+
+
+@relation(turns=COUNT, width_m=POSITIVE, spacing_m=NONNEGATIVE, l_h=POSITIVE)
+def spiral_inner_diameter_for_inductance_m(turns, width_m, spacing_m, l_h):
+    """Inner diameter in metres, on the PCell's grid, whose modified Wheeler L is nearest l_h.
+
+    L rises with d at a fixed n, w and s. A KickError names a width whose
+    least PCell diameter already gives more than l_h.
+    """
+    least = inductor3_min_inner_diameter_m(turns, width_m, spacing_m)
+    if spiral_inductance_wheeler_h(turns, width_m, spacing_m, least) > l_h:
+        raise KickError("relation spiral_inner_diameter_for_inductance_m", "l_h",
+                        f"{l_h * 1e9:.4g} nH lies below the {turns}-turn spiral of {width_m * 1e6:g} um width "
+                        f"at the PCell's least diameter of {least * 1e6:g} um")
+    low, high = least, least + 1e-3
+    while spiral_inductance_wheeler_h(turns, width_m, spacing_m, high) < l_h:
+        low, high = high, 2 * high
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if spiral_inductance_wheeler_h(turns, width_m, spacing_m, middle) < l_h else (low, middle)
+    grid = PCELL_DRAW_GRID_UM * 1e-6
+    steps = [math.floor(low / grid) * grid, math.ceil(high / grid) * grid]
+    steps = [d for d in steps if d >= least - 1e-12] or [least]
+    return min(steps, key=lambda d: abs(spiral_inductance_wheeler_h(turns, width_m, spacing_m, d) - l_h))
+
+
 # SPIRAL LOSS AND CAPACITANCE
 @relation(**GEOMETRY, temp_c=CELSIUS, rscale=POSITIVE, skin_hz=POSITIVE)
 def spiral_resistance_ohm(turns, width_m, spacing_m, inner_diameter_m, temp_c=TNOM_C, rscale=1.0,
@@ -240,7 +289,7 @@ def spiral_q(turns, width_m, spacing_m, inner_diameter_m, f_hz, temp_c=TNOM_C, r
     """Series Q = ω L / R of the spiral, L from the modified Wheeler expression.
 
     The shunt capacitance to the substrate is not in this figure (an AC run
-    of the model between LA and LB shows about 3 % less at 5.2 GHz).
+    of the model between LA and LB shows about 5 % less at 5.2 GHz for the drawn spiral).
     """
     inductance = spiral_inductance_wheeler_h(turns, width_m, spacing_m, inner_diameter_m)
     resistance = spiral_resistance_ohm(turns, width_m, spacing_m, inner_diameter_m, temp_c, rscale)

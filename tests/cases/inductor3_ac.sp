@@ -4,9 +4,9 @@ inductor3 model, impedance between LA and LB with LC and B at ground
 
 * NOMINAL AND RAISED R
 * The instance lines take the form that xschem writes for the kit symbol.
-XL1 LA1 0 LB1 0 inductor3 w=8u s=2.1u d=150u nr_r=@TURNS@ m=1
+XL1 LA1 0 LB1 0 inductor3 w=@WIDTH@ s=@SPACING@ d=@DIAMETER@ nr_r=@TURNS@ m=1
 I1 LB1 LA1 dc 0 ac 1
-XL2 LA2 0 LB2 0 inductor3 w=8u s=2.1u d=150u nr_r=@TURNS@ rscale={4/3} m=1
+XL2 LA2 0 LB2 0 inductor3 w=@WIDTH@ s=@SPACING@ d=@DIAMETER@ nr_r=@TURNS@ rscale={4/3} m=1
 I2 LB2 LA2 dc 0 ac 1
 
 .control

@@ -3,7 +3,7 @@
 
 # SPIRAL
 [[case]]
-name = "drawn_spiral_inductance"               # 3 turns, 8 um, 2.1 um, 150 um: about 2.9 nH
+name = "three_turn_spiral_inductance"           # 3 turns, 8 um, 2.1 um, 150 um: about 2.9 nH
 relation = "tank.spiral_inductance_wheeler_h"
 args = { turns = 3, width_m = 8e-6, spacing_m = 2.1e-6, inner_diameter_m = 150e-6 }
 expect = 2.9e-9
@@ -17,7 +17,7 @@ expect = 1.38e-9
 rel = 0.005
 
 [[case]]
-name = "drawn_spiral_outer_diameter"           # 206 um
+name = "three_turn_spiral_outer_diameter"       # 206 um
 relation = "tank.spiral_outer_diameter_m"
 args = { turns = 3, width_m = 8e-6, spacing_m = 2.1e-6, inner_diameter_m = 150e-6 }
 expect = 206e-6

@@ -1,4 +1,4 @@
-# Calculations written out for each relation. Geometry of the drawn spiral:
+# Calculations written out for each relation. Spiral geometry:
 # n 3, w 8 um, s 2.1 um, d 150 um, so d_out 206.4 um, d_avg 178.2 um,
 # fill 56.4/356.4 = 0.15825 and centre line 8 (sqrt 2 - 1) (3 x 158 + 6 x 10.1) um
 # = 1771.5 um. Skin depth sqrt(0.011 x 3e-6 / (pi 5.2e9 mu0)) = 1.2679 um,
@@ -25,6 +25,27 @@ relation = "tank.spiral_inductance_wheeler_h"
 args = { turns = 3, width_m = 8e-6, spacing_m = 2.1e-6, inner_diameter_m = 150e-6 }
 expect = 2.9035e-9
 rel = 1e-3
+
+[[case]]
+name = "diameter_for_wheeler_three_turns"      # the case above backwards, to the PCell's 0.01 um grid
+relation = "tank.spiral_inner_diameter_for_inductance_m"
+args = { turns = 3, width_m = 8e-6, spacing_m = 2.1e-6, l_h = 2.9035e-9 }
+expect = 150e-6
+abs = 0.011e-6
+
+[[case]]
+name = "pcell_least_diameter_three_turns"      # ((fix(5.657 + 1.05) + fix(0.87)) 2 + 4.2 + 32) (1 + sqrt 2) = 51.35 x 2.41421 = 123.97, to 123.965
+relation = "tank.inductor3_min_inner_diameter_m"
+args = { turns = 3, width_m = 8e-6, spacing_m = 2.1e-6 }
+expect = 123.965e-6
+abs = 1e-12
+
+[[case]]
+name = "pcell_least_diameter_two_turns"        # (fix(7.071 + 1.05) + fix(0.87) + 0.02 + 10) 2 (1 + sqrt 2) + 0.01 = 19.01 x 4.82843 + 0.01 = 91.798, to 91.795
+relation = "tank.inductor3_min_inner_diameter_m"
+args = { turns = 2, width_m = 10e-6, spacing_m = 2.1e-6 }
+expect = 91.795e-6
+abs = 1e-12
 
 [[case]]
 name = "centre_line"

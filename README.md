@@ -8,7 +8,7 @@ The Python package `kick` in `src/kick` is the project's sizing tool. It turns t
 |---|---|
 | `kick lut` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at every corner into gm/ID tables in `build/lut` (`doc/tables.rst`) |
 | `kick plot` | the gm/ID charts of the tables as PNG files in `build/plots` |
-| `kick size` | sizes of vco_core for the hardest point, of cap_bank for the band and of the tank supply regulator ldo (`src/kick/ldo.py`), from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
+| `kick size` | the tank spiral's turns, width and diameter for the budget's inductance, sizes of vco_core for the hardest point, of cap_bank for the band and of the tank supply regulator ldo (`src/kick/ldo.py`), from `signoff/vco.toml` and `design/targets.toml`, written to `design/sizes.toml` with the predicted figures (`doc/sizing.rst`) |
 | `kick apply` | the sizes into the xschem schematics of vco_core, cap_bank, ldo and the top cell vco (its spiral) (`--check` only lists differences) |
 | `kick verify` | each relation against an ngspice run, the regulator's predictions against the ldo bench, and the tuning and pushing predictions against the rows of the last sign-off run, into `doc/predicted_vs_ngspice.rst`; a miss not listed in `design/verify_misses.toml` fails |
 
@@ -39,7 +39,7 @@ The kit's KLayout DRC deck, which sign-off runs, measures TV2.d as an enclosure 
 
 ## Known issues
 
-- The tank spiral conducts in its inner two turns only. At an odd number of turns the kit's inductor3 PCell draws the top crossing of the outermost turn toward a further turn that it never draws, so both halves of the outermost turn hang open from LC ("Top cell vco", section Floor plan). The model and every sign-off bench take the 3-turn spiral of about 2.9 nH, while the inner two turns come to about 1.4 nH by the modified Wheeler expression ("Design review of the plan", R1). Scaled as 1/√L (a calculation, not a simulation), the drawn tank would resonate about 45 % higher, near 7.5 GHz at the middle of the band, so the tuning rows hold for the modelled spiral and not for the drawn one. tests/test_spiral_netlist.py lists the two cuts of the outermost turn, which part no pin from another, as misses.
+- The tank spiral is the 2-turn inductor3 of 2.8 nH, and both of its turns carry current (tests/test_spiral_netlist.py). At an odd number of turns the kit's PCell leaves the outermost turn open, so `kick size` draws even counts only ("Sizing of vco_core", section The spiral).
 
 ## Layout of the repository
 
