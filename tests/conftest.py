@@ -90,3 +90,14 @@ def draw_bare_spiral(folder, turns, width_um, spacing_um, diameter_um):
 @pytest.fixture(scope="session")
 def bare_spiral():
     return draw_bare_spiral
+
+
+# INDUCTOR DECK
+INDUCTOR_DECK = Path(__file__).resolve().parent / "cases" / "inductor3_ac.sp"
+
+
+def inductor_deck(model, geometry):
+    """tests/cases/inductor3_ac.sp on a model file at a geometry of design/sizes.toml's [tank] form."""
+    return (INDUCTOR_DECK.read_text().replace("@MODEL@", str(model)).replace("@TURNS@", str(geometry["turns"]))
+            .replace("@WIDTH@", f"{geometry['width_um']:g}u").replace("@SPACING@", f"{geometry['spacing_um']:g}u")
+            .replace("@DIAMETER@", f"{geometry['inner_diameter_um']:g}u"))

@@ -3,10 +3,10 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import inductor_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models" / "inductor3.lib"
-DECK = ROOT / "tests" / "cases" / "inductor3_ac.sp"
 
 TANK = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())["tank"]
 BUDGET = tomllib.loads((ROOT / "design" / "targets.toml").read_text())["tank"]["l_budget_h"]
@@ -16,9 +16,7 @@ TC1 = 3.8e-3
 
 
 def deck(geometry=TANK, model=MODEL):
-    return (DECK.read_text().replace("@MODEL@", str(model)).replace("@TURNS@", str(geometry["turns"]))
-            .replace("@WIDTH@", f"{geometry['width_um']:g}u").replace("@SPACING@", f"{geometry['spacing_um']:g}u")
-            .replace("@DIAMETER@", f"{geometry['inner_diameter_um']:g}u"))
+    return inductor_deck(model, geometry)
 
 
 def within(value, target, tolerance):

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 import pytest
+from conftest import inductor_deck
 
 from kick import classc, tank
 from kick.errors import KickError
@@ -17,7 +18,6 @@ from kick.spec import number, read_toml
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "relations"
 GARBLED = CASES / "garbled"
-INDUCTOR_DECK = ROOT / "tests" / "cases" / "inductor3_ac.sp"
 MODEL = ROOT / "models" / "inductor3.lib"
 SEGMENTS = ROOT / "scripts" / "inductor_coupling.py"
 MODULES = {"tank": tank, "classc": classc}
@@ -489,10 +489,7 @@ def test_diameter_for_inductance_below_the_least_diameter_fails():
 # SPIRAL AGAINST THE MODEL FILE IN NGSPICE
 @pytest.fixture(scope="module")
 def model_run(ngspice, tmp_path_factory):
-    deck = (INDUCTOR_DECK.read_text().replace("@MODEL@", str(MODEL)).replace("@TURNS@", str(TURNS))
-            .replace("@WIDTH@", f"{SPIRAL['width_um']:g}u").replace("@SPACING@", f"{SPIRAL['spacing_um']:g}u")
-            .replace("@DIAMETER@", f"{SPIRAL['inner_diameter_um']:g}u"))
-    return TURNS, ngspice(deck, tmp_path_factory.mktemp("relations_inductor"))
+    return TURNS, ngspice(inductor_deck(MODEL, SPIRAL), tmp_path_factory.mktemp("relations_inductor"))
 
 
 def model_q(turns, f_hz, temp_c=27.0, rscale=1.0):

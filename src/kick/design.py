@@ -155,10 +155,12 @@ def size_spiral(targets, path):
     best = None
     for count in turns:
         for width in widths:
-            least = tank.inductor3_min_inner_diameter_m(int(count), width * 1e-6, spacing)
-            if tank.spiral_inductance_wheeler_h(int(count), width * 1e-6, spacing, least) > budget:
+            try:
+                inner = tank.spiral_inner_diameter_for_inductance_m(int(count), width * 1e-6, spacing, budget)
+            except KickError as error:
+                if error.field != "l_h":
+                    raise
                 continue                        # the PCell's least diameter already gives more
-            inner = tank.spiral_inner_diameter_for_inductance_m(int(count), width * 1e-6, spacing, budget)
             geometry = (int(count), width * 1e-6, spacing, inner)
             outer = tank.spiral_outer_diameter_m(*geometry) * 1e6
             if outer > outer_max:
