@@ -147,6 +147,8 @@ let vm = max(vm, abs(v(xdut.xbank_xn0)))
 let vm = max(vm, abs(v(xdut.xbank_g0) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h0) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h0)))
+let vm = max(vm, abs(v(xdut.xbank_g0) - v(vdd)))
+let vm = max(vm, abs(v(xdut.xbank_h0) - v(vdd)))
 let vm = max(vm, abs(v(b0) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b0)))
 let vm = max(vm, abs(v(xdut.xbank_xp1) - v(xdut.xbank_g1)))
@@ -158,6 +160,8 @@ let vm = max(vm, abs(v(xdut.xbank_xn1)))
 let vm = max(vm, abs(v(xdut.xbank_g1) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h1) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h1)))
+let vm = max(vm, abs(v(xdut.xbank_g1) - v(vdd)))
+let vm = max(vm, abs(v(xdut.xbank_h1) - v(vdd)))
 let vm = max(vm, abs(v(b1) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b1)))
 let vm = max(vm, abs(v(xdut.xbank_xp2) - v(xdut.xbank_g2)))
@@ -169,6 +173,8 @@ let vm = max(vm, abs(v(xdut.xbank_xn2)))
 let vm = max(vm, abs(v(xdut.xbank_g2) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h2) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h2)))
+let vm = max(vm, abs(v(xdut.xbank_g2) - v(vdd)))
+let vm = max(vm, abs(v(xdut.xbank_h2) - v(vdd)))
 let vm = max(vm, abs(v(b2) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b2)))
 let vm = max(vm, abs(v(xdut.xbank_xp3) - v(xdut.xbank_g3)))
@@ -180,8 +186,11 @@ let vm = max(vm, abs(v(xdut.xbank_xn3)))
 let vm = max(vm, abs(v(xdut.xbank_g3) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h3) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_h3)))
+let vm = max(vm, abs(v(xdut.xbank_g3) - v(vdd)))
+let vm = max(vm, abs(v(xdut.xbank_h3) - v(vdd)))
 let vm = max(vm, abs(v(b3) - v(xdut.vddt)))
 let vm = max(vm, abs(v(b3)))
+let vm = max(vm, abs(v(vdd) - v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.vddt)))
 let vm = max(vm, abs(v(xdut.xbank_va)))
 let vm = max(vm, abs(v(xdut.xbank_vb)))
@@ -194,6 +203,8 @@ let vm = max(vm, abs(v(xlowq.xbank_xn0)))
 let vm = max(vm, abs(v(xlowq.xbank_g0) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h0) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h0)))
+let vm = max(vm, abs(v(xlowq.xbank_g0) - v(vdd)))
+let vm = max(vm, abs(v(xlowq.xbank_h0) - v(vdd)))
 let vm = max(vm, abs(v(xlowq.xbank_xp1) - v(xlowq.xbank_g1)))
 let vm = max(vm, abs(v(xlowq.xbank_xp1) - v(xlowq.xbank_xn1)))
 let vm = max(vm, abs(v(xlowq.xbank_xp1)))
@@ -203,6 +214,8 @@ let vm = max(vm, abs(v(xlowq.xbank_xn1)))
 let vm = max(vm, abs(v(xlowq.xbank_g1) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h1) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h1)))
+let vm = max(vm, abs(v(xlowq.xbank_g1) - v(vdd)))
+let vm = max(vm, abs(v(xlowq.xbank_h1) - v(vdd)))
 let vm = max(vm, abs(v(xlowq.xbank_xp2) - v(xlowq.xbank_g2)))
 let vm = max(vm, abs(v(xlowq.xbank_xp2) - v(xlowq.xbank_xn2)))
 let vm = max(vm, abs(v(xlowq.xbank_xp2)))
@@ -212,6 +225,8 @@ let vm = max(vm, abs(v(xlowq.xbank_xn2)))
 let vm = max(vm, abs(v(xlowq.xbank_g2) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h2) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h2)))
+let vm = max(vm, abs(v(xlowq.xbank_g2) - v(vdd)))
+let vm = max(vm, abs(v(xlowq.xbank_h2) - v(vdd)))
 let vm = max(vm, abs(v(xlowq.xbank_xp3) - v(xlowq.xbank_g3)))
 let vm = max(vm, abs(v(xlowq.xbank_xp3) - v(xlowq.xbank_xn3)))
 let vm = max(vm, abs(v(xlowq.xbank_xp3)))
@@ -221,6 +236,8 @@ let vm = max(vm, abs(v(xlowq.xbank_xn3)))
 let vm = max(vm, abs(v(xlowq.xbank_g3) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h3) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.xbank_h3)))
+let vm = max(vm, abs(v(xlowq.xbank_g3) - v(vdd)))
+let vm = max(vm, abs(v(xlowq.xbank_h3) - v(vdd)))
 let vm = max(vm, abs(v(vdd) - v(xlowq.vddt)))
 let vm = max(vm, abs(v(xlowq.vddt)))
 * regulators: every terminal lies between VSS and VDD

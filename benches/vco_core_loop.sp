@@ -32,11 +32,11 @@ Vtune vtune 0 1.0
 Vpt vpt vddt dc 0 ac 0.5
 Vnt vnt vddt dc 0 ac 0.5 180
 Xtank vpt vddt vnt 0 stated_inductor
-Xbank vpt vnt vtune vdd vdd vdd vdd vddt 0 cap_bank
+Xbank vpt vnt vtune vdd vdd vdd vdd vddt vdd 0 cap_bank
 Vpl vpl vddt dc 0 ac 0.5
 Vnl vnl vddt dc 0 ac 0.5 180
 Xtankl vpl vddt vnl 0 stated_inductor rscale=1.3333
-Xbankl vpl vnl vtune vdd vdd vdd vdd vddt 0 cap_bank
+Xbankl vpl vnl vtune vdd vdd vdd vdd vddt vdd 0 cap_bank
 
 * a start near the regulated point, so that the operating point needs no gmin stepping
 .nodeset v(vddt)=0.96 v(vddth)=0.96

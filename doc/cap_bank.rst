@@ -15,8 +15,9 @@ Circuit
 Each bit is a pair of cap_cmim, top plates on VP and VN, with an
 sg13_lv_nmos switch between the two bottom plates (the switch nodes XPi and
 XNi). Two inverters on VDDA drive the bit from its input Bi: the first
-gives Hi (the inverse of Bi), the second the switch gate Gi. The switch
-nodes are tied to Hi through rppd resistors. An on bit therefore has its
+gives Hi (the inverse of Bi), the second the switch gate Gi. Their pmos
+devices sit in an n-well on the VDD pin. The switch nodes are tied to Hi
+through rppd resistors. An on bit therefore has its
 gate at VDDA and its nodes at VSS, and an off bit has its gate at VSS and
 its nodes at VDDA, so that the plates' swing can neither turn an off switch
 on nor forward-bias its junctions ("Design review of the plan", R4).
@@ -35,7 +36,7 @@ gate from depletion into inversion and lowers the frequency.
 .. code-block:: text
 
    CBiP  VP to XPi        CBiN  VN to XNi        MSi   XPi to XNi, gate Gi
-   RPi   XPi to Hi        RNi   XNi to Hi        Hi = not Bi, Gi = Bi, both on VDDA
+   RPi   XPi to Hi        RNi   XNi to Hi        Hi = not Bi, Gi = Bi, both on VDDA, n-well on VDD
    CD1   VP to VN         CD2   VN to VP
    CM1   VP to VA         CM2   VN to VB         MV1, MV2  gate VA or VB, the rest on VSS
    RG1   VA to VTUNE      RG2   VB to VTUNE
@@ -50,6 +51,7 @@ VP, VN      inout      tank nodes
 B0 to B3    input      coarse code, B3 the largest bit; high adds capacitance
 VTUNE       input      fine tuning, 0.2 to 1.0 V; higher lowers the frequency
 VDDA        supply     bit inverters and the off switch nodes, fed from VDDT
+VDD         supply     n-well of the bit inverters, the block's VDD pin
 VSS         ground     ground and the only substrate tap
 ==========  =========  =====================================================
 
@@ -70,6 +72,14 @@ Design choices
   of 9 fingers behind C_M of 12.2 µm). The bank's C_on/C_off of 2.87 lies below the 5.6 of the architecture's
   budget. The band still fits, because C_D and the varactor take up what the
   off bits do not.
+- The inverters' n-well is tapped from VDD and not from their sources on
+  VDDA. In the top cell VDDA is VDDT, the spiral's centre tap, which
+  reaches VP and VN through the spiral's windings, so a well on it would
+  join both tank ports to one n-well. VDDT comes from VDD through the
+  regulator's pass device and stays below it, so the sources sit 0.12 to
+  0.36 V below their well and the junctions stay reverse biased. The
+  inverters carry no static current, and the higher threshold of their
+  pmos only slows a code change.
 - The bias resistors of the switch nodes (19.8 kΩ) and of the varactor gates
   (20.8 kΩ) load an off node and a varactor gate. Their share of R_p is
   in the tool's admittance of the bank, and they set how fast a bench can
@@ -88,9 +98,10 @@ module's entry point. The two sides mirror each other about a vertical
 centre line: the C_D pair at the top, then C_M, the varactor and its
 resistor of each side, then the bits from 3 down to 0, each a row of CBiP,
 MSi and CBiN. VP and VN run as TopMetal1 spines over the top plates to
-their pins at the top edge. The inverters sit in one NWell with an ntap on
-VDDA at the bottom, where B0 to B3, VTUNE, VDDA and VSS are pinned on
-Metal2. A ptap ring and a ptap strip in every row tie the substrate to VSS,
+their pins at the top edge. The inverters sit in one NWell at the bottom,
+with an ntap strip on VDD along its upper side and the pmos sources on a
+Metal1 rail on VDDA between the pmos and the ntap. B0 to B3, VTUNE, VDDA,
+VDD and VSS are pinned on Metal2 at the bottom edge. A ptap ring and a ptap strip in every row tie the substrate to VSS,
 the cell's only substrate net. Each switch strip takes its via only at the
 end where its strap leaves, which brought the coupling between XP3 and XN3
 from 24 fF to 10 fF.

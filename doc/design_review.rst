@@ -18,7 +18,7 @@ are named with them where the review names them, and none of those runs is part
 of the repository. Cases 1 to 4 come from the second review of the plan, which
 read the plan and the specification and simulated nothing. Each case was then
 checked with the shortest run that shows it, where the part exists. P1 to
-P5 are this project's own findings. R17 to R21 come from "Review of the tank
+P6 are this project's own findings. R17 to R21 come from "Review of the tank
 supply", written after the tank supply VDDT was added to the plan, whose
 figures are hand calculations and the runs it names.
 
@@ -245,6 +245,15 @@ Summary
      - 2 turns, and even counts only in ``kick size``
      - ``test_every_turn_of_the_built_spiral_carries_current``,
        ``lvs:vco``
+     - met
+   * - P6
+     - The bank's bit inverters had their n-well on VDDT, which joins VP
+       and VN through the spiral's windings, so both tank ports tapped one
+       n-well
+     - high
+     - the n-well on the bank's own VDD pin, tied to the block's VDD
+     - ``scripts/well_taps.py`` on the four cells and on
+       tests/faults/well_on_tank_supply.patch; ``lvs:vco``
      - met
    * - R17
      - The output buffers' first stage brings the pushing back through

@@ -18,13 +18,13 @@ Negative conductance                                  20      20    0           
 Tuning range                                          3       3     0              0             0
 Capacitor bank at every code                          96      96    0              0             0
 Tuning bench with the bank                            15      15    0              0             0
-Pushing                                               12      8     4              0             0
+Pushing                                               12      6     6              0             0
 Tank supply regulator                                 45      45    0              0             0
 Inductance of the drawn spiral                        3       3     0              0             0
 Start-up at the hardest point                         6       6     0              0             0
 Class-C swing, current and stress on the stated tank  8       6     2              0             0
 Tables                                                3       3     0              0             0
-All                                                   235     227   8              0             0
+All                                                   235     225   10             0             0
 ====================================================  ======  ====  =============  ============  ======
 
 Every miss is listed in design/verify_misses.toml with its reason, and every run gave its figures, so ``kick verify`` exits with 0.
@@ -280,20 +280,20 @@ Tolerances:
 Figure            Point    Predicted  Compared  Source                  Error          Tolerance             Result
 ================  =======  =========  ========  ======================  =============  ====================  ======
 f_low (GHz)       tt       4.7        4.669     sign-off, tuning bench  -0.641 %       2 %                   pass
-f_high (GHz)      tt       5.7        5.622     sign-off, tuning bench  -1.37 %        2 %                   pass
-band overlap (%)  tt       37.8       36.92     sign-off, tuning bench  -0.878 points  10 percentage points  pass
+f_high (GHz)      tt       5.7        5.622     sign-off, tuning bench  -1.38 %        2 %                   pass
+band overlap (%)  tt       37.8       36.95     sign-off, tuning bench  -0.846 points  10 percentage points  pass
 f_low (GHz)       ss_hot   4.589      4.563     sign-off, tuning bench  -0.576 %       2 %                   pass
-f_high (GHz)      ss_hot   5.645      5.567     sign-off, tuning bench  -1.38 %        2 %                   pass
+f_high (GHz)      ss_hot   5.645      5.567     sign-off, tuning bench  -1.39 %        2 %                   pass
 band overlap (%)  ss_hot   27.78      28.44     sign-off, tuning bench  +0.657 points  10 percentage points  pass
-f_low (GHz)       ff_cold  4.823      4.784     sign-off, tuning bench  -0.807 %       2 %                   pass
+f_low (GHz)       ff_cold  4.823      4.784     sign-off, tuning bench  -0.805 %       2 %                   pass
 f_high (GHz)      ff_cold  5.756      5.681     sign-off, tuning bench  -1.3 %         2 %                   pass
-band overlap (%)  ff_cold  44.12      42.88     sign-off, tuning bench  -1.24 points   10 percentage points  pass
+band overlap (%)  ff_cold  44.12      42.85     sign-off, tuning bench  -1.27 points   10 percentage points  pass
 f_low (GHz)       sf       4.705      4.676     sign-off, tuning bench  -0.624 %       2 %                   pass
-f_high (GHz)      sf       5.71       5.631     sign-off, tuning bench  -1.39 %        2 %                   pass
+f_high (GHz)      sf       5.71       5.63      sign-off, tuning bench  -1.39 %        2 %                   pass
 band overlap (%)  sf       38.72      38.16     sign-off, tuning bench  -0.559 points  10 percentage points  pass
 f_low (GHz)       fs       4.694      4.663     sign-off, tuning bench  -0.659 %       2 %                   pass
 f_high (GHz)      fs       5.689      5.612     sign-off, tuning bench  -1.36 %        2 %                   pass
-band overlap (%)  fs       36.81      35.56     sign-off, tuning bench  -1.25 points   10 percentage points  pass
+band overlap (%)  fs       36.81      35.62     sign-off, tuning bench  -1.2 points    10 percentage points  pass
 ================  =======  =========  ========  ======================  =============  ====================  ======
 
 Pushing
@@ -308,22 +308,22 @@ Tolerances:
 - 25 % on df/dVDDT. The junction and overlap slopes of the prediction come from central differences over 0.24 V, and the line sensitivity that carries them to the pushing row is 0.05 V/V at most, so 25 % of df/dVDDT is far inside the row's 50 MHz/V.
 - 25 % on df/dVDD. The pushing is df/dVDDT times the line sensitivity, and the ldo checks hold that to 30 %; the bench's windows resolve about 0.3 MHz/V.
 
-==========================================  =======  =========  ========  =======================  =======  =========  ============
-Figure                                      Point    Predicted  Compared  Source                   Error    Tolerance  Result
-==========================================  =======  =========  ========  =======================  =======  =========  ============
-df/dVDDT at B = 0000, small-signal (MHz/V)  tt       104.3      98.4      pushing_ac_tt            -5.7 %   25 %       pass
-df/dVDDT at B = 1000, small-signal (MHz/V)  tt       61.3       56.63     pushing_ac_tt            -7.61 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        tt       2.009      2.766     sign-off, pushing bench  +37.7 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       tt       104.3      107.8     sign-off, pushing bench  +3.33 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        ss_hot   2.776      4.669     sign-off, pushing bench  +68.1 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       ss_hot   99.03      127.9     sign-off, pushing bench  +29.1 %  25 %       miss, listed
-df/dVDD of the pushing bench (MHz/V)        ff_cold  1.579      1.793     sign-off, pushing bench  +13.5 %  25 %       pass
-df/dVDDT of the pushing bench (MHz/V)       ff_cold  112.5      92.96     sign-off, pushing bench  -17.3 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        sf       1.953      2.392     sign-off, pushing bench  +22.5 %  25 %       pass
-df/dVDDT of the pushing bench (MHz/V)       sf       102.4      96.92     sign-off, pushing bench  -5.31 %  25 %       pass
-df/dVDD of the pushing bench (MHz/V)        fs       2.075      3.428     sign-off, pushing bench  +65.2 %  25 %       miss, listed
-df/dVDDT of the pushing bench (MHz/V)       fs       106.5      127.9     sign-off, pushing bench  +20.1 %  25 %       pass
-==========================================  =======  =========  ========  =======================  =======  =========  ============
+==========================================  =======  =========  ========  =======================  ========  =========  ============
+Figure                                      Point    Predicted  Compared  Source                   Error     Tolerance  Result
+==========================================  =======  =========  ========  =======================  ========  =========  ============
+df/dVDDT at B = 0000, small-signal (MHz/V)  tt       104.3      98.4      pushing_ac_tt            -5.7 %    25 %       pass
+df/dVDDT at B = 1000, small-signal (MHz/V)  tt       61.3       56.63     pushing_ac_tt            -7.61 %   25 %       pass
+df/dVDD of the pushing bench (MHz/V)        tt       2.009      2.766     sign-off, pushing bench  +37.7 %   25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       tt       104.3      107.8     sign-off, pushing bench  +3.32 %   25 %       pass
+df/dVDD of the pushing bench (MHz/V)        ss_hot   2.776      4.668     sign-off, pushing bench  +68.1 %   25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ss_hot   99.03      127.9     sign-off, pushing bench  +29.1 %   25 %       miss, listed
+df/dVDD of the pushing bench (MHz/V)        ff_cold  1.579      2.152     sign-off, pushing bench  +36.3 %   25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       ff_cold  112.5      111.6     sign-off, pushing bench  -0.743 %  25 %       pass
+df/dVDD of the pushing bench (MHz/V)        sf       1.953      2.733     sign-off, pushing bench  +39.9 %   25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       sf       102.4      110.7     sign-off, pushing bench  +8.17 %   25 %       pass
+df/dVDD of the pushing bench (MHz/V)        fs       2.075      3.089     sign-off, pushing bench  +48.9 %   25 %       miss, listed
+df/dVDDT of the pushing bench (MHz/V)       fs       106.5      115.2     sign-off, pushing bench  +8.23 %   25 %       pass
+==========================================  =======  =========  ========  =======================  ========  =========  ============
 
 Tank supply regulator
 ---------------------
@@ -500,13 +500,13 @@ Misses
 
    Predicted 2.009 MHz/V, compared 2.766 MHz/V (sign-off, pushing bench), error +37.7 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -1 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench/ss_hot``
 
-   Predicted 2.776 MHz/V, compared 4.669 MHz/V (sign-off, pushing bench), error +68.1 % against 25 %.
+   Predicted 2.776 MHz/V, compared 4.668 MHz/V (sign-off, pushing bench), error +68.1 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -1 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``pushing/bench_vddt/ss_hot``
 
@@ -514,11 +514,23 @@ Misses
 
    The bench reads df/dVDDT in its windows at 70 to 82 ns and 102 to 114 ns, before the copies' VDDT have settled (the note "Tuning and pushing of the top cell", section Pushing). make study-pushing, run with the former 3-turn spiral, read the settled df/dVDDT at ss_hot as 103 to 114 MHz/V against 130 in the bench's window, so the window reads high there. The study has not been run again for the 2-turn spiral, whose window figure is 127.9 MHz/V.
 
+``pushing/bench/ff_cold``
+
+   Predicted 1.579 MHz/V, compared 2.152 MHz/V (sign-off, pushing bench), error +36.3 % against 25 %.
+
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -1 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+
+``pushing/bench/sf``
+
+   Predicted 1.953 MHz/V, compared 2.733 MHz/V (sign-off, pushing bench), error +39.9 % against 25 %.
+
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -1 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+
 ``pushing/bench/fs``
 
-   Predicted 2.075 MHz/V, compared 3.428 MHz/V (sign-off, pushing bench), error +65.2 % against 25 %.
+   Predicted 2.075 MHz/V, compared 3.089 MHz/V (sign-off, pushing bench), error +48.9 % against 25 %.
 
-   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -17 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
+   The tool takes the regulator's line sensitivity from kick.ldo at the steady 2.2 mA, and the ldo bench reads 23 to 28 % above it (section Tank supply regulator). The pushing bench reads its line at the operating point, where each copy draws the KICK current, and there the step from 1.08 V is another 3 to 9 % above the ldo bench's at the steady current, because the copy sits deeper in dropout. Together the bench's line is about a third above the prediction, and its df/dVDDT from the windows lies within -1 to +29 % of the prediction. The bench's line errs on the high side, and the row holds with its figure at every corner.
 
 ``stated_tank/stress_drain_bulk/tt``
 
@@ -540,28 +552,28 @@ The decks are in src/kick/decks. The tuning and pushing benches are not run agai
 ====================  =======================  =======  ==================================================  =====  ======
 Run                   Deck                     Corner   Analysis                                            CPU s  Result
 ====================  =======================  =======  ==================================================  =====  ======
-hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    121.0  done
-hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.4    done
-stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    54.5   done
-stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    58.4   done
-amplitude_tt          amplitude.sp             tt       transient 135 ns                                    47.5   done
-bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     4.1    done
-bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     4.1    done
-pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         2.8    done
-gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.4    done
-gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.4    done
-gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.5    done
-gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.4    done
-gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.4    done
-cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.4    done
-cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.3    done
-ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  14.6   done
-ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  15.6   done
-ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  18.0   done
-ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  19.6   done
-ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  15.5   done
+hardest_tran_ss_hot   hardest_tran.sp          ss_hot   transient 300 ns                                    50.8   done
+hardest_ac_ss_hot     hardest_ac.sp            ss_hot   AC, 3 to 7 GHz                                      0.3    done
+stated_tuning_tt      stated_tuning.sp         tt       transient 85 ns, two core copies                    28.2   done
+stated_tuning_ss_hot  stated_tuning.sp         ss_hot   transient 85 ns, two core copies                    28.2   done
+amplitude_tt          amplitude.sp             tt       transient 135 ns                                    24.3   done
+bank_ac_tt            bank_ac.sp               tt       AC at each code's own frequency                     1.9    done
+bank_ac_ss_hot        bank_ac.sp               ss_hot   AC at each code's own frequency                     1.9    done
+pushing_ac_tt         pushing_ac.sp            tt       AC, resonance at three VDDT                         1.3    done
+gneg_tt               negative_conductance.sp  tt       AC, 3 to 8 GHz                                      0.2    done
+gneg_ss_hot           negative_conductance.sp  ss_hot   AC, 3 to 8 GHz                                      0.3    done
+gneg_ff_cold          negative_conductance.sp  ff_cold  AC, 3 to 8 GHz                                      0.2    done
+gneg_sf               negative_conductance.sp  sf       AC, 3 to 8 GHz                                      0.2    done
+gneg_fs               negative_conductance.sp  fs       AC, 3 to 8 GHz                                      0.2    done
+cap_array_tt          cap_array.sp             tt       AC at 4.4 GHz                                       0.2    done
+cap_array_ss_hot      cap_array.sp             ss_hot   AC at 4.4 GHz                                       0.2    done
+ldo_tt                benches/ldo.sp           tt       transient, operating point, noise, AC and DC sweep  7.5    done
+ldo_ss_hot            benches/ldo.sp           ss_hot   transient, operating point, noise, AC and DC sweep  7.6    done
+ldo_ff_cold           benches/ldo.sp           ff_cold  transient, operating point, noise, AC and DC sweep  7.8    done
+ldo_sf                benches/ldo.sp           sf       transient, operating point, noise, AC and DC sweep  7.5    done
+ldo_fs                benches/ldo.sp           fs       transient, operating point, noise, AC and DC sweep  7.6    done
 inductor              inductor.sp              27 °C    AC at 100 MHz                                       0.0    done
-table_tt              table_point.sp           tt       operating point                                     0.3    done
-All                                                                                                         379.2
+table_tt              table_point.sp           tt       operating point                                     0.2    done
+All                                                                                                         176.5
 ====================  =======================  =======  ==================================================  =====  ======
 

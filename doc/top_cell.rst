@@ -33,6 +33,9 @@ faces the bank.
   and VN see the same crossing. The bar's right end drops to the
   regulator's VDDT pin, where VSENSE joins it. The bank's supply pin (VDDA
   on the cell) reaches the drop on Metal3.
+- The bank's well pin (VDD on the cell) runs on Metal3 to the gap between
+  the bank and the regulator, down it on Metal4 and on Metal3 into the
+  regulator's VDD pin, which is the block's VDD port.
 - A ptap ring with Metal1 over it surrounds the spiral's IND marker
   1 µm outside it, and nothing else lies within the marker. Metal1 links
   tie it to the rings of the bank and the regulator, and the bank's VSS
@@ -58,6 +61,17 @@ where no metal lies over a via at all. ``scripts/cut_landing.py`` therefore
 checks that every cut of a cell lies wholly inside the layers under and
 over it, and the tests run it on the four cells.
 
+Every n-well must be tapped from one supply port. The spiral's windings
+join VP, VN and VDDT at DC, so a well tapped from VDDT would join both tank
+ports to one n-well, which neither the kit's LVS deck (it reads the spiral
+as an inductor and an ntap as a device) nor signoff's checks report.
+``scripts/well_taps.py`` therefore extracts each cell with the spiral's
+metal as wire and checks that the net tapping each n-well carries exactly
+one top-level label, VDD or VDDA. The tests run it on the four cells, and
+on the top cell with the bank's n-well tapped from VDDT
+(tests/faults/well_on_tank_supply.patch), where it reports VN and VP on
+the well at (199.195, 142.94).
+
 The kit's LVS deck joins an inductor's lead to its pin only on TopMetal1.
 LC is a TopMetal2 lead, so it gets TopMetal1 under its end, with TopVia2 to
 the VDDT bar.
@@ -71,7 +85,7 @@ is.
 =========  ===========  ==============================================
 Port       On           Until the plan's cells exist
 =========  ===========  ==============================================
-VDD        ldo          the regulator's pass device
+VDD        ldo          the regulator's pass device and the bank's n-well
 VDDA       ldo          the regulator's error amplifier and enable
 VSS        core, ldo    one net with the rings and the spiral's guard
 VREF       ldo          the divider's reference
@@ -124,8 +138,8 @@ LVS of the spiral
 -----------------
 
 signoff judges the top cell's LVS with the kit's KLayout deck, because the
-cell holds the inductor. In the sign-off run of 2026-12-25 on this tree
-(``signoff run signoff/vco.toml``, 2 cores) that deck read the drawn spiral
+cell holds the inductor. In the sign-off run of 2026-12-26 on this tree
+(``signoff run signoff/vco.toml``) that deck read the drawn spiral
 as 2 turns with w 10 µm, s 2.097 µm and d 288.116 µm, within its 5 %
 tolerance of the schematic line (w 10 µm, s 2.1 µm, d 288.09 µm), and
 vco matched its schematic with every device and net.

@@ -94,19 +94,19 @@ tank, and the copy with its tail node held has a regulator of its own.
 Results
 -------
 
-The sign-off run of 2026-12-25 on the tree committed with this note
+The sign-off run of 2026-12-26 on the tree committed with this note
 (``signoff run signoff/vco.toml``, the extracted vco with the drawn 2-turn
-spiral and the grouped netlists of the cells, 2 cores) gave:
+spiral and the grouped netlists of the cells) gave:
 
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 Corner     f_low    f_high    range  band         swing_min   i_core       plate_min     v_device
            (GHz)    (GHz)     (%)    overlap (%)  (V)         (mA)         (V)           (V)
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
-tt         4.669    5.622     18.5   36.9         1.68        2.31         0.273         2.00
-ss_hot     4.563    5.567     19.8   28.4         1.25        2.11         0.241         1.92
-ff_cold    4.784    5.681     17.1   42.9         1.84        2.43         0.319         2.03
-sf         4.676    5.631     18.5   38.2         1.68        2.25         0.270         2.02
-fs         4.663    5.612     18.5   35.6         1.67        2.37         0.275         1.99
+tt         4.669    5.622     18.5   37.0         1.68        2.31         0.269         2.00
+ss_hot     4.563    5.567     19.8   28.4         1.25        2.11         0.239         1.92
+ff_cold    4.784    5.681     17.1   42.8         1.84        2.43         0.316         2.03
+sf         4.676    5.630     18.5   38.2         1.68        2.25         0.268         2.02
+fs         4.663    5.612     18.5   35.6         1.67        2.37         0.270         1.99
 =========  =======  ========  =====  ===========  ==========  ===========  ============  ===========
 
 Every tuning row holds at every corner on the laid-out oscillator, whose
@@ -130,11 +130,11 @@ The pushing row is met at every corner (same sign-off run):
 Corner     B = 0000,    B = 0000,    B = 1000,    B = 1000,    mhz_per_v   df/dVDDT   df/dVDDT   line,
            low          high         low          high                     B = 0000   B = 1000   low step
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
-tt         1.64         1.09         2.77         1.84         2.77        64.1       107.8      0.0257
-ss_hot     4.67         2.93         1.25         0.79         4.67        127.9      34.3       0.0365
-ff_cold    1.56         1.07         1.79         1.22         1.79        81.1       93.0       0.0193
-sf         1.70         1.15         2.39         1.63         2.39        68.9       96.9       0.0247
-fs         2.39         1.55         3.43         2.23         3.43        89.1       127.9      0.0268
+tt         1.57         1.04         2.77         1.84         2.77        61.2       107.8      0.0257
+ss_hot     4.67         2.93         1.57         0.98         4.67        127.9      43.0       0.0365
+ff_cold    1.45         0.99         2.15         1.47         2.15        75.4       111.6      0.0193
+sf         1.78         1.21         2.73         1.86         2.73        72.1       110.7      0.0247
+fs         2.39         1.56         3.09         2.01         3.09        89.1       115.2      0.0268
 =========  ===========  ===========  ===========  ===========  ==========  =========  =========  ========
 
 Slopes and df/dVDDT are in MHz/V, the line in V/V. Low is the step from
@@ -152,11 +152,12 @@ settle at different rates there.
 from the off switches' nodes) and the pushing as that times the regulator's
 line from kick.ldo, 2.01 MHz/V at tt and 1.58 to 2.78 MHz/V over the
 corners. ``kick verify`` holds df/dVDDT within 7 % of an AC run with VDDT
-stepped by a source at tt and within -12 to +20 % of the bench at every
-corner. The bench's pushing lies 14 to 56 % above the prediction, because
-the ldo bench reads the line above the tool's and the pushing bench takes
-its line at the KICK current (doc/predicted_vs_ngspice.rst, section
-Pushing, with the misses at ss_hot, ff_cold and fs listed).
+stepped by a source at tt and within -1 to +9 % of the bench at every
+corner but ss_hot, where the bench's window reads 29 % high (listed). The
+bench's pushing lies 36 to 68 % above the prediction, because the ldo
+bench reads the line above the tool's and the pushing bench takes its line
+at the KICK current (doc/predicted_vs_ngspice.rst, section Pushing, with
+the misses at every corner listed).
 
 ``make study-pushing`` (``scripts/study_pushing.py``, outside CI) runs the
 bench's three copies at B = 0000 for 300 ns at tt, ss_hot and ff_cold and
@@ -303,4 +304,5 @@ spec group with the ldo bench comes to about 3400 CPU s of its 5000. The
 about twice as slow, the tuning deck at ss_hot cost 676 CPU s alone, and
 run side by side at k 0.63 it cost 859 CPU s with the 2-turn spiral and
 882 CPU s with the 3-turn spiral's line in its place. In the sign-off run above the spec
-group took 3912 s of wall time on 2 cores, alongside the lvs group.
+group took 830 s of wall time, not pinned to 2 cores, while tests and other runs
+shared the machine.

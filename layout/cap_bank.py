@@ -79,8 +79,10 @@ NTAP_LIFT = 0.8            # pmos Activ to the ntap strip
 NTAP = 1.0
 NWELL_MARGIN = 0.31        # NWell around the pmos Activ
 NTAP_WELL = 0.24           # NWell around the ntap Activ
+RAIL_LIFT = 0.2            # pmos Activ to the Metal1 source rail
+RAIL = 0.36
 COLUMN_INSET = 0.5         # column pitch to a column's Activ
-SIDE_PIN_GAP = 1.5         # inverter block to the VTUNE and VDDA lines
+SIDE_PIN_GAP = 1.5         # inverter block to the VTUNE and VDD lines
 VSS_PORT_WIDTH = 3.0
 
 
@@ -140,6 +142,7 @@ class Bank:
         self.nmos_y = snap(self.ring_top + NMOS_LIFT)
         self.pmos_y = snap(self.nmos_y + self.inverter_n.active.height + GATE_SPAN)
         self.ntap_y = snap(self.pmos_y + self.inverter_p.active.height + NTAP_LIFT)
+        self.rail_y = snap(self.pmos_y + self.inverter_p.active.height + RAIL_LIFT)
         names = [f"H{bit}" for bit in range(BITS)] + ["VTUNE"] + [f"G{bit}" for bit in reversed(range(BITS))]
         channel = self.ntap_y + NTAP + CHANNEL_GAP
         self.tracks = {}
@@ -425,7 +428,7 @@ class Bank:
             n_source, n_drain = strips(nmos)
             p_source, p_drain = strips(pmos)
             canvas.rect("Metal1", Box(n_source.x1, PSD_MARGIN, n_source.x2, nmos.active.y1 + ENCLOSURE))
-            canvas.rect("Metal1", Box(p_source.x1, pmos.active.y2 - ENCLOSURE, p_source.x2, self.ntap_y + NTAP / 2))
+            canvas.rect("Metal1", Box(p_source.x1, pmos.active.y2 - ENCLOSURE, p_source.x2, self.rail_y + RAIL))
             low = canvas.strip_vias(nmos, len(nmos.strips) - 1)
             canvas.strip_vias(pmos, len(pmos.strips) - 1)
             output = self.tracks[f"G{bit}" if second else f"H{bit}"]
@@ -441,20 +444,32 @@ class Bank:
                 self.ports[f"B{bit}"] = ("Metal2", pin)
         self.block = Box(x0, self.nmos_y, x0 + columns * COLUMN_PITCH, self.ntap_y + NTAP)
 
-        # VDDA
+        # VDD
+        # The well takes the supply, not the sources' VDDT: VDDT is the tank's centre tap, which reaches
+        # VP and VN through the spiral, so a well on it would join both tank ports.
         ntap = Box(self.block.x1, self.ntap_y, self.block.x2 + SIDE_PIN_GAP + COLUMN_INSET, self.ntap_y + NTAP)
         canvas.device("ntap1", ntap.x1, ntap.y1, w=um(ntap.width), l=um(NTAP))
         metal = canvas.rect("Metal1", ntap.grown(0, -PSD_MARGIN))
         canvas.rect("NWell", Box(ntap.x1 - NTAP_WELL, self.pmos_y - NWELL_MARGIN, ntap.x2 + NTAP_WELL, ntap.y2 + NTAP_WELL))
-        vdda_x = snap(ntap.x2 - COLUMN_INSET)
-        vdda = canvas.rect("Metal2", Box(vdda_x - LINE / 2, 0, vdda_x + LINE / 2, metal.y2))
-        canvas.cuts("Metal1", Box(vdda.x1, metal.y1, vdda.x2, metal.y2))
+        vdd_x = snap(ntap.x2 - COLUMN_INSET)
+        vdd = canvas.rect("Metal2", Box(vdd_x - LINE / 2, 0, vdd_x + LINE / 2, metal.y2))
+        canvas.cuts("Metal1", Box(vdd.x1, metal.y1, vdd.x2, metal.y2))
+        pin = Box(vdd.x1 - ENCLOSURE, 0, vdd.x2 + ENCLOSURE, PORT_DEPTH)
+        canvas.pin("Metal2", "VDD", pin)
+        self.ports["VDD"] = ("Metal2", pin)
+
+        # VDDA
+        # the pmos sources on a Metal1 rail between their Activ and the ntap
+        vdda_x = snap(self.block.x2 + COLUMN_INSET)
+        rail = canvas.rect("Metal1", Box(self.block.x1, self.rail_y, vdda_x + LINE / 2 + ENCLOSURE, self.rail_y + RAIL))
+        vdda = canvas.rect("Metal2", Box(vdda_x - LINE / 2, 0, vdda_x + LINE / 2, rail.y2))
+        canvas.cuts("Metal1", Box(vdda.x1, rail.y1, vdda.x2, rail.y2))
         pin = Box(vdda.x1 - ENCLOSURE, 0, vdda.x2 + ENCLOSURE, PORT_DEPTH)
         canvas.pin("Metal2", "VDDA", pin)
         self.ports["VDDA"] = ("Metal2", pin)
 
         # VSS
-        port = Box(vdda_x + SIDE_PIN_GAP, 0, vdda_x + SIDE_PIN_GAP + VSS_PORT_WIDTH, self.ring_top)
+        port = Box(vdd_x + SIDE_PIN_GAP, 0, vdd_x + SIDE_PIN_GAP + VSS_PORT_WIDTH, self.ring_top)
         canvas.rect("Metal2", port)
         canvas.cuts("Metal1", Box(port.x1, PSD_MARGIN, port.x2, self.ring_top))
         pin = Box(port.x1, 0, port.x2, PORT_DEPTH)

@@ -44,6 +44,9 @@ LDO_DROP = 8.0             # spiral to the regulator's upper edge
 VDDA_LINE = 0.5            # the bank's supply line on Metal3
 VDDA_DROP = 4.0            # below the bank, where that line turns
 STACK_HEIGHT = 3.0
+WELL_LINE = 0.5            # the bank's well line to the regulator's VDD pin, on Metal3 and Metal4
+WELL_DROP = 2.0            # below the bank, where that line turns
+WELL_X = 1.0               # bank's right edge to the well line's Metal4 part
 
 
 def um_dbu(value):
@@ -153,7 +156,7 @@ class Top:
 
     # TANK SUPPLY
     def supply(self):
-        """VDDT from LC across both leads to the regulator, and the bank's supply pin onto it."""
+        """VDDT from LC across both leads to the regulator, the bank's supply pin onto it, and the bank's well pin to VDD."""
         canvas, base, axis = self.canvas, self.base, self.axis
         tap = self.spiral.shapes("TopMetal2", PIN)[0].shifted(axis, base)
         drop_x1 = self.ldo_origin[0] - LDO_GAP / 2 - DROP_WIDTH / 2
@@ -177,6 +180,19 @@ class Top:
         canvas.rect("Metal3", Box(pin.x1, turn, drop_x1 + DROP_WIDTH, turn + VDDA_LINE))
         canvas.cuts("Metal2", Box(pin.x1, turn, pin.x2, turn + VDDA_LINE))
         canvas.stack("Metal3", "TopMetal2", Box(drop_x1, turn + VDDA_LINE - STACK_HEIGHT, drop_x1 + DROP_WIDTH, turn + VDDA_LINE))
+
+        # the bank's well pin to the regulator's VDD pin, down the gap between the bank and the regulator
+        pin = self.pins["bank"]["VDD"][1]
+        vdd = self.pins["ldo"]["VDD"][1]
+        turn = pin.y1 + PIN_OVERLAP - WELL_DROP
+        x = snap(self.bank_origin[0] + Box.of(self.bank.cell.dbbox()).width + WELL_X)
+        canvas.rect("Metal2", Box(pin.x1, turn, pin.x2, pin.y2))
+        canvas.cuts("Metal2", Box(pin.x1, turn, pin.x2, turn + WELL_LINE))
+        canvas.rect("Metal3", Box(pin.x1, turn, x + WELL_LINE, turn + WELL_LINE))
+        canvas.rect("Metal4", Box(x, vdd.y1, x + WELL_LINE, turn + WELL_LINE))
+        canvas.cuts("Metal3", Box(x, turn, x + WELL_LINE, turn + WELL_LINE))
+        canvas.cuts("Metal3", Box(x, vdd.y1, x + WELL_LINE, vdd.y2))
+        canvas.rect("Metal3", Box(x, vdd.y1, vdd.x2, vdd.y2))
 
     # GROUND
     def ground(self):

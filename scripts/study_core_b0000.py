@@ -14,8 +14,8 @@ INCLUDES = [ROOT / "models" / "inductor3.lib", ROOT / "models" / "stated_tank.li
 
 # The vco_core_loop bench's deck with the bank at its highest frequency (B = 0000, VTUNE 0.2 V) in place of B = 1111
 CHANGES = (("Vtune vtune 0 1.0", "Vtune vtune 0 0.2"),
-           ("Xbank vpt vnt vtune vdd vdd vdd vdd vddt 0 cap_bank", "Xbank vpt vnt vtune 0 0 0 0 vddt 0 cap_bank"),
-           ("Xbankl vpl vnl vtune vdd vdd vdd vdd vddt 0 cap_bank", "Xbankl vpl vnl vtune 0 0 0 0 vddt 0 cap_bank"))
+           ("Xbank vpt vnt vtune vdd vdd vdd vdd vddt vdd 0 cap_bank", "Xbank vpt vnt vtune 0 0 0 0 vddt vdd 0 cap_bank"),
+           ("Xbankl vpl vnl vtune vdd vdd vdd vdd vddt vdd 0 cap_bank", "Xbankl vpl vnl vtune 0 0 0 0 vddt vdd 0 cap_bank"))
 
 
 def loop_bench():

@@ -59,7 +59,7 @@ Bcbs vcbs 0 V = v(vddt) + (v(vref) - v(vddt)) * v(ramp)
 
 * OSCILLATOR
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
-Xbank vp vn vtune b0 b1 b2 b3 vddt 0 cap_bank
+Xbank vp vn vtune b0 b1 b2 b3 vddt vdd 0 cap_bank
 Xtank vp vddt vn 0 stated_inductor
 .nodeset v(vddt)=0.96
 

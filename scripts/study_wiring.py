@@ -84,7 +84,7 @@ Xibias_cells vdd ibias_cells reference_current
 Bcbs_cells vcbs_cells 0 V = v(vddt_cells) + (v(vref) - v(vddt_cells)) * v(ramp)
 Xcore_cells vcbs_cells ibias_cells ictl_cells toff vp_cells vn_cells 0 vco_core
 Xind_cells vp_cells vddt_cells vn_cells 0 stated_inductor
-Xbank_cells vp_cells vn_cells vtune code code code code vddt_cells 0 cap_bank
+Xbank_cells vp_cells vn_cells vtune code code code code vddt_cells vddc_cells 0 cap_bank
 
 * EXTRACTED VCO
 Vmeter_vco vdd vddc_vco 0
@@ -142,7 +142,7 @@ Xldo_{name} vdd vdd vref vdd vddt_{name} vddt_{name} 0 ldo
 Xibias_{name} vdd ibias_{name} reference_current
 Xcore_{name} vddt_{name} ibias_{name} ictl_{name} {toff} vp_{name} vn_{name} 0 vco_core
 Xind_{name} vp_{name} vddt_{name} vn_{name} 0 stated_inductor
-Xbank_{name} vp_{name} vn_{name} vtune vdd vdd vdd vdd vddt_{name} 0 cap_bank
+Xbank_{name} vp_{name} vn_{name} vtune vdd vdd vdd vdd vddt_{name} vdd 0 cap_bank
 I_{name} vn_{name} vp_{name} dc 0 ac 1"""
 
 VCO_COPY = """* EXTRACTED VCO, TAIL {state}

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -101,3 +102,19 @@ def inductor_deck(model, geometry):
     return (INDUCTOR_DECK.read_text().replace("@MODEL@", str(model)).replace("@TURNS@", str(geometry["turns"]))
             .replace("@WIDTH@", f"{geometry['width_um']:g}u").replace("@SPACING@", f"{geometry['spacing_um']:g}u")
             .replace("@DIAMETER@", f"{geometry['inner_diameter_um']:g}u"))
+
+
+# SMALL LAYOUTS
+def layout_of(path, shapes, child=None, trans=db.Trans()):
+    """A GDS with shapes and texts in its top cell, and optionally a child cell of them placed under trans."""
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    for layer, shape in shapes:
+        top.shapes(layout.layer(*layer)).insert(shape)
+    if child is not None:
+        cell = layout.create_cell("child")
+        for layer, shape in child:
+            cell.shapes(layout.layer(*layer)).insert(shape)
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+    layout.write(str(path))
+    return path

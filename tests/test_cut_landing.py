@@ -19,25 +19,12 @@ REPORT_ORIGIN = (135.26, 226.52)
 sys.path.insert(0, str(ROOT / "scripts"))
 from cut_landing import LandingError, misses  # noqa: E402
 
+from conftest import layout_of  # noqa: E402
+
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 TM1, TV2, TM2, IND = (126, 0), (133, 0), (134, 0), (27, 0)
 VIA = db.Box(0, 0, 190, 190)                    # Via1, 0.19 um, in nm
-
-
-def layout_of(path, shapes, child=None, trans=db.Trans()):
-    """A GDS with shapes in its top cell, and optionally a child cell of shapes placed under trans."""
-    layout = db.Layout()
-    top = layout.create_cell("top")
-    for layer, shape in shapes:
-        top.shapes(layout.layer(*layer)).insert(shape)
-    if child is not None:
-        cell = layout.create_cell("child")
-        for layer, shape in child:
-            cell.shapes(layout.layer(*layer)).insert(shape)
-        top.insert(db.CellInstArray(cell.cell_index(), trans))
-    layout.write(str(path))
-    return path
 
 
 def step(*args):

@@ -45,7 +45,7 @@ def test_transient_deck_feeds_both_copies(study):
     assert "Vramp ramp 0 pwl(0 0 {15n+skew} 0 {45n+skew} 1)" in text
     assert "{72n+skew}" in text and "{99.1n+skew} 0.2" in text
     assert "Xind_cells vp_cells vddt_cells vn_cells 0 stated_inductor" in text
-    assert "Xbank_cells vp_cells vn_cells vtune code code code code vddt_cells 0 cap_bank" in text
+    assert "Xbank_cells vp_cells vn_cells vtune code code code code vddt_cells vddc_cells 0 cap_bank" in text
     assert "Xnoise_vco vp_vco vn_vco tank_noise" in text and "v(xvco.vddt)" in text
     for point in ("from=60n to=72n", "from=87n to=99n", "from=129n to=141n"):
         assert text.count(point) == 10

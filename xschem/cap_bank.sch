@@ -39,8 +39,8 @@ N 960 0 920 0 {lab=B0}
 C {lab_pin.sym} 920 0 0 0 {name=l14 sig_type=std_logic lab=B0}
 N 1000 30 1000 70 {lab=H0}
 C {lab_pin.sym} 1000 70 3 0 {name=l15 sig_type=std_logic lab=H0}
-N 1000 0 1040 0 {lab=VDDA}
-C {lab_pin.sym} 1040 0 2 0 {name=l16 sig_type=std_logic lab=VDDA}
+N 1000 0 1040 0 {lab=VDD}
+C {lab_pin.sym} 1040 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=MPA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 -30 1200 -70 {lab=H0}
 C {lab_pin.sym} 1200 -70 1 0 {name=l17 sig_type=std_logic lab=H0}
@@ -57,8 +57,8 @@ N 1360 0 1320 0 {lab=H0}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=H0}
 N 1400 30 1400 70 {lab=G0}
 C {lab_pin.sym} 1400 70 3 0 {name=l23 sig_type=std_logic lab=G0}
-N 1400 0 1440 0 {lab=VDDA}
-C {lab_pin.sym} 1440 0 2 0 {name=l24 sig_type=std_logic lab=VDDA}
+N 1400 0 1440 0 {lab=VDD}
+C {lab_pin.sym} 1440 0 2 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 0 0 0 {name=MPB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1600 -30 1600 -70 {lab=G0}
 C {lab_pin.sym} 1600 -70 1 0 {name=l25 sig_type=std_logic lab=G0}
@@ -104,8 +104,8 @@ N 960 400 920 400 {lab=B1}
 C {lab_pin.sym} 920 400 0 0 {name=l42 sig_type=std_logic lab=B1}
 N 1000 430 1000 470 {lab=H1}
 C {lab_pin.sym} 1000 470 3 0 {name=l43 sig_type=std_logic lab=H1}
-N 1000 400 1040 400 {lab=VDDA}
-C {lab_pin.sym} 1040 400 2 0 {name=l44 sig_type=std_logic lab=VDDA}
+N 1000 400 1040 400 {lab=VDD}
+C {lab_pin.sym} 1040 400 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 400 0 0 {name=MPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 370 1200 330 {lab=H1}
 C {lab_pin.sym} 1200 330 1 0 {name=l45 sig_type=std_logic lab=H1}
@@ -122,8 +122,8 @@ N 1360 400 1320 400 {lab=H1}
 C {lab_pin.sym} 1320 400 0 0 {name=l50 sig_type=std_logic lab=H1}
 N 1400 430 1400 470 {lab=G1}
 C {lab_pin.sym} 1400 470 3 0 {name=l51 sig_type=std_logic lab=G1}
-N 1400 400 1440 400 {lab=VDDA}
-C {lab_pin.sym} 1440 400 2 0 {name=l52 sig_type=std_logic lab=VDDA}
+N 1400 400 1440 400 {lab=VDD}
+C {lab_pin.sym} 1440 400 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 400 0 0 {name=MPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1600 370 1600 330 {lab=G1}
 C {lab_pin.sym} 1600 330 1 0 {name=l53 sig_type=std_logic lab=G1}
@@ -169,8 +169,8 @@ N 960 800 920 800 {lab=B2}
 C {lab_pin.sym} 920 800 0 0 {name=l70 sig_type=std_logic lab=B2}
 N 1000 830 1000 870 {lab=H2}
 C {lab_pin.sym} 1000 870 3 0 {name=l71 sig_type=std_logic lab=H2}
-N 1000 800 1040 800 {lab=VDDA}
-C {lab_pin.sym} 1040 800 2 0 {name=l72 sig_type=std_logic lab=VDDA}
+N 1000 800 1040 800 {lab=VDD}
+C {lab_pin.sym} 1040 800 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 800 0 0 {name=MPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 770 1200 730 {lab=H2}
 C {lab_pin.sym} 1200 730 1 0 {name=l73 sig_type=std_logic lab=H2}
@@ -187,8 +187,8 @@ N 1360 800 1320 800 {lab=H2}
 C {lab_pin.sym} 1320 800 0 0 {name=l78 sig_type=std_logic lab=H2}
 N 1400 830 1400 870 {lab=G2}
 C {lab_pin.sym} 1400 870 3 0 {name=l79 sig_type=std_logic lab=G2}
-N 1400 800 1440 800 {lab=VDDA}
-C {lab_pin.sym} 1440 800 2 0 {name=l80 sig_type=std_logic lab=VDDA}
+N 1400 800 1440 800 {lab=VDD}
+C {lab_pin.sym} 1440 800 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 800 0 0 {name=MPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1600 770 1600 730 {lab=G2}
 C {lab_pin.sym} 1600 730 1 0 {name=l81 sig_type=std_logic lab=G2}
@@ -234,8 +234,8 @@ N 960 1200 920 1200 {lab=B3}
 C {lab_pin.sym} 920 1200 0 0 {name=l98 sig_type=std_logic lab=B3}
 N 1000 1230 1000 1270 {lab=H3}
 C {lab_pin.sym} 1000 1270 3 0 {name=l99 sig_type=std_logic lab=H3}
-N 1000 1200 1040 1200 {lab=VDDA}
-C {lab_pin.sym} 1040 1200 2 0 {name=l100 sig_type=std_logic lab=VDDA}
+N 1000 1200 1040 1200 {lab=VDD}
+C {lab_pin.sym} 1040 1200 2 0 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 1200 0 0 {name=MPA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 1170 1200 1130 {lab=H3}
 C {lab_pin.sym} 1200 1130 1 0 {name=l101 sig_type=std_logic lab=H3}
@@ -252,8 +252,8 @@ N 1360 1200 1320 1200 {lab=H3}
 C {lab_pin.sym} 1320 1200 0 0 {name=l106 sig_type=std_logic lab=H3}
 N 1400 1230 1400 1270 {lab=G3}
 C {lab_pin.sym} 1400 1270 3 0 {name=l107 sig_type=std_logic lab=G3}
-N 1400 1200 1440 1200 {lab=VDDA}
-C {lab_pin.sym} 1440 1200 2 0 {name=l108 sig_type=std_logic lab=VDDA}
+N 1400 1200 1440 1200 {lab=VDD}
+C {lab_pin.sym} 1440 1200 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1200 0 0 {name=MPB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1600 1170 1600 1130 {lab=G3}
 C {lab_pin.sym} 1600 1130 1 0 {name=l109 sig_type=std_logic lab=G3}
@@ -320,4 +320,5 @@ C {ipin.sym} -400 60 0 0 {name=p5 lab=B1}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=B2}
 C {ipin.sym} -400 140 0 0 {name=p7 lab=B3}
 C {iopin.sym} -400 180 0 0 {name=p8 lab=VDDA}
+C {iopin.sym} -400 200 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 220 0 0 {name=p9 lab=VSS}

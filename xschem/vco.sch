@@ -21,6 +21,7 @@ C {lab_pin.sym} 460 -40 0 0 {name=l12 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 460 0 0 0 {name=l13 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 460 40 0 0 {name=l14 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 740 80 0 0 {name=l15 sig_type=std_logic lab=VDDT}
+C {lab_pin.sym} 740 40 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 120 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {ldo.sym} 1200 0 0 0 {name=xldo}
 C {lab_pin.sym} 1060 -80 0 0 {name=l17 sig_type=std_logic lab=VDD}

@@ -1,6 +1,6 @@
-.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VSS cd=250f c0=10f c1=20f c2=40f c3=80f cvar=30f cvar0=0 flip0=0
+.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VDD VSS cd=250f c0=10f c1=20f c2=40f c3=80f cvar=30f cvar0=0 flip0=0
 + von=-1 voff_p0=1 voff_n0=1 voff_p1=1 voff_n1=1 voff_p2=1 voff_n2=1 voff_p3=1 voff_n3=1
-+ g0=0 g1=0 g2=0 g3=0 h=0 va=0 vb=0 iload=0 kvdda=0
++ g0=0 g1=0 g2=0 g3=0 h=0 va=0 vb=0 iload=0 kvdda=0 kvdd=0
 
 * DIRECT CAPACITOR
 Cd VP VN {cd}
@@ -62,4 +62,6 @@ Rdda VDDA VSS 10k
 * CAPACITANCE THAT THE SUPPLY PIN SETS
 * kvdda farads across the tank for each volt on VDDA, as the off switches' junctions give
 Bsupply VP VN I = ddt(v(VP,VN)) * {kvdda} * v(VDDA)
+* kvdd farads across the tank for each volt on the well pin VDD
+Bwell VP VN I = ddt(v(VP,VN)) * {kvdd} * v(VDD)
 .ends cap_bank

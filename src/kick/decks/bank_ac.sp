@@ -14,7 +14,7 @@ Vb3 b3 0 {b3*vdd}
 * TANK NODES DRIVEN DIFFERENTIALLY AROUND VDD
 Vp vp vdda dc 0 ac 0.5
 Vn vn vdda dc 0 ac 0.5 180
-Xbank vp vn vtune b0 b1 b2 b3 vdda 0 cap_bank
+Xbank vp vn vtune b0 b1 b2 b3 vdda vdda 0 cap_bank
 
 .control
 @points@

@@ -19,7 +19,7 @@ Vp vp vdd dc 0 ac 0.5
 Vn vn vdd dc 0 ac 0.5 180
 Xdut vcbs ibias ictl toff vp vn 0 vco_core
 Vhold xdut.tail 0 @vtail@
-Xbank vp vn vtune b0 b1 b2 b3 vdd 0 cap_bank
+Xbank vp vn vtune b0 b1 b2 b3 vdd vdd 0 cap_bank
 Xspiral vp vdd vn 0 inductor3 w=@w@ s=@s@ d=@d@ nr_r=@nr_r@
 
 .control

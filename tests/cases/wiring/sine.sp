@@ -25,7 +25,7 @@ R1 VP TAP 1meg
 R2 TAP VN 1meg
 .ends stated_inductor
 
-.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VSS fa=4.6e9 fb=5.1e9 kf=0.625e9 aa=1.6 ab=1.4 ka=0.25 offset=0.05
+.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VDD VSS fa=4.6e9 fb=5.1e9 kf=0.625e9 aa=1.6 ab=1.4 ka=0.25 offset=0.05
 Bwave wave VSS V = (v(B0) > 0.6) ? {aa}*sin(6.283185307179586*{fa}*time) : ({ab} - {ka}*(1.0 - v(VTUNE)))*sin(6.283185307179586*({fb} + {kf}*(1.0 - v(VTUNE)))*time)
 Bp VP VSS V = v(VDDA) + 0.5*(v(wave) + {offset})
 Bn VN VSS V = v(VDDA) - 0.5*(v(wave) + {offset})
@@ -42,5 +42,5 @@ Vvddt vddt VSS 0.95
 Iq VDD VSS {iq}
 Rbias IBIAS VSS 10k
 Rctl ICTL VSS 10k
-Xbank VP VN VTUNE B0 B1 B2 B3 vddt VSS cap_bank fa=4.55e9 fb=5.05e9 kf=0.6e9 aa=1.5 ab=1.3 ka=0.25 offset=-0.04
+Xbank VP VN VTUNE B0 B1 B2 B3 vddt VDD VSS cap_bank fa=4.55e9 fb=5.05e9 kf=0.6e9 aa=1.5 ab=1.3 ka=0.25 offset=-0.04
 .ends vco

@@ -24,7 +24,7 @@ L1 VP TAP {l/2}
 L2 TAP VN {l/2}
 .ends stated_inductor
 
-.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VSS c=1p r=400
+.subckt cap_bank VP VN VTUNE B0 B1 B2 B3 VDDA VDD VSS c=1p r=400
 Cbank VP VN {c}
 Rbank VP VN {r}
 .ends cap_bank
@@ -34,5 +34,5 @@ Rbank VP VN {r}
 Vvddt vddt VSS 0.95
 Xcore VCBS IBIAS ICTL TOFF VP VN VSS vco_core gneg=12m
 Xind VP vddt VN VSS stated_inductor l=1n
-Xbank VP VN VTUNE B0 B1 B2 B3 vddt VSS cap_bank c=1.02p r=350
+Xbank VP VN VTUNE B0 B1 B2 B3 vddt VDD VSS cap_bank c=1.02p r=350
 .ends vco

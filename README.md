@@ -37,6 +37,8 @@ The limits and corners are in `signoff/vco.limits.toml`, a copy of the locked sp
 
 The kit's KLayout DRC deck, which sign-off runs, measures TV2.d as an enclosure and so finds nothing where no TopMetal2 lies over a TopVia2 at all. `python3 scripts/cut_landing.py GDS...` checks that every cut lies wholly inside the layers under and over it, and the tests run it on the four cells.
 
+Neither the kit's LVS deck nor sign-off judges which nets tap an n-well. `python3 scripts/well_taps.py GDS...` checks that every n-well of a cell is tapped from exactly one supply port (VDD or VDDA), with the spiral's windings counted as wire, because they join VP, VN and VDDT at DC. The tests run it on the four cells and on a copy of the top cell with a planted fault (`doc/top_cell.rst`).
+
 ## Known issues
 
 - The tank spiral is the 2-turn inductor3 of 2.8 nH, and both of its turns carry current (tests/test_spiral_netlist.py). At an odd number of turns the kit's PCell leaves the outermost turn open, so `kick size` draws even counts only ("Sizing of vco_core", section The spiral).
