@@ -82,6 +82,7 @@ class Top:
         self.core_origin = (snap(axis - core_size.width / 2), snap(self.bank_origin[1] - CHANNEL - core_size.height))
         self.ldo_origin = (snap(axis + bank_size.width / 2 + LDO_GAP), snap(base - LDO_DROP - ldo_size.height))
         self.bank_top = self.bank_origin[1] + bank_size.height
+        self.bank_right = self.bank_origin[0] + bank_size.width
         self.core_top = self.core_origin[1] + core_size.height
         self.placed = {"bank": canvas.insert(self.bank, *self.bank_origin), "core": canvas.insert(self.core, *self.core_origin),
                        "ldo": canvas.insert(self.regulator, *self.ldo_origin)}
@@ -185,7 +186,7 @@ class Top:
         pin = self.pins["bank"]["VDD"][1]
         vdd = self.pins["ldo"]["VDD"][1]
         turn = pin.y1 + PIN_OVERLAP - WELL_DROP
-        x = snap(self.bank_origin[0] + Box.of(self.bank.cell.dbbox()).width + WELL_X)
+        x = snap(self.bank_right + WELL_X)
         canvas.rect("Metal2", Box(pin.x1, turn, pin.x2, pin.y2))
         canvas.cuts("Metal2", Box(pin.x1, turn, pin.x2, turn + WELL_LINE))
         canvas.rect("Metal3", Box(pin.x1, turn, x + WELL_LINE, turn + WELL_LINE))

@@ -72,19 +72,23 @@ def draw_bare_spiral(folder, turns, width_um, spacing_um, diameter_um):
     """A GDS whose top cell "bare" holds one kit inductor3 PCell at the origin, drawn by KLayout."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"bare_{turns}.gds"
+    return run_klayout(BARE_SPIRAL, folder, out, turns=turns, width=width_um, spacing=spacing_um, diameter=diameter_um)
+
+
+def run_klayout(script, folder, out, **defines):
+    """A KLayout Python script run in batch with the kit's PCells, which must write the GDS out."""
     if shutil.which("klayout") is None:
         raise FileNotFoundError("klayout is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    out = folder / f"bare_{turns}.gds"
     # The kit's PCell library writes a fixed file name in the temporary folder, so each run has its own.
     env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
-    arguments = dict(turns=turns, width=width_um, spacing=spacing_um, diameter=diameter_um, out=out)
-    command = ["klayout", "-zz", "-r", str(BARE_SPIRAL)]
-    for name, value in arguments.items():
+    command = ["klayout", "-zz", "-r", str(script)]
+    for name, value in dict(defines, out=out).items():
         command += ["-rd", f"{name}={value}"]
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
-        raise RuntimeError(f"klayout drew no spiral in {folder}:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"klayout wrote no {out.name} from {script} in {folder}:\n{result.stdout}{result.stderr}")
     return out
 
 

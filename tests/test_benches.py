@@ -1203,7 +1203,7 @@ def test_pushing_reads_the_regulators_line_and_df_dvddt(ngspice, tmp_path, tank)
 
 
 # Listed miss: with the centre tap held and the bank's VDDA, VDD and the pair's slopes all on, the bench
-# reads 72.4 MHz/V at B = 0000 against 65.6 by hand. Each pair of those slopes alone stays within 5 %, and
+# reads 72.4 MHz/V at B = 0000 against 65.6 from hand_pushing. Each pair of those slopes alone stays within 5 %, and
 # the frequencies' error against the hand figure then changes by about -6.7 MHz/V over the supply steps,
 # which the stand-ins' harmonics give and the hand figure leaves out.
 HELD_MISSES = {("inductor3", "LC"): "the stand-ins' harmonics move the held centre tap's slope by 10 %, over the 5 % allowed"}

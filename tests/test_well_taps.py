@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -20,7 +19,7 @@ BANK_WELL = (199.195, 142.94)
 sys.path.insert(0, str(ROOT / "scripts"))
 from well_taps import TapError, taps  # noqa: E402
 
-from conftest import layout_of  # noqa: E402
+from conftest import layout_of, run_klayout  # noqa: E402
 
 NWELL, ACTIV, PSD, CONT = (31, 0), (1, 0), (14, 0), (6, 0)
 METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
@@ -252,14 +251,7 @@ def draw_copy(folder, patch):
     result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{patch} does not apply:\n{result.stdout}{result.stderr}")
-    out = folder / "vco.gds"
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
-    result = subprocess.run(["klayout", "-zz", "-r", str(folder / "layout" / "vco.py"), "-rd", f"out={out}"],
-                            env=env, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0 or not out.is_file():
-        raise RuntimeError(f"klayout drew no vco in {folder}:\n{result.stdout}{result.stderr}")
-    return out
+    return run_klayout(folder / "layout" / "vco.py", folder, folder / "vco.gds")
 
 
 def test_well_on_tank_supply_gives_the_reported_finding(tmp_path):
